@@ -1,0 +1,78 @@
+"""aubry's commands, as the Makefile calls them.
+
+    python -m aubry cell hbt_array [--design designs/hbt_array.toml] [--gds build/gds/hbt_array.gds]
+                                   [--spice cells/hbt_array.spice] [--cdl build/klvs/hbt_array.cdl]
+    python -m aubry dveb FILE      the least-squares slope of dVEB(T) that benches/dveb.sp wrote
+
+A bad input fails with one line on stderr, exit 2, and writes nothing.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import kit as kits
+from .place import DesignError
+
+CELLS = {"hbt_array": "aubry.place.hbt_array"}
+
+
+def _cell(args) -> int:
+    import importlib
+    from . import netlist, tile
+    module = importlib.import_module(CELLS[args.cell])
+    design = args.design or f"designs/{args.cell}.toml"
+    start = time.perf_counter()
+    inputs = module.read(design)
+    kit = kits.load(inputs["kit"])
+    kit.pcells()
+    loaded = time.perf_counter()
+    placement = module.place(inputs, kit, design)
+    placed = time.perf_counter()
+    command = f"python -m aubry cell {args.cell}"
+    if args.spice:
+        netlist.write(placement, args.spice, args.cdl, design, command)
+    netlisted = time.perf_counter()
+    if args.gds:
+        tile.write(placement, kit, args.gds)
+    tiled = time.perf_counter()
+    for note in placement.notes:
+        print(f"{args.cell}: {note}")
+    print(f"{args.cell}: kit's PCells loaded in {loaded - start:.2f} s, placed in {placed - loaded:.2f} s, netlisted in {netlisted - placed:.2f} s, tiled in {tiled - netlisted:.2f} s")
+    return 0
+
+
+def _dveb(args) -> int:
+    from . import dveb
+    result = dveb.from_file(args.file, ratio=args.ratio)
+    print(f"slope_uv_per_k = {result.slope * 1e6:.4f}")
+    print(f"ideal_uv_per_k = {result.ideal * 1e6:.4f}")
+    print(f"slope_err_pct = {result.error_pct:.4f}")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="aubry")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cell = commands.add_parser("cell", help="place a cell and write its netlist and GDS")
+    cell.add_argument("cell", choices=sorted(CELLS))
+    cell.add_argument("--design")
+    cell.add_argument("--spice")
+    cell.add_argument("--cdl")
+    cell.add_argument("--gds")
+    slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
+    slope.add_argument("file")
+    slope.add_argument("--ratio", type=float, default=8.0)
+    args = parser.parse_args(argv)
+    try:
+        return {"cell": _cell, "dveb": _dveb}[args.command](args)
+    except (DesignError, kits.KitError, ValueError, OSError) as error:
+        print(f"aubry: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+"""The process kit under $PDK_ROOT: layer numbers, rule values and device outlines.
+
+Nothing of the kit is copied into the repository. Layers come from the kit's KLayout layer
+properties (the `.lyp` file), rule values from the DRC deck's rule-value JSON, and device
+outlines from the kit's own PCells, drawn in a scratch layout.
+"""
+
+from __future__ import annotations
+
+import functools
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
+                       "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+                       "python": ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"],
+                       "technology": "sg13g2", "pcells": "SG13_dev", "pcell_module": "sg13g2_pycell_lib",
+                       "models": "libs.tech/ngspice/models"}}
+
+
+class KitError(RuntimeError):
+    """The kit, or a fact asked of it, is not there."""
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str  # the kit's name, e.g. Metal1.drawing
+    number: int
+    datatype: int
+
+    @property
+    def pair(self):
+        return self.number, self.datatype
+
+
+class Kit:
+    """One process kit, read from $PDK_ROOT/NAME."""
+
+    def __init__(self, name: str, root: str | os.PathLike | None = None):
+        root = root if root is not None else os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set: point it at the folder that holds the process kits")
+        if name not in KITS:
+            raise KitError(f"kit {name!r} is not one that aubry knows (known: {', '.join(sorted(KITS))})")
+        self.name, self.root, self.spec = name, Path(root) / name, KITS[name]
+        if not self.root.is_dir():
+            raise KitError(f"kit {name!r} is not installed: {self.root} is no folder")
+        for key in ("lyp", "rules"):
+            if not (self.root / self.spec[key]).is_file():
+                raise KitError(f"kit {name!r} lacks its {key} file {self.root / self.spec[key]}")
+
+    def path(self, key: str) -> Path:
+        return self.root / self.spec[key]
+
+    @functools.cached_property
+    def layers(self) -> dict[str, Layer]:
+        """{name: Layer} from the kit's layer properties, e.g. 'Metal1.drawing': 8/0."""
+        text = self.path("lyp").read_text()
+        found = {}
+        for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
+            match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source)
+            if match:
+                found[name.strip()] = Layer(name.strip(), int(match[1]), int(match[2]))
+        if not found:
+            raise KitError(f"no layer could be read from {self.path('lyp')}")
+        return found
+
+    def layer(self, name: str) -> Layer:
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"kit {self.name!r} has no layer {name!r}") from None
+
+    @functools.cached_property
+    def rules(self) -> dict[str, float]:
+        """{rule: value in um} from the DRC deck's rule-value JSON, e.g. 'Act_b': 0.21."""
+        try:
+            data = json.loads(self.path("rules").read_text())["drc_rules"]
+        except (ValueError, KeyError) as error:
+            raise KitError(f"the rule values in {self.path('rules')} can't be read: {error}") from None
+        return {key: float(value) for key, value in data.items() if isinstance(value, (int, float))}
+
+    def rule(self, name: str) -> float:
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise KitError(f"kit {self.name!r} has no rule value {name!r}") from None
+
+    def pcells(self):
+        """The kit's PCell library, loaded into this process's klayout.db."""
+        return _pcell_library(str(self.root), tuple(self.spec["python"]), self.spec["pcell_module"], self.spec["pcells"])
+
+    def device_shapes(self, model: str, params: tuple = ()) -> dict[str, list[tuple[float, float, float, float]]]:
+        """{layer name: [boxes in um]} of one PCell device at the origin, from the kit's PCell."""
+        return _device_shapes(self, model, tuple(sorted(params)))
+
+    def device_box(self, model: str, layer: str, params: tuple = ()) -> tuple[float, float, float, float]:
+        boxes = self.device_shapes(model, params).get(layer)
+        if not boxes:
+            raise KitError(f"the kit's {model} draws nothing on {layer}")
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+@functools.lru_cache(maxsize=None)
+def _pcell_library(root, folders, module, library):
+    import klayout.db as db
+    for folder in folders:
+        if str(Path(root) / folder) not in sys.path:
+            sys.path.insert(0, str(Path(root) / folder))
+    try:
+        import pya  # noqa: F401  the kit's PCell code imports pya; the klayout package provides it
+        __import__(module)
+    except Exception as error:  # the kit's code raises many kinds
+        raise KitError(f"the kit's PCell library {library} can't be loaded: {error}") from None
+    found = db.Library.library_by_name(library)
+    if found is None:
+        raise KitError(f"the kit's PCell library {library} did not register itself")
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _device_shapes(kit, model, params):
+    import klayout.db as db
+    kit.pcells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = kit.spec["technology"]
+    cell = layout.create_cell(model, kit.spec["pcells"], dict(params))
+    if cell is None:
+        raise KitError(f"the kit's PCell library has no {model}")
+    names = {layer.pair: layer.name for layer in kit.layers.values()}
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(cell.begin_shapes_rec(index))
+        name = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+        boxes = [polygon.bbox() for polygon in region.each()]
+        if boxes:
+            shapes[name] = [(b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3) for b in boxes]
+    return shapes
+
+
+def load(name: str, root=None) -> Kit:
+    return Kit(name, root)

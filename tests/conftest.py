@@ -1,0 +1,29 @@
+"""Shared pieces of the tests: the project's root, the kit, and the default placement."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from aubry import kit as kits
+    return kits.load("ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def placement(kit):
+    from aubry.place import hbt_array
+    return hbt_array.load(ROOT / "designs/hbt_array.toml", kit)

@@ -1,0 +1,40 @@
+"""The planted faults of tests/faults/: each applies to a copy and plants what its first lines say."""
+
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[path.stem for path in FAULTS])
+def test_each_fault_says_it_is_deliberate_and_applies(tmp_path, patch):
+    assert patch.read_text().startswith("deliberate test bug")
+    shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
+    """Design review R13: the fault leaves an Activ gap between 0 and Act.b, never a merge of the rings."""
+    shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/ring_spacing.patch")], cwd=tmp_path, check=True, capture_output=True)
+    probe = ("import klayout.db as db\n"
+             "from aubry import kit\nfrom aubry.place import hbt_array\n"
+             "k = kit.load('ihp-sg13g2'); p = hbt_array.load('designs/hbt_array.toml', k)\n"
+             "box = k.device_box('npn13G2', 'Activ.drawing', (('Nx', 1),))\n"
+             "units = db.Region([db.Box(u.x + round(box[0] * 1000), u.y + round(box[1] * 1000), u.x + round(box[2] * 1000), "
+             "u.y + round(box[3] * 1000)) for u in p.units])\n"
+             "ring = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in p.ring if b.layer == 'Activ.drawing']).merged()\n"
+             "print(p.design['_ring']['gap'], round(k.rule('Act_b') * 1000), (ring & units.sized(1)).count(), ring.separation_check(units, 210).count())\n")
+    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    gap, rule, touching, violations = map(int, done.stdout.split())
+    assert 0 < gap < rule
+    assert touching == 0  # the ring touches no unit's own ring: no merge
+    assert violations > 0

@@ -1,0 +1,53 @@
+"""aubry.kit: layers and rule values from $PDK_ROOT; a missing kit fails with a clear message."""
+
+import pytest
+
+from aubry import kit as kits
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.load("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
+        kits.load("ihp-sg13g2")
+
+
+def test_kit_not_installed_fails(tmp_path):
+    with pytest.raises(kits.KitError, match="not installed"):
+        kits.load("ihp-sg13g2", tmp_path)
+
+
+def test_garbled_rule_values_fail(tmp_path):
+    spec = kits.KITS["ihp-sg13g2"]
+    for key, text in (("lyp", "<name>Activ.drawing</name><source>1/0@1</source>"), ("rules", "{ not json")):
+        path = tmp_path / "ihp-sg13g2" / spec[key]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    kit = kits.load("ihp-sg13g2", tmp_path)
+    assert kit.layer("Activ.drawing").pair == (1, 0)
+    with pytest.raises(kits.KitError, match="can't be read"):
+        kit.rule("Act_b")
+
+
+def test_layers_and_rules(kit):
+    assert kit.layer("Activ.drawing").pair == (1, 0)
+    assert kit.layer("Metal1.drawing").pair == (8, 0)
+    assert kit.layer("Metal2.text").pair == (10, 25)
+    assert kit.rule("Act_b") == pytest.approx(0.21)
+    assert kit.rule("grid") == pytest.approx(0.005)
+    with pytest.raises(kits.KitError, match="no layer"):
+        kit.layer("Metal9.drawing")
+    with pytest.raises(kits.KitError, match="no rule value"):
+        kit.rule("Act_zz")
+
+
+def test_npn13g2_from_the_kits_pcell(kit):
+    """The PCell's Activ: its substrate ring, 6.3 um x 6.71 um; the emitter window 0.07 um x 0.9 um."""
+    left, bottom, right, top = kit.device_box("npn13G2", "Activ.drawing", (("Nx", 1),))
+    assert (right - left, top - bottom) == pytest.approx((6.3, 6.71))
+    left, bottom, right, top = kit.device_box("npn13G2", "EmWind.drawing", (("Nx", 1),))
+    assert (right - left, top - bottom) == pytest.approx((0.07, 0.9))
