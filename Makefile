@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := hbt_array
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout netlist signoff test clean
+.PHONY: all setup layout netlist klvs signoff test clean
 
 all: setup layout
 
@@ -26,6 +26,10 @@ layout: setup
 
 netlist: layout
 	@for cell in $(CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+
+# The kit's KLayout LVS (run_lvs.py, deep mode) of every array, in the kit's dialect.
+klvs: layout
+	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
 
 signoff: layout
 	signoff run signoff/bandgap.toml

@@ -2,6 +2,8 @@
 
     python -m aubry cell hbt_array [--design designs/hbt_array.toml] [--gds build/gds/hbt_array.gds]
                                    [--spice cells/hbt_array.spice] [--cdl build/klvs/hbt_array.cdl]
+    python -m aubry klvs hbt_array [--gds ...] [--cdl ...] [--run build/klvs/hbt_array]
+                                   the kit's KLayout LVS of the cell: exit 0 only on a match
     python -m aubry dveb FILE      the least-squares slope of dVEB(T) that benches/dveb.sp wrote
 
 A bad input fails with one line on stderr, exit 2, and writes nothing.
@@ -15,6 +17,7 @@ import time
 from pathlib import Path
 
 from . import kit as kits
+from .klvs import KlvsError
 from .place import DesignError
 
 CELLS = {"hbt_array": "aubry.place.hbt_array"}
@@ -45,6 +48,14 @@ def _cell(args) -> int:
     return 0
 
 
+def _klvs(args) -> int:
+    from . import klvs
+    gds, cdl = args.gds or f"build/gds/{args.cell}.gds", args.cdl or f"build/klvs/{args.cell}.cdl"
+    result = klvs.run(args.cell, gds, cdl, args.run or f"build/klvs/{args.cell}", kits.load(args.kit))
+    print(result.line)
+    return 0 if result.match else 1
+
+
 def _dveb(args) -> int:
     from . import dveb
     result = dveb.from_file(args.file, ratio=args.ratio)
@@ -63,13 +74,19 @@ def main(argv=None) -> int:
     cell.add_argument("--spice")
     cell.add_argument("--cdl")
     cell.add_argument("--gds")
+    lvs = commands.add_parser("klvs", help="the kit's KLayout LVS of a cell")
+    lvs.add_argument("cell", choices=sorted(CELLS))
+    lvs.add_argument("--gds")
+    lvs.add_argument("--cdl")
+    lvs.add_argument("--run")
+    lvs.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "dveb": _dveb}[args.command](args)
-    except (DesignError, kits.KitError, ValueError, OSError) as error:
+        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb}[args.command](args)
+    except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2
 

@@ -4,7 +4,8 @@ Two dialects (Aubry: architecture, section 3):
 1. signoff's (`cells/NAME.spice`, committed): one subcircuit instance a unit, in the kit's
    ngspice form `X... c b e bn npn13G2 Nx=1`; ptap and ntap are wires.
 2. the kit's KLayout LVS (`build/klvs/NAME.cdl`): an npn13G2 is a Q device with its emitter size;
-   the guard ring is a ptap1 device between its net and the substrate, which is a net of its own.
+   the guard ring, marked as the kit's ptap1, is a ptap1 device between VSS and the substrate, which is
+   an inner net of its own (`sub!`).
 """
 
 from __future__ import annotations
@@ -38,8 +39,8 @@ def spice(placement: Placement, source: str, command: str) -> str:
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     """The kit's KLayout LVS dialect: Q devices with le and we, the ring as a ptap1 to the substrate net."""
     lines = header(placement, source, command)
-    lines.append("* The kit's KLayout LVS dialect: the substrate is the net sub!, and the guard ring is a ptap1 device.")
-    lines.append(f".subckt {placement.cell} {' '.join(placement.ports)} {SUBSTRATE}")
+    lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
+    lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
     for unit in placement.units:
         c, b, e, _ = unit.nets
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")

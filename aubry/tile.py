@@ -41,6 +41,9 @@ def layout(placement: Placement, kit: kits.Kit):
         top.shapes(ly.layer(pin.number, pin.datatype)).insert(db.Box(box.left, box.bottom, box.right, box.top))
         centre = db.Point((box.left + box.right) // 2, (box.bottom + box.top) // 2)
         top.shapes(ly.layer(text.number, text.datatype)).insert(db.Text(label.text, db.Trans(centre)))
+    for text, name, x, y in placement.marks:
+        layer = kit.layer(name)
+        top.shapes(ly.layer(layer.number, layer.datatype)).insert(db.Text(text, db.Trans(db.Point(x, y))))
     return ly, top
 
 

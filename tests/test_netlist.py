@@ -30,7 +30,7 @@ def test_netlist_follows_the_placement_order(placement):
 
 def test_klayout_dialect_has_the_substrate_and_the_ring(placement):
     text = netlist.klayout_cdl(placement, "designs/hbt_array.toml", "test")
-    assert ".subckt hbt_array Q1 Q2 VSS sub!" in text
+    assert ".subckt hbt_array Q1 Q2 VSS\n" in text
     rows = elements(text)
     bipolars = [row for row in rows if row[0].startswith("Q")]
     assert len(bipolars) == 196 and all(row[4] == "sub!" and row[5] == "npn13G2" for row in bipolars)

@@ -72,6 +72,7 @@ class Placement:
     ring: list  # the guard ring's boxes, Activ, pSD, Cont and Metal1
     wires: list  # every other drawn box: straps, vias, rails, tracks, buses
     labels: list
+    marks: list = field(default_factory=list)  # (text, layer, x, y): device marks such as the kit's 'sub!'
     design: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
 

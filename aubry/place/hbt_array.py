@@ -87,7 +87,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
             counters[role] += 1
             units.append(Unit(name, role, "npn13G2", params, col, row, col * pitch, row * pitch, (net, net, "VSS", "VSS")))
 
-    placement = Placement(design["cell"], design["kit"], ("Q1", "Q2", "VSS"), units, [], [], [], dict(design))
+    placement = Placement(design["cell"], design["kit"], ("Q1", "Q2", "VSS"), units, [], [], [], design=dict(design))
     _wire_units(placement, pins, rule)
     _ring(placement, active, pitch, side, width, rule)
     _rails_and_buses(placement, pins, pitch, side, rule)
@@ -178,11 +178,14 @@ def _ring(placement, active, pitch, side, width, rule):
     outer = (left - width, bottom - width, right + width, top + width)
     placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width}
     implant = rule("pSD_c")
-    for layer, grow in (("Activ.drawing", 0), ("Metal1.drawing", 0), ("pSD.drawing", implant)):
+    # Substrate.drawing over the ring's Activ with a 'sub!' text marks it as the kit's ptap1, as its ptap1
+    # PCell does: the kit's KLayout LVS then extracts a ptap1 device and gives the substrate a net of its own.
+    for layer, grow in (("Activ.drawing", 0), ("Metal1.drawing", 0), ("Substrate.drawing", 0), ("pSD.drawing", implant)):
         o = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
         i = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
         placement.ring += [Box(layer, o[0], o[1], o[2], i[1], "VSS"), Box(layer, o[0], i[3], o[2], o[3], "VSS"),
                            Box(layer, o[0], i[1], i[0], i[3], "VSS"), Box(layer, i[2], i[1], o[2], i[3], "VSS")]
+    placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
     size, space = rule("Cnt_a"), rule("Cnt_b") + 40
     mid = width // 2
 

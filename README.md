@@ -15,8 +15,9 @@ Two commands do all set-up on a fresh machine:
    by pip), then places, netlists and tiles every cell into `build/`.
 2. `make test` runs the tests (pytest).
 
-Other targets: `make signoff` runs `signoff run signoff/bandgap.toml`; `make netlist` refreshes the
-committed netlists in `cells/` from `build/cells/` (CI never runs it).
+Other targets: `make klvs` runs the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array against
+its netlist in the kit's dialect (`build/klvs/`); `make signoff` runs `signoff run signoff/bandgap.toml`;
+`make netlist` refreshes the committed netlists in `cells/` from `build/cells/` (CI never runs it).
 
 ## What it needs
 
@@ -51,6 +52,11 @@ In `signoff run signoff/bandgap.toml` (2026-12-25, verdict OPEN):
    6.9 %; the row stays open as expected out of reach (`docs/out-of-reach/dveb_slope-1.md`).
 3. The planted fault `tests/faults/ring_spacing.patch` (the guard ring at 0.105 µm) fails drc on Act.b.
 4. The other rows of the specification wait for the reference itself and stay on `signoff/pending`.
+
+`make klvs` (2026-12-25): the kit's KLayout LVS of `hbt_array` matches. It extracts 196 npn13G2
+(le = 0.9 µm, we = 0.07 µm) and the guard ring as one ptap1 (252.06 µm², 840.2 µm), which the ring's
+Substrate.drawing marker and `sub!` text make, as the kit's ptap1 PCell draws them. The row
+`aubry:lvs:klayout` stays open until every array is built.
 
 ## Benchmark
 

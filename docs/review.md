@@ -17,5 +17,5 @@ architecture, section 10) that will. "Open" means no test or run covers it yet.
 | R9 | `loop` can't place its probe after extraction | the `loop` command bench and its schematic comparison: step 8 | open |
 | R10 | the ratchet was not enforced | `signoff run` compares signoff/pending with the lock (item lock/pending) in every CI run; this step dropped the rows it met | covered by `signoff run` |
 | R11 | dveb_slope could never stand at a release | attempt 1 of 3: `docs/out-of-reach/dveb_slope-1.md`; attempts 2 and 3 with the characterisation (step 2) and the area sweep (step 11) | 1 of 3 records |
-| R12 | Magic gives no wire resistance without MOS or on npn wiring | `signoff run` notes it for `hbt_array` ("Magic extracts no resistance in the wires to an npn13G2"); `parasitics` stays "c"; the "C only" report of `aubry.extract`: step 14 | partly covered |
+| R12 | Magic gives no wire resistance without MOS or on npn wiring | `hbt_array` keeps `parasitics` at signoff's default "c" (its help: Magic gives no resistance to npn13G2 wiring); the "C only" report of `aubry.extract`: step 14 | partly covered |
 | R13 | a ring-spacing cut can pass DRC | `tests/faults/ring_spacing.patch` (a gap of 0.105 µm, half of Act.b), the [[fault]] of `signoff/bandgap.toml` caught by drc item `hbt_array/Act.b`, and `tests/test_faults.py::test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge` | covered |
