@@ -143,3 +143,10 @@ def test_garbled_design_inputs_fail(tmp_path, text, message):
 def test_missing_design_input_fails(tmp_path):
     with pytest.raises(DesignError, match="no such design input"):
         hbt_array.load(tmp_path / "absent.toml")
+
+
+def test_two_dummy_rings(kit):
+    placement = placed(kit, dummy_rings=2)
+    assert [len(placement.by_role(role)) for role in ("Q1", "Q2", "dummy")] == [16, 128, 16 * 16 - 144]
+    for unit in placement.by_role("dummy"):
+        assert unit.col in (0, 1, 14, 15) or unit.row in (0, 1, 14, 15)

@@ -58,6 +58,9 @@ In `signoff run signoff/bandgap.toml` (2026-12-25, verdict OPEN):
 Substrate.drawing marker and `sub!` text make, as the kit's ptap1 PCell draws them. The row
 `aubry:lvs:klayout` stays open until every array is built.
 
+The kit's DRC deck (`run_drc.py`, default rule set without density, 2026-12-25) finds no violation in
+`hbt_array` drawn at m = 1, 3 and 5 (k = 1, 9 and 25) as well; these sizes are not in CI.
+
 ## Benchmark
 
 `python -m aubry cell hbt_array` on this machine (AMD EPYC, one process; 3 runs, 2026-12-25):

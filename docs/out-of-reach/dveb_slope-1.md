@@ -13,12 +13,16 @@ Row: `bandgap:spec:dveb_slope`, figure `dveb.slope_err_pct`, limit 5 % (the spec
 
 ## The figure
 
-| run | slope (µV/K) | slope_err_pct |
-|---|---|---|
-| `signoff run`, extracted, tt, ff, ss | — | 8.2372 … 8.2574 |
-| schematic, hbt typ | 193.97 | 8.24 |
-| schematic, hbt typ, `tnf` = 0 | 184.79 | 3.12 |
-| k/q ln 8 | 179.19 | 0 |
+| run | slope (µV/K) | slope_err_pct | dVEB at 27 °C (mV) | VEB1 at 27 °C (V) |
+|---|---|---|---|---|
+| `signoff run`, extracted, tt | 193.97 | 8.2449 | 55.04 | 0.6103 |
+| `signoff run`, extracted, ff (hbt bcs) | 193.95 | 8.2372 | 55.04 | 0.6042 |
+| `signoff run`, extracted, ss (hbt wcs) | 193.99 | 8.2574 | 55.05 | 0.6182 |
+| schematic, hbt typ | 193.97 | 8.2449 | 55.04 | 0.6103 |
+| schematic, hbt typ, `tnf` = 0 | 184.79 | 3.1231 | | |
+| k/q ln 8 | 179.19 | 0 | 53.78 (k/q · 300.15 K · ln 8) | |
+
+The extracted netlist holds only wiring capacitance, so its DC figures equal the schematic's at tt.
 
 ## Analysis
 
