@@ -43,6 +43,7 @@ def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
     for unit in placement.units:
         c, b, e, _ = unit.nets
+        # The kit's xschem symbol writes an npn13G2 for LVS as "Q... le=900e-9 we=70.0n m=@Nx": m carries Nx.
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")
     active = [box for box in placement.ring if box.layer == "Activ.drawing"]
     if active:

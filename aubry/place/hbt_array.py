@@ -164,7 +164,6 @@ def _wire_units(placement, pins, rule):
         ]
     placement.design["_track"] = track
     placement.design["_via2_y"] = y2
-    placement.design["_pad"] = (pad_bottom, pad_top)
 
 
 def _ring(placement, active, pitch, side, width, rule):
