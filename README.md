@@ -49,7 +49,7 @@ cell's bounding box is 105.78 µm × 108.83 µm (11,512 µm², signoff's figure 
 In `signoff run signoff/bandgap.toml` (2026-12-25, verdict OPEN):
 1. drc, lvs and pex of `hbt_array` pass; the committed `cells/hbt_array.spice` equals the rebuilt one.
 2. `dveb.slope_err_pct` is 8.24 to 8.26 % at tt, ff and ss (limit 5 %). The model's NF and TNF alone give
-   6.9 %; the row stays open as expected out of reach (`docs/out-of-reach/dveb_slope-1.md`).
+   6.9 %; the row stays open as expected out of reach (`doc/out-of-reach/dveb_slope-1.md`).
 3. The planted fault `tests/faults/ring_spacing.patch` (the guard ring at 0.105 µm) fails drc on Act.b.
 4. The other rows of the specification wait for the reference itself and stay on `signoff/pending`.
 
@@ -77,4 +77,4 @@ A figure, not a timed test.
     signoff/        bandgap.toml, the locked limits, pending
     tests/          pytest, and tests/faults/*.patch (each begins 'deliberate test bug'); inputs that the
                     project writes go in tests/cases/, files from elsewhere in tests/fixtures/ (none yet)
-    docs/           review.md (the project's review table), out-of-reach/ (attempt records)
+    doc/            design_review.rst (the project's review table), out-of-reach/ (attempt records)
