@@ -1,7 +1,3 @@
-# Aubry: the flow. `make` places, netlists and tiles every cell into build/; `make test` runs the tests.
-# Committed views (cells/*.spice) are refreshed by `make netlist`; CI never writes them, so that
-# signoff's [[rebuilt]] compares the committed copy with the one just built in build/cells/.
-
 PYTHON ?= python3
 CELLS := hbt_array
 export PDK_ROOT ?= /opt/pdk
@@ -10,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 all: setup layout
 
-# The packages that the project imports, from pyproject.toml, by pip.
+# pip packages from pyproject.toml
 setup: build/.setup
 build/.setup: pyproject.toml
 	@mkdir -p build
@@ -18,16 +14,18 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 	@touch $@
 
-# One placement a cell gives its signoff netlist, its KLayout LVS netlist and its GDS.
+# spice, klayout cdl and gds from one placement
 layout: setup
 	@for cell in $(CELLS); do \
 	  $(PYTHON) -m aubry cell $$cell --spice build/cells/$$cell.spice --cdl build/klvs/$$cell.cdl --gds build/gds/$$cell.gds || exit 1; \
 	done
 
+# The committed cells/*.spice change only here. CI never runs this target, so that signoff's [[rebuilt]]
+# compares the committed netlists with the ones just built.
 netlist: layout
 	@for cell in $(CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
 
-# The kit's KLayout LVS (run_lvs.py, deep mode) of every array, in the kit's dialect.
+# kit's run_lvs.py, deep mode
 klvs: layout
 	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
 

@@ -1,20 +1,8 @@
-"""aubry's commands, as the Makefile calls them.
-
-    python -m aubry cell hbt_array [--design designs/hbt_array.toml] [--gds build/gds/hbt_array.gds]
-                                   [--spice cells/hbt_array.spice] [--cdl build/klvs/hbt_array.cdl]
-    python -m aubry klvs hbt_array [--gds ...] [--cdl ...] [--run build/klvs/hbt_array]
-                                   the kit's KLayout LVS of the cell: exit 0 only on a match
-    python -m aubry dveb FILE      the least-squares slope of dVEB(T) that benches/dveb.sp wrote
-
-A bad input fails with one line on stderr, exit 2, and writes nothing.
-"""
-
 from __future__ import annotations
 
 import argparse
 import sys
 import time
-from pathlib import Path
 
 from . import kit as kits
 from .klvs import KlvsError

@@ -1,30 +1,23 @@
-"""The dVEB slope of the HBT array, from the table that benches/dveb.sp writes.
-
-The specification's row dveb_slope: the least-squares slope of dVEB over -40...125 C in the 1:8
-array, against k/q ln 8 (179.2 uV/K), as slope_err_pct = |slope / (k/q ln N) - 1| * 100.
-A table that is missing, garbled, short, or does not span -40...125 C fails: it is never a pass.
-"""
-
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23  # J/K, exact in the SI
-CHARGE = 1.602176634e-19  # C, exact in the SI
-T_LOW, T_HIGH = -40.0, 125.0  # C: the specification's range
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+T_LOW, T_HIGH = -40.0, 125.0
 MIN_POINTS = 10
 
 
 class TableError(ValueError):
-    """A dVEB table that can't give the slope."""
+    pass
 
 
 @dataclass(frozen=True)
 class Slope:
-    slope: float  # V/K, least squares
-    ideal: float  # V/K, k/q ln N
+    slope: float
+    ideal: float
     points: int
 
     @property
@@ -33,7 +26,6 @@ class Slope:
 
 
 def ideal_slope(ratio: float = 8.0) -> float:
-    """k/q ln N in V/K."""
     if not ratio > 1:
         raise ValueError(f"an emitter ratio of {ratio} gives no PTAT voltage")
     return BOLTZMANN / CHARGE * math.log(ratio)
@@ -51,7 +43,6 @@ def least_squares_slope(xs, ys) -> float:
 
 
 def read_table(text: str, source="table") -> tuple[list, list]:
-    """(temperatures in C, dVEB in V) from ngspice's wrdata: two numbers a line."""
     temps, volts = [], []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():

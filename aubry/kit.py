@@ -1,10 +1,3 @@
-"""The process kit under $PDK_ROOT: layer numbers, rule values and device outlines.
-
-Nothing of the kit is copied into the repository. Layers come from the kit's KLayout layer
-properties (the `.lyp` file), rule values from the DRC deck's rule-value JSON, and device
-outlines from the kit's own PCells, drawn in a scratch layout.
-"""
-
 from __future__ import annotations
 
 import functools
@@ -23,12 +16,12 @@ KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
 
 
 class KitError(RuntimeError):
-    """The kit, or a fact asked of it, is not there."""
+    pass
 
 
 @dataclass(frozen=True)
 class Layer:
-    name: str  # the kit's name, e.g. Metal1.drawing
+    name: str
     number: int
     datatype: int
 
@@ -38,8 +31,6 @@ class Layer:
 
 
 class Kit:
-    """One process kit, read from $PDK_ROOT/NAME."""
-
     def __init__(self, name: str, root: str | os.PathLike | None = None):
         root = root if root is not None else os.environ.get("PDK_ROOT")
         if not root:
@@ -58,7 +49,6 @@ class Kit:
 
     @functools.cached_property
     def layers(self) -> dict[str, Layer]:
-        """{name: Layer} from the kit's layer properties, e.g. 'Metal1.drawing': 8/0."""
         text = self.path("lyp").read_text()
         found = {}
         for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
@@ -77,7 +67,6 @@ class Kit:
 
     @functools.cached_property
     def rules(self) -> dict[str, float]:
-        """{rule: value in um} from the DRC deck's rule-value JSON, e.g. 'Act_b': 0.21."""
         try:
             data = json.loads(self.path("rules").read_text())["drc_rules"]
         except (ValueError, KeyError) as error:
@@ -91,11 +80,10 @@ class Kit:
             raise KitError(f"kit {self.name!r} has no rule value {name!r}") from None
 
     def pcells(self):
-        """The kit's PCell library, loaded into this process's klayout.db."""
         return _pcell_library(str(self.root), tuple(self.spec["python"]), self.spec["pcell_module"], self.spec["pcells"])
 
     def device_shapes(self, model: str, params: tuple = ()) -> dict[str, list[tuple[float, float, float, float]]]:
-        """{layer name: [boxes in um]} of one PCell device at the origin, from the kit's PCell."""
+        # {layer name: [boxes in um]}
         return _device_shapes(self, model, tuple(sorted(params)))
 
     def device_box(self, model: str, layer: str, params: tuple = ()) -> tuple[float, float, float, float]:
@@ -112,9 +100,9 @@ def _pcell_library(root, folders, module, library):
         if str(Path(root) / folder) not in sys.path:
             sys.path.insert(0, str(Path(root) / folder))
     try:
-        import pya  # noqa: F401  the kit's PCell code imports pya; the klayout package provides it
+        import pya  # noqa: F401  the kit's PCell code imports pya, which the klayout package provides
         __import__(module)
-    except Exception as error:  # the kit's code raises many kinds
+    except Exception as error:  # the kit's PCell code raises many kinds
         raise KitError(f"the kit's PCell library {library} can't be loaded: {error}") from None
     found = db.Library.library_by_name(library)
     if found is None:

@@ -1,11 +1,3 @@
-"""KLayout LVS of an array with the kit's run_lvs.py (--run_mode=deep), against build/klvs/CELL.cdl.
-
-signoff's LVS is Magic and Netgen; this is the second one that the architecture asks for (Aubry:
-architecture, section 6), in the kit's own dialect. The verdict is read from the deck's layout log:
-"Congratulations! Netlists match." passes, "Netlists don't match" fails, and a log with neither, both,
-or none at all is no verdict and fails too.
-"""
-
 from __future__ import annotations
 
 import os
@@ -23,7 +15,7 @@ DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 
 
 class KlvsError(RuntimeError):
-    """The KLayout LVS could not run or gave no verdict."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -31,7 +23,7 @@ class Result:
     cell: str
     match: bool
     folder: Path
-    extracted: str  # the deck's extracted netlist
+    extracted: str
 
     @property
     def line(self) -> str:

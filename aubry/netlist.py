@@ -1,13 +1,3 @@
-"""SPICE of a cell from its Placement's device list, never from geometry, so LVS still tests the drawing.
-
-Two dialects (Aubry: architecture, section 3):
-1. signoff's (`cells/NAME.spice`, committed): one subcircuit instance a unit, in the kit's
-   ngspice form `X... c b e bn npn13G2 Nx=1`; ptap and ntap are wires.
-2. the kit's KLayout LVS (`build/klvs/NAME.cdl`): an npn13G2 is a Q device with its emitter size;
-   the guard ring, marked as the kit's ptap1, is a ptap1 device between VSS and the substrate, which is
-   an inner net of its own (`sub!`).
-"""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -27,8 +17,9 @@ def _params(unit) -> str:
     return " ".join(f"{key}={value}" for key, value in unit.params)
 
 
+# Both dialects are written from the placement's device list, never from its geometry, so that LVS
+# still tests the drawing.
 def spice(placement: Placement, source: str, command: str) -> str:
-    """signoff's dialect: the cell as ngspice reads it with the kit's models."""
     lines = header(placement, source, command)
     lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
     lines += [f"{unit.name} {' '.join(unit.nets)} {unit.model} {_params(unit)}" for unit in placement.units]
@@ -36,8 +27,9 @@ def spice(placement: Placement, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, the guard ring a ptap1 device
+# from VSS to the substrate, which is the inner net sub!.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
-    """The kit's KLayout LVS dialect: Q devices with le and we, the ring as a ptap1 to the substrate net."""
     lines = header(placement, source, command)
     lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
     lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")

@@ -1,10 +1,3 @@
-"""GDS of a cell from its Placement, with klayout.db and the kit's PCells.
-
-Each unit is one instance of the kit's PCell variant; the placement's ring, wires and labels are
-drawn in the top cell, merged a layer at a time. Ports are labelled on metal in the top cell:
-a text on NAME.text and a box on NAME.pin over the labelled metal.
-"""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -37,7 +30,7 @@ def layout(placement: Placement, kit: kits.Kit):
         top.shapes(ly.layer(layer.number, layer.datatype)).insert(region.merged())
     for label in placement.labels:
         box = label.box
-        pin, text = kit.layer(f"{label.layer}.pin"), kit.layer(f"{label.layer}.text")  # the kit's text purpose is 25
+        pin, text = kit.layer(f"{label.layer}.pin"), kit.layer(f"{label.layer}.text")
         top.shapes(ly.layer(pin.number, pin.datatype)).insert(db.Box(box.left, box.bottom, box.right, box.top))
         centre = db.Point((box.left + box.right) // 2, (box.bottom + box.top) // 2)
         top.shapes(ly.layer(text.number, text.datatype)).insert(db.Text(label.text, db.Trans(centre)))

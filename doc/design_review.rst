@@ -1,21 +1,125 @@
-# Review table
+Design review
+=============
 
-The project's record of the design review of the plan (Aubry: design review of the plan, one round,
-2026-12-25). One row a finding: what covers it now, or the step of the order of work (Aubry:
-architecture, section 10) that will. "Open" means no test or run covers it yet.
+The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25). Each
+finding R1 to R13 is a row below, with the case that fails, its severity, the fix taken into the plan,
+and the test or run that covers it now. A test is named by its path and test name, a run by its make
+target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
+order of work (Aubry: architecture, section 10) that will cover it.
 
-| finding | what it found | covered by | state |
-|---|---|---|---|
-| R1 | σ(VREF)/VREF over 1 % at k = 9 | `designs/hbt_array.toml` draws k = 16 (m = 4); `tests/test_place.py::test_default_is_the_architectures_array`. The σ row on the schematic and the 40-seed HBT Monte Carlo against the sizing's budget: steps 2, 3 and 10 | open: σ not yet simulated |
-| R2 | whole rppd units quantise B | the (n1, p, n2, n4) search with \|B − B0\| ≤ 0.15: step 3; `res_array`: step 5 | open |
-| R3 | the start-up figure passes a reference that never started | the `startup` bench with its dead-state and false-state cases: step 9 | open |
-| R4 | no noise budget; 80 µV at risk at 125 °C | the noise bench at 125 °C with per-source contributions: steps 4 and 8 | open |
-| R5 | the distributor's device tables have no VSB axis | sg13_lv tables over VSB 0–0.3 V: step 2; the inner-node check: step 13 | open |
-| R6 | the design point was for k = 1 | k = 16 drawn (this step); `tests/test_dveb_deck.py::test_veb1_at_27c` holds VEB1(27 °C) = 0.61 V at 0.125 µA a Q1 unit; B0 and M from the sizing: step 3 | partly covered |
-| R7 | one NMOS-input stage can't pull the PMOS gates low enough | the op bench's headroom margin at ss, −40 °C, 1.08 V: step 4 | open |
-| R8 | two steps of the order of work far over three hours | the order of work has 14 steps; this issue is step 1 | covered by the plan |
-| R9 | `loop` can't place its probe after extraction | the `loop` command bench and its schematic comparison: step 8 | open |
-| R10 | the ratchet was not enforced | `signoff run` compares signoff/pending with the lock (item lock/pending) in every CI run; this step dropped the rows it met | covered by `signoff run` |
-| R11 | dveb_slope could never stand at a release | attempt 1 of 3: `docs/out-of-reach/dveb_slope-1.md`; attempts 2 and 3 with the characterisation (step 2) and the area sweep (step 11) | 1 of 3 records |
-| R12 | Magic gives no wire resistance without MOS or on npn wiring | `hbt_array` keeps `parasitics` at signoff's default "c" (its help: Magic gives no resistance to npn13G2 wiring); the "C only" report of `aubry.extract`: step 14 | partly covered |
-| R13 | a ring-spacing cut can pass DRC | `tests/faults/ring_spacing.patch` (a gap of 0.105 µm, half of Act.b), the [[fault]] of `signoff/bandgap.toml` caught by drc item `hbt_array/Act.b`, and `tests/test_faults.py::test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge` | covered |
+The severities are these.
+
+spec
+   A row of the specification cannot be met, or cannot be measured, without the fix.
+check
+   A check passes a design that it must fail: a planted fault is not caught, or a regression is hidden.
+cost
+   Time, work or a release is lost. No figure is wrong.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 5 27 7 27 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - σ(VREF)/VREF over 1 % at k = 9. At tt and 27 °C, 40 samples of HBT mismatch alone give
+       0.79 to 0.82 %, and with σ(VOS) = 1 mV the total is 1.10 %.
+     - spec
+     - k = 16 by default (HBT share 0.58 %), σ(VOS) at most 0.5 mV, and a design target of 0.75 %.
+     - ``designs/hbt_array.toml`` draws m = 4 (k = 16), held by
+       ``tests/test_place.py::test_default_is_the_architectures_array``. Not covered yet: the HBT
+       Monte Carlo (step 2), the σ budget of the sizing (step 3) and the sigma_vref row (step 10).
+   * - R2
+     - Whole rppd units quantise B. At k = 9 (B0 = 22.8) with R1 as two parallel units only B = 22 or
+       24 exist, which give 48.5 and 74.8 ppm/°C with an ideal loop.
+     - spec
+     - R1 as p parallel strings of n1 series units under one strap; the sizing searches
+       (n1, p, n2, n4) for \|B − B0\| ≤ 0.15 and prints the TC cost of the rounding.
+     - Not covered yet: the unit search (step 3) and ``res_array`` (step 5).
+   * - R3
+     - The start-up figure passes a reference that never started. Without the start-up device at ss,
+       −40 °C, VREF stays near 0 V or in the false state (V(A) ≈ 0.35 V) and is settled within 20 µs.
+     - check
+     - ``startup`` prints t_settle_us only when the final VREF lies in 0.55…0.65 V and Q1 carries at
+       least half its sized current; otherwise it prints the run's length, 1000 µs.
+     - Not covered yet: the startup bench with its dead-state and false-state cases (step 4) and its
+       fault after extraction (step 9).
+   * - R4
+     - No noise budget. With 2 µA branches at 125 °C the core gives 50 µV, and a 10/10 µm input pair at
+       1 µA a side adds 73 µV; with the mirrors the sum is 93 to 107 µV against 80 µV.
+     - spec
+     - A budget at 125 °C by source (core 40, amplifier 45, mirrors 30, sum 70 µV) and a loop
+       unity-gain frequency of 8 to 15 kHz.
+     - Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
+       extraction (step 8).
+   * - R5
+     - The distributor's device tables have no VSB axis. An sg13_lv nmos of 40/1.25 µm gives 5.75 µA at
+       VBS = 0 and 4.49 µA at −0.08 V, so the predicted output resistance misses by 10 %.
+     - spec
+     - sg13_lv tables over VSB from 0 to 0.3 V.
+     - Not covered yet: the tables (step 2) and the inner-node check of the distributor (step 13).
+   * - R6
+     - The plan's design point was for k = 1. At k = 9 VEB1 falls by 58 mV, B0 = 22.7, and with M = 9
+       VREF is 0.566 V.
+     - spec
+     - The design point restated at k = 16 (B0 ≈ 23.75, M ≈ 10.75, VREF ≈ 0.601 V).
+     - VEB1(27 °C) = 0.61 V at 0.125 µA a Q1 unit:
+       ``tests/test_dveb_deck.py::test_veb1_at_27c``. Not covered yet: B0 and M from the sizing
+       (step 3).
+   * - R7
+     - A single NMOS-input stage cannot pull the PMOS mirror gates low enough. At ss (hbt wcs) and
+       −40 °C its output stays above about 0.53 V, while the gate must reach 0.495 V at 1.2 V and
+       0.375 V at 1.08 V.
+     - spec
+     - A headroom line VDD − VSG,max − Vout,min ≥ 50 mV at 1.08 and 1.2 V; a two-stage amplifier whose
+       second stage is an NMOS common source.
+     - Not covered yet: the headroom row of the op bench at ss, −40 °C and 1.08 V (step 4).
+   * - R8
+     - Two steps of the order of work held the router, DRC and LVS, eight benches at nine points,
+       40 samples and four faults, far over three hours.
+     - cost
+     - The order of work split into 14 steps.
+     - No test is needed: the plan holds the split.
+   * - R9
+     - ``loop`` cannot place its probe after extraction. The amplifier's output is no port, and a probe
+       drawn into the schematic is an ideal element that LVS refuses, so pm could never be met.
+     - spec
+     - ``loop`` is a command bench that inserts a Tian probe at the output device's drain in a copy of
+       the extracted netlist, with the device found by its nets.
+     - Not covered yet: the loop bench and its comparison with a schematic probe (step 4), after
+       extraction (step 8).
+   * - R10
+     - The ratchet was not enforced. A met row could be pasted back into ``signoff/pending`` after a
+       regression, and the run would end OPEN.
+     - check
+     - A row is dropped from the locked list too at the review after it is first met, and the lock
+       check of ``signoff run`` refuses its return.
+     - The signoff item bandgap:lock:pending (the pending rows against the locked list) in every run of
+       ``.ci/run``, and ``signoff lock``.
+   * - R11
+     - dveb_slope could never stand at a release. The slope is 8.3 % above k/q ln 8 at every HBT
+       corner, and only a row marked out of reach may stand.
+     - cost
+     - Three attempt records in ``doc/out-of-reach/``; then out_of_reach is added to the locked row.
+       The 5 % limit stays.
+     - Attempt 1 of 3: ``doc/out-of-reach/dveb_slope-1.md``, with the signoff item
+       bandgap:spec:dveb_slope. Not covered yet: attempts 2 and 3 (steps 2 and 11).
+   * - R12
+     - Magic gives no wire resistance in cells without MOS or on npn wiring, so the extracted netlist
+       looks better than the drawing.
+     - check
+     - The extraction report says "C only" there, or uses the klayout.db resistance and names it.
+     - ``hbt_array`` is extracted with capacitance only (signoff item bandgap:pex:hbt_array, whose note
+       says so). Not covered yet: the "C only" report of ``aubry.extract`` (step 14).
+   * - R13
+     - A ring-spacing cut can pass DRC. A ring moved onto the HBT's own ring merges with it, and the kit
+       has no P+ ring-to-TRANS rule.
+     - check
+     - The fault leaves an Activ gap between 0 and Act.b (0.21 µm).
+     - ``tests/faults/ring_spacing.patch``, the [[fault]] of ``signoff/bandgap.toml``, caught by the
+       signoff item drc:hbt_array/Act.b (bandgap:faults:ring_spacing); and
+       ``tests/test_faults.py::test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge``.

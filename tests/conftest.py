@@ -1,5 +1,3 @@
-"""Shared pieces of the tests: the project's root, the kit, and the default placement."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""python -m aubry: a bad input fails with exit 2 and writes nothing; a good one writes all three views."""
-
 import subprocess
 import sys
 

@@ -1,12 +1,10 @@
-"""aubry.dveb: the least-squares slope of dVEB(T) against k/q ln 8, and tables that must fail."""
-
 import math
 
 import pytest
 
 from aubry import dveb
 
-TEMPS = [-40.0 + 5 * n for n in range(34)]  # -40...125 C, as benches/dveb.sp sweeps
+TEMPS = [-40.0 + 5 * n for n in range(34)]
 
 
 def table(temps, volts):
@@ -14,7 +12,7 @@ def table(temps, volts):
 
 
 def test_ideal_slope_is_the_hand_calculation():
-    """k/q = 86.173 uV/K; ln 8 = 2.0794; their product 179.19 uV/K (architecture: 179.2 uV/K)."""
+    # k/q = 86.173 uV/K, ln 8 = 2.0794
     assert dveb.ideal_slope(8) * 1e6 == pytest.approx(86.173 * 2.0794, abs=0.01)
     assert dveb.ideal_slope(8) * 1e6 == pytest.approx(179.2, abs=0.05)
 
@@ -28,7 +26,6 @@ def test_an_ideal_array_has_no_error():
 
 @pytest.mark.parametrize("factor", [1.08, 0.92])
 def test_error_above_and_below_the_ideal(factor):
-    """8 % high and 8 % low are both 8 %: the figure is the size of the error, either way."""
     volts = [factor * dveb.ideal_slope() * (t + 273.15) for t in TEMPS]
     assert dveb.slope(TEMPS, volts).error_pct == pytest.approx(8.0, abs=1e-6)
 
@@ -43,9 +40,9 @@ def test_slope_is_the_same_in_either_sweep_direction():
 
 
 def test_the_models_nf_and_tnf_by_hand():
-    """VBIC's NF(T) = NF (1 + TNF (T - Tnom)) with NF = 1.018, TNF = 1.5e-4/K, Tnom = 27 C:
-    dVEB = NF(T) k T/q ln 8, whose least-squares slope over -40...125 C is its derivative at 42.5 C,
-    179.19 * 1.018 * (1 + 1.5e-4 * (2 * 315.65 - 300.15)) = 191.5 uV/K, 6.9 % high."""
+    # VBIC's NF(T) = NF (1 + TNF (T - Tnom)) with NF = 1.018, TNF = 1.5e-4/K, Tnom = 27 C. The least-squares
+    # slope of NF(T) k T/q ln 8 over -40...125 C is its derivative at 42.5 C:
+    # 179.19 * 1.018 * (1 + 1.5e-4 * (2 * 315.65 - 300.15)) = 191.5 uV/K, 6.9 % high.
     k = dveb.ideal_slope()
     volts = [1.018 * (1 + 1.5e-4 * (t - 27)) * k * (t + 273.15) for t in TEMPS]
     result = dveb.slope(TEMPS, volts)

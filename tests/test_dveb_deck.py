@@ -1,11 +1,3 @@
-"""benches/dveb.sp run by ngspice on the committed schematic, compared with the hand calculation.
-
-signoff runs this deck on the extracted netlist; here it runs once at hbt typ, 27 C, on
-cells/hbt_array.spice, and its slope is held to the hand calculation of test_dveb (191.5 uV/K
-from the model's NF and TNF) within 3 %: tight enough to catch a factor of 2, a swapped Q1 and
-Q2 (a negative dVEB) or a 1:4 array (ln 4 / ln 8 = 0.67).
-"""
-
 import os
 import shutil
 import subprocess
@@ -30,6 +22,8 @@ def run(tmp_path_factory):
     return folder, done.stdout
 
 
+# The hand calculation of test_dveb gives 191.5 uV/K from the model's NF and TNF. 3 % catches a factor of
+# 2, a swapped Q1 and Q2, and a 1:4 array (ln 4 / ln 8 = 0.67).
 def test_slope_against_the_hand_calculation(run):
     folder, _ = run
     result = dveb.from_file(folder / "dveb.txt")
@@ -37,8 +31,8 @@ def test_slope_against_the_hand_calculation(run):
     assert 5 < result.error_pct < 10
 
 
+# design point: 0.61 V at 0.125 uA a Q1 unit
 def test_veb1_at_27c(run):
-    """The architecture's design point: VEB1(27 C) = 0.61 V at 0.125 uA a Q1 unit."""
     _, log = run
     value = float(next(line for line in log.splitlines() if line.startswith("veb1_27c_v")).split("=")[1])
     assert value == pytest.approx(0.61, abs=0.01)

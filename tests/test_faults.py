@@ -1,5 +1,3 @@
-"""The planted faults of tests/faults/: each applies to a copy and plants what its first lines say."""
-
 import shutil
 import subprocess
 import sys
@@ -20,7 +18,6 @@ def test_each_fault_says_it_is_deliberate_and_applies(tmp_path, patch):
 
 
 def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
-    """Design review R13: the fault leaves an Activ gap between 0 and Act.b, never a merge of the rings."""
     shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
     shutil.copytree(ROOT / "designs", tmp_path / "designs")
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/ring_spacing.patch")], cwd=tmp_path, check=True, capture_output=True)

@@ -1,5 +1,3 @@
-"""aubry.kit: layers and rule values from $PDK_ROOT; a missing kit fails with a clear message."""
-
 import pytest
 
 from aubry import kit as kits
@@ -46,7 +44,6 @@ def test_layers_and_rules(kit):
 
 
 def test_npn13g2_from_the_kits_pcell(kit):
-    """The PCell's Activ: its substrate ring, 6.3 um x 6.71 um; the emitter window 0.07 um x 0.9 um."""
     left, bottom, right, top = kit.device_box("npn13G2", "Activ.drawing", (("Nx", 1),))
     assert (right - left, top - bottom) == pytest.approx((6.3, 6.71))
     left, bottom, right, top = kit.device_box("npn13G2", "EmWind.drawing", (("Nx", 1),))

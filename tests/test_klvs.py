@@ -1,5 +1,3 @@
-"""aubry.klvs: the kit's KLayout LVS of hbt_array matches, and fails on a missing unit or a wrong size."""
-
 import pytest
 
 from aubry import klvs, netlist, tile

@@ -1,5 +1,3 @@
-"""aubry.netlist: the devices on each net, one instance a unit, in both dialects."""
-
 import re
 from collections import Counter
 

@@ -1,5 +1,3 @@
-"""aubry.place.hbt_array: counts, common centroid, closed guard ring, grid, and bad inputs."""
-
 import tomllib
 
 import klayout.db as db
@@ -76,7 +74,6 @@ def test_ports_are_labelled_on_their_nets(placement):
 
 
 def test_wires_of_q1_and_q2_never_touch(placement):
-    """Within a layer, no box of one net touches a box of another."""
     by_layer = {}
     for box in placement.ring + placement.wires:
         by_layer.setdefault(box.layer, {}).setdefault(box.net, db.Region()).insert(db.Box(box.left, box.bottom, box.right, box.top))
@@ -103,9 +100,8 @@ def test_bad_inputs_fail(kit, changes, message):
 
 
 def test_pitch_just_at_and_past_the_rules(kit):
-    """A unit's Activ is 6.71 um tall and its pSD 6.7 um wide.
-    6.915 um leaves 0.205 um of Activ (under Act.b, 0.21 um); 6.92 um meets Act.b, but leaves 0.22 um of pSD
-    space x-wise (under pSD.b, 0.31 um); 7.005 um still misses pSD.b; 7.01 um meets both."""
+    # A unit's Activ is 6.71 um tall and its pSD 6.7 um wide. 6.915 um leaves 0.205 um of Activ, under Act.b
+    # (0.21 um). 6.92 um meets Act.b but leaves 0.22 um of pSD, under pSD.b (0.31 um), as does 7.005 um.
     with pytest.raises(DesignError, match="Act.b"):
         placed(kit, pitch_um=6.915)
     for pitch in (6.92, 7.005):

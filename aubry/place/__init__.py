@@ -1,10 +1,3 @@
-"""Placements: unit devices on a grid with each terminal's net, dummies, rings and wires.
-
-One Placement feeds both the netlister (aubry.netlist) and the tiler (aubry.tile), so the netlist
-is written from the device list and the GDS from the same devices and wires. Coordinates are
-integers in nm.
-"""
-
 from __future__ import annotations
 
 import tomllib
@@ -13,12 +6,13 @@ from pathlib import Path
 
 
 class DesignError(ValueError):
-    """A design input that can't be placed."""
+    pass
 
 
+# nm, integers
 @dataclass(frozen=True)
 class Box:
-    layer: str  # the kit's layer name, e.g. Metal2.drawing
+    layer: str
     left: int
     bottom: int
     right: int
@@ -43,23 +37,21 @@ class Box:
 
 @dataclass(frozen=True)
 class Unit:
-    """One device instance: a kit PCell at (x, y), its terminals' nets in the model's pin order."""
-
     name: str
-    role: str  # Q1, Q2 or dummy
+    role: str
     model: str
-    params: tuple  # ((name, value), ...) for the PCell and the netlist
+    params: tuple
     col: int
     row: int
     x: int
     y: int
-    nets: tuple  # (c, b, e, bn) for an npn13G2
+    nets: tuple  # in the model's pin order
 
 
 @dataclass(frozen=True)
 class Label:
     text: str
-    layer: str  # Metal1 or Metal2: the text goes on NAME.text, the pin on NAME.pin
+    layer: str
     box: Box
 
 
@@ -69,10 +61,10 @@ class Placement:
     kit: str
     ports: tuple
     units: list
-    ring: list  # the guard ring's boxes, Activ, pSD, Cont and Metal1
-    wires: list  # every other drawn box: straps, vias, rails, tracks, buses
+    ring: list
+    wires: list
     labels: list
-    marks: list = field(default_factory=list)  # (text, layer, x, y): device marks such as the kit's 'sub!'
+    marks: list = field(default_factory=list)
     design: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
 
@@ -81,7 +73,6 @@ class Placement:
 
 
 def read_design(path: str | Path, schema: dict) -> dict:
-    """A design input (TOML) checked against {key: type}: every key present, none unknown, types exact."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())

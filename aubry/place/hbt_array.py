@@ -1,19 +1,3 @@
-"""Placement of `hbt_array`: the 1:N npn13G2 common-centroid array (Aubry: architecture, section 1.2).
-
-Q1 is an m x m block of units in the centre of an s*m x s*m core, with N = s^2 - 1 (s = 3 for
-N = 8). The other N*k core units are Q2. Rings of dummy units and a substrate (ptap) guard ring
-surround the core. Q1 and Q2 are diode-connected (base tied to collector); every emitter and the
-substrate are VSS; a dummy has all its terminals on VSS.
-
-Wiring, from the kit's PCell pins (unit-local; the PCell puts the emitter at the origin):
-1. A Metal1 strap ties each unit's base bar to its collector bar, beside the emitter.
-2. A dummy has a Metal1 bridge from that strap to its emitter.
-3. A Q1 unit has a Via1-Metal2-Via2 stack from its collector bar to a Metal3 track left of its
-   centre; a Q2 unit has one to a track right of its centre.
-4. Metal2 rails run along each row over the emitters and reach the guard ring's Metal1 at both ends.
-5. Q1 tracks rise to a Metal2 bus above the ring, Q2 tracks fall to one below it.
-"""
-
 from __future__ import annotations
 
 import math
@@ -25,15 +9,15 @@ from . import Box, DesignError, Label, Placement, Unit, read_design
 SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": int, "dummy_rings": int,
           "pitch_um": float, "ring_width_um": float}
 
-NM = 1000  # nm in a um
+NM = 1000
 
 
 def nm(um: float) -> int:
     return int(round(um * NM))
 
 
+# The core is s*m units square, with N = s^2 - 1 (s = 3 for N = 8): Q1 is the centre m x m block.
 def check(design: dict, path="design") -> int:
-    """The core's side factor s (N = s^2 - 1). Raises DesignError for an input that can't be placed."""
     if design["device"] != "npn13G2":
         raise DesignError(f"{path}: device {design['device']!r}: hbt_array places npn13G2 units only")
     if design["nx"] != 1:
@@ -62,6 +46,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes("npn13G2", params).items()}
     active = _extent(shapes, "Activ.drawing")
     implant = _extent(shapes, "pSD.drawing")
+
+    # pitch against act.b and psd.b
     for axis, (low, high) in enumerate(((active[0], active[2]), (active[1], active[3]))):
         if pitch - (high - low) < rule("Act_b"):
             raise DesignError(f"{path}: pitch_um = {design['pitch_um']} leaves {(pitch - high + low) / NM:g} um of space between "
@@ -74,6 +60,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
         raise DesignError(f"{path}: ring_width_um = {design['ring_width_um']} can't hold a contact inside Activ (Cnt.a + 2 Cnt.c)")
 
     pins = _terminals(shapes)
+
+    # q1 centre block, q2 around it, dummies outside
     units = []
     counters = {"Q1": 0, "Q2": 0, "dummy": 0}
     low, high = rings + (core - m) // 2, rings + (core - m) // 2 + m
@@ -96,8 +84,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     return placement
 
 
+# halves round down
 def snap(value: int, grid: int) -> int:
-    """The nearest point of the kit's grid, halves rounded down."""
     return grid * math.floor(value / grid + 0.5 - 1e-9)
 
 
@@ -109,7 +97,7 @@ def _extent(shapes, layer):
 
 
 def _terminals(shapes):
-    """The PCell's collector and base bars (Metal1 pins, upper and lower), emitter Metal1 and Metal2."""
+    # base bar below the emitter, collector bar above
     bars = sorted(shapes.get("Metal1.pin", []), key=lambda box: box[1])
     if len(bars) != 2:
         raise kits.KitError(f"the kit's npn13G2 has {len(bars)} Metal1 pins, not the base and collector bars")
@@ -152,10 +140,15 @@ def _wire_units(placement, pins, rule):
     for unit in placement.units:
         dx, dy = unit.x, unit.y
         net = unit.nets[0]
+
+        # base-collector strap
         placement.wires.append(Box("Metal1.drawing", strap_left, base[1], strap_right, collector[3], net).moved(dx, dy))
         if unit.role == "dummy":
+            # strap to emitter
             placement.wires.append(Box("Metal1.drawing", e1[2] - 50, -150, strap_left + 50, 150, "VSS").moved(dx, dy))
             continue
+
+        # collector up to its metal3 track
         x = -track if unit.role == "Q1" else track
         placement.wires += [
             _via("Via1.drawing", x, y1, via1, net).moved(dx, dy),
@@ -167,7 +160,7 @@ def _wire_units(placement, pins, rule):
 
 
 def _ring(placement, active, pitch, side, width, rule):
-    """A closed ptap ring at Act.b from the outermost units' Activ: Activ, pSD, a row of contacts, Metal1."""
+    # ptap ring at act.b from the outer units
     gap = rule("Act_b")
     left = active[0] - gap
     bottom = active[1] - gap
@@ -185,6 +178,8 @@ def _ring(placement, active, pitch, side, width, rule):
         placement.ring += [Box(layer, o[0], o[1], o[2], i[1], "VSS"), Box(layer, o[0], i[3], o[2], o[3], "VSS"),
                            Box(layer, o[0], i[1], i[0], i[3], "VSS"), Box(layer, i[2], i[1], o[2], i[3], "VSS")]
     placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
+
+    # contacts
     size, space = rule("Cnt_a"), rule("Cnt_b") + 40
     mid = width // 2
 
@@ -194,10 +189,10 @@ def _ring(placement, active, pitch, side, width, rule):
         first = snap(start + (stop - start - used) // 2, rule("grid"))
         return [first + n * (size + space) for n in range(count)]
 
-    for x in row(outer[0], outer[2]):  # bottom and top sides, corners included
+    for x in row(outer[0], outer[2]):  # bottom and top, with the corners
         for y in (outer[1] + mid, inner[3] + mid):
             placement.ring.append(Box("Cont.drawing", x, y - size // 2, x + size, y - size // 2 + size, "VSS"))
-    for y in row(inner[1] + rule("Cnt_b"), inner[3] - rule("Cnt_b")):  # left and right sides, between the corners
+    for y in row(inner[1] + rule("Cnt_b"), inner[3] - rule("Cnt_b")):  # left and right
         for x in (outer[0] + mid, inner[2] + mid):
             placement.ring.append(Box("Cont.drawing", x - size // 2, y, x - size // 2 + size, y + size, "VSS"))
 
@@ -206,7 +201,9 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
     e2 = pins["emitter2"]
     ring = placement.design["_ring"]
     inner, outer, width = ring["inner"], ring["outer"], ring["width"]
-    half = min(500, (e2[3] - e2[1]) // 2)  # a 1.0 um rail inside the emitter's Metal2
+
+    # emitter rails, metal2 to the ring
+    half = min(500, (e2[3] - e2[1]) // 2)
     centre = snap((e2[1] + e2[3]) // 2, rule("grid"))
     via1 = rule("V1_a")
     for row in range(side):
@@ -215,6 +212,8 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
         for x in (outer[0] + width // 2, inner[2] + width // 2):
             for dy in (-(via1 + rule("V1_b")) // 2, (via1 + rule("V1_b")) // 2):
                 placement.wires.append(_via("Via1.drawing", x, y + dy, via1, "VSS"))
+
+    # q1 and q2 tracks and buses
     track, y2 = placement.design["_track"], placement.design["_via2_y"]
     tw = 300
     bus_w, bus_gap = 1000, rule("Mn_e") + 260
@@ -246,7 +245,6 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
 
 
 def read(path: str | Path = "designs/hbt_array.toml") -> dict:
-    """The design input, checked: a bad one raises DesignError before anything is placed or written."""
     design = read_design(path, SCHEMA)
     check(design, path)
     return design
