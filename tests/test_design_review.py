@@ -36,7 +36,10 @@ def test_each_severity_is_defined(tree):
 
 def test_named_tests_and_paths_exist():
     text = REVIEW.read_text()
-    for path, name in re.findall(r"``(tests/[\w/]+\.py)::(\w+)``", text):
+    tests = re.findall(r"``(tests/[\w/]+\.py)::(\w+)``", text)
+    paths = re.findall(r"``([\w./-]+/[\w./-]*)``", text)
+    assert len(tests) >= 3 and len(paths) >= 3
+    for path, name in tests:
         assert re.search(rf"^def {name}\(", (ROOT / path).read_text(), re.M), f"{path}::{name}"
-    for path in re.findall(r"``([\w./-]+/[\w./-]*)``", text):
+    for path in paths:
         assert (ROOT / path).exists(), path
