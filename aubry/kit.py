@@ -12,7 +12,7 @@ KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
                        "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
                        "python": ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"],
                        "technology": "sg13g2", "pcells": "SG13_dev", "pcell_module": "sg13g2_pycell_lib",
-                       "models": "libs.tech/ngspice/models"}}
+                       "models": "libs.tech/ngspice/models", "osdi": "libs.tech/ngspice/osdi"}}
 
 
 class KitError(RuntimeError):
