@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := hbt_array
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout netlist klvs signoff test clean
+.PHONY: all setup layout netlist klvs characterise characterise-short signoff test clean
 
 all: setup layout
 
@@ -28,6 +28,13 @@ netlist: layout
 # kit's run_lvs.py, deep mode
 klvs: layout
 	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
+
+# full run: every corner and temperature, cached in build/devices, summary in designs/kit_facts.toml
+characterise: setup
+	$(PYTHON) -m aubry characterise
+
+characterise-short: setup
+	$(PYTHON) -m aubry characterise --short
 
 signoff: layout
 	signoff run signoff/bandgap.toml

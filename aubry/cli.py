@@ -53,6 +53,28 @@ def _dveb(args) -> int:
     return 0
 
 
+def _characterise(args) -> int:
+    from . import devices
+    plan = devices.SHORT if args.short else devices.FULL
+    out = args.out or ("build/devices-short" if args.short else "build/devices")
+    path = args.facts or (f"{out}/kit_facts.toml" if args.short else "designs/kit_facts.toml")
+    start = time.perf_counter()
+    facts, _, jobs = devices.characterise(kits.load(args.kit), plan, out, args.workers)
+    command = "python -m aubry characterise" + (" --short" if args.short else "")
+    devices.write_facts(facts, path, command)
+    for corner in plan.corners:
+        hbt = facts["hbt"][corner]
+        print(f"{corner}: dveb slope {hbt['dveb_slope_uv_per_k']} uV/K, {hbt['dveb_slope_err_pct']} % above k/q ln 8; VEB1(27 C) {hbt['veb1_27c_v']} V")
+    spread = facts["hbt"]["mismatch"]
+    print(f"hbt: sigma(VEB) {spread['sigma_veb_mv']} mV for {spread['parallel']} in parallel, {spread['samples']} samples")
+    for kind in ("nmos", "pmos"):
+        match = facts["mismatch"][kind]
+        print(f"{kind}: AVT {match['avt_mv_um']} mV um, Abeta {match['abeta_pct_um']} % um")
+    count = sum(len(group) for group in jobs.values())
+    print(f"characterise: {count} ngspice jobs in {out}, facts in {path}, {time.perf_counter() - start:.1f} s")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="aubry")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,9 +93,15 @@ def main(argv=None) -> int:
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
+    character = commands.add_parser("characterise", help="ngspice characterisation of the kit's devices")
+    character.add_argument("--short", action="store_true")
+    character.add_argument("--out")
+    character.add_argument("--facts")
+    character.add_argument("--workers", type=int)
+    character.add_argument("--kit", default="ihp-sg13g2")
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "characterise": _characterise}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

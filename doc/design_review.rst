@@ -31,8 +31,14 @@ cost
      - spec
      - k = 16 by default (HBT share 0.58 %), σ(VOS) at most 0.5 mV, and a design target of 0.75 %.
      - ``designs/hbt_array.toml`` draws m = 4 (k = 16), held by
-       ``tests/test_place.py::test_default_is_the_architectures_array``. Not covered yet: the HBT
-       Monte Carlo (step 2), the σ budget of the sizing (step 3) and the sigma_vref row (step 10).
+       ``tests/test_place.py::test_default_is_the_architectures_array``. The HBT Monte Carlo of
+       ``make characterise`` (``benches/devices/hbt_mismatch.sp``, 400 samples): σ(VEB) 2.68 mV for one
+       unit and 0.92 mV for 8 in parallel, checked by
+       ``tests/test_devices_hbt.py::test_hbt_spread_against_the_hand_calculation`` and
+       ``tests/test_devices_facts.py::test_hbt_spread_of_eight_units_is_one_over_root_eight``; σ(ΔVGS)
+       of MOS pairs from AVT and Abeta by
+       ``tests/test_devices_pelgrom.py::test_direct_pairs_in_saturation_agree_with_the_fit``. Not
+       covered yet: the σ budget of the sizing (step 3) and the sigma_vref row (step 10).
    * - R2
      - Whole rppd units quantise B. At k = 9 (B0 = 22.8) with R1 as two parallel units only B = 22 or
        24 exist, which give 48.5 and 74.8 ppm/°C with an ideal loop.
@@ -61,15 +67,21 @@ cost
        VBS = 0 and 4.49 µA at −0.08 V, so the predicted output resistance misses by 10 %.
      - spec
      - sg13_lv tables over VSB from 0 to 0.3 V.
-     - Not covered yet: the tables (step 2) and the inner-node check of the distributor (step 13).
+     - The tables of ``make characterise`` (``benches/devices/mos_table.sp``, VSB 0 to 0.3 V by 50 mV).
+       A 40/1.25 µm nmos at VGS = 0.2 V and VDS = 0.5 V keeps 0.780 of its current at VSB = 80 mV in the
+       table and in a direct operating point:
+       ``tests/test_devices_tables.py::test_vsb_of_80_mv_against_a_40_by_1_25_device``. Not covered
+       yet: the inner-node check of the distributor (step 13).
    * - R6
      - The plan's design point was for k = 1. At k = 9 VEB1 falls by 58 mV, B0 = 22.7, and with M = 9
        VREF is 0.566 V.
      - spec
      - The design point restated at k = 16 (B0 ≈ 23.75, M ≈ 10.75, VREF ≈ 0.601 V).
-     - VEB1(27 °C) = 0.61 V at 0.125 µA a Q1 unit:
-       ``tests/test_dveb_deck.py::test_veb1_at_27c``. Not covered yet: B0 and M from the sizing
-       (step 3).
+     - VEB1(27 °C) = 0.61 V at 0.125 µA a Q1 unit, on the drawn array:
+       ``tests/test_dveb_deck.py::test_veb1_at_27c``; and from the unit table of ``make characterise``
+       (0.6103 V at tt, 0.6042 V at ff, 0.6182 V at ss):
+       ``tests/test_devices_hbt.py::test_veb1_at_the_design_point``. Not covered yet: B0 and M from
+       the sizing (step 3).
    * - R7
      - A single NMOS-input stage cannot pull the PMOS mirror gates low enough. At ss (hbt wcs) and
        −40 °C its output stays above about 0.53 V, while the gate must reach 0.495 V at 1.2 V and
@@ -106,8 +118,10 @@ cost
      - cost
      - Three attempt records in ``doc/out-of-reach/``; then out_of_reach is added to the locked row.
        The 5 % limit stays.
-     - Attempt 1 of 3: ``doc/out-of-reach/dveb_slope-1.md``, with the signoff item
-       bandgap:spec:dveb_slope. Not covered yet: attempts 2 and 3 (steps 2 and 11).
+     - Attempts 1 and 2 of 3: ``doc/out-of-reach/dveb_slope-1.md`` and
+       ``doc/out-of-reach/dveb_slope-2.md`` (branch current 0.5 to 8 µA and k = 1 to 25 in
+       ``make characterise``, none below 8.0 %), with the signoff item bandgap:spec:dveb_slope. Not
+       covered yet: attempt 3 (step 11).
    * - R12
      - Magic gives no wire resistance in cells without MOS or on npn wiring, so the extracted netlist
        looks better than the drawing.
