@@ -26,7 +26,7 @@ wrdata direct.txt {vectors}
 
 # synthetic data
 def known(vgs, vds, vsb, length, temp=27.0):
-    ut = tables.BOLTZMANN * (temp + 273.15)
+    ut = 8.617333262e-5 * (temp + 273.15)
     current = 1e-7 * length ** -0.5 * np.exp(vgs / 0.05 - vsb / 0.2 + 0.3 * vds + 0.4 * vgs * vds) * -np.expm1(-vds / ut)
     gds = 2e-6 * np.exp(3 * vgs - 2 * vds + vsb)
     gm = (20 - 10 * vgs + 2 * vds * vsb) * current
