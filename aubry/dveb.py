@@ -56,15 +56,23 @@ def read_table(text: str, source="table") -> tuple[list, list]:
             raise TableError(f"{source}, line {number}: not two finite numbers: {line.strip()[:60]!r}")
         temps.append(values[0])
         volts.append(values[1])
+    check_sweep(temps, volts, source)
+    return temps, volts
+
+
+def check_sweep(temps, volts, source="table") -> None:
+    if len(temps) != len(volts):
+        raise TableError(f"{source}: temperatures and values differ in number")
     if len(temps) < MIN_POINTS:
         raise TableError(f"{source}: {len(temps)} points, fewer than {MIN_POINTS}")
+    if not all(math.isfinite(v) for v in list(temps) + list(volts)):
+        raise TableError(f"{source}: a value is not finite")
     if len(set(temps)) != len(temps):
         raise TableError(f"{source}: a temperature stands twice")
     if min(temps) > T_LOW + 1e-6 or max(temps) < T_HIGH - 1e-6:
         raise TableError(f"{source}: the sweep spans {min(temps):g}...{max(temps):g} C, not {T_LOW:g}...{T_HIGH:g} C")
     if any(v <= 0 for v in volts):
         raise TableError(f"{source}: a dVEB of zero or less: Q1 and Q2 are swapped or not biased")
-    return temps, volts
 
 
 def slope(temps, volts, ratio: float = 8.0) -> Slope:

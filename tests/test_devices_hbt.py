@@ -155,6 +155,13 @@ def test_unit_fit_equals_the_array_bench(short, tmp_path):
     assert hbt.dveb_fits(data["veb-tt"])[(16, 2e-6)].slope == pytest.approx(array.slope, rel=1e-3)
 
 
+def test_facts_refuse_a_missing_result(short, kit):
+    data, jobs = short
+    for job in jobs:
+        with pytest.raises(DeviceError, match=f"no result for {job.name}"):
+            hbt.facts({name: value for name, value in data.items() if name != job.name}, jobs, kit, spice.SHORT)
+
+
 def test_veb1_at_the_design_point(short):
     data, _ = short
     assert hbt.veb_table(data["veb-tt"])(27.0, 0.125e-6) == pytest.approx(0.61, abs=0.01)

@@ -112,18 +112,10 @@ def thermal_voltage(temp: float) -> float:
 
 def fit_dveb(temps, dvebs, ratio: float = RATIO) -> DvebFit:
     temps, dvebs = [float(t) for t in temps], [float(v) for v in dvebs]
-    if len(temps) != len(dvebs):
-        raise DeviceError("dVEB fit: temperatures and values differ in number")
-    if len(temps) < slopes.MIN_POINTS:
-        raise DeviceError(f"dVEB fit: {len(temps)} points, fewer than {slopes.MIN_POINTS}")
-    if not all(math.isfinite(v) for v in temps + dvebs):
-        raise DeviceError("dVEB fit: a value is not finite")
-    if len(set(temps)) != len(temps):
-        raise DeviceError("dVEB fit: a temperature stands twice")
-    if min(temps) > slopes.T_LOW + 1e-6 or max(temps) < slopes.T_HIGH - 1e-6:
-        raise DeviceError(f"dVEB fit: the sweep spans {min(temps):g}...{max(temps):g} C, not {slopes.T_LOW:g}...{slopes.T_HIGH:g} C")
-    if any(v <= 0 for v in dvebs):
-        raise DeviceError("dVEB fit: a dVEB of zero or less: Q1 and Q2 are swapped or not biased")
+    try:
+        slopes.check_sweep(temps, dvebs, "dVEB fit")
+    except slopes.TableError as error:
+        raise DeviceError(str(error)) from None
     ideal = slopes.ideal_slope(ratio)
     ideality = [v / (thermal_voltage(t) * math.log(ratio)) for t, v in zip(temps, dvebs)]
     offset = slopes.least_squares_slope([t - T_NOMINAL for t in temps], ideality)
@@ -213,6 +205,8 @@ def facts(data: dict, jobs, kit, plan) -> dict:
     nf, tnf = model_ideality(kit)
     result = {"model_nf": nf, "model_tnf_per_k": tnf, "model_area_sigma": model_area_sigma(kit)}
     for job in jobs:
+        if job.name not in data:
+            raise DeviceError(f"no result for {job.name}")
         if job.name.startswith("veb-"):
             corner = job.meta["corner"]
             table, fits = veb_table(data[job.name]), dveb_fits(data[job.name])

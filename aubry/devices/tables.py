@@ -288,7 +288,7 @@ def facts(data, jobs, kit, plan) -> dict:
             result["gate"][kind] = {}
             for job in gates:
                 if job.meta["kind"] == kind:
-                    table = load_gate(data, jobs, kind, job.meta["temp"], job.meta["corner"])
+                    table = GateTable(job, _data(data, job))
                     result["gate"][kind][label(table.temp)] = {
                         "fraction_10x10_vgs600mv": _round(table.fraction(0.6, 10.0, 10.0), 3),
                         "ig_na_10x10_vgs600mv": _round(table.current(0.6, 10.0, 10.0) * 1e9, 3)}
