@@ -9,7 +9,7 @@ from pathlib import Path
 from . import spice
 from .spice import FULL, SHORT, DeviceError, Plan
 
-SECTIONS = {"hbt": "hbt", "pelgrom": "mismatch", "tables": "mos"}
+SECTIONS = {"hbt": "hbt", "pelgrom": "mismatch", "tables": "mos", "res": "res", "noise": "noise"}
 
 
 def _modules():
@@ -47,6 +47,12 @@ def write_facts(facts: dict, path, command: str) -> None:
     _table(facts, [], lines)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def toml(table: dict) -> str:
+    lines = []
+    _table(table, [], lines)
+    return "\n".join(lines) + "\n"
 
 
 def _table(table: dict, prefix: list, lines: list) -> None:

@@ -17,9 +17,9 @@ TIMEOUT = 1800
 # A singular-matrix or gmin-stepping warning that ngspice recovers from is no failure; an aborted sweep
 # leaves rows missing, which read_wrdata refuses.
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
-CORNERS = {"tt": {"mos": "mos_tt", "hbt": "hbt_typ"},
-           "ff": {"mos": "mos_ff", "hbt": "hbt_bcs"},
-           "ss": {"mos": "mos_ss", "hbt": "hbt_wcs"}}
+CORNERS = {"tt": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ"},
+           "ff": {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs"},
+           "ss": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs"}}
 
 
 class DeviceError(ValueError):

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+import bisect
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -116,6 +118,14 @@ def _axis(values, x, name: str, unit: str):
     return index, fraction
 
 
+def _step(values: list, x: float, name: str, unit: str) -> tuple[int, float]:
+    if not values[0] - SLACK <= x <= values[-1] + SLACK:
+        raise DeviceError(f"{name} = {x:g} {unit} is outside the table's {values[0]:g} to {values[-1]:g} {unit}")
+    index = min(max(bisect.bisect_right(values, x) - 1, 0), len(values) - 2)
+    fraction = min(max((x - values[index]) / (values[index + 1] - values[index]), 0.0), 1.0)
+    return index, fraction
+
+
 def _on_grid(values, x, name: str) -> int:
     matches = np.flatnonzero(np.isclose(values, float(x), rtol=1e-9, atol=1e-12))
     if len(matches) != 1:
@@ -165,6 +175,9 @@ class Table:
         scale = -np.expm1(-self.vds / self.ut)[None, None, :, None]
         self._values = np.stack([np.log(current / scale / self.width), np.log(gds / self.width),
                                  gm / current, gmb / current, vth], axis=-1)
+        self._axes = {"VSB": [float(v) for v in self.vsb], "VDS": [float(v) for v in self.vds],
+                      "VGS": [float(v) for v in self.vgs]}
+        self._lengths = {}
 
     def _interpolate(self, vgs, vds, vsb, l):
         table = self._values[_on_grid(self.lengths, l, "L")]
@@ -181,12 +194,34 @@ class Table:
         current = np.exp(found[..., 0]) * -np.expm1(-np.asarray(vds, dtype=float) / self.ut)
         return current, found
 
+    def _scalar(self, vgs, vds, vsb, l):
+        # one point, without numpy's broadcasting, which costs more than the arithmetic
+        table = self._lengths.get(float(l))
+        if table is None:
+            table = self._values[_on_grid(self.lengths, l, "L")]
+            self._lengths[float(l)] = table
+        found = 0.0
+        (i, a), (j, b), (k, c) = (_step(self._axes[name], value, name, "V")
+                                  for name, value in (("VSB", vsb), ("VDS", vds), ("VGS", vgs)))
+        for p, wp in ((0, 1 - a), (1, a)):
+            for q, wq in ((0, 1 - b), (1, b)):
+                for r, wr in ((0, 1 - c), (1, c)):
+                    weight = wp * wq * wr
+                    if weight:
+                        found = found + weight * table[i + p, j + q, k + r]
+        return math.exp(found[0]) * -math.expm1(-vds / self.ut), found
+
+    def _point(self, vgs, vds, vsb, l):
+        if all(np.ndim(value) == 0 for value in (vgs, vds, vsb)) and all(map(math.isfinite, (vgs, vds, vsb))):
+            return self._scalar(float(vgs), float(vds), float(vsb), l)
+        return self._interpolate(vgs, vds, vsb, l)
+
     def lookup(self, vgs, vds, vsb, l):
-        current, found = self._interpolate(vgs, vds, vsb, l)
+        current, found = self._point(vgs, vds, vsb, l)
         return _plain(current), _plain(found[..., 2] * current), _plain(np.exp(found[..., 1]))
 
     def body(self, vgs, vds, vsb, l):
-        current, found = self._interpolate(vgs, vds, vsb, l)
+        current, found = self._point(vgs, vds, vsb, l)
         return _plain(found[..., 3] * current), _plain(found[..., 4])
 
 
