@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := hbt_array
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout netlist klvs characterise characterise-short signoff test clean
+.PHONY: all setup layout netlist klvs characterise characterise-short size signoff test clean
 
 all: setup layout
 
@@ -35,6 +35,10 @@ characterise: setup
 
 characterise-short: setup
 	$(PYTHON) -m aubry characterise --short
+
+# runs the device decks first where build/devices lacks them
+size: setup
+	$(PYTHON) -m aubry size
 
 signoff: layout
 	signoff run signoff/bandgap.toml

@@ -70,8 +70,41 @@ def _characterise(args) -> int:
     for kind in ("nmos", "pmos"):
         match = facts["mismatch"][kind]
         print(f"{kind}: AVT {match['avt_mv_um']} mV um, Abeta {match['abeta_pct_um']} % um")
+    for corner in plan.corners:
+        unit = facts["res"][corner]
+        print(f"rppd {corner}: 1 x 20 um unit {unit['unit_27c_ohm']} ohm at 27 C, {unit['unit_tc_27c_ppm_per_k']} ppm/K")
+    print(f"rppd: A_R {facts['res']['mismatch']['a_r_pct_um']} % um")
+    for kind in ("nmos", "pmos"):
+        found = facts["noise"][kind].get("27c")
+        if found:
+            print(f"{kind} noise, 27 C: Kf {found['kf_v2_um2']} V2 um2, gamma {found['gamma']}, "
+                  f"10/10 um at 1 uA {found['integrated_uv']} uV over 10 Hz to 100 kHz")
     count = sum(len(group) for group in jobs.values())
     print(f"characterise: {count} ngspice jobs in {out}, facts in {path}, {time.perf_counter() - start:.1f} s")
+    return 0
+
+
+def _size(args) -> int:
+    from . import devices, size
+    from .size import inputs, record
+    start = time.perf_counter()
+    design = size.read(args.design)
+    kit = kits.load(design.kit)
+    _, data, jobs = devices.characterise(kit, devices.FULL, args.devices, args.workers)
+    loaded = time.perf_counter()
+    result = size.size(design, inputs.load(data, jobs, design))
+    sized = args.sized or str(args.design).replace(".toml", ".sized.toml")
+    record.write(result, sized, args.doc, "python -m aubry size")
+    found = record.record(result)
+    core, res, sigma, noise = found["core"], found["resistors"], found["sigma"], found["noise"]
+    print(f"size: T0 {core['t0_c']} C, B0 {core['b0']}, M0 {core['m0']}, VREF {res['vref_units_v']} V")
+    print(f"size: R1 {res['p']} strings of {res['n1']} units, R2 = R3 {res['n2']} units ({res['r2_shared']} shared), "
+          f"R4 {res['n4']}; B {res['b']}, M {res['m']}; box TC {res['tc_units_ppm']} ppm/C at tt")
+    print(f"size: sigma(VREF)/VREF {sigma['total_pct']} %, noise {noise['sum_uv']} uV at {noise['temp_c']:g} C, "
+          f"supply {found['current']['nominal_ua']} uA at 27 C, tt")
+    for flag in found["flags"]["text"]:
+        print(f"size: flag: {flag}")
+    print(f"size: {sized} and {args.doc}; device data in {loaded - start:.1f} s, sized in {time.perf_counter() - loaded:.1f} s")
     return 0
 
 
@@ -99,9 +132,15 @@ def main(argv=None) -> int:
     character.add_argument("--facts")
     character.add_argument("--workers", type=int)
     character.add_argument("--kit", default="ihp-sg13g2")
+    sizing = commands.add_parser("size", help="size the reference from its design and the device runs")
+    sizing.add_argument("--design", default="designs/bandgap.toml")
+    sizing.add_argument("--sized")
+    sizing.add_argument("--doc", default="doc/sizing.md")
+    sizing.add_argument("--devices", default="build/devices")
+    sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "characterise": _characterise}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "characterise": _characterise, "size": _size}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25). Each
-finding R1 to R13 is a row below, with the case that fails, its severity, the fix taken into the plan,
-and the test or run that covers it now. A test is named by its path and test name, a run by its make
+The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25), whose
+findings are R1 to R13. Findings R14 to R16 came out of the sizing of 2026-12-25 (``make size``). Each is
+a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
+now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
 
@@ -37,15 +38,25 @@ cost
        ``tests/test_devices_hbt.py::test_hbt_spread_against_the_hand_calculation`` and
        ``tests/test_devices_facts.py::test_hbt_spread_of_eight_units_is_one_over_root_eight``; σ(ΔVGS)
        of MOS pairs from AVT and Abeta by
-       ``tests/test_devices_pelgrom.py::test_direct_pairs_in_saturation_agree_with_the_fit``. Not
-       covered yet: the σ budget of the sizing (step 3) and the sigma_vref row (step 10).
+       ``tests/test_devices_pelgrom.py::test_direct_pairs_in_saturation_agree_with_the_fit``. The σ budget
+       of ``make size`` (``designs/bandgap.sized.toml``, [sigma]): HBT 0.622 %, offset 0.372 %, mirrors
+       0.156 %, rppd 0.038 %, total 0.742 % against 0.75 %, held by
+       ``tests/test_size_kit.py::test_the_record_holds_its_bounds`` and
+       ``tests/test_size_kit.py::test_the_sigma_budget_adds_up``. Not covered yet: the budget against a
+       40-seed Monte Carlo of the HBTs alone and the sigma_vref row (step 10).
    * - R2
      - Whole rppd units quantise B. At k = 9 (B0 = 22.8) with R1 as two parallel units only B = 22 or
        24 exist, which give 48.5 and 74.8 ppm/°C with an ideal loop.
      - spec
      - R1 as p parallel strings of n1 series units under one strap; the sizing searches
        (n1, p, n2, n4) for \|B − B0\| ≤ 0.15 and prints the TC cost of the rounding.
-     - Not covered yet: the unit search (step 3) and ``res_array`` (step 5).
+     - The unit search of ``make size``: at k = 16 and 2.5 µA, R1 is 3 strings of 4 units and R2 = R3
+       31 units (5 shared), B = 23.25 against B0 = 23.239, and the rounding moves the core's box TC at tt
+       from 7.09 to 6.75 ppm/°C (``designs/bandgap.sized.toml``, [resistors]). Held by
+       ``tests/test_size_units.py::test_the_search_meets_the_bound_and_sets_r1``,
+       ``tests/test_size_units.py::test_too_few_units_allowed_fails_with_a_clear_message`` and
+       ``tests/test_size_units.py::test_b_just_past_the_bound_fails``. Not covered yet: ``res_array``
+       (step 5).
    * - R3
      - The start-up figure passes a reference that never started. Without the start-up device at ss,
        −40 °C, VREF stays near 0 V or in the false state (V(A) ≈ 0.35 V) and is settled within 20 µs.
@@ -60,7 +71,11 @@ cost
      - spec
      - A budget at 125 °C by source (core 40, amplifier 45, mirrors 30, sum 70 µV) and a loop
        unity-gain frequency of 8 to 15 kHz.
-     - Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
+     - The noise estimate of ``make size`` at 125 °C with 2.5 µA branches: core 26.7, amplifier 44.9,
+       mirrors 40.0, sum 65.8 µV (``designs/bandgap.sized.toml``, [noise]); the mirrors stay over their
+       30 µV target and are flagged. The input pair's area and gm/ID are chosen against the amplifier's
+       share, with ``tests/test_devices_noise.py::test_integrated_noise_against_a_trapezoid`` under the
+       fit. Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
        extraction (step 8).
    * - R5
      - The distributor's device tables have no VSB axis. An sg13_lv nmos of 40/1.25 µm gives 5.75 µA at
@@ -80,8 +95,10 @@ cost
      - VEB1(27 °C) = 0.61 V at 0.125 µA a Q1 unit, on the drawn array:
        ``tests/test_dveb_deck.py::test_veb1_at_27c``; and from the unit table of ``make characterise``
        (0.6103 V at tt, 0.6042 V at ff, 0.6182 V at ss):
-       ``tests/test_devices_hbt.py::test_veb1_at_the_design_point``. Not covered yet: B0 and M from
-       the sizing (step 3).
+       ``tests/test_devices_hbt.py::test_veb1_at_the_design_point``. The sizing reproduces the point
+       (B0 23.6, M 10.69, VREF 0.6007 V at a null temperature of 33 °C and 2 µA):
+       ``tests/test_size_kit.py::test_the_architectures_design_point_at_k_16``; its own pick balances
+       the ends of the range at 25.7 °C instead, ``tests/test_size_kit.py::test_the_balanced_pick_near_the_architectures_point``.
    * - R7
      - A single NMOS-input stage cannot pull the PMOS mirror gates low enough. At ss (hbt wcs) and
        −40 °C its output stays above about 0.53 V, while the gate must reach 0.495 V at 1.2 V and
@@ -89,7 +106,12 @@ cost
      - spec
      - A headroom line VDD − VSG,max − Vout,min ≥ 50 mV at 1.08 and 1.2 V; a two-stage amplifier whose
        second stage is an NMOS common source.
-     - Not covered yet: the headroom row of the op bench at ss, −40 °C and 1.08 V (step 4).
+     - The headroom lines of ``make size`` at tt, ff, ss, −40, 27, 125 °C and 1.08, 1.2 V: gate drive
+       82 mV (ss, 125 °C, 1.08 V), mirror 136 mV, tail 199 mV, against 50 mV, held by
+       ``tests/test_size_kit.py::test_the_record_holds_its_bounds`` and
+       ``tests/test_size_mos.py::test_a_headroom_margin_just_short_fails``. The second stage is taken as a
+       pmos common source with the nmos pull-down as its load (row R15). Not covered yet: the headroom row
+       of the op bench (step 4).
    * - R8
      - Two steps of the order of work held the router, DRC and LVS, eight benches at nine points,
        40 samples and four faults, far over three hours.
@@ -137,3 +159,33 @@ cost
      - ``tests/faults/ring_spacing.patch``, the [[fault]] of ``signoff/bandgap.toml``, caught by the
        signoff item drc:hbt_array/Act.b (bandgap:faults:ring_spacing); and
        ``tests/test_faults.py::test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge``.
+   * - R14
+     - The closed-form offset gain B/(B/M + 3) understates the offset's reach. An offset moves the PTAT
+       current and so VEB1 (by rd/R1 = 1/ln N of the offset); the solved core at k = 16 and 2.5 µA gives
+       5.48 against 4.59. A budget on the closed forms admits the plan's 0.5 mV of offset within 0.75 %,
+       and the solved gains then give 0.78 %.
+     - spec
+     - The sizing solves the core for each gain and budgets σ(VREF) with the solved gains; the input
+       pair gets what the HBTs, mirrors and resistors leave (0.436 mV).
+     - ``tests/test_size_core.py::test_offset_gain_against_a_hand_linearisation`` (a hand linearisation of
+       the core, within 0.2 %) and the ngspice run of the ideal core in ``tests/test_size_spice.py``.
+   * - R15
+     - An nmos common-source second stage cannot take the first stage's output. The nmos pair's mirror
+       load leaves its output about VSG below VDD, so an nmos gate there needs a level shift, and its
+       pull-up must be a current source that does not follow the loop, or the stage has no gain.
+     - spec
+     - The second stage is a pmos common source (gate at the first stage's output, at the load's
+       current density, so no systematic offset) with an nmos pull-down biased with the tail, which
+       pulls the mirror gates down to its knee. The bias copy that feeds the tail and the pull-down
+       comes from the mirror gates, which makes an inner positive path as strong as the pmos's gm.
+     - The gate-drive line of ``make size`` (row R7). Not covered yet: the loop bench with the inner
+       path (step 4, second half).
+   * - R16
+     - The mirrors' noise stays over its 30 µV target at 125 °C. Their gm/ID is at its least at
+       L = 10 µm, the longest length the tables hold, and a wider atom raises gm/ID faster than it adds
+       area: 40.0 µV with 1.5/10 µm atoms at 2.5 µA.
+     - cost
+     - None in the sizing: the sum (65.8 µV) meets its 70 µV target and the flag is printed. Branch
+       current (2.5 µA in place of 2 µA) took the sum below 70 µV.
+     - The flag of ``make size`` (``designs/bandgap.sized.toml``, [flags]). Not covered yet: the noise
+       bench (step 4, second half).

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -25,3 +26,23 @@ def kit():
 def placement(kit):
     from aubry.place import hbt_array
     return hbt_array.load(ROOT / "designs/hbt_array.toml", kit)
+
+
+class FakeKit:
+    name = "nokit"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def path(self, key):
+        return self.folder
+
+
+def plain(value):
+    if isinstance(value, dict):
+        return all(isinstance(key, str) and plain(item) for key, item in value.items())
+    if isinstance(value, list):
+        return all(plain(item) for item in value)
+    if isinstance(value, float):
+        return math.isfinite(value)
+    return isinstance(value, (str, int))

@@ -8,7 +8,7 @@ import pytest
 from aubry import dveb
 from aubry.devices import hbt, spice
 from aubry.devices.spice import DeviceError
-from conftest import ROOT
+from conftest import ROOT, FakeKit
 
 TEMPS = [-40.0 + 5.0 * i for i in range(34)]
 
@@ -94,16 +94,6 @@ def test_short_or_broken_spread_is_refused(values):
 def test_spreads_refuse_a_wrong_sample_count():
     with pytest.raises(DeviceError, match="samples"):
         hbt.spreads(np.zeros((1, 1, 1 + 4 * 30)), 31)
-
-
-class FakeKit:
-    name = "nokit"
-
-    def __init__(self, folder):
-        self.folder = folder
-
-    def path(self, key):
-        return self.folder
 
 
 def test_model_card_is_read(kit):

@@ -7,6 +7,7 @@ import pytest
 from aubry import dveb
 from aubry.devices import noise, spice
 from aubry.devices.spice import DeviceError
+from conftest import plain
 
 KF, AF, GAMMA = 3.1e-10, 0.93, 0.71
 REFERENCE = noise.DEVICES.index((10.0, 10.0, 1e-6))
@@ -275,15 +276,6 @@ def test_the_fit_at_the_known_point(short, kind, kf, gamma):
 def test_facts_are_plain_values(kit, short):
     found, data = short
     facts = noise.facts(data, found, kit, spice.SHORT)
-
-    def plain(value):
-        if isinstance(value, dict):
-            return all(isinstance(key, str) and plain(item) for key, item in value.items())
-        if isinstance(value, list):
-            return all(plain(item) for item in value)
-        if isinstance(value, float):
-            return math.isfinite(value)
-        return isinstance(value, (str, int))
 
     assert plain(facts)
     for kind in noise.MODELS:

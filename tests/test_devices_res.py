@@ -7,6 +7,7 @@ import pytest
 from aubry import devices
 from aubry.devices import res, spice
 from aubry.devices.spice import DeviceError
+from conftest import FakeKit
 
 TEMPS = [-40.0 + 5.0 * i for i in range(34)]
 
@@ -131,16 +132,6 @@ def test_jobs_follow_the_plan(kit):
 
 
 # kit numbers
-class FakeKit:
-    name = "nokit"
-
-    def __init__(self, folder):
-        self.folder = folder
-
-    def path(self, key):
-        return self.folder
-
-
 def test_the_kits_numbers_are_read(kit):
     assert [res.kit_rsh(kit, section) for section in ("res_typ", "res_bcs", "res_wcs", "res_typ_mismatch")] == \
         [260.0, 234.0, 286.0, 260.0]

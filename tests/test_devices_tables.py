@@ -5,6 +5,7 @@ import pytest
 
 from aubry.devices import spice, tables
 from aubry.devices.spice import DeviceError, Job
+from conftest import plain
 
 GRID = tables.SHORT_GRID
 DIRECT = """direct: {model} devices each at its own bias, {corner}, {temp} C
@@ -311,15 +312,6 @@ def test_loaders_refuse_what_was_not_run(short):
 def test_facts_are_plain_values(kit, short):
     found, data = short
     facts = tables.facts(data, found, kit, spice.SHORT)
-
-    def plain(value):
-        if isinstance(value, dict):
-            return all(isinstance(key, str) and plain(item) for key, item in value.items())
-        if isinstance(value, list):
-            return all(plain(item) for item in value)
-        if isinstance(value, float):
-            return math.isfinite(value)
-        return isinstance(value, (str, int))
 
     assert plain(facts)
     assert facts["nmos"]["tt"]["27c"]["cascode_id_ratio"] == pytest.approx(0.78, abs=0.02)

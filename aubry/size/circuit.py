@@ -1,0 +1,313 @@
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+
+from . import core, mos, noise
+from .core import SizingError
+
+LENGTHS = (1.0, 1.25, 1.5, 2.0, 3.0, 5.0, 7.5, 10.0)
+NOISE_AREA = (4.0, 64.0)
+UNIT_ATOMS = (2, 4)
+PAIR_ATOMS = (1, 2, 4, 8)
+BIAS_LENGTH = 2.0
+SENSE_UNITS = (1, 2, 4, 8, 16)
+PULL_UP_STACK = (1, 2, 4, 8, 16)
+PULL_UP = (0.5, 10.0)
+SENSE_SHARE = 0.5
+OFF_VGS = 0.1
+KICK_WIDTHS = (0.5, 1.0, 2.0, 4.0)
+KICK_SHARE = 0.5
+INVERTER = {"nmos": (0.5, 10.0), "pmos": (2.0, 1.0)}
+INVERTER_LEAK = 0.01
+TEMPS = (-40.0, 27.0, 125.0)
+GATE_TEMPS = (27.0, 125.0)
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    temp: float
+    vdd: float
+    point: core.Point
+
+    @property
+    def where(self) -> str:
+        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+
+
+@dataclass(frozen=True)
+class Atom:
+    kind: str
+    w: float
+    l: float
+    share: int
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+
+def conditions(inputs, network_for, design) -> list[Condition]:
+    found = []
+    for corner in design.corners:
+        network = network_for(corner)
+        for temp in TEMPS:
+            point = core.solve(inputs.hbt[corner], network, temp)
+            for vdd in design.vdd:
+                found.append(Condition(corner, temp, vdd, point))
+    return found
+
+
+def nominal(conds, temp: float = 27.0) -> Condition:
+    return next(c for c in conds if c.corner == "tt" and c.temp == temp)
+
+
+def gate_fraction(inputs, atom: Atom, conds, vds_free: bool = True) -> float:
+    found = []
+    for temp in GATE_TEMPS:
+        c = nominal(conds, temp)
+        current = c.point.current / atom.share
+        table = inputs.table(atom.kind, "tt", temp)
+        vgs = mos.diode(table, current, atom.w, atom.l).vgs if vds_free else mos.bias(table, current, atom.w, atom.l, 0.5).vgs
+        found.append(abs(inputs.gate(atom.kind, temp).current(vgs, atom.w, atom.l)) / current)
+    return max(found)
+
+
+# pmos atom: every pmos of the reference is a whole number of them, each at I/share
+def pmos_rows(inputs, atom: Atom, conds, gains, vref) -> dict:
+    gate, mirror = [], []
+    for c in conds:
+        table = inputs.table("pmos", c.corner, c.temp)
+        current = c.point.current / atom.share
+        # the loop sets the mirror gates where a unit carries the branch current with its drain at A
+        vsd = min(max(c.vdd - c.point.va, table.vds[0]), mos.TOP)
+        unit = mos.bias(table, current, atom.w, atom.l, vsd)
+        gate.append((c, unit))
+        mirror.append((c, c.vdd - c.point.va - mos.knee(table, unit.vgs, atom.w, atom.l)))
+    middle = next(b for c, b in gate if c.corner == "tt" and c.temp == 27.0)
+    single = mos.pair_sigma(inputs.pelgrom["pmos"], atom.w, atom.l, atom.share, middle.gm_id)[1] / math.sqrt(2)
+    sigma = math.sqrt(sum((g * single) ** 2 for g in gains["mirror"])) / vref
+    return {"gate": gate, "mirror": mirror, "sigma_pct": sigma * 100, "single_pct": single * 100, "nominal": middle}
+
+
+def mirror_noise(inputs, atom: Atom, conds, temp, design, hot) -> float:
+    current = nominal(conds, temp).point.current / atom.share
+    device = mos.diode(inputs.table("pmos", "tt", temp), current, atom.w, atom.l)
+    fit = inputs.flicker("pmos", temp)
+    f = noise.band(*design.noise["band_hz"])
+    # the atoms of a unit add their noise in current; a unit's relative current noise reaches VREF by its gain
+    per_unit = (fit.flicker(f, atom.w, atom.l) + fit.white(device.gm)) / atom.share * device.gm_id ** 2
+    bandwidth = design.noise["loop_hz"][1]
+    return noise.integrate(f, sum(per_unit * noise.transfer(f, closed, held, bandwidth) for closed, held in hot["mirror"]))
+
+
+def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dict:
+    met, closest = None, None
+    for share in UNIT_ATOMS:
+        for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
+            atom = Atom("pmos", w, l, share)
+            try:
+                rows = pmos_rows(inputs, atom, conds, gains, vref)
+                fraction = gate_fraction(inputs, atom, conds)
+                found_noise = mirror_noise(inputs, atom, conds, temp_noise, design, hot)
+            except (SizingError, ValueError):
+                continue
+            if rows["sigma_pct"] > design.matching["mirror_pct"] or fraction > design.gate_fraction:
+                continue
+            gate = gate_line(rows["gate"], knees)
+            if min(mos.least(rows["mirror"], "mirror")[1], mos.least(gate, "gate")[1]) < design.headroom:
+                continue
+            found = {"atom": atom, "rows": rows, "gate": gate, "fraction": fraction, "noise": found_noise}
+            if found_noise <= design.noise["mirrors_uv"] * 1e-6:
+                if met is None or (share * atom.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
+                    met = found
+            elif closest is None or found_noise < closest["noise"]:
+                closest = found
+    if met is not None:
+        return {**met, "over": False}
+    if closest is None:
+        raise SizingError(f"no pmos atom of at most {mos.LARGEST_AREA:g} um^2 meets the mirror's sigma of "
+                          f"{design.matching['mirror_pct']:g} % with {design.headroom * 1e3:g} mV of headroom on its drain "
+                          f"and on the gate drive")
+    return {**closest, "over": True}
+
+
+def knee_rows(inputs, atom: Atom, conds) -> list:
+    rows = []
+    for c in conds:
+        table = inputs.table("nmos", c.corner, c.temp)
+        device = mos.bias(table, c.point.current / atom.share, atom.w, atom.l, 0.5)
+        rows.append((c, mos.knee(table, device.vgs, atom.w, atom.l)))
+    return rows
+
+
+def size_bias(inputs, conds, design) -> dict:
+    best = None
+    for w, l in mos.candidates((BIAS_LENGTH,)):
+        atom = Atom("nmos", w, l, 2)
+        try:
+            knees = knee_rows(inputs, atom, conds)
+            fraction = gate_fraction(inputs, atom, conds, vds_free=False)
+        except (SizingError, ValueError):
+            continue
+        if fraction > design.gate_fraction:
+            continue
+        rank = (max(k for _, k in knees), atom.area)
+        if best is None or rank < best[0]:
+            best = (rank, {"atom": atom, "knee": knees, "fraction": fraction})
+    if best is None:
+        raise SizingError(f"no nmos bias atom of L = {BIAS_LENGTH:g} um has a gate current below "
+                          f"{design.gate_fraction:g} of its own")
+    return best[1]
+
+
+def gate_line(gate_rows, knees) -> list:
+    return [(c, c.vdd - unit.vgs - knee) for (c, unit), (_, knee) in zip(gate_rows, knees)]
+
+
+def tail_rows(inputs, pair: Atom, bias: Atom, conds) -> list:
+    rows = []
+    for c in conds:
+        table = inputs.table("nmos", c.corner, c.temp)
+        node, bound = mos.tail_node(table, c.point.current / 2 / pair.share, pair.w, pair.l, c.point.va)
+        tail = mos.bias(table, c.point.current / bias.share, bias.w, bias.l, max(node, table.vds[0]))
+        rows.append((c, node - mos.knee(table, tail.vgs, bias.w, bias.l), bound))
+    return rows
+
+
+def amplifier_noise(inputs, pair: Atom, load: Atom, conds, temp, design, hot) -> dict:
+    c = nominal(conds, temp)
+    side = c.point.current / 2
+    input_device = mos.bias(inputs.table("nmos", "tt", temp), side / pair.share, pair.w, pair.l, 0.5, 0.2)
+    load_device = mos.diode(inputs.table("pmos", "tt", temp), c.point.current / load.share, load.w, load.l)
+    load_atoms = load.share // 2
+    n_fit, p_fit = inputs.flicker("nmos", temp), inputs.flicker("pmos", temp)
+    f = noise.band(*design.noise["band_hz"])
+    gm1, gm3 = input_device.gm * pair.share, load_device.gm * load_atoms
+    s_pair = (n_fit.flicker(f, pair.w, pair.l) + n_fit.white(input_device.gm)) / pair.share
+    s_load = (p_fit.flicker(f, load.w, load.l) + p_fit.white(load_device.gm)) / load_atoms
+    density = 2 * s_pair + 2 * (gm3 / gm1) ** 2 * s_load
+    # with the mirrors held, an offset moves nothing
+    shaped = density * noise.transfer(f, hot["vos"], 0.0, design.noise["loop_hz"][1])
+    return {"vref": noise.integrate(f, shaped), "input": noise.integrate(f, density), "gm1": gm1, "gm3": gm3}
+
+
+def offset(inputs, pair: Atom, load: Atom, conds) -> dict:
+    c = nominal(conds)
+    side = c.point.current / 2
+    device = mos.bias(inputs.table("nmos", "tt", 27.0), side / pair.share, pair.w, pair.l, 0.5, 0.2)
+    load_device = mos.diode(inputs.table("pmos", "tt", 27.0), c.point.current / load.share, load.w, load.l)
+    load_atoms = load.share // 2
+    pair_dvgs = mos.pair_sigma(inputs.pelgrom["nmos"], pair.w, pair.l, pair.share, device.gm_id)[0]
+    load_dvgs = mos.pair_sigma(inputs.pelgrom["pmos"], load.w, load.l, load_atoms, load_device.gm_id)[0]
+    gm1, gm3 = device.gm * pair.share, load_device.gm * load_atoms
+    return {"sigma": math.hypot(pair_dvgs, gm3 / gm1 * load_dvgs), "pair": pair_dvgs, "load": load_dvgs,
+            "gm1": gm1, "gm3": gm3, "gm_id": device.gm_id, "vgs": device.vgs}
+
+
+def size_pair(inputs, conds, design, hot, load: Atom, bias: Atom, temp_noise, vos_allowed) -> dict:
+    met, closest = None, None
+    for share in PAIR_ATOMS:
+        for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
+            pair = Atom("nmos", w, l, share)
+            try:
+                spread = offset(inputs, pair, load, conds)
+                if spread["sigma"] > vos_allowed:
+                    continue
+                tails = tail_rows(inputs, pair, bias, conds)
+                if mos.least(tails, "tail headroom")[1] < design.headroom:
+                    continue
+                fraction = max(abs(inputs.gate("nmos", t).current(
+                    mos.bias(inputs.table("nmos", "tt", t), nominal(conds, t).point.current / 2 / share, w, l, 0.5, 0.2).vgs,
+                    w, l)) / (nominal(conds, t).point.current / 2 / share) for t in GATE_TEMPS)
+                if fraction > design.gate_fraction:
+                    continue
+                found_noise = amplifier_noise(inputs, pair, load, conds, temp_noise, design, hot)
+            except (SizingError, ValueError):
+                continue
+            found = {"atom": pair, "offset": spread, "tails": tails, "fraction": fraction, "noise": found_noise}
+            if found_noise["vref"] <= design.noise["amplifier_uv"] * 1e-6:
+                if met is None or (share * pair.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
+                    met = found
+            elif closest is None or found_noise["vref"] < closest["noise"]["vref"]:
+                closest = found
+    if met is not None:
+        return {**met, "over": False}
+    if closest is None:
+        raise SizingError(f"no nmos input pair of up to {PAIR_ATOMS[-1]} atoms a side meets sigma(VOS) = "
+                          f"{vos_allowed * 1e3:.3f} mV and the tail's {design.headroom * 1e3:g} mV of headroom")
+    return {**closest, "over": True}
+
+
+def pull_up(inputs, conds, stack: int) -> list:
+    # a stack of k devices is taken as one of k·L, whose current in strong inversion falls as 1/L;
+    # the tables stop at L = 10 um
+    w, l = PULL_UP
+    rows = []
+    for c in conds:
+        table = inputs.table("pmos", c.corner, c.temp)
+        rows.append((c, table.lookup(c.vdd, c.vdd, 0.0, l)[0] * w / stack))
+    return rows
+
+
+def size_startup(inputs, conds, design) -> dict:
+    for units in SENSE_UNITS:
+        for stack in PULL_UP_STACK:
+            pulls = pull_up(inputs, conds, stack)
+            shares = [(c, pull / (units * c.point.q1 / design.units)) for c, pull in pulls]
+            if max(share for _, share in shares) <= SENSE_SHARE:
+                return {"units": units, "stack": stack, "pulls": pulls, "shares": shares,
+                        "kick": size_kick(inputs, conds, design), "inverter": inverter(inputs, conds)}
+    raise SizingError(f"the start-up's pull-up of {PULL_UP_STACK[-1]} stacked devices carries more than "
+                      f"{SENSE_SHARE:g} of the current of {SENSE_UNITS[-1]} sense units at some corner")
+
+
+def size_kick(inputs, conds, design) -> dict:
+    # the kick device sources into A while the sense node is high; its gate sits at VDD once the reference runs
+    best = None
+    for l in LENGTHS:
+        for w in KICK_WIDTHS:
+            on, off = [], []
+            for c in conds:
+                table = inputs.table("pmos", c.corner, c.temp)
+                vsd = c.vdd - c.point.va
+                on.append((c, table.lookup(c.vdd, vsd, 0.0, l)[0] * w / c.point.current))
+                off.append((c, table.lookup(0.0, vsd, 0.0, l)[0] * w / c.point.current))
+            if min(x for _, x in on) >= KICK_SHARE and max(x for _, x in off) <= design.gate_fraction:
+                rank = (w * l, -l)
+                if best is None or rank < best[0]:
+                    best = (rank, {"w": w, "l": l, "on": on, "off": off})
+    if best is None:
+        raise SizingError(f"no kick device carries {KICK_SHARE:g} of the branch current when on and less than "
+                          f"{design.gate_fraction:g} of it when off")
+    return best[1]
+
+
+def inverter(inputs, conds) -> dict:
+    (wn, ln), (wp, lp) = INVERTER["nmos"], INVERTER["pmos"]
+    rows = []
+    for c in conds:
+        n_table, p_table = inputs.table("nmos", c.corner, c.temp), inputs.table("pmos", c.corner, c.temp)
+        leak = n_table.lookup(OFF_VGS, c.vdd, 0.0, ln)[0] * wn
+        drive = p_table.lookup(c.vdd, 0.05, 0.0, lp)[0] * wp
+        rows.append((c, leak / drive))
+    if max(x for _, x in rows) > INVERTER_LEAK:
+        raise SizingError(f"the start-up inverter's nmos leaks more than {INVERTER_LEAK:g} of its pmos drive with "
+                          f"its gate at {OFF_VGS:g} V")
+    return {"nmos": INVERTER["nmos"], "pmos": INVERTER["pmos"], "rows": rows}
+
+
+def currents(conds, design, startup) -> list:
+    rows = []
+    for c, (_, pull) in zip(conds, startup["pulls"]):
+        branch = c.point.current
+        mirrors = (3 + design.ibias_copies) * branch
+        # bias copy I/2, tail I, second stage I/2
+        amplifier = 2 * branch
+        sense = startup["units"] * c.point.q1 / design.units
+        rows.append({"where": c.where, "corner": c.corner, "temp": c.temp, "vdd": c.vdd, "branch": branch,
+                     "mirrors": mirrors, "amplifier": amplifier, "startup": pull + sense,
+                     "total": mirrors + amplifier + pull + sense})
+    return rows

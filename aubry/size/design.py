@@ -1,0 +1,141 @@
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .core import SizingError
+
+CORNERS = ("tt", "ff", "ss")
+
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    cell: str
+    kit: str
+    array: str
+    units: int
+    ratio: int
+    corners: tuple
+    temps: tuple
+    vdd: tuple
+    window: tuple
+    ptat: float
+    ibias_copies: int
+    resistors: dict
+    matching: dict
+    noise: dict
+    headroom: float
+    current: dict
+    gate_fraction: float
+
+
+def _get(table: dict, key: str, where: str, kind):
+    if key not in table:
+        raise SizingError(f"{where}: no {key}")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SizingError(f"{where}: {key} = {value!r} is not a {kind.__name__}")
+    if kind is float and not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value!r} is not finite")
+    return value
+
+
+def _positive(table: dict, key: str, where: str) -> float:
+    value = _get(table, key, where, float)
+    if not value > 0:
+        raise SizingError(f"{where}: {key} = {value:g} must be above zero")
+    return value
+
+
+def _pair(table: dict, key: str, where: str) -> tuple:
+    value = _get(table, key, where, list)
+    if len(value) != 2:
+        raise SizingError(f"{where}: {key} needs two numbers, low and high")
+    low, high = (_get({key: v}, key, where, float) for v in value)
+    if not low < high:
+        raise SizingError(f"{where}: {key} = {value} is not low then high")
+    return low, high
+
+
+def _section(data: dict, name: str, where: str) -> dict:
+    value = data.get(name)
+    if not isinstance(value, dict):
+        raise SizingError(f"{where}: no [{name}] table")
+    return value
+
+
+def _array(path: Path) -> tuple[int, int]:
+    if not path.is_file():
+        raise SizingError(f"the array's design {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    m, ratio = _get(data, "m", str(path), int), _get(data, "ratio", str(path), int)
+    if m < 1 or ratio < 2:
+        raise SizingError(f"{path}: m = {m} and ratio = {ratio} draw no 1:N array")
+    return m * m, ratio
+
+
+def read(path, root=None) -> Design:
+    path = Path(path)
+    where = str(path)
+    if not path.is_file():
+        raise SizingError(f"design {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{where}: {error}") from None
+    root = Path(root) if root else Path.cwd()
+    array = _get(data, "array", where, str)
+    units, ratio = _array(root / array)
+    corners = tuple(_get(data, "corners", where, list))
+    if not corners or any(corner not in CORNERS for corner in corners) or "tt" not in corners:
+        raise SizingError(f"{where}: corners = {list(corners)} must be among {', '.join(CORNERS)} and hold tt")
+    temps = _pair(data, "temp_c", where)
+    vdd = _pair(data, "vdd_v", where)
+    vref = _section(data, "vref", where)
+    branch = _section(data, "branch", where)
+    resistors = _section(data, "resistors", where)
+    matching = _section(data, "matching", where)
+    noise = _section(data, "noise", where)
+    headroom = _section(data, "headroom", where)
+    current = _section(data, "current", where)
+    gate = _section(data, "gate", where)
+    window = _pair(vref, "window_v", where + " [vref]")
+    if not (0 < window[0] and window[1] < vdd[0]):
+        raise SizingError(f"{where}: the VREF window {window} does not lie between 0 and VDD")
+    resistor = {"width_um": _positive(resistors, "width_um", where + " [resistors]"),
+                "length_um": _pair(resistors, "length_um", where + " [resistors]"),
+                "b_tolerance": _positive(resistors, "b_tolerance", where + " [resistors]"),
+                "series": _get(resistors, "series", where + " [resistors]", int),
+                "strings": _get(resistors, "strings", where + " [resistors]", int),
+                "units": _get(resistors, "units", where + " [resistors]", int),
+                "share_gain_rise_pct": _positive(resistors, "share_gain_rise_pct", where + " [resistors]")}
+    for key in ("series", "strings", "units"):
+        if resistor[key] < 1:
+            raise SizingError(f"{where} [resistors]: {key} = {resistor[key]} must be one or more")
+    match = {key: _positive(matching, key, where + " [matching]")
+             for key in ("sigma_vref_pct", "sigma_vos_mv", "mirror_pct", "resistor_pct")}
+    noises = {key: _positive(noise, key, where + " [noise]")
+              for key in ("temp_c", "core_uv", "amplifier_uv", "mirrors_uv", "sum_uv")}
+    noises["band_hz"] = _pair(noise, "band_hz", where + " [noise]")
+    noises["loop_hz"] = _pair(noise, "loop_hz", where + " [noise]")
+    currents = {key: _positive(current, key, where + " [current]") for key in ("limit_ua", "budget_ua", "startup_ua")}
+    currents["amplifier_ua"] = _pair(current, "amplifier_ua", where + " [current]")
+    copies = _get(branch, "ibias_copies", where + " [branch]", int)
+    if copies < 0:
+        raise SizingError(f"{where} [branch]: ibias_copies = {copies} is negative")
+    try:
+        named = str(path.resolve().relative_to(root.resolve()))
+    except ValueError:
+        named = where
+    return Design(named, _get(data, "cell", where, str), _get(data, "kit", where, str), array, units, ratio,
+                  corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
+                  resistor, match, noises, _positive(headroom, "margin_mv", where + " [headroom]") * 1e-3,
+                  currents, _positive(gate, "fraction_max", where + " [gate]"))

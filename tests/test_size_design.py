@@ -1,0 +1,61 @@
+import shutil
+
+import pytest
+
+from aubry import cli
+from aubry.size import design
+from aubry.size.core import SizingError
+
+
+@pytest.fixture
+def folder(tmp_path, root):
+    (tmp_path / "designs").mkdir()
+    shutil.copy(root / "designs/hbt_array.toml", tmp_path / "designs/hbt_array.toml")
+    text = (root / "designs/bandgap.toml").read_text()
+    path = tmp_path / "designs/bandgap.toml"
+    path.write_text(text)
+    return tmp_path, path, text
+
+
+def test_the_design_reads(folder):
+    root, path, _ = folder
+    found = design.read(path, root)
+    assert (found.units, found.ratio) == (16, 8)
+    assert found.window == (0.55, 0.65)
+    assert found.ptat == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[vref]\n", "[reference]\n", r"no \[vref\]"),
+    ("ptat_ua = 2.5", "ptat_ua = -2.5", "above zero"),
+    ("ptat_ua = 2.5", 'ptat_ua = "2.5"', "not a float"),
+    ("window_v = [0.55, 0.65]", "window_v = [0.65, 0.55]", "low then high"),
+    ("window_v = [0.55, 0.65]", "window_v = [0.55]", "two numbers"),
+    ('corners = ["tt", "ff", "ss"]', 'corners = ["ff", "ss"]', "hold tt"),
+    ('corners = ["tt", "ff", "ss"]', 'corners = ["tt", "sf"]', "must be among"),
+    ("b_tolerance = 0.15\n", "", "no b_tolerance"),
+    ("series = 12", "series = 0", "one or more"),
+    ('array = "designs/hbt_array.toml"', 'array = "designs/none.toml"', "missing"),
+    ("vdd_v = [1.08, 1.2]", "vdd_v = [1.08, 1.2", "bandgap.toml"),
+])
+def test_a_garbled_or_incomplete_design_fails(folder, old, new, message):
+    root, path, text = folder
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SizingError, match=message):
+        design.read(path, root)
+
+
+def test_a_missing_design_fails(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        design.read(tmp_path / "none.toml", tmp_path)
+
+
+def test_a_garbled_design_writes_nothing(folder, monkeypatch, capsys):
+    root, path, text = folder
+    monkeypatch.chdir(root)
+    path.write_text(text.replace("[noise]", "[noise", 1))
+    sized, doc = root / "designs/bandgap.sized.toml", root / "doc/sizing.md"
+    assert cli.main(["size", "--design", "designs/bandgap.toml", "--doc", str(doc)]) == 2
+    assert "bandgap.toml" in capsys.readouterr().err
+    assert not sized.exists() and not doc.exists()
