@@ -99,7 +99,9 @@ def _size(args) -> int:
     core, res, sigma, noise = found["core"], found["resistors"], found["sigma"], found["noise"]
     print(f"size: T0 {core['t0_c']} C, B0 {core['b0']}, M0 {core['m0']}, VREF {res['vref_units_v']} V")
     print(f"size: R1 {res['p']} strings of {res['n1']} units, R2 = R3 {res['n2']} units ({res['r2_shared']} shared), "
-          f"R4 {res['n4']}; B {res['b']}, M {res['m']}; box TC {res['tc_units_ppm']} ppm/C at tt")
+          f"R4 {res['n4']}; B {res['b']}, M {res['m']}")
+    print(f"size: box TC of the core at tt {res['tc_units_ppm']} ppm/C in whole units, {res['tc_b0_ppm']} ppm/C at B0; "
+          f"the rounding costs {res['tc_rounding_ppm']:+g} ppm/C")
     print(f"size: sigma(VREF)/VREF {sigma['total_pct']} %, noise {noise['sum_uv']} uV at {noise['temp_c']:g} C, "
           f"supply {found['current']['nominal_ua']} uA at 27 C, tt")
     for flag in found["flags"]["text"]:

@@ -4,6 +4,7 @@ import pytest
 
 import aubry.size as sizing
 from aubry import devices
+from aubry.cli import main as sizing_command
 from aubry.size import inputs, point, record
 from aubry.size.core import SizingError
 
@@ -92,3 +93,12 @@ def test_a_budget_just_too_tight_fails(design, loaded):
     tight = dataclasses.replace(design, current={**design.current, "budget_ua": 15.0})
     with pytest.raises(SizingError, match="budget"):
         sizing.size(tight, loaded)
+
+
+def test_the_command_writes_the_record_and_the_page(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    sized, page = tmp_path / "bandgap.sized.toml", tmp_path / "sizing.md"
+    assert sizing_command(["size", "--sized", str(sized), "--doc", str(page)]) == 0
+    assert sized.read_text() == (root / "designs/bandgap.sized.toml").read_text()
+    assert page.read_text() == (root / "doc/sizing.md").read_text()
+    assert "the rounding costs" in capsys.readouterr().out

@@ -165,7 +165,8 @@ def markdown(result, command: str) -> str:
            f"The reference is the Banba-type current-mode bandgap of {THESIS} (Bohannon, 2011), sections 3.3.5 and "
            f"4.7, with Q1 of {d.units} npn13G2 units, Q2 of {d.units * d.ratio} and a two-stage error amplifier. "
            "The figures below come from the kit's models through `make characterise` and were computed by "
-           f"`{command}`; the ngspice benches of the reference prove them.", "",
+           f"`{command}`. The core's VREF over temperature and its offset gain are checked against an ngspice run "
+           "of the same ideal core; the benches of the whole reference are not built yet.", "",
            "## Core", "",
            "The null temperature T0 is where VEB1 meets VREF, so that R2 and R3 carry no current there "
            "(thesis, section 4.7, equation 4.9). B nulls the slope of VREF at T0 (equation 4.7) with the slopes of "

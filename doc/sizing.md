@@ -2,7 +2,7 @@
 
 # Sizing of the reference
 
-The reference is the Banba-type current-mode bandgap of Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), sections 3.3.5 and 4.7, with Q1 of 16 npn13G2 units, Q2 of 128 and a two-stage error amplifier. The figures below come from the kit's models through `make characterise` and were computed by `python -m aubry size`; the ngspice benches of the reference prove them.
+The reference is the Banba-type current-mode bandgap of Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), sections 3.3.5 and 4.7, with Q1 of 16 npn13G2 units, Q2 of 128 and a two-stage error amplifier. The figures below come from the kit's models through `make characterise` and were computed by `python -m aubry size`. The core's VREF over temperature and its offset gain are checked against an ngspice run of the same ideal core; the benches of the whole reference are not built yet.
 
 ## Core
 
