@@ -28,6 +28,16 @@ def placement(kit):
     return hbt_array.load(ROOT / "designs/hbt_array.toml", kit)
 
 
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    def make(script):
+        path = tmp_path / "ngspice"
+        path.write_text("#!/bin/sh\n" + script + "\n")
+        path.chmod(0o755)
+        return str(path)
+    return make
+
+
 class FakeKit:
     name = "nokit"
 

@@ -156,16 +156,6 @@ def test_a_truncated_or_garbled_block_is_refused(synthetic):
                 noise.fit_noise(job, array)
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path):
-    def make(script):
-        path = tmp_path / "ngspice"
-        path.write_text("#!/bin/sh\n" + script + "\n")
-        path.chmod(0o755)
-        return str(path)
-    return make
-
-
 HEADER = " frequency " + " ".join(noise.COLUMNS)
 
 

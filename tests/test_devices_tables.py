@@ -120,16 +120,6 @@ def test_a_negative_current_is_refused(synthetic):
         tables.Table(job, data)
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path):
-    def make(script):
-        path = tmp_path / "ngspice"
-        path.write_text("#!/bin/sh\n" + script + "\n")
-        path.chmod(0o755)
-        return str(path)
-    return make
-
-
 @pytest.mark.parametrize("script", [
     "printf ' v-sweep v(d) v(b)\\n 0.0 0.0 0.0\\n' > table.txt",
     "printf 'garbled text\\n 1.0 x\\n' > table.txt",
