@@ -186,6 +186,7 @@ cost
        area: 40.0 µV with 1.5/10 µm atoms at 2.5 µA.
      - cost
      - None in the sizing: the sum (65.8 µV) meets its 70 µV target and the flag is printed. Branch
-       current (2.5 µA in place of 2 µA) took the sum below 70 µV.
+       current (2.5 µA in place of 2 µA) took the sum below 70 µV; 2.75 and 3 µA leave the mirrors at
+       37.2 and 36.8 µV, so current alone does not meet the target.
      - The flag of ``make size`` (``designs/bandgap.sized.toml``, [flags]). Not covered yet: the noise
        bench (step 4, second half).
