@@ -75,7 +75,8 @@ cost
        mirrors 40.0, sum 65.8 µV (``designs/bandgap.sized.toml``, [noise]); the mirrors stay over their
        30 µV target and are flagged. The input pair's area and gm/ID are chosen against the amplifier's
        share, with ``tests/test_devices_noise.py::test_integrated_noise_against_a_trapezoid`` under the
-       fit. Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
+       fit; the core's white noise at 125 °C agrees with ngspice's ``.noise`` of the ideal core to
+       0.004 %, ``tests/test_size_spice.py::test_core_white_noise``. Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
        extraction (step 8).
    * - R5
      - The distributor's device tables have no VSB axis. An sg13_lv nmos of 40/1.25 µm gives 5.75 µA at

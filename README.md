@@ -135,8 +135,9 @@ missed is listed as a flag.
 The mirrors' noise is flagged over its target. The offset reaches VREF with a gain of 5.48 in the solved
 core against 4.59 from the closed form B/(B/M + 3), because the offset moves the PTAT current and so VEB1;
 the budget uses the solved gain. The tests hold the relations against the thesis's worked example
-(section 5.6.1), the offset gain against a hand linearisation, the architecture's design point at k = 16
-and the core's VREF over temperature against an ngspice run of the same ideal core.
+(section 5.6.1), the offset gain against a hand linearisation, the architecture's design point at k = 16,
+and the core's VREF over temperature, its offset, VEB and mirror gains and its white noise at 125 °C
+against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 
 ## Set-up
 
