@@ -7,7 +7,7 @@ import pytest
 from aubry import dveb
 from aubry.devices import noise, spice
 from aubry.devices.spice import DeviceError
-from conftest import plain
+from conftest import FakeKit, plain
 
 KF, AF, GAMMA = 3.1e-10, 0.93, 0.71
 REFERENCE = noise.DEVICES.index((10.0, 10.0, 1e-6))
@@ -173,16 +173,10 @@ def test_bad_ngspice_output_fails(kit, tmp_path, fake_ngspice, script):
 
 
 def test_a_kit_without_the_models_is_refused(tmp_path):
-    class Missing:
-        name = "nokit"
-
-        def path(self, key):
-            return tmp_path / key
-
     with pytest.raises(DeviceError, match="nokit"):
-        noise.jobs(Missing(), spice.SHORT)
+        noise.jobs(FakeKit(tmp_path), spice.SHORT)
     with pytest.raises(DeviceError, match="nokit"):
-        noise.model_thermal_factor(Missing())
+        noise.model_thermal_factor(FakeKit(tmp_path))
 
 
 def test_the_plans_jobs(kit):

@@ -5,7 +5,7 @@ import pytest
 
 from aubry.devices import spice, tables
 from aubry.devices.spice import DeviceError, Job
-from conftest import plain
+from conftest import FakeKit, plain
 
 GRID = tables.SHORT_GRID
 DIRECT = """direct: {model} devices each at its own bias, {corner}, {temp} C
@@ -132,14 +132,8 @@ def test_bad_ngspice_output_fails(kit, tmp_path, fake_ngspice, script):
 
 
 def test_a_kit_without_the_models_is_refused(tmp_path):
-    class Missing:
-        name = "nokit"
-
-        def path(self, key):
-            return tmp_path / key
-
     with pytest.raises(DeviceError, match="nokit"):
-        tables.jobs(Missing(), spice.SHORT)
+        tables.jobs(FakeKit(tmp_path), spice.SHORT)
 
 
 def test_the_plans_jobs(kit):
