@@ -67,6 +67,16 @@ def test_interpolation_matches_a_multilinear_answer(synthetic):
             assert np.allclose(got, want, rtol=1e-9, atol=0)
 
 
+def test_one_point_and_an_array_agree(synthetic):
+    _, table = synthetic
+    for point in [(0.1234, 0.0613, 0.08, 1.25), (0.777, 0.5, 0.0, 0.13), (1.2, 1.2, 0.3, 10.0), (0.0, 0.05, 0.1, 1.25)]:
+        vgs, vds, vsb, length = point
+        single = table.lookup(*point) + table.body(*point)
+        array = table.lookup(np.array([vgs, 0.5]), vds, vsb, length) + table.body(np.array([vgs, 0.5]), vds, vsb, length)
+        for got, want in zip(single, array):
+            assert got == pytest.approx(float(want[0]), rel=1e-12)
+
+
 def test_scalar_lookup_gives_floats(synthetic):
     _, table = synthetic
     current, gm, gds = table.lookup(0.5, 0.6, 0.0, 1.25)

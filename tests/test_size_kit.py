@@ -1,3 +1,4 @@
+import dataclasses
 import tomllib
 
 import pytest
@@ -89,9 +90,16 @@ def test_missing_device_runs_fail_by_name(runs, design):
 
 
 def test_a_budget_just_too_tight_fails(design, loaded):
-    import dataclasses
     tight = dataclasses.replace(design, current={**design.current, "budget_ua": 15.0})
     with pytest.raises(SizingError, match="budget"):
+        sizing.size(tight, loaded)
+
+
+def test_a_resistor_share_just_too_small_fails(design, loaded, result):
+    # the drawn units give 0.038 %
+    share = result["r_part"] * 100 * 0.99
+    tight = dataclasses.replace(design, matching={**design.matching, "resistor_pct": share})
+    with pytest.raises(SizingError, match="rppd units"):
         sizing.size(tight, loaded)
 
 

@@ -108,6 +108,9 @@ def size(design: Design, inputs) -> dict:
     if strings.shared:
         r_parts["R2, R3 shared"] = (resistor_gain(tt, network, design_point.t0, "shared"), strings.shared)
     r_part = math.sqrt(sum((g * r_single / math.sqrt(n)) ** 2 for g, n in r_parts.values())) / vref
+    if r_part > design.matching["resistor_pct"] / 100:
+        raise SizingError(f"the rppd units give sigma(VREF)/VREF = {r_part * 100:.3f} %, over their share of "
+                          f"{design.matching['resistor_pct']:g} %")
 
     conds = circuit.conditions(inputs, network_for, design)
     temp_noise = design.noise["temp_c"]
