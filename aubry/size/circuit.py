@@ -64,13 +64,16 @@ def nominal(conds, temp: float = 27.0) -> Condition:
     return next(c for c in conds if c.corner == "tt" and c.temp == temp)
 
 
-def gate_fraction(inputs, atom: Atom, conds, vds_free: bool = True) -> float:
+def gate_fraction(inputs, atom: Atom, conds, divisor: float, diode: bool = True, vsb: float = 0.0) -> float:
+    # IG/ID of one atom carrying the branch current over divisor, the larger of 27 and 125 C at tt
     found = []
     for temp in GATE_TEMPS:
-        c = nominal(conds, temp)
-        current = c.point.current / atom.share
+        current = nominal(conds, temp).point.current / divisor
         table = inputs.table(atom.kind, "tt", temp)
-        vgs = mos.diode(table, current, atom.w, atom.l).vgs if vds_free else mos.bias(table, current, atom.w, atom.l, 0.5).vgs
+        if diode:
+            vgs = mos.diode(table, current, atom.w, atom.l, vsb).vgs
+        else:
+            vgs = mos.bias(table, current, atom.w, atom.l, 0.5, vsb).vgs
         found.append(abs(inputs.gate(atom.kind, temp).current(vgs, atom.w, atom.l)) / current)
     return max(found)
 
@@ -110,7 +113,7 @@ def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dic
             atom = Atom("pmos", w, l, share)
             try:
                 rows = pmos_rows(inputs, atom, conds, gains, vref)
-                fraction = gate_fraction(inputs, atom, conds)
+                fraction = gate_fraction(inputs, atom, conds, atom.share)
                 found_noise = mirror_noise(inputs, atom, conds, temp_noise, design, hot)
             except (SizingError, ValueError):
                 continue
@@ -149,7 +152,7 @@ def size_bias(inputs, conds, design) -> dict:
         atom = Atom("nmos", w, l, 2)
         try:
             knees = knee_rows(inputs, atom, conds)
-            fraction = gate_fraction(inputs, atom, conds, vds_free=False)
+            fraction = gate_fraction(inputs, atom, conds, atom.share, diode=False)
         except (SizingError, ValueError):
             continue
         if fraction > design.gate_fraction:
@@ -219,9 +222,7 @@ def size_pair(inputs, conds, design, hot, load: Atom, bias: Atom, temp_noise, vo
                 tails = tail_rows(inputs, pair, bias, conds)
                 if mos.least(tails, "tail headroom")[1] < design.headroom:
                     continue
-                fraction = max(abs(inputs.gate("nmos", t).current(
-                    mos.bias(inputs.table("nmos", "tt", t), nominal(conds, t).point.current / 2 / share, w, l, 0.5, 0.2).vgs,
-                    w, l)) / (nominal(conds, t).point.current / 2 / share) for t in GATE_TEMPS)
+                fraction = gate_fraction(inputs, pair, conds, 2 * share, diode=False, vsb=0.2)
                 if fraction > design.gate_fraction:
                     continue
                 found_noise = amplifier_noise(inputs, pair, load, conds, temp_noise, design, hot)
