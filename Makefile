@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CELLS := hbt_array
+SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout netlist klvs characterise characterise-short size signoff test clean
+.PHONY: all setup layout schematic netlist klvs characterise characterise-short size signoff test clean
 
-all: setup layout
+all: setup layout schematic
 
 # pip packages from pyproject.toml
 setup: build/.setup
@@ -20,10 +21,16 @@ layout: setup
 	  $(PYTHON) -m aubry cell $$cell --spice build/cells/$$cell.spice --cdl build/klvs/$$cell.cdl --gds build/gds/$$cell.gds || exit 1; \
 	done
 
+# netlisted from designs/*.sized.toml until drawn
+schematic: setup
+	@for cell in $(SCHEMATICS); do \
+	  $(PYTHON) -m aubry cell $$cell --spice build/cells/$$cell.spice || exit 1; \
+	done
+
 # The committed cells/*.spice change only here. CI never runs this target, so that signoff's [[rebuilt]]
 # compares the committed netlists with the ones just built.
-netlist: layout
-	@for cell in $(CELLS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+netlist: layout schematic
+	@for cell in $(CELLS) $(SCHEMATICS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
 
 # kit's run_lvs.py, deep mode
 klvs: layout
@@ -40,7 +47,7 @@ characterise-short: setup
 size: setup
 	$(PYTHON) -m aubry size
 
-signoff: layout
+signoff: layout schematic
 	signoff run signoff/bandgap.toml
 
 test: setup

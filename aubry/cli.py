@@ -8,18 +8,21 @@ from . import kit as kits
 from .klvs import KlvsError
 from .place import DesignError
 
-CELLS = {"hbt_array": "aubry.place.hbt_array"}
+CELLS = {"hbt_array": "aubry.place.hbt_array", "bandgap": "aubry.place.bandgap"}
 
 
 def _cell(args) -> int:
     import importlib
     from . import netlist, tile
     module = importlib.import_module(CELLS[args.cell])
-    design = args.design or f"designs/{args.cell}.toml"
+    design = args.design or getattr(module, "DESIGN", f"designs/{args.cell}.toml")
     start = time.perf_counter()
     inputs = module.read(design)
-    kit = kits.load(inputs["kit"])
-    kit.pcells()
+    kit = kits.load(module.kit_name(inputs))
+    if args.gds:
+        if not module.DRAWN:
+            raise DesignError(f"{args.cell} has no layout yet: it is netlisted only")
+        kit.pcells()
     loaded = time.perf_counter()
     placement = module.place(inputs, kit, design)
     placed = time.perf_counter()
@@ -32,7 +35,8 @@ def _cell(args) -> int:
     tiled = time.perf_counter()
     for note in placement.notes:
         print(f"{args.cell}: {note}")
-    print(f"{args.cell}: kit's PCells loaded in {loaded - start:.2f} s, placed in {placed - loaded:.2f} s, netlisted in {netlisted - placed:.2f} s, tiled in {tiled - netlisted:.2f} s")
+    print(f"{args.cell}: kit loaded in {loaded - start:.2f} s, placed in {placed - loaded:.2f} s, netlisted in {netlisted - placed:.2f} s"
+          + (f", tiled in {tiled - netlisted:.2f} s" if args.gds else ""))
     return 0
 
 
@@ -50,6 +54,19 @@ def _dveb(args) -> int:
     print(f"slope_uv_per_k = {result.slope * 1e6:.4f}")
     print(f"ideal_uv_per_k = {result.ideal * 1e6:.4f}")
     print(f"slope_err_pct = {result.error_pct:.4f}")
+    return 0
+
+
+def _op(args) -> int:
+    import os
+    from . import opcheck
+    try:
+        ratio, sized = opcheck.from_files(args.log, args.sized, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
+    except opcheck.BenchError as error:
+        print(f"aubry op: {error}", file=sys.stderr)
+        return 1
+    print(f"q1_sized_ua = {sized:.5g}")
+    print(f"q1_ratio = {ratio:.5f}")
     return 0
 
 
@@ -128,6 +145,9 @@ def main(argv=None) -> int:
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
+    op = commands.add_parser("op", help="Q1's current in an op run against its sized value")
+    op.add_argument("log")
+    op.add_argument("--sized", default="designs/bandgap.sized.toml")
     character = commands.add_parser("characterise", help="ngspice characterisation of the kit's devices")
     character.add_argument("--short", action="store_true")
     character.add_argument("--out")
@@ -142,7 +162,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "characterise": _characterise, "size": _size}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "op": _op, "characterise": _characterise, "size": _size}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25), whose
-findings are R1 to R13. Findings R14 to R16 came out of the sizing of 2026-12-25 (``make size``). Each is
+findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), and R18 to R20 out of
+the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``). Each is
 a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
@@ -39,11 +40,13 @@ cost
        ``tests/test_devices_facts.py::test_hbt_spread_of_eight_units_is_one_over_root_eight``; σ(ΔVGS)
        of MOS pairs from AVT and Abeta by
        ``tests/test_devices_pelgrom.py::test_direct_pairs_in_saturation_agree_with_the_fit``. The σ budget
-       of ``make size`` (``designs/bandgap.sized.toml``, [sigma]): HBT 0.622 %, offset 0.372 %, mirrors
-       0.156 %, rppd 0.038 %, total 0.742 % against 0.75 %, held by
+       of ``make size`` (``designs/bandgap.sized.toml``, [sigma]): HBT 0.622 %, offset 0.332 %, mirrors
+       0.156 %, rppd 0.038 %, total 0.723 % against 0.75 %, held by
        ``tests/test_size_kit.py::test_the_record_holds_its_bounds`` and
-       ``tests/test_size_kit.py::test_the_sigma_budget_adds_up``. Not covered yet: the budget against a
-       40-seed Monte Carlo of the HBTs alone and the sigma_vref row (step 10).
+       ``tests/test_size_kit.py::test_the_sigma_budget_adds_up``. The item sigma_vref/schematic of
+       ``signoff run``: 0.829 % over 40 samples at tt, against 1 % (the stretch row's 0.5 % is missed).
+       Not covered yet: the budget against a 40-seed Monte Carlo of the HBTs alone (step 10) and the row
+       after extraction (step 8).
    * - R2
      - Whole rppd units quantise B. At k = 9 (B0 = 22.8) with R1 as two parallel units only B = 22 or
        24 exist, which give 48.5 and 74.8 ppm/°C with an ideal loop.
@@ -55,8 +58,11 @@ cost
        from 7.09 to 6.75 ppm/°C (``designs/bandgap.sized.toml``, [resistors]). Held by
        ``tests/test_size_units.py::test_the_search_meets_the_bound_and_sets_r1``,
        ``tests/test_size_units.py::test_too_few_units_allowed_fails_with_a_clear_message`` and
-       ``tests/test_size_units.py::test_b_just_past_the_bound_fails``. Not covered yet: ``res_array``
-       (step 5).
+       ``tests/test_size_units.py::test_b_just_past_the_bound_fails``. The netlist of ``bandgap`` draws
+       these units one instance each (``tests/test_netlist_bandgap.py::test_r1_strings_share_one_strap``,
+       ``tests/test_netlist_bandgap.py::test_r2_and_r3_share_their_vref_side_units``), and the item
+       tc/schematic of ``signoff run`` gives 23.6, 35.3 and 10.4 ppm/°C at tt, ff and ss against 50 (row
+       R20 for the gap to the sizing). Not covered yet: ``res_array`` (step 5).
    * - R3
      - The start-up figure passes a reference that never started. Without the start-up device at ss,
        −40 °C, VREF stays near 0 V or in the false state (V(A) ≈ 0.35 V) and is settled within 20 µs.
@@ -71,9 +77,9 @@ cost
      - spec
      - A budget at 125 °C by source (core 40, amplifier 45, mirrors 30, sum 70 µV) and a loop
        unity-gain frequency of 8 to 15 kHz.
-     - The noise estimate of ``make size`` at 125 °C with 2.5 µA branches: core 26.7, amplifier 44.9,
-       mirrors 40.0, sum 65.8 µV (``designs/bandgap.sized.toml``, [noise]); the mirrors stay over their
-       30 µV target and are flagged. The input pair's area and gm/ID are chosen against the amplifier's
+     - The noise estimate of ``make size`` at 125 °C with 2.5 µA branches: core 26.7, amplifier 59.3,
+       mirrors 40.0, sum 76.4 µV (``designs/bandgap.sized.toml``, [noise]); the amplifier, the mirrors
+       and the sum are over their targets and flagged (the amplifier's load is shorter since R17). The input pair's area and gm/ID are chosen against the amplifier's
        share, with ``tests/test_devices_noise.py::test_integrated_noise_against_a_trapezoid`` under the
        fit; the core's white noise at 125 °C agrees with ngspice's ``.noise`` of the ideal core to
        0.004 %, ``tests/test_size_spice.py::test_core_white_noise``. Not covered yet: the noise bench with its contributions on the schematic (step 4) and after
@@ -100,6 +106,10 @@ cost
        (B0 23.6, M 10.69, VREF 0.6007 V at a null temperature of 33 °C and 2 µA):
        ``tests/test_size_kit.py::test_the_architectures_design_point_at_k_16``; its own pick balances
        the ends of the range at 25.7 °C instead, ``tests/test_size_kit.py::test_the_balanced_pick_near_the_architectures_point``.
+       On the whole reference's schematic (items vref/schematic and q1_current/schematic of ``signoff
+       run``): VREF 0.6171 V at tt and 27 °C against the sized 0.6174 V, and Q1's current within 0.99 to
+       1.00 of its sized value at every corner and temperature;
+       ``tests/test_bandgap_benches.py::test_op_matches_the_sized_point``.
    * - R7
      - A single NMOS-input stage cannot pull the PMOS mirror gates low enough. At ss (hbt wcs) and
        −40 °C its output stays above about 0.53 V, while the gate must reach 0.495 V at 1.2 V and
@@ -111,8 +121,10 @@ cost
        82 mV (ss, 125 °C, 1.08 V), mirror 136 mV, tail 199 mV, against 50 mV, held by
        ``tests/test_size_kit.py::test_the_record_holds_its_bounds`` and
        ``tests/test_size_mos.py::test_a_headroom_margin_just_short_fails``. The second stage is taken as a
-       pmos common source with the nmos pull-down as its load (row R15). Not covered yet: the headroom row
-       of the op bench (step 4).
+       pmos common source with the nmos pull-down as its load (row R15). The item headroom/schematic of
+       ``signoff run`` (V(G) less the pull-down's VDSAT from the model, which lies above the sizing's
+       knee): 58.4 mV at ss, 125 °C and 1.08 V, against 50 mV. Not covered yet: the row after
+       extraction (step 8).
    * - R8
      - Two steps of the order of work held the router, DRC and LVS, eight benches at nine points,
        40 samples and four faults, far over three hours.
@@ -186,8 +198,51 @@ cost
        L = 10 µm, the longest length the tables hold, and a wider atom raises gm/ID faster than it adds
        area: 40.0 µV with 1.5/10 µm atoms at 2.5 µA.
      - cost
-     - None in the sizing: the sum (65.8 µV) meets its 70 µV target and the flag is printed. Branch
-       current (2.5 µA in place of 2 µA) took the sum below 70 µV; 2.75 and 3 µA leave the mirrors at
-       37.2 and 36.8 µV, so current alone does not meet the target.
+     - None in the sizing: the flag is printed. Branch current (2.5 µA in place of 2 µA) took the sum
+       below 70 µV before R17 shortened the load; 2.75 and 3 µA leave the mirrors at 37.2 and 36.8 µV,
+       so current alone does not meet the target.
      - The flag of ``make size`` (``designs/bandgap.sized.toml``, [flags]). Not covered yet: the noise
        bench (step 4, second half).
+   * - R17
+     - The first stage's drain headroom was not checked. With the mirror atom (1.5/10 µm) as its load,
+       the load's VSG put D1 near VDD − 0.8 V, below what the pair needs above its source, and the
+       whole reference's operating point latched with the pair in triode.
+     - spec
+     - A drain line: the pair's drains must stay a knee above its source at every corner, temperature
+       and supply; the sizing picks for each pair the load length (2, 5 or 10 µm) with the least offset
+       that leaves 50 mV there. The load is now 10/5 µm.
+     - The drain line of ``make size``: 51.1 mV at ss, −40 °C and 1.08 V (``designs/bandgap.sized.toml``,
+       [headroom.drain]); the op items of ``signoff run`` at all 18 points of the headroom row.
+   * - R18
+     - The loop has an inner positive path (row R15) that the Miller capacitor must hold. In transient
+       decks written by hand (a 50 mV step on VDD at tt, ff and ss), 1.35 and 2.4 pF oscillate, 5.4 pF
+       rings near 700 kHz, 15 pF rings for about 15 µs at ss and ff at −40 °C, and 25 pF still rings at
+       ss at −40 °C; with NB held by an ideal source the loop is stable.
+     - spec
+     - Not yet: the capacitor is four 50/50 µm cap_cmim units (about 15 pF, under MIM.g's 5625 µm² a
+       device) until the loop bench measures the margin. The choices left are the second stage's
+       current, the capacitor, and a bias for NB that does not follow G.
+     - Not covered yet: the loop and startup benches (step 4, second half).
+   * - R19
+     - ngspice cannot find the whole reference's operating point. With the kit's self-heating HBTs the
+       op fails with a NaN in VBIC's temperature limiting at tt and 27 °C from zero and from most
+       guesses; without it, the op at −40 °C still fails from every guess tried, and a ramp of VDD in DC
+       stops at 0.72 V where the start-up takes over.
+     - spec
+     - The netlists write selft=0 on every npn13G2: at 0.15 µA a unit the rise is near 1 mK (rth
+       11.3 K/mW), and VREF with and without self-heating differs by 8 µV at tt and 27 °C (a hand deck
+       that converged from a guess). op and tc start near 27 °C and reach −40 and 125 °C in 1 °C steps.
+       The extracted netlist of step 8 must carry selft=0 too.
+     - ``tests/test_netlist.py::test_signoff_dialect_devices_on_each_net`` and
+       ``tests/test_bandgap_benches.py::test_tc_ends_agree_with_op``; every op and tc item of
+       ``signoff run``.
+   * - R20
+     - The schematic's TC is three to five times the sizing's. At tt the sizing gives 6.75 ppm/°C and
+       the schematic 23.6 ppm/°C, with VREF at 125 °C 1.9 mV under the sized value (0.6149 against
+       0.6168 V); ff 35.3 against 14.0, ss 10.4 against 19.4.
+     - cost
+     - None yet: the rows are met (limit 50 ppm/°C). The sizing's core has ideal mirrors; the
+       candidates are the mirrors' unequal VDS (A and B near 0.49 V at 125 °C, VREF at 0.615 V) and the
+       amplifier's systematic offset, which the sizing takes as zero.
+     - The item tc/schematic of ``signoff run``. Not covered yet: a sizing term for the mirrors' VDS
+       (step 4, second half).

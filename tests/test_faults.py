@@ -13,6 +13,7 @@ FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 def test_each_fault_says_it_is_deliberate_and_applies(tmp_path, patch):
     assert patch.read_text().startswith("deliberate test bug")
     shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
@@ -35,3 +36,17 @@ def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
     assert 0 < gap < rule
     assert touching == 0  # the ring touches no unit's own ring: no merge
     assert violations > 0
+
+
+def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    before = (tmp_path / "cells/hbt_array.spice").read_text().splitlines()
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/emitter_ratio.patch")], cwd=tmp_path, check=True, capture_output=True)
+    after = (tmp_path / "cells/hbt_array.spice").read_text().splitlines()
+    assert len(before) == len(after)
+    q2 = [line for line in after if line.split()[1:3] == ["Q2", "Q2"]]
+    q1 = [line for line in after if line.split()[1:3] == ["Q1", "Q1"]]
+    assert len(q2) == 64 and len(q1) == 16
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(changed) == 64 and all(old.split()[1] == "Q2" and new.split()[1:3] == ["VSS", "VSS"] for old, new in changed)
+    assert (tmp_path / "cells/bandgap.spice").read_text() == (ROOT / "cells/bandgap.spice").read_text()

@@ -69,7 +69,7 @@ def test_the_record_holds_its_bounds(root):
     assert res["n2"] == res["r2_own"] + 2 * res["r2_shared"]
     assert res["units"] == res["n1"] * res["p"] + 2 * res["r2_own"] + res["r2_shared"] + res["n4"]
     assert 0.55 <= res["vref_units_v"] <= 0.65
-    assert all(data["headroom"][line]["margin_mv"] >= 50 for line in ("gate", "mirror", "tail"))
+    assert all(data["headroom"][line]["margin_mv"] >= 50 for line in ("gate", "mirror", "tail", "drain"))
     assert data["current"]["nominal_ua"] <= 18.6 and data["current"]["hot_ua"] <= 25
     assert data["sigma"]["total_pct"] <= data["sigma"]["target_pct"]
     assert data["flags"]["count"] == len(data["flags"]["text"])
@@ -110,3 +110,17 @@ def test_the_command_writes_the_record_and_the_page(root, tmp_path, monkeypatch,
     assert sized.read_text() == (root / "designs/bandgap.sized.toml").read_text()
     assert page.read_text() == (root / "doc/sizing.md").read_text()
     assert "the rounding costs" in capsys.readouterr().out
+
+
+# The drawn load leaves 51.1 mV on the pair's drains. At 52 mV the sizing must pick another pair or load
+# that leaves at least that, or stop on the drain line.
+def test_a_drain_headroom_just_past_the_load_moves_the_pick(design, loaded, result):
+    assert 0.051 < sizing.mos.least(result["pair"]["drain"], "drain")[1] < 0.052
+    tight = dataclasses.replace(design, headroom=0.052)
+    try:
+        found = sizing.size(tight, loaded)
+    except SizingError as error:
+        assert "headroom" in str(error)
+        return
+    assert sizing.mos.least(found["pair"]["drain"], "drain")[1] >= 0.052
+

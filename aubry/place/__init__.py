@@ -67,6 +67,7 @@ class Placement:
     marks: list = field(default_factory=list)
     design: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
+    summary: str = ""
 
     def by_role(self, role: str) -> list:
         return [unit for unit in self.units if unit.role == role]

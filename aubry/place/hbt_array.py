@@ -10,6 +10,7 @@ SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": 
           "pitch_um": float, "ring_width_um": float}
 
 NM = 1000
+DRAWN = True
 
 
 def nm(um: float) -> int:
@@ -75,7 +76,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
             counters[role] += 1
             units.append(Unit(name, role, "npn13G2", params, col, row, col * pitch, row * pitch, (net, net, "VSS", "VSS")))
 
-    placement = Placement(design["cell"], design["kit"], ("Q1", "Q2", "VSS"), units, [], [], [], design=dict(design))
+    placement = Placement(design["cell"], design["kit"], ("Q1", "Q2", "VSS"), units, [], [], [], design=dict(design),
+                          summary=f"{m * m} Q1 units, {counters['Q2']} Q2 units and {counters['dummy']} dummies, one instance a unit, in placement order.")
     _wire_units(placement, pins, rule)
     _ring(placement, active, pitch, side, width, rule)
     _rails_and_buses(placement, pins, pitch, side, rule)
@@ -242,6 +244,10 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
         placement.labels.append(Label(role, "Metal2", box))
     side_box = Box("Metal1.drawing", outer[0], inner[1], inner[0], inner[3], "VSS")
     placement.labels.append(Label("VSS", "Metal1", side_box))
+
+
+def kit_name(design: dict) -> str:
+    return design["kit"]
 
 
 def read(path: str | Path = "designs/hbt_array.toml") -> dict:

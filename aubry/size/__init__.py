@@ -56,7 +56,9 @@ def corner_sweeps(inputs, design, network_for, temps) -> dict:
                          "vref_27c_v": float(np.interp(27.0, temps, values)), "turning_c": float(turning),
                          "vref_max_v": max(values), "vref_min_v": min(values),
                          "current_ua": [float(np.interp(t, temps, [p.current for p in points])) * 1e6
-                                        for t in (design.temps[0], 27.0, design.temps[1])]}
+                                        for t in (design.temps[0], 27.0, design.temps[1])],
+                         "q1_ua": [float(np.interp(t, temps, [p.q1 for p in points])) * 1e6
+                                   for t in (design.temps[0], 27.0, design.temps[1])]}
     return found
 
 
@@ -125,7 +127,9 @@ def size(design: Design, inputs) -> dict:
         raise SizingError(f"sigma(VREF) of the HBTs ({hbt_part * 100:.3f} %), the mirrors ({mirror_part * 100:.3f} %) "
                           f"and the resistors ({r_part * 100:.3f} %) leaves nothing of {target * 100:g} % for the offset")
     vos_allowed = min(design.matching["sigma_vos_mv"] * 1e-3, math.sqrt(rest) * vref / abs(found_gains["vos"]))
-    pair = circuit.size_pair(inputs, conds, design, hot, pmos["atom"], bias["atom"], temp_noise, vos_allowed)
+    loads = circuit.load_candidates(inputs, conds)
+    pair = circuit.size_pair(inputs, conds, design, hot, loads, bias["atom"], temp_noise, vos_allowed)
+    pair["load_fraction"] = circuit.gate_fraction(inputs, pair["load"], conds, pair["load"].share)
     vos_part = abs(found_gains["vos"]) * pair["offset"]["sigma"] / vref
     total = math.sqrt(hbt_part ** 2 + mirror_part ** 2 + r_part ** 2 + vos_part ** 2)
 
@@ -141,7 +145,8 @@ def size(design: Design, inputs) -> dict:
     mos.check_current(hot_row["total"], design.current["limit_ua"] * 1e-6, hot_row["where"])
 
     # headroom lines
-    lines = {"gate": pmos["gate"], "mirror": pmos["rows"]["mirror"], "tail": [(c, m) for c, m, _ in pair["tails"]]}
+    lines = {"gate": pmos["gate"], "mirror": pmos["rows"]["mirror"], "tail": [(c, m) for c, m, *_ in pair["tails"]],
+             "drain": pair["drain"]}
     for name, rows in lines.items():
         c, m = mos.least(rows, name)
         mos.check_margin(name, m, design.headroom, c.where)

@@ -11,6 +11,7 @@ LENGTHS = (1.0, 1.25, 1.5, 2.0, 3.0, 5.0, 7.5, 10.0)
 NOISE_AREA = (4.0, 64.0)
 UNIT_ATOMS = (2, 4)
 PAIR_ATOMS = (1, 2, 4, 8)
+LOAD_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0)
 BIAS_LENGTH = 2.0
 SENSE_UNITS = (1, 2, 4, 8, 16)
 PULL_UP_STACK = (1, 2, 4, 8, 16)
@@ -176,8 +177,40 @@ def tail_rows(inputs, pair: Atom, bias: Atom, conds) -> list:
         table = inputs.table("nmos", c.corner, c.temp)
         node, bound = mos.tail_node(table, c.point.current / 2 / pair.share, pair.w, pair.l, c.point.va)
         tail = mos.bias(table, c.point.current / bias.share, bias.w, bias.l, max(node, table.vds[0]))
-        rows.append((c, node - mos.knee(table, tail.vgs, bias.w, bias.l), bound))
+        rows.append((c, node - mos.knee(table, tail.vgs, bias.w, bias.l), bound, node))
     return rows
+
+
+def pair_drains(inputs, pair: Atom, tails) -> list:
+    # The lowest voltage each drain of the pair may fall to: its source T plus its knee. Where the table's
+    # VSB stops below T, T = V(A) - VGS(VSB_TOP) lies above the true node, which errs on the safe side.
+    rows = []
+    for c, _, _, vsb in tails:
+        table = inputs.table("nmos", c.corner, c.temp)
+        device = mos.bias(table, c.point.current / 2 / pair.share, pair.w, pair.l, 0.3, vsb)
+        source = c.point.va - device.vgs
+        rows.append(source + mos.knee(table, device.vgs, pair.w, pair.l, vsb))
+    return rows
+
+
+def load_rows(inputs, load: Atom, conds) -> list:
+    # the load's diode sets the first stage's drains at VDD - VSG, the second stage's gate alike
+    return [c.vdd - mos.diode(inputs.table("pmos", c.corner, c.temp), c.point.current / load.share, load.w, load.l).vgs
+            for c in conds]
+
+
+def load_candidates(inputs, conds) -> list:
+    c = nominal(conds)
+    found = []
+    for w, l in mos.candidates(LOAD_LENGTHS):
+        atom = Atom("pmos", w, l, 2)
+        try:
+            device = mos.diode(inputs.table("pmos", "tt", 27.0), c.point.current / atom.share, w, l)
+            spread = mos.pair_sigma(inputs.pelgrom["pmos"], w, l, atom.share // 2, device.gm_id)[0]
+            found.append((atom, load_rows(inputs, atom, conds), device.gm * (atom.share // 2), spread))
+        except (SizingError, ValueError):
+            continue
+    return found
 
 
 def amplifier_noise(inputs, pair: Atom, load: Atom, conds, temp, design, hot) -> dict:
@@ -210,25 +243,39 @@ def offset(inputs, pair: Atom, load: Atom, conds) -> dict:
             "gm1": gm1, "gm3": gm3, "gm_id": device.gm_id, "vgs": device.vgs}
 
 
-def size_pair(inputs, conds, design, hot, load: Atom, bias: Atom, temp_noise, vos_allowed) -> dict:
+def size_pair(inputs, conds, design, hot, loads, bias: Atom, temp_noise, vos_allowed) -> dict:
     met, closest = None, None
     for share in PAIR_ATOMS:
         for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
             pair = Atom("nmos", w, l, share)
             try:
-                spread = offset(inputs, pair, load, conds)
-                if spread["sigma"] > vos_allowed:
+                alone = offset(inputs, pair, loads[0][0], conds) if loads else None
+                if alone is None or alone["pair"] > vos_allowed:
                     continue
                 tails = tail_rows(inputs, pair, bias, conds)
                 if mos.least(tails, "tail headroom")[1] < design.headroom:
                     continue
+                floors = pair_drains(inputs, pair, tails)
                 fraction = gate_fraction(inputs, pair, conds, 2 * share, diode=False, vsb=0.2)
                 if fraction > design.gate_fraction:
+                    continue
+                # of the loads that leave the pair its headroom, the one that adds least to the offset
+                fitting = []
+                for load, drains, gm3, load_dvgs in loads:
+                    drain = [(c, d - f) for c, d, f in zip(conds, drains, floors)]
+                    if mos.least(drain, "drain headroom")[1] >= design.headroom:
+                        fitting.append((math.hypot(alone["pair"], gm3 / alone["gm1"] * load_dvgs), load.area, load, drain))
+                if not fitting:
+                    continue
+                _, _, load, drain = min(fitting, key=lambda item: item[:2])
+                spread = offset(inputs, pair, load, conds)
+                if spread["sigma"] > vos_allowed:
                     continue
                 found_noise = amplifier_noise(inputs, pair, load, conds, temp_noise, design, hot)
             except (SizingError, ValueError):
                 continue
-            found = {"atom": pair, "offset": spread, "tails": tails, "fraction": fraction, "noise": found_noise}
+            found = {"atom": pair, "load": load, "drain": drain, "offset": spread, "tails": tails, "fraction": fraction,
+                     "noise": found_noise}
             if found_noise["vref"] <= design.noise["amplifier_uv"] * 1e-6:
                 if met is None or (share * pair.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
                     met = found
@@ -238,7 +285,8 @@ def size_pair(inputs, conds, design, hot, load: Atom, bias: Atom, temp_noise, vo
         return {**met, "over": False}
     if closest is None:
         raise SizingError(f"no nmos input pair of up to {PAIR_ATOMS[-1]} atoms a side meets sigma(VOS) = "
-                          f"{vos_allowed * 1e3:.3f} mV and the tail's {design.headroom * 1e3:g} mV of headroom")
+                          f"{vos_allowed * 1e3:.3f} mV with {design.headroom * 1e3:g} mV of headroom on its tail and "
+                          f"on its drains over some pmos load")
     return {**closest, "over": True}
 
 

@@ -30,6 +30,7 @@ class Design:
     headroom: float
     current: dict
     gate_fraction: float
+    miller: dict
 
 
 def _get(table: dict, key: str, where: str, kind):
@@ -107,6 +108,7 @@ def read(path, root=None) -> Design:
     headroom = _section(data, "headroom", where)
     current = _section(data, "current", where)
     gate = _section(data, "gate", where)
+    miller = _section(data, "miller", where)
     window = _pair(vref, "window_v", where + " [vref]")
     if not (0 < window[0] and window[1] < vdd[0]):
         raise SizingError(f"{where}: the VREF window {window} does not lie between 0 and VDD")
@@ -128,6 +130,10 @@ def read(path, root=None) -> Design:
     noises["loop_hz"] = _pair(noise, "loop_hz", where + " [noise]")
     currents = {key: _positive(current, key, where + " [current]") for key in ("limit_ua", "budget_ua", "startup_ua")}
     currents["amplifier_ua"] = _pair(current, "amplifier_ua", where + " [current]")
+    caps = {key: _positive(miller, key, where + " [miller]") for key in ("unit_w_um", "unit_l_um")}
+    caps["units"] = _get(miller, "units", where + " [miller]", int)
+    if caps["units"] < 1:
+        raise SizingError(f"{where} [miller]: units = {caps['units']} must be one or more")
     copies = _get(branch, "ibias_copies", where + " [branch]", int)
     if copies < 0:
         raise SizingError(f"{where} [branch]: ibias_copies = {copies} is negative")
@@ -138,4 +144,4 @@ def read(path, root=None) -> Design:
     return Design(named, _get(data, "cell", where, str), _get(data, "kit", where, str), array, units, ratio,
                   corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
                   resistor, match, noises, _positive(headroom, "margin_mv", where + " [headroom]") * 1e-3,
-                  currents, _positive(gate, "fraction_max", where + " [gate]"))
+                  currents, _positive(gate, "fraction_max", where + " [gate]"), caps)

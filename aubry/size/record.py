@@ -25,7 +25,8 @@ def _least(rows) -> tuple[float, str]:
 
 def devices(result) -> dict:
     design, pmos, bias, pair, startup = (result[key] for key in ("design", "pmos", "bias", "pair", "startup"))
-    p, n, q = pmos["atom"], bias["atom"], pair["atom"]
+    p, n, q, load = pmos["atom"], bias["atom"], pair["atom"], pair["load"]
+    miller = design.miller
     nominal = pmos["rows"]["nominal"]
     half = p.share // 2
 
@@ -43,15 +44,18 @@ def devices(result) -> dict:
         "mirror": mos_row("sg13_lv_pmos", p, p.share, 3 + design.ibias_copies, branch, "out G VDD VDD",
                           "I1 into A, I2 into B, I3 into VREF, and each IBIAS copy; one unit is atoms in parallel"),
         "bias_copy": mos_row("sg13_lv_pmos", p, half, 1, branch / 2, "NB G VDD VDD", "feeds the bias diode"),
-        "load": mos_row("sg13_lv_pmos", p, half, 2, branch / 2, "D1 D1 VDD VDD and C D1 VDD VDD",
+        "load": mos_row("sg13_lv_pmos", load, 1, 2, branch / 2, "D1 D1 VDD VDD and C D1 VDD VDD",
                         "first-stage mirror load, diode on the side of the input at A"),
-        "second_p": mos_row("sg13_lv_pmos", p, half, 1, branch / 2, "G C VDD VDD",
+        "second_p": mos_row("sg13_lv_pmos", load, 1, 1, branch / 2, "G C VDD VDD",
                             "second stage, gate at the first stage's output C"),
         "pair": mos_row("sg13_lv_nmos", q, q.share, 2, branch / 2, "D1 A T VSS and C B T VSS", "input pair"),
         "tail": mos_row("sg13_lv_nmos", n, 2, 1, branch, "T NB VSS VSS", "tail of the input pair"),
         "bias_diode": mos_row("sg13_lv_nmos", n, 1, 1, branch / 2, "NB NB VSS VSS", "bias diode"),
         "second_n": mos_row("sg13_lv_nmos", n, 1, 1, branch / 2, "G NB VSS VSS",
                             "second stage, pulls the mirror gates G down to its knee"),
+        "miller": {"kind": "cap_cmim", "w_um": miller["unit_w_um"], "l_um": miller["unit_l_um"], "units": miller["units"],
+                   "area_um2": r(miller["unit_w_um"] * miller["unit_l_um"] * miller["units"]), "nets": "C G",
+                   "about": "Miller capacitor from the first stage's output C to the mirror gates G, units in parallel"},
         "sense": {"kind": "npn13G2", "units": startup["units"], "nets": "S A VSS",
                   "about": "start-up sense, base at A, a copy of a Q1 unit's current"},
         "pull_up": {"kind": "sg13_lv_pmos", "w_um": 0.5, "l_um": 10.0, "stack": startup["stack"],
@@ -66,7 +70,8 @@ def devices(result) -> dict:
 def gate(result) -> dict:
     # IG of a device over the branch current: its atoms' IG/ID times its share of the branch
     pmos, bias, pair = result["pmos"]["fraction"], result["bias"]["fraction"], result["pair"]["fraction"]
-    shares = {"mirror": (pmos, 1.0), "bias_copy": (pmos, 0.5), "load": (pmos, 0.5), "second_p": (pmos, 0.5),
+    load = result["pair"]["load_fraction"]
+    shares = {"mirror": (pmos, 1.0), "bias_copy": (pmos, 0.5), "load": (load, 0.5), "second_p": (load, 0.5),
               "pair": (pair, 0.5), "tail": (bias, 1.0), "bias_diode": (bias, 0.5), "second_n": (bias, 0.5)}
     found = {"fraction_max": result["design"].gate_fraction,
              **{role: r(fraction * share, 3) for role, (fraction, share) in shares.items()},
@@ -103,6 +108,7 @@ def record(result) -> dict:
                              "vref_low_v": r(v["vref_low_v"]), "vref_high_v": r(v["vref_high_v"]),
                              "vref_max_v": r(v["vref_max_v"]), "vref_min_v": r(v["vref_min_v"]),
                              "turning_c": v["turning_c"], "branch_ua_low_27c_high": [r(x) for x in v["current_ua"]],
+                             "q1_ua_low_27c_high": [r(x) for x in v["q1_ua"]],
                              "floor_b0": r(result["floors"][corner]["b0"]),
                              "floor_tc_ppm": r(result["floors"][corner]["tc_ppm"], 4)}
                     for corner, v in result["sweeps"].items()},
@@ -223,8 +229,11 @@ def markdown(result, command: str) -> str:
         ["total", "", "", f"{sigma['total_pct']} % (target {sigma['target_pct']} %)"],
     ])
     out += ["## Devices", "",
-            "Every MOS is a whole number of atoms in parallel, each at the same current density as its kind's "
-            "atom. Sizes come from the sg13_lv tables at every corner and temperature.", ""]
+            "Every MOS is a whole number of atoms in parallel. The mirrors, the bias copy and the second stage's "
+            "pull-down share one current density a kind; the first stage's load and the second stage's pmos share "
+            "another, low enough in VSG to leave the input pair its drain headroom, so that C sits at the level of D1. "
+            "Sizes come from the sg13_lv tables at every corner and temperature. The Miller capacitor is a design "
+            "input, not sized here.", ""]
     out += _table(["role", "device", "W/L (µm)", "atoms", "count", "µA at 27 °C, tt", "nets (d g s b)"],
                   [[name, row["kind"], f"{row.get('w_um', '')}/{row.get('l_um', '')}" if "w_um" in row else "",
                     row.get("atoms", row.get("units", row.get("stack", ""))), row.get("count", 1),
@@ -233,10 +242,11 @@ def markdown(result, command: str) -> str:
     out += ["## Headroom", "",
             "Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate line is "
             "VDD − VSG of a mirror atom − the knee of the second stage's pull-down, the mirror line "
-            "VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail. A knee is "
+            "VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail, the drain "
+            "line VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is "
             "where the current falls to 90 % of the saturated line through VDS = 0.6 V.", ""]
     out += _table(["line", "least margin (mV)", "at", "bound (mV)"],
-                  [[name, head[name]["margin_mv"], head[name]["at"], head["least_mv"]] for name in ("gate", "mirror", "tail")])
+                  [[name, head[name]["margin_mv"], head[name]["at"], head["least_mv"]] for name in ("gate", "mirror", "tail", "drain")])
     out += ["## Current", ""]
     out += _table(["case", "supply current (µA)", "bound (µA)"], [
         [current["nominal_at"], current["nominal_ua"], current["budget_ua"]],

@@ -1,0 +1,192 @@
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+from .. import kit as kits
+from . import DesignError, Placement, Unit, read_design
+from .hbt_array import SCHEMA as ARRAY_SCHEMA, check as check_array
+
+PORTS = ("VDD", "VSS", "VREF", "IBIAS")
+MIRRORS = (("I1", "A"), ("I2", "B"), ("I3", "VREF"))
+
+# role: (kind, keys, nets as the sizing writes them)
+MOS = ("kind", "w_um", "l_um", "atoms", "count", "nets")
+SINGLE = ("kind", "w_um", "l_um", "nets")
+ROLES = {
+    "q1": ("npn13G2", ("kind", "units", "nets"), "A A VSS"),
+    "q2": ("npn13G2", ("kind", "units", "nets"), "E E VSS"),
+    "mirror": ("sg13_lv_pmos", MOS, "out G VDD VDD"),
+    "bias_copy": ("sg13_lv_pmos", MOS, "NB G VDD VDD"),
+    "load": ("sg13_lv_pmos", MOS, "D1 D1 VDD VDD and C D1 VDD VDD"),
+    "second_p": ("sg13_lv_pmos", MOS, "G C VDD VDD"),
+    "pair": ("sg13_lv_nmos", MOS, "D1 A T VSS and C B T VSS"),
+    "tail": ("sg13_lv_nmos", MOS, "T NB VSS VSS"),
+    "bias_diode": ("sg13_lv_nmos", MOS, "NB NB VSS VSS"),
+    "second_n": ("sg13_lv_nmos", MOS, "G NB VSS VSS"),
+    "miller": ("cap_cmim", ("kind", "w_um", "l_um", "units", "nets"), "C G"),
+    "sense": ("npn13G2", ("kind", "units", "nets"), "S A VSS"),
+    "pull_up": ("sg13_lv_pmos", ("kind", "w_um", "l_um", "stack", "nets"), "S VSS VDD VDD"),
+    "inverter_n": ("sg13_lv_nmos", SINGLE, "K S VSS VSS"),
+    "inverter_p": ("sg13_lv_pmos", SINGLE, "K S VDD VDD"),
+    "kick": ("sg13_lv_pmos", SINGLE, "A K VDD VDD"),
+}
+RESISTORS = ("device", "unit_w_um", "unit_l_um", "n1", "p", "n2", "r2_own", "r2_shared", "n4")
+STRAP = "E"
+DESIGN = "designs/bandgap.sized.toml"
+DRAWN = False
+
+
+def kit_name(record: dict) -> str:
+    return record["design"]["kit"]
+
+
+def read(path: str | Path) -> dict:
+    path = Path(path)
+    try:
+        record = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such sized record (run `make size`)") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not readable as TOML: {error}") from None
+    for section in ("design", "resistors", "devices"):
+        if not isinstance(record.get(section), dict):
+            raise DesignError(f"{path}: no [{section}] section")
+    design = record["design"]
+    for key, kind in (("cell", str), ("kit", str), ("array", str), ("q1_units", int), ("q2_units", int), ("ratio", int)):
+        _typed(path, "design", design, key, kind)
+    resistors = record["resistors"]
+    for key in RESISTORS:
+        _typed(path, "resistors", resistors, key, str if key == "device" else float if key.startswith("unit") else int)
+    if resistors["device"] != "rppd":
+        raise DesignError(f"{path}: [resistors] device = {resistors['device']!r}: the reference's resistors are rppd units")
+    for key in RESISTORS[3:]:
+        least = 0 if key == "r2_shared" else 1
+        if resistors[key] < least:
+            raise DesignError(f"{path}: [resistors] {key} = {resistors[key]} is below {least}")
+    if resistors["r2_own"] + 2 * resistors["r2_shared"] != resistors["n2"]:
+        raise DesignError(f"{path}: [resistors] n2 = {resistors['n2']} is not r2_own + 2 r2_shared "
+                          f"({resistors['r2_own']} + 2 x {resistors['r2_shared']})")
+    devices = record["devices"]
+    missing = [role for role in ROLES if role not in devices]
+    unknown = [role for role in devices if role not in ROLES]
+    if missing:
+        raise DesignError(f"{path}: [devices] lacks {', '.join(missing)}")
+    if unknown:
+        raise DesignError(f"{path}: [devices] has unknown role(s) {', '.join(unknown)}")
+    for role, (kind, keys, nets) in ROLES.items():
+        row = devices[role]
+        if not isinstance(row, dict):
+            raise DesignError(f"{path}: devices.{role} is not a table")
+        for key in keys:
+            _typed(path, f"devices.{role}", row, key, str if key in ("kind", "nets") else float if key.endswith("_um") else int)
+        if row["kind"] != kind:
+            raise DesignError(f"{path}: devices.{role} kind = {row['kind']!r}, not {kind}")
+        if row["nets"] != nets:
+            raise DesignError(f"{path}: devices.{role} nets = {row['nets']!r}: the netlister wires {nets!r}")
+        for key in keys:
+            if key not in ("kind", "nets") and row[key] <= 0:
+                raise DesignError(f"{path}: devices.{role} {key} = {row[key]} must be positive")
+    if devices["mirror"]["count"] < 4:
+        raise DesignError(f"{path}: devices.mirror count = {devices['mirror']['count']}: I1, I2, I3 and at least one IBIAS copy")
+    for role, count in (("load", 2), ("pair", 2)):
+        if devices[role]["count"] != count:
+            raise DesignError(f"{path}: devices.{role} count = {devices[role]['count']}, not {count}")
+    for role in ("bias_copy", "second_p", "tail", "bias_diode", "second_n"):
+        if devices[role]["count"] != 1:
+            raise DesignError(f"{path}: devices.{role} count = {devices[role]['count']}, not 1")
+    if devices["q1"]["units"] != design["q1_units"] or devices["q2"]["units"] != design["q2_units"]:
+        raise DesignError(f"{path}: devices.q1 and q2 units disagree with [design] q1_units and q2_units")
+    if design["q2_units"] != design["ratio"] * design["q1_units"]:
+        raise DesignError(f"{path}: q2_units = {design['q2_units']} is not ratio x q1_units ({design['ratio']} x {design['q1_units']})")
+    array = read_design(design["array"], ARRAY_SCHEMA)
+    check_array(array, design["array"])
+    if array["m"] ** 2 != design["q1_units"] or array["ratio"] != design["ratio"]:
+        raise DesignError(f"{path}: {design['array']} draws {array['m'] ** 2} Q1 units at ratio {array['ratio']}, "
+                          f"the sizing {design['q1_units']} at ratio {design['ratio']}")
+    record["_array"] = array
+    return record
+
+
+def _typed(path, section: str, table: dict, key: str, kind) -> None:
+    if key not in table:
+        raise DesignError(f"{path}: [{section}] lacks {key}")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        table[key] = value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise DesignError(f"{path}: [{section}] {key} = {value!r} is not {'an integer' if kind is int else 'a ' + kind.__name__}")
+
+
+def _um(value: float) -> str:
+    return f"{value:g}u"
+
+
+def _mos(row: dict) -> tuple:
+    return (("w", _um(row["w_um"])), ("l", _um(row["l_um"])), ("ng", 1))
+
+
+def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
+    design, res, dev = record["design"], record["resistors"], record["devices"]
+    units: list[Unit] = []
+
+    def add(name, role, model, params, *nets):
+        units.append(Unit(name, role, model, params, 0, 0, 0, 0, tuple(nets)))
+
+    def atoms(prefix, role, nets):
+        row = dev[role]
+        for j in range(row["atoms"]):
+            add(f"X{prefix}_{j}", role, row["kind"], _mos(row), *nets)
+
+    # core
+    add("Xarray", "array", "hbt_array", (), "A", "E", "VSS")
+    unit = (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
+
+    def string(prefix, role, start, end, count):
+        nodes = [start] + [f"{prefix}_{j}" for j in range(1, count)] + [end]
+        for j in range(count):
+            add(f"X{prefix}_{j}", role, "rppd", unit, nodes[j], nodes[j + 1], "VSS")
+
+    for s in range(res["p"]):
+        string(f"R1S{s}", "r1", "B", STRAP, res["n1"])
+    middle = "J" if res["r2_shared"] else "VREF"
+    string("R2", "r2", "A", middle, res["r2_own"])
+    string("R3", "r3", "B", middle, res["r2_own"])
+    if res["r2_shared"]:
+        string("RJ", "shared", "J", "VREF", res["r2_shared"])
+    string("R4", "r4", "VREF", "VSS", res["n4"])
+
+    # mirrors
+    for name, out in MIRRORS:
+        atoms(f"M{name}", "mirror", (out, "G", "VDD", "VDD"))
+    for copy in range(dev["mirror"]["count"] - len(MIRRORS)):
+        atoms(f"MIB{copy}", "mirror", ("IBIAS", "G", "VDD", "VDD"))
+
+    # amplifier
+    atoms("MBC", "bias_copy", ("NB", "G", "VDD", "VDD"))
+    atoms("MLD", "load", ("D1", "D1", "VDD", "VDD"))
+    atoms("MLC", "load", ("C", "D1", "VDD", "VDD"))
+    atoms("MPA", "pair", ("D1", "A", "T", "VSS"))
+    atoms("MPB", "pair", ("C", "B", "T", "VSS"))
+    atoms("MT", "tail", ("T", "NB", "VSS", "VSS"))
+    atoms("MBD", "bias_diode", ("NB", "NB", "VSS", "VSS"))
+    atoms("MSP", "second_p", ("G", "C", "VDD", "VDD"))
+    atoms("MSN", "second_n", ("G", "NB", "VSS", "VSS"))
+    cap = dev["miller"]
+    for j in range(cap["units"]):
+        add(f"XCC_{j}", "miller", "cap_cmim", (("w", _um(cap["w_um"])), ("l", _um(cap["l_um"]))), "C", "G")
+
+    # start-up
+    for j in range(dev["sense"]["units"]):
+        add(f"XQS_{j}", "sense", "npn13G2", (("Nx", 1),), "S", "A", "VSS", "VSS")
+    pull = dev["pull_up"]
+    nodes = ["VDD"] + [f"P_{j}" for j in range(1, pull["stack"])] + ["S"]
+    for j in range(pull["stack"]):
+        add(f"XMPU_{j}", "pull_up", pull["kind"], _mos(pull), nodes[j + 1], "VSS", nodes[j], "VDD")
+    for role, prefix, nets in (("inverter_n", "MKN", ("K", "S", "VSS", "VSS")), ("inverter_p", "MKP", ("K", "S", "VDD", "VDD")),
+                               ("kick", "MKICK", ("A", "K", "VDD", "VDD"))):
+        add(f"X{prefix}", role, dev[role]["kind"], _mos(dev[role]), *nets)
+
+    summary = (f"{design['q1_units']} Q1 and {design['q2_units']} Q2 units in hbt_array; R1 {res['p']} strings of {res['n1']} rppd units "
+               f"strapped at {STRAP}; R2 and R3 {res['r2_own']} own units each and {res['r2_shared']} shared; R4 {res['n4']} units; one instance an atom.")
+    return Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design=dict(design), summary=summary)

@@ -1,0 +1,99 @@
+import os
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from aubry import opcheck
+from aubry.devices.spice import CORNERS, OSDI
+from conftest import ROOT
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
+
+
+def deck(folder, bench, corner="tt", temp=27, vdd=1.2):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH: the deck can't run")
+    libs = CORNERS[corner]
+    cap = {"tt": "cap_typ", "ff": "cap_bcs", "ss": "cap_wcs"}[corner]
+    head = [f"{bench} on the schematic at {corner}, {temp} C",
+            f".lib {KIT}/models/cornerMOSlv.lib {libs['mos']}", f".lib {KIT}/models/cornerHBT.lib {libs['hbt']}",
+            f".lib {KIT}/models/cornerRES.lib {libs['res']}", f".lib {KIT}/models/cornerCAP.lib {cap}",
+            f".temp {temp}", f".param vdd={vdd}",
+            f".include {ROOT / 'cells/hbt_array.spice'}", f".include {ROOT / 'cells/bandgap.spice'}"]
+    body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {KIT}/osdi/{name}\n" for name in (*OSDI, "r3_cmc.osdi")))
+    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def op(tmp_path_factory):
+    return deck(tmp_path_factory.mktemp("op"), "op")
+
+
+@pytest.fixture(scope="module")
+def tc(tmp_path_factory):
+    return deck(tmp_path_factory.mktemp("tc"), "tc")
+
+
+def value(log, name):
+    return opcheck.printed(log, name)
+
+
+# Box TC by hand from the deck's own printed VREF: (max - min) over their mean, over 165 C.
+def test_tc_against_the_hand_calculation(tc):
+    high, low = value(tc, "vref_max"), value(tc, "vref_min")
+    assert high > low
+    hand = (high - low) / ((high + low) / 2) / 165 * 1e6
+    assert value(tc, "tc_ppm") == pytest.approx(hand, rel=1e-3)  # the log prints 6 digits
+    for name in ("vref_cold", "vref_hot"):
+        assert low <= value(tc, name) <= high
+    assert -40 <= value(tc, "turning_c") <= 125
+
+
+# The sweep's own ends agree with the op deck's stepped points at -40 and 27 C.
+def test_tc_ends_agree_with_op(tc, tmp_path):
+    cold = deck(tmp_path, "op", temp=-40)
+    assert value(tc, "vref_cold") == pytest.approx(value(cold, "vref_v"), abs=50e-6)
+
+
+# The sizing's sum of branch currents at tt, 27 C, 1.2 V: four mirror units, twice the branch in the
+# amplifier, and the start-up. 10 % catches a factor of 2 and a mirror unit more or less (16 %).
+def test_idd_against_the_sizing_sum(op):
+    current = SIZED["current"]
+    assert current["nominal_at"] == "tt, 27 C, 1.2 V"
+    assert value(op, "idd_ua") == pytest.approx(current["nominal_ua"], rel=0.1)
+    assert value(op, "ibias_ua") == pytest.approx(SIZED["devices"]["mirror"]["current_ua"], rel=0.02)
+
+
+def test_op_matches_the_sized_point(op):
+    tt = SIZED["corners"]["tt"]
+    assert value(op, "vref_v") == pytest.approx(tt["vref_27c_v"], abs=2e-3)
+    assert value(op, "iq1_ua") == pytest.approx(tt["q1_ua_low_27c_high"][1], rel=0.02)
+    assert 0 < value(op, "gate_fraction") < SIZED["gate"]["fraction_max"]
+    assert value(op, "headroom_mv") > SIZED["headroom"]["least_mv"]
+
+
+# the deck's arithmetic on a known curve: a hump inside the range, and both monotone senses
+@pytest.mark.parametrize("a, b, turning", [(2e-5, -1e-6, 37), (1e-4, 0.0, 125), (-1e-4, 0.0, -40)])
+def test_tc_arithmetic_on_a_known_curve(tmp_path, a, b, turning):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH: the deck can't run")
+    body = (ROOT / "benches/tc.sp").read_text().split("\n", 1)[1]
+    (tmp_path / "run.sp").write_text(f"tc on a stand-in\n.option tnom=27\n.param vdd=1.2 a={a} b={b}\n"
+                                     f".include {ROOT / 'tests/cases/tc_stand_in.spice'}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout[-2000:]
+    curve = [0.6 * (1 + a * (t - 27) + b * (t - 27) ** 2) for t in range(-40, 126)]
+    high, low = max(curve), min(curve)
+    assert value(done.stdout, "vref_max") == pytest.approx(high, rel=1e-5)
+    assert value(done.stdout, "vref_min") == pytest.approx(low, rel=1e-5)
+    assert value(done.stdout, "vref_cold") == pytest.approx(curve[0], rel=1e-5)
+    assert value(done.stdout, "vref_hot") == pytest.approx(curve[-1], rel=1e-5)
+    assert value(done.stdout, "tc_ppm") == pytest.approx((high - low) / ((high + low) / 2) / 165 * 1e6, rel=1e-3)
+    assert value(done.stdout, "turning_c") == turning

@@ -8,6 +8,56 @@ and cornerRES, and the matched arrays are compiled. Each cell has one placement,
 netlist and its GDS (klayout.db with the kit's PCells) are written, so the netlist cannot drift from the
 layout.
 
+## bandgap
+
+The reference (use case 1): the Banba core on `hbt_array`, a two-stage error amplifier that holds
+V(A) = V(B) by pulling the gates G of the PMOS mirrors I1, I2 and I3, and a start-up that senses Q1's
+current (thesis, section 4.8.2). `aubry.place.bandgap` reads `designs/bandgap.sized.toml` and makes the
+same device list that a placement carries, with no geometry yet; `make` writes it to
+`build/cells/bandgap.spice` and `make netlist` to `cells/bandgap.spice`. Every unit is one instance;
+no `m=` on a subcircuit of the project's own.
+
+| port | use |
+|---|---|
+| VDD, VSS | supply, 1.08 to 1.32 V |
+| VREF | the reference, at I3 into R4 |
+| IBIAS | one mirror unit's current, sourced from VDD |
+
+| part | devices (`designs/bandgap.sized.toml`) |
+|---|---|
+| Q1, Q2 | `hbt_array`: 16 and 128 npn13G2 units, diodes at A and at the foot E of R1 |
+| R1 | 3 strings of 4 rppd units of 1 × 64.31 µm, from B to one strap net E |
+| R2, R3 | 21 units each from A and from B to J, then 5 shared units from J to VREF |
+| R4 | 15 units from VREF to VSS |
+| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 1.5/10 µm a unit |
+| first stage | NMOS pair of 8 atoms of 8/5 µm a side, PMOS load 10/5 µm, tail 2 × 10/2 µm |
+| second stage | PMOS common source 10/5 µm from the first stage's output C, NMOS pull-down 10/2 µm on G |
+| Miller capacitor | 4 cap_cmim of 50 × 50 µm from C to G |
+| start-up | 2 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A |
+
+The netlists write `selft=0` on every npn13G2: with the kit's self-heating network ngspice does not find
+the reference's operating point (design review, R19). The op and tc benches start near 27 °C and step to
+−40 and 125 °C by 1 °C.
+
+`signoff run signoff/bandgap.toml` on 2026-12-25, on the schematic (the layout is not drawn, so each row
+also stands on `signoff/pending`):
+
+| row | figure | limit | margin | worst at |
+|---|---|---|---|---|
+| tc, tt / ff / ss | 23.6 / 35.3 / 10.4 ppm/°C | 50 | 14.7 | ff |
+| vref, −40 / 27 / 125 °C | 0.6121 to 0.6203 V | 0.55 to 0.65 | 29.7 mV | ss, 27 °C |
+| idd, −40 / 27 / 125 °C | 12.2 to 21.6 µA | 25 | 3.4 µA | ff, 125 °C |
+| sigma_vref, 40 samples at tt | 0.829 % | 1 % | 0.171 % | tt |
+| headroom (own, stretch), 1.08 and 1.2 V | 58.4 mV | 50 | 8.4 mV | ss, 125 °C, 1.08 V |
+| q1_current (own, stretch) | 0.992 to 1.001 of the sized value | 0.95 to 1.05 | 0.042 | ss, 125 °C |
+| gate_current (own, stretch) | 2.6e-4 of the drain current | 1e-3 | | ff, 125 °C |
+| fault emitter_ratio | tc 632 ppm/°C | must fail tc | caught | ff |
+
+The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
+`signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
+and 27 °C, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
+supply current (15.75 µA) against the sizing's sum of branch currents (15.31 µA).
+
 ## hbt_array
 
 The 1:8 npn13G2 array of the reference's core. Q1 is a 4 × 4 block of diode-connected units (k = 16) in
@@ -127,12 +177,13 @@ missed is listed as a flag.
 | R1; R2 = R3; R4 | 3 strings of 4 units; 31 units, 5 of them shared; 15 units of 1 × 64.31 µm | |
 | B, M, VREF | 23.25, 11.25, 0.6174 V | \|B − B0\| ≤ 0.15 |
 | box TC of the core, tt / ff / ss | 6.7 / 14.0 / 19.4 ppm/°C | 50 ppm/°C |
-| σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.372, 0.156, 0.038, 0.742 % | 0.75 % |
-| least headroom: gate drive, mirror, tail | 82, 136, 199 mV | 50 mV |
+| σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.332, 0.156, 0.038, 0.723 % | 0.75 % |
+| least headroom: gate drive, mirror, tail, first-stage drain | 82, 136, 199, 51 mV | 50 mV |
 | supply current at 27 °C, tt; at 125 °C, ff | 15.3 µA; 20.5 µA | 18.6 µA; 25 µA |
-| noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 44.9, 40.0, 65.8 µV | 40, 45, 30, 70 µV |
+| noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 59.3, 40.0, 76.4 µV | 40, 45, 30, 70 µV |
 
-The mirrors' noise is flagged over its target. The offset reaches VREF with a gain of 5.48 in the solved
+The amplifier's, the mirrors' and the summed noise are flagged over their targets; the amplifier's load
+is 10/5 µm so that the first stage's drains keep their headroom (design review, R17). The offset reaches VREF with a gain of 5.48 in the solved
 core against 4.59 from the closed form B/(B/M + 3), because the offset moves the PTAT current and so VEB1;
 the budget uses the solved gain. The tests hold the relations against the thesis's worked example
 (section 5.6.1), the offset gain against a hand linearisation, the architecture's design point at k = 16,
@@ -143,14 +194,14 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/` |
+| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, and netlists `bandgap` from its sizing |
 | `make test` | runs the tests (pytest) |
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
-| `make netlist` | copies the netlists just built into `cells/`; CI never runs it |
+| `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
 ## What it needs
 
@@ -169,8 +220,8 @@ that every failing item stands on `signoff/pending`.
 `signoff/bandgap.limits.toml` and `signoff/biasdist.limits.toml` are the locked specification, copied
 unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
-The reference itself, the resistor arrays, the mirror quads and the bias distributor are not built yet.
-Their rows stay on that list.
+The reference is netlisted but not drawn; the resistor arrays, the mirror quads and the bias distributor
+are not built yet. Their rows stay on that list.
 
 ## Benchmark
 
@@ -183,6 +234,9 @@ as the command prints them.
 process over 3 runs on the same machine (2026-12-25): 31.8 s wall (30.4 to 33.1 s), 176 s of CPU,
 335 MiB peak.
 
+`python -m aubry cell bandgap --spice FILE`, timed the same way (2026-12-25): 0.26 s wall (0.25 to
+0.27 s), 17 MiB peak.
+
 `python -m aubry size` with the device runs cached, timed as a whole process over 5 runs after one
 warm-up on the same machine (2026-12-25): 8.1 s wall (7.7 to 8.3 s), 9.3 s of CPU, 410 MiB peak.
 
@@ -190,10 +244,10 @@ warm-up on the same machine (2026-12-25): 8.1 s wall (7.7 to 8.3 s), 9.3 s of CP
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current against the sizing, for the op bench), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
-| `benches/` | ngspice decks; `devices/` for the characterisation |
+| `benches/` | ngspice decks: `dveb.sp`, `op.sp`, `tc.sp`; `devices/` for the characterisation |
 | `signoff/` | `bandgap.toml`, the locked limits, `pending` |
 | `tests/` | pytest; `tests/faults/*.patch` (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes and `tests/fixtures/` for files from elsewhere (none yet) |
 | `doc/` | `design_review.rst` (the review table), `sizing.md` (generated by `make size`), `out-of-reach/` (attempt records) |

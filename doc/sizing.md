@@ -48,14 +48,14 @@ Each gain is the change of VREF for a unit change of its source, from the core's
 | source | spread | gain | share of σ(VREF)/VREF |
 |---|---|---|---|
 | VEB of Q1 and Q2 | 2.68 mV a unit | 5.466 and -4.874 (closed form 5.181) | 0.6219 % |
-| amplifier offset | 0.4189 mV (allowed 0.4362) | -5.482 (closed form 4.589) | 0.372 % |
+| amplifier offset | 0.3733 mV (allowed 0.4362) | -5.482 (closed form 4.589) | 0.3315 % |
 | mirrors I1, I2, I3 | 0.1949 % a unit | 0.145 V, -0.3982 V, 0.2532 V | 0.1559 % |
 | rppd units | 0.2318 % a unit | R1, R2, R3, R4 | 0.03808 % |
-| total |  |  | 0.7422 % (target 0.75 %) |
+| total |  |  | 0.7227 % (target 0.75 %) |
 
 ## Devices
 
-Every MOS is a whole number of atoms in parallel, each at the same current density as its kind's atom. Sizes come from the sg13_lv tables at every corner and temperature.
+Every MOS is a whole number of atoms in parallel. The mirrors, the bias copy and the second stage's pull-down share one current density a kind; the first stage's load and the second stage's pmos share another, low enough in VSG to leave the input pair its drain headroom, so that C sits at the level of D1. Sizes come from the sg13_lv tables at every corner and temperature. The Miller capacitor is a design input, not sized here.
 
 | role | device | W/L (µm) | atoms | count | µA at 27 °C, tt | nets (d g s b) |
 |---|---|---|---|---|---|---|
@@ -63,12 +63,13 @@ Every MOS is a whole number of atoms in parallel, each at the same current densi
 | q2 | npn13G2 |  | 128 | 1 |  | E E VSS |
 | mirror | sg13_lv_pmos | 1.5/10.0 | 2 | 4 | 2.4855 | out G VDD VDD |
 | bias_copy | sg13_lv_pmos | 1.5/10.0 | 1 | 1 | 1.2428 | NB G VDD VDD |
-| load | sg13_lv_pmos | 1.5/10.0 | 1 | 2 | 1.2428 | D1 D1 VDD VDD and C D1 VDD VDD |
-| second_p | sg13_lv_pmos | 1.5/10.0 | 1 | 1 | 1.2428 | G C VDD VDD |
-| pair | sg13_lv_nmos | 8.0/3.0 | 8 | 2 | 1.2428 | D1 A T VSS and C B T VSS |
+| load | sg13_lv_pmos | 10.0/5.0 | 1 | 2 | 1.2428 | D1 D1 VDD VDD and C D1 VDD VDD |
+| second_p | sg13_lv_pmos | 10.0/5.0 | 1 | 1 | 1.2428 | G C VDD VDD |
+| pair | sg13_lv_nmos | 8.0/5.0 | 8 | 2 | 1.2428 | D1 A T VSS and C B T VSS |
 | tail | sg13_lv_nmos | 10.0/2.0 | 2 | 1 | 2.4855 | T NB VSS VSS |
 | bias_diode | sg13_lv_nmos | 10.0/2.0 | 1 | 1 | 1.2428 | NB NB VSS VSS |
 | second_n | sg13_lv_nmos | 10.0/2.0 | 1 | 1 | 1.2428 | G NB VSS VSS |
+| miller | cap_cmim | 50.0/50.0 | 4 | 1 |  | C G |
 | sense | npn13G2 |  | 2 | 1 |  | S A VSS |
 | pull_up | sg13_lv_pmos | 0.5/10.0 | 16 | 1 |  | S VSS VDD VDD |
 | inverter_n | sg13_lv_nmos | 0.5/10.0 |  | 1 |  | K S VSS VSS |
@@ -77,13 +78,14 @@ Every MOS is a whole number of atoms in parallel, each at the same current densi
 
 ## Headroom
 
-Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate line is VDD − VSG of a mirror atom − the knee of the second stage's pull-down, the mirror line VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail. A knee is where the current falls to 90 % of the saturated line through VDS = 0.6 V.
+Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate line is VDD − VSG of a mirror atom − the knee of the second stage's pull-down, the mirror line VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail, the drain line VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is where the current falls to 90 % of the saturated line through VDS = 0.6 V.
 
 | line | least margin (mV) | at | bound (mV) |
 |---|---|---|---|
 | gate | 81.97 | ss, 125 C, 1.08 V | 50.0 |
 | mirror | 136.1 | ff, -40 C, 1.08 V | 50.0 |
 | tail | 199.4 | tt, 125 C, 1.08 V | 50.0 |
+| drain | 51.08 | ss, -40 C, 1.08 V | 50.0 |
 
 ## Current
 
@@ -99,9 +101,9 @@ At 125 °C over 10 Hz to 100000 Hz. Each source reaches VREF by its closed-loop 
 | group | estimate (µV) | target (µV) |
 |---|---|---|
 | core (rppd and HBT) | 26.73 | 40.0 |
-| amplifier | 44.88 | 45.0 |
+| amplifier | 59.33 | 45.0 |
 | mirrors I1 to I3 | 40.01 | 30.0 |
-| sum | 65.8 | 70.0 |
+| sum | 76.39 | 70.0 |
 
 ## Gate current
 
@@ -111,9 +113,9 @@ The gate current of each device over the branch current, the largest of 27 and 1
 |---|---|
 | mirror | 0.000128 |
 | bias_copy | 6.41e-05 |
-| load | 6.41e-05 |
-| second_p | 6.41e-05 |
-| pair | 2.62e-06 |
+| load | 1.27e-05 |
+| second_p | 1.27e-05 |
+| pair | 1.43e-06 |
 | tail | 2.79e-07 |
 | bias_diode | 1.4e-07 |
 | second_n | 1.4e-07 |
@@ -121,4 +123,6 @@ The gate current of each device over the branch current, the largest of 27 and 1
 
 ## Flags
 
+- amplifier noise of 59.3 uV at 125 C is over its target of 45 uV
 - mirror noise of 40.0 uV at 125 C is over its target of 30 uV
+- summed noise of 76.4 uV at 125 C is over its target of 70 uV
