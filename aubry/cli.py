@@ -15,7 +15,7 @@ def _cell(args) -> int:
     import importlib
     from . import netlist, tile
     module = importlib.import_module(CELLS[args.cell])
-    design = args.design or getattr(module, "DESIGN", f"designs/{args.cell}.toml")
+    design = args.design or module.DESIGN
     start = time.perf_counter()
     inputs = module.read(design)
     kit = kits.load(module.kit_name(inputs))

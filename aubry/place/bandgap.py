@@ -104,7 +104,6 @@ def read(path: str | Path) -> dict:
     if array["m"] ** 2 != design["q1_units"] or array["ratio"] != design["ratio"]:
         raise DesignError(f"{path}: {design['array']} draws {array['m'] ** 2} Q1 units at ratio {array['ratio']}, "
                           f"the sizing {design['q1_units']} at ratio {design['ratio']}")
-    record["_array"] = array
     return record
 
 

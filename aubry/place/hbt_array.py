@@ -10,6 +10,7 @@ SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": 
           "pitch_um": float, "ring_width_um": float}
 
 NM = 1000
+DESIGN = "designs/hbt_array.toml"
 DRAWN = True
 
 
@@ -250,7 +251,7 @@ def kit_name(design: dict) -> str:
     return design["kit"]
 
 
-def read(path: str | Path = "designs/hbt_array.toml") -> dict:
+def read(path: str | Path = DESIGN) -> dict:
     design = read_design(path, SCHEMA)
     check(design, path)
     return design
