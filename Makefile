@@ -1,11 +1,11 @@
 PYTHON ?= python3
-CELLS := hbt_array
+CELLS := hbt_array res_array
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout schematic netlist klvs characterise characterise-short size signoff test clean
+.PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff test clean
 
-all: setup layout schematic
+all: setup layout schematic rules
 
 # pip packages from pyproject.toml
 setup: build/.setup
@@ -35,6 +35,10 @@ netlist: layout schematic
 # kit's run_lvs.py, deep mode
 klvs: layout
 	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
+
+# guard rings and end dummies, read from the built GDS; no rebuild, so that a damaged copy stays damaged
+rules:
+	$(PYTHON) -m aubry rules $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 # full run: every corner and temperature, cached in build/devices, summary in designs/kit_facts.toml
 characterise: setup

@@ -8,7 +8,7 @@ from . import kit as kits
 from .klvs import KlvsError
 from .place import DesignError
 
-CELLS = {"hbt_array": "aubry.place.hbt_array", "bandgap": "aubry.place.bandgap"}
+CELLS = {"hbt_array": "aubry.place.hbt_array", "res_array": "aubry.place.res_array", "bandgap": "aubry.place.bandgap"}
 
 
 def _cell(args) -> int:
@@ -46,6 +46,17 @@ def _klvs(args) -> int:
     result = klvs.run(args.cell, gds, cdl, args.run or f"build/klvs/{args.cell}", kits.load(args.kit))
     print(result.line)
     return 0 if result.match else 1
+
+
+def _rules(args) -> int:
+    from . import rules
+    try:
+        ok, lines = rules.run(args.gds, kits.load(args.kit))
+    except rules.RulesError as error:
+        print(f"aubry rules: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0 if ok else 1
 
 
 def _dveb(args) -> int:
@@ -186,6 +197,9 @@ def main(argv=None) -> int:
     lvs.add_argument("--cdl")
     lvs.add_argument("--run")
     lvs.add_argument("--kit", default="ihp-sg13g2")
+    guard = commands.add_parser("rules", help="guard rings and end dummies of array layouts, read from their GDS")
+    guard.add_argument("gds", nargs="+")
+    guard.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
@@ -216,7 +230,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "dveb": _dveb, "op": _op, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "size": _size}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "op": _op, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "size": _size}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

@@ -52,13 +52,17 @@ def spice(placement: Placement, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, the guard ring a ptap1 device
-# from VSS to the substrate, which is the inner net sub!.
+# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device with its
+# bulk on the substrate, the guard ring a ptap1 device from VSS to the substrate, which is the inner net sub!.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines = header(placement, source, command)
     lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
     lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
     for unit in placement.units:
+        if unit.model == "rppd":
+            a, b, _ = unit.nets
+            lines.append(f"R{unit.name[1:]} {a} {b} {SUBSTRATE} rppd {_params(unit)}")
+            continue
         c, b, e, _ = unit.nets
         # The kit's xschem symbol writes an npn13G2 for LVS as "Q... le=900e-9 we=70.0n m=@Nx": m carries Nx.
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")

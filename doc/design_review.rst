@@ -4,7 +4,8 @@ Design review
 The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25), whose
 findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), R18 to R20 out of
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``), and
-R21 and R22 out of its noise and loop benches. Each is
+R21 and R22 out of its noise and loop benches, and R23 to R25 out of ``res_array`` and its layout rule.
+Each is
 a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
@@ -63,7 +64,9 @@ cost
        these units one instance each (``tests/test_netlist_bandgap.py::test_r1_strings_share_one_strap``,
        ``tests/test_netlist_bandgap.py::test_r2_and_r3_share_their_vref_side_units``), and the item
        tc/schematic of ``signoff run`` gives 23.6, 35.3 and 10.4 ppm/°C at tt, ff and ss against 50 (row
-       R20 for the gap to the sizing). Not covered yet: ``res_array`` (step 5).
+       R20 for the gap to the sizing). ``res_array`` draws the same strings
+       (``tests/test_res_array.py::test_the_strings_are_the_references``), and its extracted B is 23.253 to
+       23.254 at tt, ff and ss (row b_units of ``signoff run``, 23.089 to 23.389).
    * - R3
      - The start-up figure passes a reference that never started. Without the start-up device at ss,
        −40 °C, VREF stays near 0 V or in the false state (V(A) ≈ 0.35 V) and is settled within 20 µs.
@@ -306,3 +309,38 @@ cost
      - The items noise/schematic (50.8 to 75.9 µV, ss and 125 °C the worst) and startup/schematic of
        ``signoff run``, and ``tests/test_bandgap_benches.py::test_the_filter_leaves_vref_alone`` (the
        filter's gate current moves VREF by less than 0.5 mV at tt and 125 °C).
+   * - R23
+     - The kit's DRC deck has no rule that an array's guard ring be closed or that a matched row end in a
+       dummy. ``res_array`` with its ring taken out, and with the left end dummy of its lower row taken
+       out, is clean in ``run_drc.py`` (two runs by hand, 2026-12-25).
+     - check
+     - ``make rules`` (``python -m aubry rules``) reads each array's GDS: a ptap polygon with a hole that
+       holds every unit, and at both ends of every row a unit whose Metal1 is all on the ring's net. It
+       names the cell and the place, and ``make`` and CI run it.
+     - ``tests/test_rules.py::test_a_ring_open_by_one_grid_step_fails_at_the_gap``,
+       ``tests/test_rules.py::test_a_row_without_its_right_end_dummy_fails_named``,
+       ``tests/test_rules.py::test_either_end_of_either_row`` and
+       ``tests/test_rules.py::test_the_built_arrays_pass``; the faults guard_ring_removed and
+       end_dummy_removed of ``signoff run`` (both caught). Not covered yet: the mirror quads (not drawn).
+   * - R24
+     - The strap that joins the R1 strings at E can be left out of the drawing while every simulation
+       passes: both netlists are written from the placement's device list, never from its geometry.
+     - check
+     - The fault r1_strap_open (``tests/faults/r1_strap_open.patch``) leaves the strap out of the drawing
+       only; lvs of ``res_array`` must fail.
+     - The fault r1_strap_open of ``signoff run``, caught by lvs:res_array;
+       ``tests/test_res_array.py::test_the_strap_patch_opens_only_the_drawing``. Not covered yet: its tc
+       half, which needs the reference drawn on ``res_array`` (step 7).
+   * - R25
+     - The first arrangement matched poorly. Odd units went to the row with fewest, so R2 took 11 and 10
+       units and R3 10 and 11, and their centroids sat 1.81 µm either side of the centre across the rows:
+       a gradient across the rows moved R2 against R3. Each string was spread on its own, so the three R1
+       strings stood side by side in two clumps of three.
+     - spec
+     - A string as long as the one before it takes the same rows (R2 and R3 both 11 and 10, centroids
+       −1.79 µm alike), and each resistor is spread along the row as a whole, its strings in turn. The
+       shared units and R4 stay 7.54 and 2.51 µm off the centre across the rows, which their odd counts
+       leave.
+     - ``tests/test_res_array.py::test_a_string_as_long_as_the_last_takes_its_shares``,
+       ``tests/test_res_array.py::test_interleave_spreads_a_group_and_takes_its_strings_in_turn`` and
+       ``tests/test_res_array.py::test_every_string_is_spread_over_both_rows_and_the_row``.

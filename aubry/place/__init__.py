@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,3 +95,39 @@ def read_design(path: str | Path, schema: dict) -> dict:
         if not isinstance(value, kind) or isinstance(value, bool):
             raise DesignError(f"{path}: {key} = {value!r} is not {'an integer' if kind is int else 'a ' + kind.__name__}")
     return data
+
+
+# halves round down
+def snap(value: int, grid: int) -> int:
+    return grid * math.floor(value / grid + 0.5 - 1e-9)
+
+
+def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, net: str = "VSS") -> None:
+    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width}
+    implant = rule("pSD_c")
+    # Substrate.drawing over the ring's Activ with a 'sub!' text marks it as the kit's ptap1, as its ptap1
+    # PCell does: the kit's KLayout LVS then extracts a ptap1 device and gives the substrate a net of its own.
+    for layer, grow in (("Activ.drawing", 0), ("Metal1.drawing", 0), ("Substrate.drawing", 0), ("pSD.drawing", implant)):
+        o = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        i = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
+        placement.ring += [Box(layer, o[0], o[1], o[2], i[1], net), Box(layer, o[0], i[3], o[2], o[3], net),
+                           Box(layer, o[0], i[1], i[0], i[3], net), Box(layer, i[2], i[1], o[2], i[3], net)]
+    placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
+
+    # contacts
+    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
+    mid = width // 2
+
+    def row(start, stop):
+        count = (stop - start - rule("Cnt_c") * 2 + space) // (size + space)
+        used = count * size + (count - 1) * space
+        first = snap(start + (stop - start - used) // 2, rule("grid"))
+        return [first + n * (size + space) for n in range(count)]
+
+    for x in row(outer[0], outer[2]):  # bottom and top, with the corners
+        for y in (outer[1] + mid, inner[3] + mid):
+            placement.ring.append(Box("Cont.drawing", x, y - size // 2, x + size, y - size // 2 + size, net))
+    for y in row(inner[1] + rule("Cnt_b"), inner[3] - rule("Cnt_b")):  # left and right
+        for x in (outer[0] + mid, inner[2] + mid):
+            placement.ring.append(Box("Cont.drawing", x - size // 2, y, x - size // 2 + size, y + size, net))

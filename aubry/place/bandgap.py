@@ -128,6 +128,22 @@ def _mos(row: dict) -> tuple:
     return (("w", _um(row["w_um"])), ("l", _um(row["l_um"])), ("ng", 1))
 
 
+# (prefix, role, start, end, units); res_array draws the same strings
+def strings(res: dict) -> list[tuple[str, str, str, str, int]]:
+    middle = "J" if res["r2_shared"] else "VREF"
+    found = [(f"R1S{s}", "r1", "B", STRAP, res["n1"]) for s in range(res["p"])]
+    found += [("R2", "r2", "A", middle, res["r2_own"]), ("R3", "r3", "B", middle, res["r2_own"])]
+    if res["r2_shared"]:
+        found.append(("RJ", "shared", "J", "VREF", res["r2_shared"]))
+    found.append(("R4", "r4", "VREF", "VSS", res["n4"]))
+    return found
+
+
+def string_units(prefix: str, start: str, end: str, count: int) -> list[tuple[str, str, str]]:
+    nodes = [start] + [f"{prefix}_{j}" for j in range(1, count)] + [end]
+    return [(f"X{prefix}_{j}", nodes[j], nodes[j + 1]) for j in range(count)]
+
+
 def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
     design, res, dev = record["design"], record["resistors"], record["devices"]
     units: list[Unit] = []
@@ -145,18 +161,11 @@ def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement
     unit = (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
 
     def string(prefix, role, start, end, count):
-        nodes = [start] + [f"{prefix}_{j}" for j in range(1, count)] + [end]
-        for j in range(count):
-            add(f"X{prefix}_{j}", role, "rppd", unit, nodes[j], nodes[j + 1], "VSS")
+        for name, a, b in string_units(prefix, start, end, count):
+            add(name, role, "rppd", unit, a, b, "VSS")
 
-    for s in range(res["p"]):
-        string(f"R1S{s}", "r1", "B", STRAP, res["n1"])
-    middle = "J" if res["r2_shared"] else "VREF"
-    string("R2", "r2", "A", middle, res["r2_own"])
-    string("R3", "r3", "B", middle, res["r2_own"])
-    if res["r2_shared"]:
-        string("RJ", "shared", "J", "VREF", res["r2_shared"])
-    string("R4", "r4", "VREF", "VSS", res["n4"])
+    for found in strings(res):
+        string(*found)
 
     # mirrors
     for name, out in MIRRORS:

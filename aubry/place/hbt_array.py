@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, read_design
+from . import Box, DesignError, Label, Placement, Unit, guard_ring, read_design, snap
 
 SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": int, "dummy_rings": int,
           "pitch_um": float, "ring_width_um": float}
@@ -87,11 +87,6 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     return placement
 
 
-# halves round down
-def snap(value: int, grid: int) -> int:
-    return grid * math.floor(value / grid + 0.5 - 1e-9)
-
-
 def _extent(shapes, layer):
     boxes = shapes.get(layer)
     if not boxes:
@@ -165,39 +160,8 @@ def _wire_units(placement, pins, rule):
 def _ring(placement, active, pitch, side, width, rule):
     # ptap ring at act.b from the outer units
     gap = rule("Act_b")
-    left = active[0] - gap
-    bottom = active[1] - gap
-    right = (side - 1) * pitch + active[2] + gap
-    top = (side - 1) * pitch + active[3] + gap
-    inner = (left, bottom, right, top)
-    outer = (left - width, bottom - width, right + width, top + width)
-    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width}
-    implant = rule("pSD_c")
-    # Substrate.drawing over the ring's Activ with a 'sub!' text marks it as the kit's ptap1, as its ptap1
-    # PCell does: the kit's KLayout LVS then extracts a ptap1 device and gives the substrate a net of its own.
-    for layer, grow in (("Activ.drawing", 0), ("Metal1.drawing", 0), ("Substrate.drawing", 0), ("pSD.drawing", implant)):
-        o = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-        i = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
-        placement.ring += [Box(layer, o[0], o[1], o[2], i[1], "VSS"), Box(layer, o[0], i[3], o[2], o[3], "VSS"),
-                           Box(layer, o[0], i[1], i[0], i[3], "VSS"), Box(layer, i[2], i[1], o[2], i[3], "VSS")]
-    placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
-
-    # contacts
-    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
-    mid = width // 2
-
-    def row(start, stop):
-        count = (stop - start - rule("Cnt_c") * 2 + space) // (size + space)
-        used = count * size + (count - 1) * space
-        first = snap(start + (stop - start - used) // 2, rule("grid"))
-        return [first + n * (size + space) for n in range(count)]
-
-    for x in row(outer[0], outer[2]):  # bottom and top, with the corners
-        for y in (outer[1] + mid, inner[3] + mid):
-            placement.ring.append(Box("Cont.drawing", x, y - size // 2, x + size, y - size // 2 + size, "VSS"))
-    for y in row(inner[1] + rule("Cnt_b"), inner[3] - rule("Cnt_b")):  # left and right
-        for x in (outer[0] + mid, inner[2] + mid):
-            placement.ring.append(Box("Cont.drawing", x - size // 2, y, x - size // 2 + size, y + size, "VSS"))
+    inner = (active[0] - gap, active[1] - gap, (side - 1) * pitch + active[2] + gap, (side - 1) * pitch + active[3] + gap)
+    guard_ring(placement, inner, width, gap, rule)
 
 
 def _rails_and_buses(placement, pins, pitch, side, rule):

@@ -48,6 +48,7 @@ does not find the reference's operating point (R19). The op and tc benches start
 | `tc` | VREF from 27 °C down to −40 °C and up to 125 °C | tc_ppm, vref_max, vref_min, turning_c |
 | `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's nets |
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
+| `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
 | `startup` | VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us; t_settle_us by `python -m aubry startup`, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 
 `signoff run signoff/bandgap.toml` on 2026-12-25, on the schematic (the layout is not drawn, so each row
@@ -116,6 +117,102 @@ substrate is a net of its own in that dialect.
 
 The kit's DRC deck (`run_drc.py`, default rule set without density) was run once on 2026-12-25 on the
 array drawn at m = 1, 3 and 5 (k = 1, 9 and 25) and found no violation. These sizes are not in CI.
+
+## res_array
+
+The rppd strings of the reference's core, from the same string list as the reference's netlist
+(`aubry.place.bandgap.strings`): R1 as 3 strings of 4 units from B to E, joined at E by one strap; R2 and
+R3 of 21 units each from A and from B to J; 5 shared units from J to VREF (thesis, section 4.8.4); R4 of
+15 units from VREF to VSS. All 74 units are rppd of 1 × 64.31 µm, upright, in two rows of 37 with an end
+dummy at each end of each row. Each resistor is spread evenly along each row, its strings in turn, and
+the second row is mirrored. A string runs along the first row and back along the second; its units
+alternate between their bottom and top heads. Each head goes up or down on a Metal2 stub to a Metal3
+track of its net in the channel beside the row; nets that leave a channel, and the ports, run on Metal2
+columns to the right of the ring. The dummies are strapped to the ring on Metal1. The R1 strap is the
+one Metal3 track of E, which the three strings reach in the channel under the second row.
+
+```
+row 1  d324132J43214321432J32413243214J321432d
+row 0  d2341234231J2342312341234231J234231423d
+```
+
+| port | net |
+|---|---|
+| A | R2's start |
+| B | the starts of the R1 strings and of R3 |
+| E | the strap at the ends of the R1 strings |
+| VREF | the end of the shared units, R4's start |
+| VSS | R4's end, the dummies and the guard ring |
+
+| parameter | value |
+|---|---|
+| unit | rppd, 1 × 64.31 µm, b = 0 (`designs/bandgap.sized.toml`, [resistors]) |
+| rows | 2 rows of 39, 2.0 µm pitch (Sal.b: at least 1.82 µm) |
+| guard ring | 0.6 µm of Activ; its pSD at EXTB.c (0.31 µm) from the units' EXTBlock; outer edge 79.58 × 143.08 µm |
+| bounding box with the columns | 86.99 × 154.72 µm, 13,459 µm² |
+| routing | 35 Metal3 tracks in four channels, 13 Metal2 columns |
+| inputs | `designs/res_array.toml` |
+
+Centroid of each resistor from the centre of the units, in µm (x along the rows, y across):
+
+| resistor | units | row 0 / row 1 | x | y |
+|---|---|---|---|---|
+| R1 | 12 | 6 / 6 | +0.17 | 0.00 |
+| R2 | 21 | 11 / 10 | −0.19 | −1.79 |
+| R3 | 21 | 11 / 10 | −0.10 | −1.79 |
+| shared | 5 | 2 / 3 | +0.40 | +7.54 |
+| R4 | 15 | 7 / 8 | +0.13 | +2.51 |
+
+R2 and R3 take the same rows so that a gradient across the rows moves them alike; the odd counts leave
+the shared units and R4 off the centre across the rows.
+
+The bench `res` (`benches/res.sp`) feeds four copies of the extracted array apart and prints R1 from B to
+E, and B = R2/R1 and M = R4/R1, with R2 counted as (R2 + R3)/2 plus twice the shared units. Sign-off,
+`signoff run signoff/bandgap.toml` on 2026-12-25:
+
+| item | result |
+|---|---|
+| drc res_array | no violation |
+| lvs res_array | 78 devices and 5 ports match |
+| pex res_array | 1273.5 fF of wiring, capacitance only |
+| rebuilt | `cells/res_array.spice` equals the one just built |
+| res, tt / ff / ss | R1 22.123 / 19.920 / 24.325 kΩ; B 23.253 / 23.253 / 23.254; M 11.250 |
+| b_units (own row) | 23.253 to 23.254 against 23.089 to 23.389 (\|B − B0\| ≤ 0.15, B0 = 23.239) |
+| fault r1_strap_open | caught by lvs:res_array: the three string ends are nets of one rppd end each, and port E lacks its rppd end |
+| fault guard_ring_removed | caught by `make rules`: no guard ring around the units |
+| fault end_dummy_removed | caught by `make rules`: the left end unit of row 0 is no dummy |
+
+R1 by hand from the kit's sheet resistance (260 Ω/□ at res_typ) and the unit counts is 4/3 × 260 ×
+64.31 = 22.294 kΩ. The extracted array gives 22.123 kΩ at tt and 27 °C in signoff's run (Magic), and
+22.053 kΩ from the kit's KLayout LVS extraction simulated in ngspice
+(`tests/test_res_array.py::test_r1_of_the_drawing_against_the_hand_value`, within 3 %), which merges
+each string into one device and so counts its heads once. The bench on the schematic gives R1 within
+0.2 % of n1/p of the sized unit and B and M within 0.01 of the sizing's whole-unit ratios, and a string
+one unit short moves M to 10.5 or B to 21.75 (`tests/test_res_bench.py`).
+
+The kit's KLayout LVS (`make klvs`) matches res_array: 4 dummies, R1 as one device of 4 units with
+m = 3, the guard ring as one ptap1; a string one unit short, a unit twice as long or R2's end moved to
+VREF does not match. Drawn with 1 and 3 rows (2026-12-25, by hand), `make rules` and KLayout LVS pass;
+those sizes are not in CI.
+
+## Guard rings and dummies
+
+`make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
+open or a matched row lacks an end dummy, naming the cell and the place. It reads the layout, not the
+placement: the units are the instances of the kit's npn13G2 and rppd cells; the ring is a ptap polygon
+(Activ and pSD outside NWell) with a hole that holds every unit; a unit is a dummy when all its Metal1
+lies on the ring's net, traced through Metal1 to TopMetal2 and their vias; the units at one height are a
+row, and both of its ends must be dummies. Where the ring is open it names the opening. `make` runs it;
+it rebuilds nothing, so a damaged copy stays damaged.
+
+The kit's DRC deck has no rule for either: res_array with its ring taken out, or without the left end
+dummy of row 0, is clean in `run_drc.py` (run once by hand, 2026-12-25).
+
+| case (`tests/cases/planted_rules.py`, written at test time) | `make rules` |
+|---|---|
+| closed ring, an end dummy at both ends of both rows | passes |
+| ring open by one grid step (5 nm) | fails: "the guard ring is open at 5.500, 25.029 ..." |
+| second row without its right end dummy | fails: "row of rppd at y = 12.570 um: the right end unit ... is no dummy" |
 
 ## Device characterisation
 
@@ -210,12 +307,13 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, and netlists `bandgap` from its sizing |
+| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, netlists `bandgap` from its sizing, and runs `make rules` |
 | `make test` | runs the tests (pytest) |
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
+| `make rules` | guard rings and end dummies of every built array, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
@@ -236,8 +334,8 @@ that every failing item stands on `signoff/pending`.
 `signoff/bandgap.limits.toml` and `signoff/biasdist.limits.toml` are the locked specification, copied
 unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
-The reference is netlisted but not drawn; the resistor arrays, the mirror quads and the bias distributor
-are not built yet. Their rows stay on that list.
+The reference is netlisted but not drawn; hbt_array and res_array are drawn, and the mirror quads and the
+bias distributor are not built yet. Their rows stay on that list.
 
 ## Benchmark
 
@@ -261,14 +359,19 @@ wall (8.6 to 9.8 s), 11.0 s of CPU, 410 MiB peak.
 timed the same way (2026-12-25): 3.4 s wall (2.9 to 4.5 s), 4.2 s of CPU, 57.6 MiB peak (an ngspice
 run).
 
+`python -m aubry cell res_array` writing its SPICE, KLayout netlist and GDS, timed as a whole process over
+5 runs after one warm-up (2026-12-25, while a sign-off run and the tests shared the machine): 1.02 s wall
+(0.58 to 1.64 s), 0.58 s of CPU, 104 MiB peak. `python -m aubry rules` on hbt_array and res_array, timed
+the same way: 0.98 s wall (0.78 to 1.21 s), 0.57 s of CPU, 83 MiB peak.
+
 ## Files
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings and dummies), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
-| `benches/` | ngspice decks: `dveb.sp`, `op.sp`, `tc.sp`, `noise.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
+| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
 | `signoff/` | `bandgap.toml`, the locked limits, `pending` |
-| `tests/` | pytest; `tests/faults/*.patch` (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes and `tests/fixtures/` for files from elsewhere (none yet) |
+| `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py`, which writes the planted layouts of `make rules` at test time (no GDS is committed); `tests/fixtures/` for files from elsewhere (none yet) |
 | `doc/` | `design_review.rst` (the review table), `sizing.md` (generated by `make size`), `out-of-reach/` (attempt records) |
