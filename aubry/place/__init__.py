@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..kit import KitError
+
 
 class DesignError(ValueError):
     pass
@@ -95,6 +97,23 @@ def read_design(path: str | Path, schema: dict) -> dict:
         if not isinstance(value, kind) or isinstance(value, bool):
             raise DesignError(f"{path}: {key} = {value!r} is not {'an integer' if kind is int else 'a ' + kind.__name__}")
     return data
+
+
+def nm(um: float) -> int:
+    return int(round(um * 1000))
+
+
+def via(layer: str, x: int, y: int, size: int, net: str) -> Box:
+    half = size // 2
+    return Box(layer, x - half, y - half, x - half + size, y - half + size, net)
+
+
+# bounding box of a kit device's shapes on one layer, nm
+def extent(shapes: dict, layer: str, model: str) -> tuple[int, int, int, int]:
+    boxes = shapes.get(layer)
+    if not boxes:
+        raise KitError(f"the kit's {model} draws nothing on {layer}")
+    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
 
 
 # halves round down

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, guard_ring, read_design, snap
+from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, snap, via
 
 SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": int, "dummy_rings": int,
           "pitch_um": float, "ring_width_um": float}
@@ -12,10 +12,6 @@ SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": 
 NM = 1000
 DESIGN = "designs/hbt_array.toml"
 DRAWN = True
-
-
-def nm(um: float) -> int:
-    return int(round(um * NM))
 
 
 # The core is s*m units square, with N = s^2 - 1 (s = 3 for N = 8): Q1 is the centre m x m block.
@@ -46,8 +42,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     rule = lambda name: nm(kit.rule(name))  # noqa: E731
     params = (("Nx", design["nx"]),)
     shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes("npn13G2", params).items()}
-    active = _extent(shapes, "Activ.drawing")
-    implant = _extent(shapes, "pSD.drawing")
+    active = extent(shapes, "Activ.drawing", "npn13G2")
+    implant = extent(shapes, "pSD.drawing", "npn13G2")
 
     # pitch against act.b and psd.b
     for axis, (low, high) in enumerate(((active[0], active[2]), (active[1], active[3]))):
@@ -87,13 +83,6 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     return placement
 
 
-def _extent(shapes, layer):
-    boxes = shapes.get(layer)
-    if not boxes:
-        raise kits.KitError(f"the kit's npn13G2 draws nothing on {layer}")
-    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
-
-
 def _terminals(shapes):
     # base bar below the emitter, collector bar above
     bars = sorted(shapes.get("Metal1.pin", []), key=lambda box: box[1])
@@ -112,11 +101,6 @@ def _terminals(shapes):
         return min(found, key=lambda box: (box[2] - box[0]) * (box[3] - box[1])) if found else pin
 
     return {"base": holding(base), "collector": holding(collector), "emitter1": emitter1[0], "emitter2": emitter2[0]}
-
-
-def _via(layer, x, y, size, net):
-    half = size // 2
-    return Box(layer, x - half, y - half, x - half + size, y - half + size, net)
 
 
 def _wire_units(placement, pins, rule):
@@ -149,9 +133,9 @@ def _wire_units(placement, pins, rule):
         # collector up to its metal3 track
         x = -track if unit.role == "Q1" else track
         placement.wires += [
-            _via("Via1.drawing", x, y1, via1, net).moved(dx, dy),
+            via("Via1.drawing", x, y1, via1, net).moved(dx, dy),
             Box("Metal2.drawing", x - pad_half, pad_bottom, x + pad_half, pad_top, net).moved(dx, dy),
-            _via("Via2.drawing", x, y2, via2, net).moved(dx, dy),
+            via("Via2.drawing", x, y2, via2, net).moved(dx, dy),
         ]
     placement.design["_track"] = track
     placement.design["_via2_y"] = y2
@@ -178,7 +162,7 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
         placement.wires.append(Box("Metal2.drawing", outer[0], y - half, outer[2], y + half, "VSS"))
         for x in (outer[0] + width // 2, inner[2] + width // 2):
             for dy in (-(via1 + rule("V1_b")) // 2, (via1 + rule("V1_b")) // 2):
-                placement.wires.append(_via("Via1.drawing", x, y + dy, via1, "VSS"))
+                placement.wires.append(via("Via1.drawing", x, y + dy, via1, "VSS"))
 
     # q1 and q2 tracks and buses
     track, y2 = placement.design["_track"], placement.design["_via2_y"]
@@ -202,7 +186,7 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
         placement.wires.append(Box("Metal3.drawing", x - tw // 2, start, x + tw // 2, stop, role))
         bus = top_bus if role == "Q1" else bottom_bus
         for dy in (-(via2 + rule("Vn_b")) // 2, (via2 + rule("Vn_b")) // 2):
-            placement.wires.append(_via("Via2.drawing", x, (bus[0] + bus[1]) // 2 + dy, via2, role))
+            placement.wires.append(via("Via2.drawing", x, (bus[0] + bus[1]) // 2 + dy, via2, role))
     for role, bus in (("Q1", top_bus), ("Q2", bottom_bus)):
         box = Box("Metal2.drawing", min(xs[role]) - tw // 2 - 200, bus[0], max(xs[role]) + tw // 2 + 200, bus[1], role)
         placement.wires.append(box)

@@ -3,7 +3,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, guard_ring, read_design
+from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, via
 from .bandgap import STRAP, read as read_sized, string_units, strings
 
 SCHEMA = {"cell": str, "kit": str, "sized": str, "rows": int, "pitch_um": float, "ring_width_um": float}
@@ -14,10 +14,6 @@ SUBSTRATE = "VSS"
 
 TRACK = 300  # metal2 stubs and columns, metal3 tracks
 MARGIN = 600  # first track from the row's blocks or the ring
-
-
-def nm(um: float) -> int:
-    return int(round(um * 1000))
 
 
 def _um(value: float) -> str:
@@ -126,8 +122,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     params = (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
     shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes("rppd", params).items()}
     rule = lambda name: nm(kit.rule(name))  # noqa: E731
-    block = _extent(shapes, "EXTBlock.drawing")
-    salblock = _extent(shapes, "SalBlock.drawing")
+    block = extent(shapes, "EXTBlock.drawing", "rppd")
+    salblock = extent(shapes, "SalBlock.drawing", "rppd")
     heads = sorted(shapes.get("Metal1.drawing", []), key=lambda box: box[1])
     if len(heads) != 2:
         raise kits.KitError(f"the kit's rppd draws {len(heads)} Metal1 boxes, not its two heads")
@@ -204,15 +200,15 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
         y_head = row_y[row] + (head[1] + head[3]) // 2
         y = level[(row, side, net)]
         low, high = sorted((y_head, y))
-        wires += [_via("Via1.drawing", x, y_head, via1, net), Box("Metal2.drawing", x - half, low - half, x + half, high + half, net),
-                  _via("Via2.drawing", x, y, via2, net)]
+        wires += [via("Via1.drawing", x, y_head, via1, net), Box("Metal2.drawing", x - half, low - half, x + half, high + half, net),
+                  via("Via2.drawing", x, y, via2, net)]
     # channel tracks
     for (row, side), found_spans in spans.items():
         for net, (left, right) in found_spans.items():
             y = level[(row, side, net)]
             wires.append(Box("Metal3.drawing", left, y - half, right, y + half, net))
             if net in column_x:
-                wires.append(_via("Via2.drawing", column_x[net], y, via2, net))
+                wires.append(via("Via2.drawing", column_x[net], y, via2, net))
     # columns, ports at the top
     top = max([outer[3]] + list(level.values())) + MARGIN + TRACK
     ring_x = inner[2] + width // 2
@@ -229,7 +225,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     strap = 2 * via1 + rule("V1_b") + 2 * 50
     wires.append(Box("Metal2.drawing", ring_x - half, strap_y - strap // 2, column_x["VSS"] + half, strap_y + strap // 2, "VSS"))
     for dy in (-(via1 + rule("V1_b")) // 2, (via1 + rule("V1_b")) // 2):
-        wires.append(_via("Via1.drawing", ring_x, strap_y + dy, via1, "VSS"))
+        wires.append(via("Via1.drawing", ring_x, strap_y + dy, via1, "VSS"))
     # dummies to the ring
     for row in range(rows):
         right = min(u.col for u in placed if u.row == row and u.role == "dummy" and u.col > 0) * pitch
@@ -241,18 +237,6 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     placement.notes.append(f"{len(placed) - dummies} units and {dummies} dummies in {rows} row(s) of {slots} at {design['pitch_um']:g} um; "
                            f"{sum(count(key) for key in tracks)} tracks; field {(outer[2] - outer[0]) / 1000:g} x {(outer[3] - outer[1]) / 1000:g} um inside its columns")
     return placement
-
-
-def _extent(shapes, layer):
-    boxes = shapes.get(layer)
-    if not boxes:
-        raise kits.KitError(f"the kit's rppd draws nothing on {layer}")
-    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
-
-
-def _via(layer, x, y, size, net):
-    half = size // 2
-    return Box(layer, x - half, y - half, x - half + size, y - half + size, net)
 
 
 def load(path: str | Path = DESIGN, kit: kits.Kit | None = None) -> Placement:
