@@ -28,6 +28,15 @@ def placement(kit):
     return hbt_array.load(ROOT / "designs/hbt_array.toml", kit)
 
 
+# GDS and the kit's KLayout netlist of a placement
+def draw(folder, placement, kit, source):
+    from aubry import netlist, tile
+    gds = tile.write(placement, kit, folder / f"{placement.cell}.gds")
+    cdl = folder / f"{placement.cell}.cdl"
+    cdl.write_text(netlist.klayout_cdl(placement, source, "test"))
+    return folder, gds, cdl
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path):
     def make(script):

@@ -1,15 +1,12 @@
 import pytest
 
-from aubry import klvs, netlist, tile
+from aubry import klvs
+from conftest import draw
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, placement, kit):
-    folder = tmp_path_factory.mktemp("klvs")
-    gds = tile.write(placement, kit, folder / "hbt_array.gds")
-    cdl = folder / "hbt_array.cdl"
-    cdl.write_text(netlist.klayout_cdl(placement, "designs/hbt_array.toml", "test"))
-    return folder, gds, cdl
+    return draw(tmp_path_factory.mktemp("klvs"), placement, kit, "designs/hbt_array.toml")
 
 
 def test_the_drawn_array_matches(drawn, kit):

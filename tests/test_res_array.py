@@ -6,9 +6,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from aubry import klvs, netlist, tile
+from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, res_array
-from conftest import ROOT
+from conftest import ROOT, draw
 
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
 
@@ -25,11 +25,7 @@ def placed(design, kit):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, placed, kit):
-    folder = tmp_path_factory.mktemp("res_array")
-    gds = tile.write(placed, kit, folder / "res_array.gds")
-    cdl = folder / "res_array.cdl"
-    cdl.write_text(netlist.klayout_cdl(placed, "designs/res_array.toml", "test"))
-    return folder, gds, cdl
+    return draw(tmp_path_factory.mktemp("res_array"), placed, kit, "designs/res_array.toml")
 
 
 def test_counts_and_rows(placed, design):
