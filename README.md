@@ -192,8 +192,8 @@ one unit short moves M to 10.5 or B to 21.75 (`tests/test_res_bench.py`).
 
 The kit's KLayout LVS (`make klvs`) matches res_array: 4 dummies, R1 as one device of 4 units with
 m = 3, the guard ring as one ptap1; a string one unit short, a unit twice as long or R2's end moved to
-VREF does not match. Drawn with 1 and 3 rows (2026-12-25, by hand), `make rules` and KLayout LVS pass;
-those sizes are not in CI.
+VREF does not match. Drawn with 1 and 3 rows (2026-12-25, by hand), `make rules`, KLayout LVS and the
+kit's DRC deck (`run_drc.py`, without density) pass; those sizes are not in CI.
 
 ## Guard rings and dummies
 
