@@ -37,7 +37,7 @@ def _um(value: int) -> str:
     return f"{value / 1000:.3f}"
 
 
-def _kind(name: str) -> str | None:
+def unit_kind(name: str) -> str | None:
     base = re.sub(r"\$\d+$", "", name)
     return base if base in UNITS else None
 
@@ -61,7 +61,7 @@ def check(gds: str | Path, kit: kits.Kit) -> Report:
     # an array instance counts element by element
     units = []
     for inst in top.each_inst():
-        kind = _kind(inst.cell.name)
+        kind = unit_kind(inst.cell.name)
         if kind:
             units += [(kind, inst.cell, trans, inst.cell.bbox().transformed(trans)) for trans in inst.cell_inst.each_cplx_trans()]
     if not units:
@@ -89,10 +89,7 @@ def check(gds: str | Path, kit: kits.Kit) -> Report:
 
     # nets on metal, and the ring's own
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = []
-    for name in CONDUCTORS:
-        found = layout.find_layer(*kit.layer(f"{name}.drawing").pair)
-        layers.append(l2n.make_layer(found if found is not None else layout.layer(*kit.layer(f"{name}.drawing").pair), name))
+    layers = [l2n.make_layer(layout.layer(*kit.layer(f"{name}.drawing").pair), name) for name in CONDUCTORS]
     for layer in layers:
         l2n.connect(layer)
     for lower, upper in zip(layers, layers[1:]):

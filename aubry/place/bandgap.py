@@ -128,6 +128,10 @@ def _mos(row: dict) -> tuple:
     return (("w", _um(row["w_um"])), ("l", _um(row["l_um"])), ("ng", 1))
 
 
+def unit_params(res: dict) -> tuple:
+    return (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
+
+
 # (prefix, role, start, end, units); res_array draws the same strings
 def strings(res: dict) -> list[tuple[str, str, str, str, int]]:
     middle = "J" if res["r2_shared"] else "VREF"
@@ -158,7 +162,7 @@ def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement
 
     # core
     add("Xarray", "array", "hbt_array", (), "A", "E", "VSS")
-    unit = (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
+    unit = unit_params(res)
 
     def string(prefix, role, start, end, count):
         for name, a, b in string_units(prefix, start, end, count):

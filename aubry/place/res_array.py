@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import kit as kits
 from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, via
-from .bandgap import STRAP, read as read_sized, string_units, strings
+from .bandgap import STRAP, read as read_sized, string_units, strings, unit_params
 
 SCHEMA = {"cell": str, "kit": str, "sized": str, "rows": int, "pitch_um": float, "ring_width_um": float}
 DESIGN = "designs/res_array.toml"
@@ -14,10 +14,6 @@ SUBSTRATE = "VSS"
 
 TRACK = 300  # metal2 stubs and columns, metal3 tracks
 MARGIN = 600  # first track from the row's blocks or the ring
-
-
-def _um(value: float) -> str:
-    return f"{value:g}u"
 
 
 def kit_name(design: dict) -> str:
@@ -119,7 +115,7 @@ def lanes(spans: dict[str, tuple[int, int]], space: int) -> dict[str, int]:
 def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     check(design, path)
     res, rows = design["resistors"], design["rows"]
-    params = (("w", _um(res["unit_w_um"])), ("l", _um(res["unit_l_um"])), ("b", 0))
+    params = unit_params(res)
     shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes("rppd", params).items()}
     rule = lambda name: nm(kit.rule(name))  # noqa: E731
     block = extent(shapes, "EXTBlock.drawing", "rppd")

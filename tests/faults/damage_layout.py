@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path.cwd()))
 from aubry import kit as kits  # noqa: E402
-from aubry.rules import UNITS, _kind  # noqa: E402
+from aubry.rules import UNITS, unit_kind  # noqa: E402
 
 what, path = sys.argv[1], sys.argv[2]
 kit = kits.load("ihp-sg13g2")
@@ -20,7 +20,7 @@ if what == "ring":
         if index is not None:
             top.shapes(index).clear()
 elif what == "dummy":
-    units = [inst for inst in top.each_inst() if _kind(inst.cell.name) in UNITS]
+    units = [inst for inst in top.each_inst() if unit_kind(inst.cell.name) in UNITS]
     lowest = min(inst.bbox().bottom for inst in units)
     min((inst for inst in units if inst.bbox().bottom == lowest), key=lambda inst: inst.bbox().left).delete()
 else:

@@ -120,16 +120,25 @@ array drawn at m = 1, 3 and 5 (k = 1, 9 and 25) and found no violation. These si
 
 ## res_array
 
-The rppd strings of the reference's core, from the same string list as the reference's netlist
-(`aubry.place.bandgap.strings`): R1 as 3 strings of 4 units from B to E, joined at E by one strap; R2 and
-R3 of 21 units each from A and from B to J; 5 shared units from J to VREF (thesis, section 4.8.4); R4 of
-15 units from VREF to VSS. All 74 units are rppd of 1 × 64.31 µm, upright, in two rows of 37 with an end
-dummy at each end of each row. Each resistor is spread evenly along each row, its strings in turn, and
-the second row is mirrored. A string runs along the first row and back along the second; its units
-alternate between their bottom and top heads. Each head goes up or down on a Metal2 stub to a Metal3
-track of its net in the channel beside the row; nets that leave a channel, and the ports, run on Metal2
-columns to the right of the ring. The dummies are strapped to the ring on Metal1. The R1 strap is the
-one Metal3 track of E, which the three strings reach in the channel under the second row.
+The rppd strings of the reference's core. All 74 units are rppd of 1 × 64.31 µm, upright, in two rows of
+37 with an end dummy at each end of each row. The string list is the one the reference's netlist uses
+(`aubry.place.bandgap.strings`, thesis, section 4.8.4 for the shared units).
+
+| resistor | units | from | to |
+|---|---|---|---|
+| R1 | 3 strings of 4, joined at E by one strap | B | E |
+| R2 | 21 | A | J |
+| R3 | 21 | B | J |
+| shared | 5 | J | VREF |
+| R4 | 15 | VREF | VSS |
+
+Each resistor is spread evenly along each row with its strings in turn, and the second row is mirrored.
+A string runs along the first row and back along the second, and its units alternate between their
+bottom and top heads. Each head is taken up or down on a Metal2 stub to a Metal3 track of its net in the
+channel beside the row. Nets that leave a channel, and the ports, run on Metal2 columns to the right of
+the ring. The dummies are strapped to the ring on Metal1. The R1 strap is the one Metal3 track of E,
+which the three strings reach in the channel under the second row. In the rows below, 1 to 4 are R1 to
+R4, J the shared units and d a dummy.
 
 ```
 row 1  d324132J43214321432J32413243214J321432d
@@ -199,14 +208,14 @@ kit's DRC deck (`run_drc.py`, without density) pass; those sizes are not in CI.
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
 open or a matched row lacks an end dummy, naming the cell and the place. It reads the layout, not the
-placement: the units are the instances of the kit's npn13G2 and rppd cells; the ring is a ptap polygon
-(Activ and pSD outside NWell) with a hole that holds every unit; a unit is a dummy when all its Metal1
-lies on the ring's net, traced through Metal1 to TopMetal2 and their vias; the units at one height are a
-row, and both of its ends must be dummies. Where the ring is open it names the opening. `make` runs it;
-it rebuilds nothing, so a damaged copy stays damaged.
+placement. The units are the instances of the kit's npn13G2 and rppd cells, and the units at one height
+form a row. The ring is a ptap polygon (Activ and pSD outside NWell) with a hole that holds every unit,
+and where it is open the opening is named. A unit counts as a dummy when all its Metal1 lies on the ring's
+net, traced from Metal1 to TopMetal2 through their vias, and both ends of every row must be dummies.
+`make` runs it. It rebuilds nothing, so that a damaged copy stays damaged.
 
-The kit's DRC deck has no rule for either: res_array with its ring taken out, or without the left end
-dummy of row 0, is clean in `run_drc.py` (run once by hand, 2026-12-25).
+The kit's DRC deck has no rule for either. res_array with its ring taken out, and res_array without the
+left end dummy of row 0, were each clean in one run of `run_drc.py` by hand (2026-12-25).
 
 | case (`tests/cases/planted_rules.py`, written at test time) | `make rules` |
 |---|---|
