@@ -4,7 +4,9 @@ import functools
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -99,11 +101,17 @@ def _pcell_library(root, folders, module, library):
     for folder in folders:
         if str(Path(root) / folder) not in sys.path:
             sys.path.insert(0, str(Path(root) / folder))
+    # The kit's loader writes preprocessed modules under fixed names in the temp folder and removes them,
+    # so two processes loading it at once break each other. Each load gets a temp folder of its own.
+    saved, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="aubry-pcells-")
     try:
         import pya  # noqa: F401  the kit's PCell code imports pya, which the klayout package provides
         __import__(module)
     except Exception as error:  # the kit's PCell code raises many kinds
         raise KitError(f"the kit's PCell library {library} can't be loaded: {error}") from None
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = saved
     found = db.Library.library_by_name(library)
     if found is None:
         raise KitError(f"the kit's PCell library {library} did not register itself")

@@ -3,8 +3,9 @@ Design review
 
 The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25), whose
 findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), R18 to R20 out of
-the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``), and
-R21 and R22 out of its noise and loop benches, and R23 to R25 out of ``res_array`` and its layout rule.
+the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
+R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, and R26 out of a
+clean-clone CI run.
 Each is
 a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
@@ -344,3 +345,14 @@ cost
      - ``tests/test_res_array.py::test_a_string_as_long_as_the_last_takes_its_shares``,
        ``tests/test_res_array.py::test_interleave_spreads_a_group_and_takes_its_strings_in_turn`` and
        ``tests/test_res_array.py::test_every_string_is_spread_over_both_rows_and_the_row``.
+   * - R26
+     - Two builds that load the kit's PCell library at once break each other. The library's loader writes
+       preprocessed modules under fixed names in the temp folder and removes them after use. With the
+       faults r1_strap_open and ring_spacing both running ``make layout`` in parallel, one build stopped
+       with "No such file or directory: '/tmp/bondpad_code_pre.py'", and the fault counted as an error.
+       Of eight loads at once sharing one temp folder, three failed.
+     - cost
+     - ``aubry.kit`` gives each load of the library a temp folder of its own and removes it afterwards. The
+       kit is not edited.
+     - ``tests/test_kit.py::test_loads_at_once_do_not_break_each_other`` (eight loads at once, one shared
+       temp folder; 24 of 24 passed in three hand rounds after the fix), and the faults of ``signoff run``.

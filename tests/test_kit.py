@@ -1,6 +1,11 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
 from aubry import kit as kits
+from conftest import ROOT
 
 
 def test_unknown_kit_fails():
@@ -48,3 +53,15 @@ def test_npn13g2_from_the_kits_pcell(kit):
     assert (right - left, top - bottom) == pytest.approx((6.3, 6.71))
     left, bottom, right, top = kit.device_box("npn13G2", "EmWind.drawing", (("Nx", 1),))
     assert (right - left, top - bottom) == pytest.approx((0.07, 0.9))
+
+
+# the kit's loader writes fixed-name files in the temp folder: eight loads at once share one
+def test_loads_at_once_do_not_break_each_other(tmp_path):
+    shared = tmp_path / "tmp"
+    shared.mkdir()
+    command = [sys.executable, "-c", "from aubry import kit; kit.load('ihp-sg13g2').pcells()"]
+    runs = [subprocess.Popen(command, cwd=ROOT, env=os.environ | {"TMPDIR": str(shared)}, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True) for _ in range(8)]
+    outputs = [run.communicate(timeout=300)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, outputs
+    assert not list(shared.iterdir())
