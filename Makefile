@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := hbt_array res_array
+CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 

@@ -14,7 +14,8 @@ KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
                        "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
                        "python": ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"],
                        "technology": "sg13g2", "pcells": "SG13_dev", "pcell_module": "sg13g2_pycell_lib",
-                       "models": "libs.tech/ngspice/models", "osdi": "libs.tech/ngspice/osdi"}}
+                       "models": "libs.tech/ngspice/models", "osdi": "libs.tech/ngspice/osdi",
+                       "mos": {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}}}
 
 
 class KitError(RuntimeError):
@@ -84,6 +85,11 @@ class Kit:
     def pcells(self):
         return _pcell_library(str(self.root), tuple(self.spec["python"]), self.spec["pcell_module"], self.spec["pcells"])
 
+    # a MOS model is drawn by a PCell of another name, which takes the model as a parameter
+    def pcell(self, model: str, params: tuple = ()) -> tuple[str, dict]:
+        name = self.spec.get("mos", {}).get(model)
+        return (name, {"model": model, **dict(params)}) if name else (model, dict(params))
+
     def device_shapes(self, model: str, params: tuple = ()) -> dict[str, list[tuple[float, float, float, float]]]:
         # {layer name: [boxes in um]}
         return _device_shapes(self, model, tuple(sorted(params)))
@@ -125,7 +131,8 @@ def _device_shapes(kit, model, params):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = kit.spec["technology"]
-    cell = layout.create_cell(model, kit.spec["pcells"], dict(params))
+    name, values = kit.pcell(model, params)
+    cell = layout.create_cell(name, kit.spec["pcells"], values)
     if cell is None:
         raise KitError(f"the kit's PCell library has no {model}")
     names = {layer.pair: layer.name for layer in kit.layers.values()}

@@ -52,23 +52,32 @@ def spice(placement: Placement, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device with its
-# bulk on the substrate, the guard ring a ptap1 device from VSS to the substrate, which is the inner net sub!.
+# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device and each
+# nmos an M device with its bulk on the substrate, the ptap guard ring a ptap1 device from VSS to the
+# substrate, which is the inner net sub!. A well ring has no 'well' text, so it is a plain tie there.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines = header(placement, source, command)
-    lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
+    ring = placement.design.get("_ring", {})
+    if ring.get("kind") == "ntap":
+        lines.append("* The kit's KLayout LVS dialect: the well ring is a plain tie, and the pmos bulk is its net.")
+    else:
+        lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
     lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
     for unit in placement.units:
         if unit.model == "rppd":
             a, b, _ = unit.nets
             lines.append(f"R{unit.name[1:]} {a} {b} {SUBSTRATE} rppd {_params(unit)}")
             continue
+        if unit.model.startswith("sg13_lv_"):
+            d, g, s, b = unit.nets
+            bulk = SUBSTRATE if unit.model.endswith("nmos") and ring.get("kind") == "ptap" else b
+            lines.append(f"M{unit.name[1:]} {d} {g} {s} {bulk} {unit.model} {_params(unit)} m=1")
+            continue
         c, b, e, _ = unit.nets
         # The kit's xschem symbol writes an npn13G2 for LVS as "Q... le=900e-9 we=70.0n m=@Nx": m carries Nx.
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")
     active = [box for box in placement.ring if box.layer == "Activ.drawing"]
-    if active:
-        ring = placement.design["_ring"]
+    if active and ring.get("kind", "ptap") == "ptap":
         outer, inner = ring["outer"], ring["inner"]
         area = ((outer[2] - outer[0]) * (outer[3] - outer[1]) - (inner[2] - inner[0]) * (inner[3] - inner[1])) * 1e-6
         perimeter = 2 * ((outer[2] - outer[0]) + (outer[3] - outer[1]) + (inner[2] - inner[0]) + (inner[3] - inner[1])) * 1e-3

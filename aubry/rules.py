@@ -6,7 +6,11 @@ from pathlib import Path
 
 from . import kit as kits
 
-UNITS = ("npn13G2", "rppd")  # array units, by the cell names that the kit's PCells give
+UNITS = ("npn13G2", "rppd", "pmos", "nmos")  # array units, by the cell names that the kit's PCells give
+GATED = ("pmos", "nmos")  # the kit's MOS PCells draw no gate contact: a dummy's gate is traced in the top cell
+# GatPoly under these is a resistor body, not a gate: traced, it would join both heads of an rppd. The kit's
+# LVS takes PolyRes and RES; the blocks that stand over a resistor are taken too, to be safe.
+RESISTORS = ("PolyRes", "RES", "SalBlock", "EXTBlock")
 CONDUCTORS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
@@ -21,6 +25,7 @@ class Report:
     units: int = 0
     rows: int = 0
     findings: list = field(default_factory=list)
+    centroids: list = field(default_factory=list)
 
     @property
     def ok(self) -> bool:
@@ -29,7 +34,11 @@ class Report:
     def lines(self) -> list[str]:
         if self.ok:
             rows = f"{self.rows} row" + ("s, each" if self.rows != 1 else ",")
-            return [f"{self.cell}: guard ring closed around {self.units} units; {rows} with a dummy at both ends"]
+            found = [f"{self.cell}: guard ring closed around {self.units} units; {rows} with a dummy at both ends"]
+            if self.centroids:
+                found.append(f"{self.cell}: centroid of each device from the centre of its group (x, y um): "
+                             + "; ".join(f"{name} {dx:+.3f}, {dy:+.3f}" for name, dx, dy in self.centroids))
+            return found
         return [f"{self.cell}: {finding}" for finding in self.findings]
 
 
@@ -58,86 +67,210 @@ def check(gds: str | Path, kit: kits.Kit) -> Report:
     top = layout.cell(tops[0])
     report = Report(top.name)
 
-    # an array instance counts element by element
-    units = []
-    for inst in top.each_inst():
-        kind = unit_kind(inst.cell.name)
-        if kind:
-            units += [(kind, inst.cell, trans, inst.cell.bbox().transformed(trans)) for trans in inst.cell_inst.each_cplx_trans()]
-    if not units:
-        raise RulesError(f"{gds}: cell {top.name} places no array unit ({', '.join(UNITS)})")
-    report.units = len(units)
-
     def region(name, cell=top):
         found = layout.find_layer(*kit.layer(f"{name}.drawing").pair)
         return db.Region(cell.begin_shapes_rec(found)) if found is not None else db.Region()
 
-    boxes = db.Region([box for *_, box in units])
-    field_box = boxes.bbox()
+    def gates(cell):
+        poly = region("GatPoly", cell)
+        for name in RESISTORS:
+            poly -= region(name, cell)
+        return poly
 
-    # guard ring: substrate tie diffusion with a hole that holds every unit
-    tie = (region("Activ") & region("pSD")) - region("NWell")
-    ring = None
-    for polygon in tie.merged().each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (boxes - inside).is_empty():
-                ring = polygon
-    if ring is None:
-        report.findings.append(_no_ring(tie, field_box, db))
-        return report
+    # a unit's extent but its NWell, which may reach on under its well ring
+    well_layer = layout.find_layer(*kit.layer("NWell.drawing").pair)
 
-    # nets on metal, and the ring's own
+    def extent(cell):
+        box = db.Box()
+        for index in layout.layer_indexes():
+            if index != well_layer:
+                box += cell.bbox(index)
+        return box
+
+    # an array instance counts element by element; units with Activ in NWell need a well ring, the others a ptap ring
+    nwell = region("NWell").merged()
+    units = []
+    for inst in top.each_inst():
+        kind = unit_kind(inst.cell.name)
+        if kind:
+            activ, box = region("Activ", inst.cell), extent(inst.cell)
+            for trans in inst.cell_inst.each_cplx_trans():
+                own = activ.transformed(trans)
+                units.append(Unit(kind, inst.cell, trans, box.transformed(trans), own, not (own & nwell).is_empty()))
+    if not units:
+        raise RulesError(f"{gds}: cell {top.name} places no array unit ({', '.join(UNITS)})")
+    report.units = len(units)
+
+    # nets on metal, and on gates through their contacts; never Activ, which would join source and drain
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = [l2n.make_layer(layout.layer(*kit.layer(f"{name}.drawing").pair), name) for name in CONDUCTORS]
-    for layer in layers:
+    index = lambda name: layout.layer(*kit.layer(f"{name}.drawing").pair)  # noqa: E731
+    layers = [l2n.make_layer(index(name), name) for name in CONDUCTORS]
+    poly = l2n.make_layer(index("GatPoly"), "GatPoly")
+    for name in RESISTORS:
+        poly -= l2n.make_layer(index(name), name)
+    l2n.register(poly, "gate")
+    contact = l2n.make_layer(index("Cont"), "Cont")
+    for layer in layers + [poly, contact]:
         l2n.connect(layer)
-    for lower, upper in zip(layers, layers[1:]):
+    for lower, upper in zip([poly, contact] + layers, [contact] + layers):
         l2n.connect(lower, upper)
+    # port labels name the nets
+    for name, layer in zip(CONDUCTORS, layers):
+        if "Via" not in name and f"{name}.text" in kit.layers:
+            l2n.connect(layer, l2n.make_text_layer(layout.layer(*kit.layer(f"{name}.text").pair), f"{name}.text"))
     l2n.extract_netlist()
-    metal1 = region("Metal1")
-    tied = (metal1 & db.Region(ring)).decompose_convex_to_region()
-    if tied.is_empty():
-        report.findings.append(f"the guard ring around {_um(field_box.left)}, {_um(field_box.bottom)} um has no Metal1: its net is unknown")
-        return report
-    piece = next(tied.each())
-    points = list(piece.each_point_hull())
-    probe = db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
-    net = l2n.probe_net(layers[0], probe)
-    if net is None:
-        raise RulesError(f"{gds}: no net found on the ring's Metal1 at {_um(probe.x)}, {_um(probe.y)} um")
-    ring_metal = l2n.shapes_of_net(net, layers[0], True)
+    metal1 = layers[0]
 
-    # rows: units of one kind at one height; both ends dummies, which have all their Metal1 on the ring's net
-    rows: dict[tuple, list] = {}
-    for kind, cell, trans, box in units:
-        rows.setdefault((kind, box.bottom, box.top), []).append((box.left, cell, trans))
-    report.rows = len(rows)
-    for (kind, bottom, _), members in sorted(rows.items(), key=lambda item: (item[0][1], item[0][0])):
-        members.sort(key=lambda member: member[0])
-        for end, (left, cell, trans) in (("left", members[0]), ("right", members[-1])):
-            own = region("Metal1", cell).transformed(trans)
-            if own.is_empty() or not (own - ring_metal).is_empty():
-                report.findings.append(f"row of {kind} at y = {_um(bottom)} um: the {end} end unit at x = {_um(left)} um "
-                                       "is no dummy (its Metal1 is not all on the guard ring's net)")
-            if len(members) == 1:
-                break
+    def ring_and_rows(units, well):
+        boxes = db.Region([unit.box for unit in units])
+        field_box = boxes.bbox()
+
+        # guard ring: substrate tie, or well tie (N+ Activ in NWell), with a hole that holds every unit
+        if well:
+            tie = ((region("Activ") & nwell) - region("pSD")) - region("GatPoly")
+        else:
+            tie = (region("Activ") & region("pSD")) - nwell
+        ring = None
+        for polygon in tie.merged().each():
+            for hole in range(polygon.holes()):
+                inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                if (boxes - inside).is_empty():
+                    ring = polygon
+        if ring is None:
+            report.findings.append(_no_ring(tie, field_box, well, db))
+            return
+        if well:
+            apart = db.Region()
+            for unit in units:
+                apart += unit.activ
+            apart -= nwell.interacting(db.Region(ring))
+            if not apart.is_empty():
+                box = apart.bbox()
+                report.findings.append(f"the units at {_um(box.left)}, {_um(box.bottom)} to {_um(box.right)}, {_um(box.top)} um "
+                                       "are not in the NWell of their well ring")
+
+        # the ring's net
+        tied = region("Metal1") & db.Region(ring)
+        if tied.is_empty():
+            report.findings.append(f"the guard ring around {_um(field_box.left)}, {_um(field_box.bottom)} um has no Metal1: its net is unknown")
+            return
+        probe = _inside(tied, db)
+        net = l2n.probe_net(metal1, probe)
+        if net is None:
+            raise RulesError(f"{gds}: no net found on the ring's Metal1 at {_um(probe.x)}, {_um(probe.y)} um")
+        ring_metal, ring_poly = l2n.shapes_of_net(net, metal1, True), l2n.shapes_of_net(net, poly, True)
+
+        # rows: units of one kind at one height; both ends dummies, which have all their Metal1 on the ring's
+        # net, and a MOS dummy its gate too
+        rows: dict[tuple, list] = {}
+        for unit in units:
+            rows.setdefault((unit.kind, unit.box.bottom, unit.box.top), []).append(unit)
+        report.rows += len(rows)
+        ends = [unit for members in rows.values() for unit in (min(members, key=lambda u: u.box.left), max(members, key=lambda u: u.box.left))]
+        for (kind, bottom, _), members in sorted(rows.items(), key=lambda item: (item[0][1], item[0][0])):
+            members.sort(key=lambda unit: unit.box.left)
+            for end, unit in (("left", members[0]), ("right", members[-1])):
+                reasons = []
+                own = region("Metal1", unit.cell).transformed(unit.trans)
+                if own.is_empty() or not (own - ring_metal).is_empty():
+                    reasons.append("its Metal1 is not all on the guard ring's net")
+                if kind in GATED:
+                    gate = gates(unit.cell).transformed(unit.trans)
+                    if gate.is_empty():
+                        reasons.append("it has no GatPoly to trace its gate by")
+                    elif not (gate - ring_poly).is_empty():
+                        reasons.append(_gate(gate - ring_poly, l2n, metal1, poly, db))
+                if reasons:
+                    report.findings.append(f"row of {kind} at y = {_um(bottom)} um: the {end} end unit at x = {_um(unit.box.left)} um "
+                                           f"is no dummy ({'; '.join(reasons)})")
+                if len(members) == 1:
+                    break
+
+        # devices of live MOS units, by the nets of their source, drain and gate; each centroid on the group's centre
+        live: dict[tuple, list] = {}
+        for unit in units:
+            if unit.kind in GATED:
+                sides = [l2n.probe_net(metal1, _inside(db.Region(piece), db))
+                         for piece in region("Metal1", unit.cell).transformed(unit.trans).merged().each()]
+                gate = gates(unit.cell).transformed(unit.trans)
+                if gate.is_empty():
+                    if unit not in ends:
+                        report.findings.append(f"the {unit.kind} at {_um(unit.box.left)}, {_um(unit.box.bottom)} um has no GatPoly: "
+                                               "no device can be read from it")
+                    continue
+                nets = sides + [l2n.probe_net(poly, _inside(gate, db))]
+                if any(found is None for found in nets):
+                    raise RulesError(f"{gds}: a terminal of the {unit.kind} at {_um(unit.box.left)}, {_um(unit.box.bottom)} um has no net")
+                ids = [found.cluster_id for found in nets]
+                # a unit with source and drain on the ring carries no current, whatever its gate
+                if any(found != net.cluster_id for found in ids[:-1]):
+                    live.setdefault((tuple(sorted(set(ids[:-1]))), ids[-1]), []).append((unit, nets))
+        if live:
+            everything = [unit.box.center() for members in live.values() for unit, _ in members]
+            centre = (sum(p.x for p in everything) / len(everything), sum(p.y for p in everything) / len(everything))
+            step = round(kit.rule("grid") * 1000)
+            for members in sorted(live.values(), key=lambda members: _device(members[0][1], l2n)):
+                name = _device(members[0][1], l2n)
+                dx = sum(unit.box.center().x for unit, _ in members) / len(members) - centre[0]
+                dy = sum(unit.box.center().y for unit, _ in members) / len(members) - centre[1]
+                report.centroids.append((name, dx / 1000, dy / 1000))
+                if abs(dx) > step or abs(dy) > step:
+                    report.findings.append(f"device {name}: its {len(members)} atoms' centroid lies {dx / 1000:+.3f}, {dy / 1000:+.3f} um "
+                                           "from the centre of its group, more than one grid step")
+
+    for well in (False, True):
+        group = [unit for unit in units if unit.well == well]
+        if group:
+            ring_and_rows(group, well)
     return report
 
 
-def _no_ring(tie, field_box, db) -> str:
+@dataclass
+class Unit:
+    kind: str
+    cell: object
+    trans: object
+    box: object
+    activ: object
+    well: bool
+
+
+# by its nets: source and drain, then the gate
+def _device(nets, l2n) -> str:
+    def label(net):
+        return net.name or f"net{net.cluster_id}"
+    sides = sorted({label(net) for net in nets[:-1]})
+    return f"{'/'.join(sides)} gate {label(nets[-1])}"
+
+
+def _inside(region, db):
+    points = list(next(region.decompose_convex_to_region().each()).each_point_hull())
+    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+def _gate(loose, l2n, metal1, poly, db) -> str:
+    for polygon in loose.merged().each():
+        net = l2n.probe_net(poly, _inside(db.Region(polygon), db))
+        if net is None or l2n.shapes_of_net(net, metal1, True).is_empty():
+            return "its gate floats: no Metal1 reaches it"
+    return "its gate is not on the guard ring's net"
+
+
+def _no_ring(tie, field_box, well, db) -> str:
     around = [polygon for polygon in tie.merged().each() if field_box.inside(polygon.bbox())]
     if not around:
-        return f"no guard ring around the units in {_um(field_box.left)}, {_um(field_box.bottom)} to {_um(field_box.right)}, {_um(field_box.top)} um"
+        need = ": units in NWell need a well ring, N+ Activ in their NWell" if well else ""
+        return (f"no guard ring around the units in {_um(field_box.left)}, {_um(field_box.bottom)} to "
+                f"{_um(field_box.right)}, {_um(field_box.top)} um{need}")
     polygon = max(around, key=lambda p: p.bbox().area())
     box = polygon.bbox()
     inside = (db.Region(box) - db.Region(polygon)).merged().interacting(db.Region(field_box))
     frame = db.Region(box) - db.Region(box.enlarged(-1, -1))
     openings = (inside & frame).merged()
     if openings.is_empty():
-        return f"the guard ring around {_um(box.left)}, {_um(box.bottom)} um does not close around every unit"
+        return f"the guard ring around {_um(box.left)}, {_um(box.bottom)} um does not close around every unit" + (" (well ring)" if well else "")
     gap = openings.bbox()
-    return f"the guard ring is open at {_um(gap.left)}, {_um(gap.bottom)} to {_um(gap.right)}, {_um(gap.top)} um"
+    return f"the guard ring is open at {_um(gap.left)}, {_um(gap.bottom)} to {_um(gap.right)}, {_um(gap.top)} um" + (" (well ring)" if well else "")
 
 
 def run(paths: list, kit: kits.Kit) -> tuple[bool, list[str]]:

@@ -17,7 +17,8 @@ def layout(placement: Placement, kit: kits.Kit):
     for unit in placement.units:
         key = (unit.model, unit.params)
         if key not in variants:
-            cell = ly.create_cell(unit.model, kit.spec["pcells"], dict(unit.params))
+            name, params = kit.pcell(unit.model, unit.params)
+            cell = ly.create_cell(name, kit.spec["pcells"], params)
             if cell is None:
                 raise kits.KitError(f"the kit's PCell library has no {unit.model}")
             variants[key] = cell.cell_index()

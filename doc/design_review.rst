@@ -4,10 +4,8 @@ Design review
 The plan of Aubry had one review round (Aubry: design review of the plan, one round, 2026-12-25), whose
 findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), R18 to R20 out of
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
-R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, and R26 out of a
-clean-clone CI run.
-Each is
-a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
+R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
+clean-clone CI run, and R27 to R30 out of the mirror quads. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
@@ -313,7 +311,7 @@ cost
    * - R23
      - The kit's DRC deck has no rule that an array's guard ring be closed or that a matched row end in a
        dummy. ``res_array`` with its ring taken out, and with the left end dummy of its lower row taken
-       out, is clean in ``run_drc.py`` (two runs by hand, 2026-12-25).
+       out, is clean in ``run_drc.py`` (two runs outside CI, 2026-12-25).
      - check
      - ``make rules`` (``python -m aubry rules``) reads each array's GDS: a ptap polygon with a hole that
        holds every unit, and at both ends of every row a unit whose Metal1 is all on the ring's net. It
@@ -356,3 +354,50 @@ cost
        kit is not edited.
      - ``tests/test_kit.py::test_loads_at_once_do_not_break_each_other`` (eight loads at once, one shared
        temp folder; 24 of 24 passed in three hand rounds after the fix), and the faults of ``signoff run``.
+   * - R27
+     - The sizing underestimates the spread of a narrow atom. 40 copies of ``quad_mirror`` with the kit's
+       mismatch models (seed 1501, equal drain voltages) give σ(Ik/I1) of 0.347, 0.375 and 0.343 % against
+       0.276 % from the sizing's Pelgrom figure, and 400 copies at two seeds 0.358 to 0.377 %. The kit draws
+       each device's width with σ = 4 nm and its length with σ = 2 nm whatever its area. On the square
+       devices of the Pelgrom fit these terms scale as 1/√(WL) and sit inside Abeta, but for a 1.5/10 µm
+       atom the width term alone is 0.27 % a device, twice the fit's β term.
+     - spec
+     - None yet. With the kit's terms in place of the fitted β term the mirror unit gives 0.37 %, which
+       raises the mirrors' share of σ(VREF)/VREF from 0.156 to about 0.21 % and the total from 0.723 to
+       about 0.735 %, still under the 0.75 % target. The width and length terms belong in the sizing's
+       pair spread (step 10, with the σ samples after extraction).
+     - ``tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure`` (the ratio held within
+       0.7 to 1.4) and the listed miss
+       ``tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing``.
+   * - R28
+     - A rule on Metal1 alone passes a MOS end atom that is no dummy. The kit's MOS PCell draws no gate
+       contact, so its only Metal1 are source and drain. An end atom with both on the rail and its gate on
+       a live gate, or floating, passed the guard-and-dummies rule.
+     - check
+     - ``aubry.rules`` traces each MOS unit's gate from its GatPoly through Cont to Metal1 and asks it to be
+       on the ring's net too. GatPoly under a resistor marker is left out, since an rppd body traced that
+       way would join both heads, and Activ is never traced, since it would join source and drain. Units
+       in NWell need an ntap ring in their own NWell.
+     - ``tests/test_rules.py::test_a_dummy_whose_gate_is_not_on_the_ring_fails`` (16 cases),
+       ``tests/test_rules.py::test_a_dummy_with_its_drain_off_the_ring_fails``,
+       ``tests/test_rules.py::test_a_pmos_array_in_a_ptap_ring_without_a_well_ring_fails`` and
+       ``tests/test_rules.py::test_a_resistor_strapped_by_one_head_is_no_dummy``; the fault
+       quad_end_dummy_removed of ``signoff run``. Listed miss:
+       ``tests/test_rules.py::test_a_mos_unit_without_gatpoly_is_no_dummy``. With the kit's PCell library
+       loaded in the same process, KLayout rebuilds a PCell unit when it reads the GDS, so a unit stripped
+       of its GatPoly in the file reads whole. ``make rules`` loads no library and finds it.
+   * - R29
+     - The load has one 10/5 µm atom a side, and one atom a side has no common centroid.
+     - cost
+     - ``quad_load`` draws each atom as two halves of 5/5 µm side by side (ABBA), with the sized W and L in
+       total. The reference's netlist still writes one atom a side. When the reference is wired from its
+       cells (step 6), its schematic must take the halves.
+     - ``tests/test_quad.py::test_the_load_is_the_references_width_in_halves``. Not covered yet: the whole
+       reference's LVS (step 6).
+   * - R30
+     - The PMOS atoms' own pSD shapes stand under pSD.b apart. With a 0.6 µm Activ gap the kit's pmos
+       PCell leaves 0.24 µm between the pSD of two atoms, and the kit's DRC deck found pSD.b in the first
+       drawing of ``quad_mirror`` and ``quad_load``.
+     - cost
+     - One pSD shape over each PMOS row.
+     - The items drc:quad_mirror and drc:quad_load of ``signoff run``.

@@ -121,18 +121,22 @@ def snap(value: int, grid: int) -> int:
     return grid * math.floor(value / grid + 0.5 - 1e-9)
 
 
-def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, net: str = "VSS") -> None:
+def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, net: str = "VSS", kind: str = "ptap") -> None:
     outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
-    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width}
-    implant = rule("pSD_c")
+    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width, "kind": kind}
     # Substrate.drawing over the ring's Activ with a 'sub!' text marks it as the kit's ptap1, as its ptap1
     # PCell does: the kit's KLayout LVS then extracts a ptap1 device and gives the substrate a net of its own.
-    for layer, grow in (("Activ.drawing", 0), ("Metal1.drawing", 0), ("Substrate.drawing", 0), ("pSD.drawing", implant)):
+    # A well ring carries no 'well' text, so that its n-well is the ring's own net there.
+    layers = (("Activ.drawing", 0), ("Metal1.drawing", 0))
+    if kind == "ptap":
+        layers += (("Substrate.drawing", 0), ("pSD.drawing", rule("pSD_c")))
+    for layer, grow in layers:
         o = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
         i = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
         placement.ring += [Box(layer, o[0], o[1], o[2], i[1], net), Box(layer, o[0], i[3], o[2], o[3], net),
                            Box(layer, o[0], i[1], i[0], i[3], net), Box(layer, i[2], i[1], o[2], i[3], net)]
-    placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
+    if kind == "ptap":
+        placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
 
     # contacts
     size, space = rule("Cnt_a"), rule("Cnt_b") + 40

@@ -201,27 +201,99 @@ one unit short moves M to 10.5 or B to 21.75 (`tests/test_res_bench.py`).
 
 The kit's KLayout LVS (`make klvs`) matches res_array: 4 dummies, R1 as one device of 4 units with
 m = 3, the guard ring as one ptap1; a string one unit short, a unit twice as long or R2's end moved to
-VREF does not match. Drawn with 1 and 3 rows (2026-12-25, by hand), `make rules`, KLayout LVS and the
+VREF does not match. Drawn with 1 and 3 rows (2026-12-25, outside CI), `make rules`, KLayout LVS and the
 kit's DRC deck (`run_drc.py`, without density) pass; those sizes are not in CI.
+
+## Mirror quads
+
+The matched MOS groups of the reference, each a cell `quad_*` drawn from the sizing's atoms
+(`designs/bandgap.sized.toml`) by `aubry.place.quad`. The atoms of a group interleave in the pattern of
+its design input, which the placer refuses unless every device's centroid lies on the centre of the
+pattern on both axes. Each atom is one instance of the kit's sg13_lv PCell at the sized W and L, its
+source on the left and its drain on the right. Every row ends in a dummy atom at each side, with its
+source, drain and gate on the ring's rail. A PMOS group sits in one NWell inside an ntap ring on VDD at
+Act.b (0.21 µm) from the dummies' Activ, which puts the ring 0.03 µm from their pSD (pSD.d1). An NMOS
+group sits inside a ptap ring on VSS whose pSD stands at pSD.d (0.18 µm) from the dummies' Activ.
+
+| cell | devices (atoms) | atom W/L (µm) | pattern | ports |
+|---|---|---|---|---|
+| `quad_mirror` | I1 (A), I2 (B), I3 (VREF), IBIAS copy (2 each) | pmos 1.5/10 | ABCD / DCBA | A B G IBIAS VREF VDD |
+| `quad_pair` | input pair, gates A and B, drains D1 and C, source T (8 each) | nmos 8/5 | ABBAABBA / BAABBAAB | A B C D1 T VSS |
+| `quad_load` | load diode on D1, load on C (2 halves each) | pmos 5/5 | ABBA | C D1 VDD |
+| `quad_tail` | tail on T (2), pull-down on G (2), bias diode NS (1) | nmos 10/2 | ABCBA | G NS T VSS |
+
+The load has one 10/5 µm atom a side in the sizing, and one atom a side has no common centroid, so
+`quad_load` draws each atom as two halves of 5/5 µm (`parts = 2`). The reference's netlist still writes
+one atom a side (design review, R29). The tail, the second stage's pull-down and their bias diode share
+the atom and the gate NS, so they form one group.
+
+Gates are contacted on GatPoly above the channel. Each terminal drops on Metal1 to a Metal2 track of its
+net in the channel beside its row (sources and drains below, gates above), and the tracks leave the ring
+on Metal2 to a Metal3 column of their net on the right, labelled at its top. Tracks of the ring's net
+end on the ring's right side. The implant of a PMOS row is one pSD shape over all its atoms, since the
+atoms' own pSD shapes would stand 0.24 µm apart, under pSD.b (R30).
+
+| cell | row pitch × rows | ring, outer edge (µm) | bounding box (µm) | area (µm²) |
+|---|---|---|---|---|
+| `quad_mirror` | 11.28 µm × 2 | 68.70 × 13.98 | 71.85 × 15.72 | 1129.5 |
+| `quad_pair` | 6.28 µm × 2 | 64.12 × 25.90 | 67.21 × 27.58 | 1853.7 |
+| `quad_load` | 6.28 µm × 1 | 38.70 × 10.22 | 40.23 × 11.96 | 481.2 |
+| `quad_tail` | 3.28 µm × 1 | 24.28 × 15.76 | 26.29 × 17.44 | 458.5 |
+
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN, for the rows of the undrawn
+reference):
+
+| item | quad_mirror | quad_pair | quad_load | quad_tail |
+|---|---|---|---|---|
+| drc | no violation | no violation | no violation | no violation |
+| lvs (devices, with the dummies; ports) | 12; 6 | 20; 6 | 6; 3 | 7; 4 |
+| pex, wiring, capacitance only | 101.7 fF | 195.5 fF | 33.5 fF | 37.0 fF |
+| rebuilt | equal | equal | equal | equal |
+
+The fault quad_end_dummy_removed (the left end dummy of quad_mirror's lower row taken out of the built
+GDS) is caught by `make rules`, which prints "is no dummy". No bench measures the quads yet, which
+signoff notes. The kit's KLayout LVS
+(`make klvs`) matches each quad, and a drain moved to another output, a width halved, a gate moved to the
+drain or the bias diode left out does not match (`tests/test_quad.py`).
+
+The spread of the mirrors was simulated a second time: 40 copies of `cells/quad_mirror.spice` in one
+ngspice run with the kit's mismatch models (mos_tt_mismatch, seed 1501), their gates on one diode at the
+sized 2.49 µA, every drain at 0.6 V. The current of each mirror against I1 spreads by 0.347, 0.375 and
+0.343 % (mean 0.355 %), against 0.276 % from the sizing's Pelgrom figure for two atoms a unit
+(`tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure`, which holds the ratio
+within 0.7 to 1.4). The sizing is low because the kit draws each device's width with σ = 4 nm whatever its
+area, which for a 1.5 µm atom is 0.27 %. The Pelgrom fit on square devices takes that term as area-scaled
+(design review, R27). With the kit's width and length terms in place of the fitted β term, at the sizing's
+gm/ID (4.1 V⁻¹), the hand figure is 0.37 %, and 400 copies at two seeds gave 0.358 to 0.377 % (one run each, outside CI).
 
 ## Guard rings and dummies
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
-open or a matched row lacks an end dummy, naming the cell and the place. It reads the layout, not the
-placement. The units are the instances of the kit's npn13G2 and rppd cells, and the units at one height
-form a row. The ring is a ptap polygon (Activ and pSD outside NWell) with a hole that holds every unit,
-and where it is open the opening is named. A unit counts as a dummy when all its Metal1 lies on the ring's
-net, traced from Metal1 to TopMetal2 through their vias, and both ends of every row must be dummies.
-`make` runs it. It rebuilds nothing, so that a damaged copy stays damaged.
+open, a matched row lacks an end dummy or a MOS device's centroid is off its group's centre, naming the
+cell and the place. It reads the layout, not the placement. The units are the instances of the kit's
+npn13G2, rppd, pmos and nmos cells, and the units of one kind at one height form a row. The ring of units
+outside NWell is a ptap polygon (Activ and pSD outside NWell), and that of units in NWell an ntap polygon
+(Activ in NWell, not pSD) in the units' own NWell, with a hole that holds every unit. Where it is open,
+the opening is named. A unit counts as a dummy when all its Metal1 lies on the ring's net, traced from
+Metal1 to TopMetal2 through their vias, and for a MOS unit its gate too, traced from its GatPoly through
+Cont (GatPoly under a resistor marker is not traced, and Activ never is). Both ends of every row must be
+dummies. A MOS unit whose source or drain is off the ring's net is live, and live units with the same
+source, drain and gate nets form a device. The centroid of each device must lie within one grid step
+(5 nm) of the centre of all live units of its group, and the report gives each device's offset, named
+by its nets. `make` runs it. It rebuilds nothing, so that a damaged copy stays damaged.
 
-The kit's DRC deck has no rule for either. res_array with its ring taken out, and res_array without the
-left end dummy of row 0, were each clean in one run of `run_drc.py` by hand (2026-12-25).
+The kit's DRC deck has no rule for any of these. res_array with its ring taken out, and res_array without
+the left end dummy of row 0, were each clean in one run of `run_drc.py` (2026-12-25, outside CI).
 
-| case (`tests/cases/planted_rules.py`, written at test time) | `make rules` |
+| case (`tests/cases/planted_rules.py` and `tests/test_rules.py`, written at test time) | `make rules` |
 |---|---|
-| closed ring, an end dummy at both ends of both rows | passes |
-| ring open by one grid step (5 nm) | fails: "the guard ring is open at 5.500, 25.029 ..." |
+| closed ring, an end dummy at both ends of both rows (rppd, pmos in an ntap ring, nmos in a ptap ring) | passes |
+| ring open by one grid step (5 nm), ptap or ntap | fails: "the guard ring is open at ..." |
 | second row without its right end dummy | fails: "row of rppd at y = 12.570 um: the right end unit ... is no dummy" |
+| an end dummy's gate on a live gate, or floating, at either end of either row | fails: "... is no dummy (its gate is not on the guard ring's net)", "(its gate floats ...)" |
+| pmos in a ptap ring, or in a well apart from its ring's | fails: "no guard ring around the units ...", "not in the NWell of their well ring" |
+| quad_pair with one A atom one pitch to the left and a B in its place, devices in both orders | fails: "device D1/T gate A: its 8 atoms' centroid lies −0.785, +0.000 um ..." and +0.785 for the other |
+| the built quads | pass, each device at +0.000, +0.000 |
 
 ## Device characterisation
 
@@ -322,7 +394,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
-| `make rules` | guard rings and end dummies of every built array, from its GDS |
+| `make rules` | guard rings, end dummies and MOS centroids of every built array, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
@@ -343,8 +415,8 @@ that every failing item stands on `signoff/pending`.
 `signoff/bandgap.limits.toml` and `signoff/biasdist.limits.toml` are the locked specification, copied
 unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
-The reference is netlisted but not drawn; hbt_array and res_array are drawn, and the mirror quads and the
-bias distributor are not built yet. Their rows stay on that list.
+The reference is netlisted but not drawn. hbt_array, res_array and the four mirror quads are drawn, and the
+bias distributor is not built yet. Their rows stay on that list.
 
 ## Benchmark
 
@@ -373,11 +445,16 @@ run).
 (0.58 to 1.64 s), 0.58 s of CPU, 104 MiB peak. `python -m aubry rules` on hbt_array and res_array, timed
 the same way: 0.98 s wall (0.78 to 1.21 s), 0.57 s of CPU, 83 MiB peak.
 
+`python -m aubry cell quad_pair` writing its SPICE, KLayout netlist and GDS, timed as a whole process over
+5 runs after one warm-up on an idle machine (2026-12-25): 0.47 s wall (0.46 to 0.53 s), 0.47 s of CPU,
+112 MiB peak. `python -m aubry rules` on hbt_array, res_array and the four quads, with gate tracing and
+the centroid check, timed the same way: 0.42 s wall (0.40 to 0.43 s), 0.42 s of CPU, 87 MiB peak.
+
 ## Files
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings and dummies), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies and MOS centroids), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
 | `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
