@@ -8,18 +8,15 @@ from . import kit as kits
 from .klvs import KlvsError
 from .place import DesignError
 
-CELLS = {"hbt_array": ("aubry.place.hbt_array", "designs/hbt_array.toml"), "res_array": ("aubry.place.res_array", "designs/res_array.toml"),
-         "quad_mirror": ("aubry.place.quad", "designs/quad_mirror.toml"), "quad_pair": ("aubry.place.quad", "designs/quad_pair.toml"),
-         "quad_load": ("aubry.place.quad", "designs/quad_load.toml"), "quad_tail": ("aubry.place.quad", "designs/quad_tail.toml"),
-         "bandgap": ("aubry.place.bandgap", "designs/bandgap.sized.toml")}
+CELLS = {"hbt_array": "aubry.place.hbt_array", "res_array": "aubry.place.res_array", "bandgap": "aubry.place.bandgap",
+         **{cell: "aubry.place.quad" for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail")}}
 
 
 def _cell(args) -> int:
     import importlib
     from . import netlist, tile
-    name, default = CELLS[args.cell]
-    module = importlib.import_module(name)
-    design = args.design or default
+    module = importlib.import_module(CELLS[args.cell])
+    design = args.design or getattr(module, "DESIGN", f"designs/{args.cell}.toml")
     start = time.perf_counter()
     inputs = module.read(design)
     kit = kits.load(module.kit_name(inputs))

@@ -103,10 +103,8 @@ def test_ports_are_labelled_on_their_nets(placed, cell):
                                                ("quad_pair", "Activ.drawing", ("pSD_c", "pSD_d")), ("quad_tail", "Activ.drawing", ("pSD_c", "pSD_d"))])
 def test_the_ring_sits_at_its_rule(placed, kit, cell, layer, rules):
     placement = placed[cell]
-    shapes = kit.device_shapes(placement.units[0].model, placement.units[0].params)
-    own = db.Region([db.Box(u.x + round(b[0] * 1000), u.y + round(b[1] * 1000), u.x + round(b[2] * 1000), u.y + round(b[3] * 1000))
-                     for u in placement.units for b in [tuple(min(v[k] for v in shapes[layer]) if k < 2 else max(v[k] for v in shapes[layer])
-                                                              for k in range(4))]]).merged()
+    box = [round(value * 1000) for value in kit.device_box(placement.units[0].model, layer, placement.units[0].params)]
+    own = db.Region([db.Box(u.x + box[0], u.y + box[1], u.x + box[2], u.y + box[3]) for u in placement.units]).merged()
     ring = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in placement.ring if b.layer == "Activ.drawing"]).merged()
     assert ring.count() == 1 and next(ring.each()).holes() == 1
     rule = round(1000 * sum(kit.rule(name) for name in rules))
