@@ -36,7 +36,7 @@ netlist: layout schematic
 klvs: layout
 	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
 
-# guard rings and end dummies, read from the built GDS; no rebuild, so that a damaged copy stays damaged
+# rings, dummies, LU.b and wide-metal space, read from the built GDS; no rebuild, so that a damaged copy stays damaged
 rules:
 	$(PYTHON) -m aubry rules $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 

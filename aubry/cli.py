@@ -198,7 +198,7 @@ def main(argv=None) -> int:
     lvs.add_argument("--cdl")
     lvs.add_argument("--run")
     lvs.add_argument("--kit", default="ihp-sg13g2")
-    guard = commands.add_parser("rules", help="guard rings and end dummies of array layouts, read from their GDS")
+    guard = commands.add_parser("rules", help="guard rings, end dummies, LU.b and wide-metal space of built layouts, read from their GDS")
     guard.add_argument("gds", nargs="+")
     guard.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")

@@ -94,6 +94,10 @@ class Kit:
         # {layer name: [boxes in um]}
         return _device_shapes(self, model, tuple(sorted(params)))
 
+    def device_holes(self, model: str, layer: str, params: tuple = ()) -> list[tuple[float, float, float, float]]:
+        # bounding boxes of the holes in the device's shapes on a layer, um
+        return _device_holes(self, model, layer, tuple(sorted(params)))
+
     def device_box(self, model: str, layer: str, params: tuple = ()) -> tuple[float, float, float, float]:
         boxes = self.device_shapes(model, params).get(layer)
         if not boxes:
@@ -124,8 +128,9 @@ def _pcell_library(root, folders, module, library):
     return found
 
 
+# one instance of the kit's PCell in a layout of its own
 @functools.lru_cache(maxsize=None)
-def _device_shapes(kit, model, params):
+def _device_cell(kit, model, params):
     import klayout.db as db
     kit.pcells()
     layout = db.Layout()
@@ -135,6 +140,13 @@ def _device_shapes(kit, model, params):
     cell = layout.create_cell(name, kit.spec["pcells"], values)
     if cell is None:
         raise KitError(f"the kit's PCell library has no {model}")
+    return layout, cell
+
+
+@functools.lru_cache(maxsize=None)
+def _device_shapes(kit, model, params):
+    import klayout.db as db
+    layout, cell = _device_cell(kit, model, params)
     names = {layer.pair: layer.name for layer in kit.layers.values()}
     shapes = {}
     for index in layout.layer_indexes():
@@ -145,6 +157,21 @@ def _device_shapes(kit, model, params):
         if boxes:
             shapes[name] = [(b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3) for b in boxes]
     return shapes
+
+
+@functools.lru_cache(maxsize=None)
+def _device_holes(kit, model, layer, params):
+    import klayout.db as db
+    layout, cell = _device_cell(kit, model, params)
+    found = layout.find_layer(*kit.layer(layer).pair)
+    if found is None:
+        return []
+    holes = []
+    for polygon in db.Region(cell.begin_shapes_rec(found)).merged().each():
+        for hole in range(polygon.holes()):
+            b = db.Polygon(list(polygon.each_point_hole(hole))).bbox()
+            holes.append((b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3))
+    return holes
 
 
 def load(name: str, root=None) -> Kit:

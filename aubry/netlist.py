@@ -53,8 +53,8 @@ def spice(placement: Placement, source: str, command: str) -> str:
 
 
 # The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device and each
-# nmos an M device with its bulk on the substrate, the ptap guard ring a ptap1 device from VSS to the
-# substrate, which is the inner net sub!. A well ring has no 'well' text, so it is a plain tie there.
+# nmos an M device with its bulk on the substrate, the ptap guard ring and each contacted npn13G2 ring a ptap1
+# device from VSS to the substrate, which is the inner net sub!. A well ring has no 'well' text, so it is a plain tie there.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines = header(placement, source, command)
     ring = placement.design.get("_ring", {})
@@ -78,12 +78,18 @@ def klayout_cdl(placement: Placement, source: str, command: str) -> str:
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")
     active = [box for box in placement.ring if box.layer == "Activ.drawing"]
     if active and ring.get("kind", "ptap") == "ptap":
-        outer, inner = ring["outer"], ring["inner"]
-        area = ((outer[2] - outer[0]) * (outer[3] - outer[1]) - (inner[2] - inner[0]) * (inner[3] - inner[1])) * 1e-6
-        perimeter = 2 * ((outer[2] - outer[0]) + (outer[3] - outer[1]) + (inner[2] - inner[0]) + (inner[3] - inner[1])) * 1e-3
-        lines.append(f"R_ring {active[0].net} {SUBSTRATE} ptap1 A={area * 1e-12:.6e} P={perimeter * 1e-6:.6e}")
+        lines.append(_ptap1("R_ring", active[0].net, ring["outer"], ring["inner"]))
+    for n, tie in enumerate(placement.design.get("_ties", [])):
+        lines.append(_ptap1(f"R_tie_{n}", "VSS", tie[:4], tie[4:]))
     lines.append(f".ends {placement.cell}")
     return "\n".join(lines) + "\n"
+
+
+# a rectangular ring of Activ, nm
+def _ptap1(name, net, outer, inner) -> str:
+    area = ((outer[2] - outer[0]) * (outer[3] - outer[1]) - (inner[2] - inner[0]) * (inner[3] - inner[1])) * 1e-6
+    perimeter = 2 * ((outer[2] - outer[0]) + (outer[3] - outer[1]) + (inner[2] - inner[0]) + (inner[3] - inner[1])) * 1e-3
+    return f"{name} {net} {SUBSTRATE} ptap1 A={area * 1e-12:.6e} P={perimeter * 1e-6:.6e}"
 
 
 def write(placement: Placement, spice_path: str | Path, cdl_path: str | Path | None, source: str, command: str) -> None:

@@ -42,6 +42,21 @@ class Report:
         return [f"{self.cell}: {finding}" for finding in self.findings]
 
 
+def _read(gds: Path):
+    import klayout.db as db
+    if not gds.is_file():
+        raise RulesError(f"{gds}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RulesError(f"{gds}: not readable as a layout: {str(error).splitlines()[0]}") from None
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise RulesError(f"{gds}: {len(tops)} top cells, not one")
+    return layout, layout.cell(tops[0])
+
+
 def _um(value: int) -> str:
     return f"{value / 1000:.3f}"
 
@@ -54,17 +69,7 @@ def unit_kind(name: str) -> str | None:
 def check(gds: str | Path, kit: kits.Kit) -> Report:
     import klayout.db as db
     gds = Path(gds)
-    if not gds.is_file():
-        raise RulesError(f"{gds}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RulesError(f"{gds}: not readable as a layout: {str(error).splitlines()[0]}") from None
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise RulesError(f"{gds}: {len(tops)} top cells, not one")
-    top = layout.cell(tops[0])
+    layout, top = _read(gds)
     report = Report(top.name)
 
     def region(name, cell=top):
@@ -279,4 +284,203 @@ def run(paths: list, kit: kits.Kit) -> tuple[bool, list[str]]:
         report = check(path, kit)
         ok &= report.ok
         lines += report.lines()
+        # a measure that can't be taken fails here, after the findings above are printed
+        try:
+            figures = measure(path, kit)
+        except RulesError as error:
+            ok = False
+            lines.append(f"{report.cell}: {error}")
+            continue
+        for figure in figures:
+            ok &= figure.ok
+            lines.append(f"{figure.cell}: {figure.text}")
     return ok, lines
+
+
+# the kit's two measures that its deck takes per shape or leaves to the recommended run
+METALS = (("Metal1", "M1", ("e", "f")), ("Metal2", "Mn", ("e", "f")), ("Metal3", "Mn", ("e", "f")), ("Metal4", "Mn", ("e", "f")),
+          ("Metal5", "Mn", ("e", "f")), ("TopMetal2", "TM2", ("bR",)))
+NODES = 200_000  # branch-and-bound cells for the LU.b distance, over all N+ parts of one layout
+TOLERANCE = 0.25  # nm, on the largest distance
+
+
+@dataclass
+class Figure:
+    cell: str
+    rule: str
+    ok: bool
+    text: str
+    value: float | None = None  # um: the largest LU.b distance, or the least space margin
+    place: tuple | None = None  # um
+
+
+def measure(gds: str | Path, kit: kits.Kit) -> list[Figure]:
+    gds = Path(gds)
+    layout, top = _read(gds)
+    return [latchup(layout, top, kit, gds), *metal_space(layout, top, kit, gds)]
+
+
+def _regions(layout, top, kit):
+    import klayout.db as db
+
+    def region(name):
+        found = layout.find_layer(*kit.layer(name).pair)
+        return db.Region(top.begin_shapes_rec(found)) if found is not None else db.Region()
+    return region
+
+
+# A tie is pSD Activ outside NWell that carries a contact: the kit's npn13G2 draws an uncontacted pSD Activ ring
+# round each unit, which holds the substrate under the device but drains no current to VSS.
+def latchup(layout, top, kit, gds=Path("layout")) -> Figure:
+    import klayout.db as db
+    import numpy as np
+    limit = kit.rule("LU_b")
+    region = _regions(layout, top, kit)
+    activ = region("Activ.drawing")
+    if activ.is_empty():
+        raise RulesError(f"{gds}: cell {top.name} has no Activ: LU.b has nothing to measure")
+    pwell = db.Region(top.bbox()) - region("NWell.drawing") - region("PWell.block")
+    psd = region("pSD.drawing")
+    ties = (activ & psd & pwell).merged().interacting(region("Cont.drawing"))
+    nplus = ((activ - psd - region("nSD.block")) & pwell).merged()
+    if nplus.is_empty():
+        return Figure(top.name, "LU.b", True, "LU.b: no N+ Activ outside NWell, so nothing to measure")
+    if ties.is_empty():
+        box = nplus.bbox()
+        return Figure(top.name, "LU.b", False, f"LU.b: N+ Activ outside NWell at {_um(box.left)}, {_um(box.bottom)} um "
+                      "and no contacted substrate tie in the cell", float("inf"), (box.left / 1000, box.bottom / 1000))
+    edges = np.array([(e.p1.x, e.p1.y, e.p2.x, e.p2.y) for polygon in ties.each() for e in polygon.each_edge()], dtype=float)
+    budget, worst, beyond, high = [NODES], None, 0, 0.0
+    for part in nplus.decompose_convex_to_region().each():
+        points = [(p.x, p.y) for p in part.each_point_hull()]
+        found, upper, place = _farthest(points, edges, budget, gds)
+        high = max(high, upper)
+        beyond += found > limit * 1000
+        if worst is None or found > worst[0]:
+            worst = (found, place)
+    found, place = worst
+    where = f"at {place[0] / 1000:.3f}, {place[1] / 1000:.3f} um"
+    if found > limit * 1000:
+        return Figure(top.name, "LU.b", False, f"LU.b: {beyond} N+ Activ part(s) outside NWell lie beyond {limit:g} um of a contacted "
+                      f"substrate tie; the farthest point is {found / 1000:.3f} um away, {where}", found / 1000, (place[0] / 1000, place[1] / 1000))
+    if high > limit * 1000:
+        return Figure(top.name, "LU.b", False, f"LU.b: undecided: the farthest N+ Activ point lies {found / 1000:.4f} to {high / 1000:.4f} um "
+                      f"from a contacted substrate tie, against {limit:g} um, {where}", found / 1000, (place[0] / 1000, place[1] / 1000))
+    return Figure(top.name, "LU.b", True, f"LU.b: every part of the N+ Activ outside NWell within {found / 1000:.3f} um of a contacted "
+                  f"substrate tie (limit {limit:g} um), farthest {where}", found / 1000, (place[0] / 1000, place[1] / 1000))
+
+
+def _distances(points, edges):
+    import numpy as np
+    px, py = points[:, :1], points[:, 1:]
+    ax, ay, bx, by = edges[:, 0], edges[:, 1], edges[:, 2], edges[:, 3]
+    dx, dy = bx - ax, by - ay
+    t = np.clip(((px - ax) * dx + (py - ay) * dy) / np.maximum(dx * dx + dy * dy, 1e-12), 0.0, 1.0)
+    return np.hypot(px - ax - t * dx, py - ay - t * dy)
+
+
+def _clip(points, axis, cut, keep_low):
+    inside = (lambda p: p[axis] <= cut) if keep_low else (lambda p: p[axis] >= cut)
+    out = []
+    for a, b in zip(points, points[1:] + points[:1]):
+        if inside(a):
+            out.append(a)
+        if inside(a) != inside(b):
+            t = (cut - a[axis]) / (b[axis] - a[axis])
+            out.append(tuple(a[k] + t * (b[k] - a[k]) if k != axis else cut for k in (0, 1)))
+    return out
+
+
+# Largest distance from a convex part to the tie edges, by branch and bound. The distance to one edge is convex,
+# so over a cell it peaks at a corner: the least over the edges of that peak bounds the cell. Each cell is cut
+# across x or y, whichever lowers the bounds of its halves more, the larger first. Returns the best point found,
+# the largest bound of any cell not searched further, and the point's place (nm).
+def _farthest(points, edges, budget, gds):
+    import heapq
+    import numpy as np
+
+    def bound(polygon, near):
+        corners = np.array(polygon, dtype=float)
+        probes = np.vstack([corners.mean(axis=0), corners])
+        found = _distances(probes, near)
+        nearest = found.min(axis=1)
+        best = int(nearest.argmax())
+        return found[1:].max(axis=0).min(), nearest[best], tuple(probes[best])
+
+    def halves(polygon, axis):
+        values = [p[axis] for p in polygon]
+        cut = (min(values) + max(values)) / 2
+        found = [_clip(polygon, axis, cut, keep_low) for keep_low in (True, False)]
+        return [(half, *bound(half, near)) for half in found if len(half) >= 3]
+
+    upper = bound(points, edges)[0]
+    box = np.array(points, dtype=float)
+    low, high = box.min(axis=0) - upper, box.max(axis=0) + upper
+    near = edges[(np.minimum(edges[:, 0], edges[:, 2]) <= high[0]) & (np.maximum(edges[:, 0], edges[:, 2]) >= low[0])
+                 & (np.minimum(edges[:, 1], edges[:, 3]) <= high[1]) & (np.maximum(edges[:, 1], edges[:, 3]) >= low[1])]
+    upper, best, place = bound(points, near)
+    heap, count, dropped = [(-upper, 0, points)], 1, best
+    while heap and -heap[0][0] > best + TOLERANCE:
+        _, _, polygon = heapq.heappop(heap)
+        budget[0] -= 1
+        if budget[0] < 0:
+            raise RulesError(f"{gds}: LU.b undecided: the distance search used its {NODES} cells")
+        spans = np.ptp(np.array(polygon, dtype=float), axis=0)
+        cuts = [halves(polygon, axis) for axis in (0, 1)]
+        chosen = min(cuts, key=lambda cut: (max((half[1] for half in cut), default=0.0), min((half[1] for half in cut), default=0.0),
+                                            -spans[cuts.index(cut)]))
+        for half, top, found, at in chosen:
+            if found > best:
+                best, place = found, at
+            if top > best + TOLERANCE:
+                heapq.heappush(heap, (-top, count, half))
+                count += 1
+            else:
+                dropped = max(dropped, top)
+    return best, max([dropped, best] + [-cell[0] for cell in heap]), place
+
+
+def metal_space(layout, top, kit, gds=Path("layout")) -> list[Figure]:
+    import klayout.db as db
+    region = _regions(layout, top, kit)
+    rules = {(layer, cls): tuple(kit.rule(f"{prefix}_{cls}{key}") for key in ("", "_w", "_cr"))
+             for layer, prefix, classes in METALS for cls in classes}
+    figures, empty = [], []
+    for layer, prefix, classes in METALS:
+        metal = region(f"{layer}.drawing")
+        if layer == "TopMetal2":
+            metal -= region("IND.drawing")
+        metal = metal.merged()
+        if metal.is_empty():
+            empty.append(layer)
+            continue
+        least, seen = None, []
+        for cls in classes:
+            space, width, run = rules[(layer, cls)]
+            name = f"M{layer[-1]}.{cls}" if layer.startswith("Metal") else f"TM2.{cls}"
+            half = round(width * 500)
+            wide = metal.sized(-half).sized(half)
+            if wide.is_empty():
+                continue
+            seen.append(name)
+            pairs = metal.separation_check(wide, round(space * 1000) + 1000, whole_edges=False, metrics=db.Metrics.Projection,
+                                           min_projection=round(run * 1000) + 1)
+            for pair in pairs.each():
+                margin = pair.distance() / 1000 - space
+                if least is None or margin < least[0]:
+                    box = pair.bbox()
+                    least = (margin, name, space, width, run, (box.center().x / 1000, box.center().y / 1000))
+        if least is None:
+            what = (f"no neighbour within 1 um of the space that {', '.join(seen)} asks" if seen
+                    else "no line wide enough for the rule")
+            figures.append(Figure(top.name, layer, True, f"{layer} wide-metal space: {what}"))
+            continue
+        margin, name, space, width, run, place = least
+        figures.append(Figure(top.name, layer, margin >= -1e-9,
+                              f"{layer} wide-metal space: least margin {margin:+.3f} um ({name}: {space:g} um beside a line wider than "
+                              f"{width:g} um over a run above {run:g} um) at {place[0]:.3f}, {place[1]:.3f} um", margin, place))
+    if len(empty) == len(METALS):
+        raise RulesError(f"{gds}: cell {top.name} has no metal from Metal1 to TopMetal2: the wide-metal space has nothing to measure")
+    if empty:
+        figures.append(Figure(top.name, "metal", True, f"wide-metal space: no shape on {', '.join(empty)}"))
+    return figures

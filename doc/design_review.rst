@@ -5,7 +5,7 @@ The plan of Aubry had one review round (Aubry: design review of the plan, one ro
 findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), R18 to R20 out of
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
-clean-clone CI run, and R27 to R30 out of the mirror quads. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
+clean-clone CI run, R27 to R30 out of the mirror quads, and R31 and R32 out of the LU.b measure. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
@@ -401,3 +401,27 @@ cost
      - cost
      - One pSD shape over each PMOS row.
      - The items drc:quad_mirror and drc:quad_load of ``signoff run``.
+   * - R31
+     - The kit's npn13G2 draws a pSD Activ ring round each unit with no contact. Counted as a tie, as the
+       kit's deck counts it, it puts every N+ of ``hbt_array`` 2.1 µm from a tie. Counted as what it is,
+       a p+ ring that drains no current to VSS, it leaves the guard ring as the array's only tie, and the
+       collectors of 64 inner units lie beyond LU.b (20 µm), the farthest at 49.285 µm.
+     - spec
+     - Each unit's ring is contacted on all four sides, strapped on Metal1, taken to its row's emitter rail
+       (VSS) by two Via1 a side and marked as the kit's ptap1, so that KLayout LVS gives it a ptap1
+       device. ``make rules`` counts a tie only where pSD Activ outside NWell carries a contact.
+       ``hbt_array`` then measures 2.100 µm.
+     - ``tests/test_measures.py::test_lu_b_on_hbt_array_against_the_hand_value`` and
+       ``tests/test_measures.py::test_hbt_array_without_its_unit_ties_fails_at_the_hand_value``; the fault
+       hbt_unit_ties_removed, and the items drc, lvs and pex of hbt_array, of ``signoff run``; ``make klvs``.
+   * - R32
+     - The kit's LU.b deck passes N+ that lies beyond 20 µm of a tie in three ways: a shape with any part
+       within reach passes whole (a 30 µm strip with one end 1 µm from a tie), an uncontacted pSD Activ
+       counts as a tie, and its tie is grown by octagons, which reach 20.2 µm at 53° (an N+ box 20.1 µm off
+       passes).
+     - check
+     - None in the kit's deck, which is not the project's. ``make rules`` measures the distance of every
+       point of the N+ to the nearest contacted tie, Euclidean, with a bound of 0.25 nm.
+     - ``tests/test_measures.py::test_lu_b_cases`` (the cases lu_long_strip, lu_uncontacted and
+       lu_diagonal); the kit deck's verdicts are in the rules reference (doc/rules.md), from one run of
+       ``tests/cases/kit_deck.py``.

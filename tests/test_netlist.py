@@ -33,7 +33,9 @@ def test_klayout_dialect_has_the_substrate_and_the_ring(placement):
     bipolars = [row for row in rows if row[0].startswith("Q")]
     assert len(bipolars) == 196 and all(row[4] == "sub!" and row[5] == "npn13G2" for row in bipolars)
     taps = [row for row in rows if row[0].startswith("R")]
-    assert len(taps) == 1 and taps[0][1:4] == ["VSS", "sub!", "ptap1"]
+    assert len(taps) == 197 and all(row[1:4] == ["VSS", "sub!", "ptap1"] for row in taps)
+    # each unit's ring: 6.3 x 6.71 um less its 5.3 x 5.71 um hole
+    assert [row for row in taps if row[0] == "R_tie_0"][0][4:] == ["A=1.201000e-11", "P=4.804000e-05"]
 
 
 def test_written_files(tmp_path, placement):

@@ -205,7 +205,7 @@ def gateless(tmp_path, kit, planted):
 def test_the_command_finds_a_mos_unit_without_gatpoly_no_dummy(gateless):
     found = subprocess.run([sys.executable, "-m", "aubry", "rules", str(gateless)], cwd=ROOT, capture_output=True, text=True)
     assert found.returncode == 1, found.stderr
-    lines = found.stdout.splitlines()
+    lines = [line for line in found.stdout.splitlines() if "LU.b" not in line and "wide-metal space" not in line]
     assert len(lines) == 8
     assert len([line for line in lines if "is no dummy (it has no GatPoly to trace its gate by)" in line]) == 4
     assert len([line for line in lines if "has no GatPoly: no device can be read from it" in line]) == 4

@@ -121,6 +121,15 @@ def snap(value: int, grid: int) -> int:
     return grid * math.floor(value / grid + 0.5 - 1e-9)
 
 
+# left edges of the contacts that fit, centred, between start and stop inside Activ
+def contact_row(start: int, stop: int, rule) -> list[int]:
+    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
+    count = (stop - start - rule("Cnt_c") * 2 + space) // (size + space)
+    used = count * size + (count - 1) * space
+    first = snap(start + (stop - start - used) // 2, rule("grid"))
+    return [first + n * (size + space) for n in range(count)]
+
+
 def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, net: str = "VSS", kind: str = "ptap") -> None:
     outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
     placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width, "kind": kind}
@@ -139,14 +148,8 @@ def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, n
         placement.marks.append(("sub!", "TEXT.drawing", outer[0] + width // 2, (inner[1] + inner[3]) // 2))
 
     # contacts
-    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
-    mid = width // 2
-
-    def row(start, stop):
-        count = (stop - start - rule("Cnt_c") * 2 + space) // (size + space)
-        used = count * size + (count - 1) * space
-        first = snap(start + (stop - start - used) // 2, rule("grid"))
-        return [first + n * (size + space) for n in range(count)]
+    size, mid = rule("Cnt_a"), width // 2
+    row = lambda start, stop: contact_row(start, stop, rule)  # noqa: E731
 
     for x in row(outer[0], outer[2]):  # bottom and top, with the corners
         for y in (outer[1] + mid, inner[3] + mid):

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, snap, via
+from . import Box, DesignError, Label, Placement, Unit, contact_row, extent, guard_ring, nm, read_design, snap, via
 
 SCHEMA = {"cell": str, "kit": str, "device": str, "nx": int, "m": int, "ratio": int, "dummy_rings": int,
           "pitch_um": float, "ring_width_um": float}
@@ -78,6 +78,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     _wire_units(placement, pins, rule)
     _ring(placement, active, pitch, side, width, rule)
     _rails_and_buses(placement, pins, pitch, side, rule)
+    _unit_ties(placement, kit, params, active, rule)
     placement.notes.append(f"k = {m * m} Q1 units, {counters['Q2']} Q2 units, {counters['dummy']} dummies; "
                            f"{side} x {side} field at {design['pitch_um']:g} um")
     return placement
@@ -156,6 +157,7 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
     # emitter rails, metal2 to the ring
     half = min(500, (e2[3] - e2[1]) // 2)
     centre = snap((e2[1] + e2[3]) // 2, rule("grid"))
+    placement.design["_rail"] = centre
     via1 = rule("V1_a")
     for row in range(side):
         y = row * pitch + centre
@@ -193,6 +195,42 @@ def _rails_and_buses(placement, pins, pitch, side, rule):
         placement.labels.append(Label(role, "Metal2", box))
     side_box = Box("Metal1.drawing", outer[0], inner[1], inner[0], inner[3], "VSS")
     placement.labels.append(Label("VSS", "Metal1", side_box))
+
+
+# The kit's npn13G2 draws a pSD Activ ring round each unit with no contact: it holds the substrate under the
+# device but drains nothing, so LU.b would find the array's inner N+ far from any tie. Each ring is contacted,
+# strapped on Metal1 and taken to the emitter rail (VSS) by Via1, and marked as the kit's ptap1.
+def _unit_ties(placement, kit, params, active, rule):
+    holes = [tuple(nm(v) for v in box) for box in kit.device_holes("npn13G2", "Activ.drawing", params)]
+    if len(holes) != 1:
+        raise kits.KitError(f"the kit's npn13G2 draws {len(holes)} holes in its Activ, not one substrate ring")
+    inner = holes[0]
+    sides = (inner[0] - active[0], inner[1] - active[1], active[2] - inner[2], active[3] - inner[3])
+    size = rule("Cnt_a")
+    if min(sides) < size + 2 * rule("Cnt_c"):
+        raise kits.KitError(f"the npn13G2's substrate ring is {min(sides) / NM:g} um wide: no contact fits in it")
+    row = lambda start, stop: contact_row(start, stop, rule)  # noqa: E731
+
+    rail, via1 = placement.design["_rail"], rule("V1_a")
+    frame = [(active[0], active[1], active[2], inner[1]), (active[0], inner[3], active[2], active[3]),
+             (active[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], active[2], inner[3])]
+    shapes = []
+    for left, bottom, right, top in frame[:2]:
+        y = (bottom + top) // 2 - size // 2
+        shapes += [Box("Cont.drawing", x, y, x + size, y + size, "VSS") for x in row(left, right)]
+    for left, bottom, right, top in frame[2:]:
+        x = (left + right) // 2 - size // 2
+        shapes += [Box("Cont.drawing", x, y, x + size, y + size, "VSS") for y in row(bottom + rule("Cnt_b"), top - rule("Cnt_b"))]
+        shapes += [via("Via1.drawing", (left + right) // 2, rail + dy, via1, "VSS") for dy in (-(via1 + rule("V1_b")) // 2, (via1 + rule("V1_b")) // 2)]
+    for layer in ("Metal1.drawing", "Substrate.drawing"):
+        shapes += [Box(layer, *side, "VSS") for side in frame]
+    ties = []
+    for unit in placement.units:
+        placement.wires += [shape.moved(unit.x, unit.y) for shape in shapes]
+        placement.marks.append(("sub!", "TEXT.drawing", unit.x + (frame[2][0] + frame[2][2]) // 2, unit.y + (inner[1] + inner[3]) // 2))
+        ties.append((active[0] + unit.x, active[1] + unit.y, active[2] + unit.x, active[3] + unit.y,
+                     inner[0] + unit.x, inner[1] + unit.y, inner[2] + unit.x, inner[3] + unit.y))
+    placement.design["_ties"] = ties
 
 
 def kit_name(design: dict) -> str:

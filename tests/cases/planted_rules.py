@@ -36,6 +36,9 @@ def _frame(top, layer, inner, gap):
         frame -= db.Region(db.Box(x, inner.top - 1, x + gap, inner.top + WIDTH + 1))
     for text in ("Activ", "Metal1"):
         top.shapes(layer(text)).insert(frame)
+    for x in (inner.left - WIDTH // 2, inner.right + WIDTH // 2):  # a contact in each corner
+        for y in (inner.bottom - WIDTH // 2, inner.top + WIDTH // 2):
+            top.shapes(layer("Cont")).insert(db.Box(x - 80, y - 80, x + 80, y + 80))
     return frame
 
 

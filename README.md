@@ -80,13 +80,16 @@ supply current (17.22 µA) against the sizing's sum of branch currents (16.53 µ
 The 1:8 npn13G2 array of the reference's core. Q1 is a 4 × 4 block of diode-connected units (k = 16) in
 the centre of a 12 × 12 core, and the other 128 core units are Q2. A ring of 52 dummies, with every
 terminal on VSS, and a ptap guard ring surround the core. Each unit is one npn13G2 PCell with Nx = 1 and
-one netlist instance, so that each unit takes its own mismatch draw.
+one netlist instance, so that each unit takes its own mismatch draw. The PCell's own pSD Activ ring round
+each unit carries no contact; the array contacts it on all four sides, straps it on Metal1 and takes it to
+the row's emitter rail by Via1, so that every collector lies within 2.1 µm of a tie (LU.b, design review
+R31).
 
 | port | net |
 |---|---|
 | Q1 | collector and base of the 16 Q1 units |
 | Q2 | collector and base of the 128 Q2 units |
-| VSS | every emitter, the dummies and the guard ring |
+| VSS | every emitter, the dummies, the units' rings and the guard ring |
 
 | parameter | value |
 |---|---|
@@ -101,9 +104,10 @@ Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN):
 |---|---|
 | drc hbt_array | no violation |
 | lvs hbt_array | 196 devices and 3 ports match |
-| pex hbt_array | 242.8 fF of wiring, capacitance only |
+| pex hbt_array | 252.3 fF of wiring, capacitance only |
 | rebuilt | `cells/hbt_array.spice` equals the one just built |
 | fault ring_spacing | caught by drc:hbt_array/Act.b |
+| fault hbt_unit_ties_removed | caught by `make rules`: LU.b, 64 N+ Activ parts beyond 20 µm of a contacted tie |
 | spec dveb_slope, tt / ff / ss | 8.2449 / 8.2372 / 8.2574 % (limit 5 %), open |
 
 The slope of dVEB is 193.97 µV/K at tt against k/q ln 8 = 179.19 µV/K. The model's NF and TNF alone
@@ -111,9 +115,9 @@ account for 6.9 %, so the row is expected to stay out of reach. The analysis and
 attempts are in `doc/out-of-reach/dveb_slope-1.md`.
 
 The kit's KLayout LVS (`make klvs`, 2026-12-25) matches hbt_array. It extracts 196 npn13G2
-(le = 0.9 µm, we = 0.07 µm) and the guard ring as one ptap1 (252.06 µm², 840.2 µm). The ring carries
-the kit's Substrate.drawing marker and a `sub!` text, as the kit's ptap1 PCell draws them, so the
-substrate is a net of its own in that dialect.
+(le = 0.9 µm, we = 0.07 µm), the guard ring as one ptap1 (252.06 µm², 840.2 µm) and each unit's ring
+as one more (12.01 µm², 48.04 µm). The rings carry the kit's Substrate.drawing marker and a `sub!` text,
+as the kit's ptap1 PCell draws them, so the substrate is a net of its own in that dialect.
 
 The kit's DRC deck (`run_drc.py`, default rule set without density) was run once on 2026-12-25 on the
 array drawn at m = 1, 3 and 5 (k = 1, 9 and 25) and found no violation. These sizes are not in CI.
@@ -190,6 +194,7 @@ E, and B = R2/R1 and M = R4/R1, with R2 counted as (R2 + R3)/2 plus twice the sh
 | fault r1_strap_open | caught by lvs:res_array: the three string ends are nets of one rppd end each, and port E lacks its rppd end |
 | fault guard_ring_removed | caught by `make rules`: no guard ring around the units |
 | fault end_dummy_removed | caught by `make rules`: the left end unit of row 0 is no dummy |
+| fault wide_metal_space | caught by `make rules`: a Metal1 line 0.215 µm beside the ring, margin −0.005 µm (M1.e) |
 
 R1 by hand from the kit's sheet resistance (260 Ω/□ at res_typ) and the unit counts is 4/3 × 260 ×
 64.31 = 22.294 kΩ. The extracted array gives 22.123 kΩ at tt and 27 °C in signoff's run (Magic), and
@@ -266,7 +271,7 @@ area, which for a 1.5 µm atom is 0.27 %. The Pelgrom fit on square devices take
 (design review, R27). With the kit's width and length terms in place of the fitted β term, at the sizing's
 gm/ID (4.1 V⁻¹), the hand figure is 0.37 %, and 400 copies at two seeds gave 0.358 to 0.377 % (one run each, outside CI).
 
-## Guard rings and dummies
+## Guard rings, dummies and measured rules
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
 open, a matched row lacks an end dummy or a MOS device's centroid is off its group's centre, naming the
@@ -282,7 +287,13 @@ source, drain and gate nets form a device. The centroid of each device must lie 
 (5 nm) of the centre of all live units of its group, and the report gives each device's offset, named
 by its nets. `make` runs it. It rebuilds nothing, so that a damaged copy stays damaged.
 
-The kit's DRC deck has no rule for any of these. res_array with its ring taken out, and res_array without
+It also measures two of the kit's rules on every layout, as `doc/rules.md` sets out: LU.b, with the
+distance of every point of the N+ Activ outside NWell to the nearest contacted tie, and the space beside
+wide Metal1 to Metal5 and TopMetal2 lines. It prints each cell's farthest N+ and each layer's least
+margin, and fails past either rule. The kit's deck checks both, but passes an N+ shape that has any part
+in reach and counts an uncontacted pSD Activ as a tie (design review, R32).
+
+The kit's DRC deck has no rule for the rings, dummies or centroids. res_array with its ring taken out, and res_array without
 the left end dummy of row 0, were each clean in one run of `run_drc.py` (2026-12-25, outside CI).
 
 | case (`tests/cases/planted_rules.py` and `tests/test_rules.py`, written at test time) | `make rules` |
@@ -394,7 +405,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
-| `make rules` | guard rings, end dummies and MOS centroids of every built array, from its GDS |
+| `make rules` | guard rings, end dummies and MOS centroids of every built array, and LU.b and the wide-metal space of every built layout, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
@@ -449,15 +460,17 @@ the same way: 0.98 s wall (0.78 to 1.21 s), 0.57 s of CPU, 83 MiB peak.
 5 runs after one warm-up on an idle machine (2026-12-25): 0.47 s wall (0.46 to 0.53 s), 0.47 s of CPU,
 112 MiB peak. `python -m aubry rules` on hbt_array, res_array and the four quads, with gate tracing and
 the centroid check, timed the same way: 0.42 s wall (0.40 to 0.43 s), 0.42 s of CPU, 87 MiB peak.
+With LU.b and the wide-metal space added, the same command on the same six layouts, timed the same way
+(2026-12-25, idle machine): 1.31 s wall (1.26 to 1.37 s), 2.15 s of CPU, 104 MiB peak.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies and MOS centroids), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
 | `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
 | `signoff/` | `bandgap.toml`, the locked limits, `pending` |
-| `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py`, which writes the planted layouts of `make rules` at test time (no GDS is committed); `tests/fixtures/` for files from elsewhere (none yet) |
-| `doc/` | `design_review.rst` (the review table), `sizing.md` (generated by `make size`), `out-of-reach/` (attempt records) |
+| `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), and `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
+| `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `out-of-reach/` (attempt records) |
