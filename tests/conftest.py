@@ -37,6 +37,38 @@ def draw(folder, placement, kit, source):
     return folder, gds, cdl
 
 
+# a script of tests/cases, loaded as a module
+def case_module(name):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"tests/cases/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# GDS of every drawn cell, for make rules
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, kit, placement):
+    from aubry import tile
+    from aubry.place import quad, res_array
+    folder = tmp_path_factory.mktemp("built")
+    found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds"),
+             "res_array": tile.write(res_array.load(ROOT / "designs/res_array.toml", kit), kit, folder / "res_array.gds")}
+    for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail"):
+        found[cell] = tile.write(quad.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")
+    return found
+
+
+# aubry and designs copied into folder with a fault's patch applied
+def patched_copy(folder, patch):
+    import shutil
+    import subprocess
+    shutil.copytree(ROOT / "aubry", folder / "aubry")
+    shutil.copytree(ROOT / "designs", folder / "designs")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path):
     def make(script):

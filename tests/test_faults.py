@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 
 FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 
@@ -19,9 +19,7 @@ def test_each_fault_says_it_is_deliberate_and_applies(tmp_path, patch):
 
 
 def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
-    shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
-    shutil.copytree(ROOT / "designs", tmp_path / "designs")
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/ring_spacing.patch")], cwd=tmp_path, check=True, capture_output=True)
+    patched_copy(tmp_path, "ring_spacing.patch")
     probe = ("import klayout.db as db\n"
              "from aubry import kit\nfrom aubry.place import hbt_array\n"
              "k = kit.load('ihp-sg13g2'); p = hbt_array.load('designs/hbt_array.toml', k)\n"

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 
@@ -6,31 +5,13 @@ import klayout.db as db
 import pytest
 
 from aubry import kit as kits
-from aubry import rules, tile
-from aubry.place import quad, res_array
-from conftest import ROOT
-
-
-def _module(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / f"tests/cases/{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from aubry import rules
+from conftest import ROOT, case_module
 
 
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
-    return _module("planted_measures").main(tmp_path_factory.mktemp("measures"))
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, kit, placement):
-    folder = tmp_path_factory.mktemp("built")
-    found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds"),
-             "res_array": tile.write(res_array.load(ROOT / "designs/res_array.toml", kit), kit, folder / "res_array.gds")}
-    for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail"):
-        found[cell] = tile.write(quad.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")
-    return found
+    return case_module("planted_measures").main(tmp_path_factory.mktemp("measures"))
 
 
 def _latchup(path, kit):
@@ -62,7 +43,7 @@ def test_lu_b_takes_the_farther_part_in_either_order(planted, kit, case, x):
 
 
 def _classes():
-    for layer, prefix, cls, *_ in _module("planted_measures").CLASSES:
+    for layer, prefix, cls, *_ in case_module("planted_measures").CLASSES:
         yield layer, f"M{layer[-1]}.{cls}" if prefix != "TM2" else "TM2.bR", f"{layer.lower()}_{cls}"
 
 
@@ -200,7 +181,7 @@ def test_the_planted_layouts_say_where_they_come_from(planted):
 
 
 def test_the_kit_deck_log_is_read_or_fails():
-    deck = _module("kit_deck")
+    deck = case_module("kit_deck")
     assert deck.fired("... KLayout DRC Check Passed ...") == set()
     assert deck.fired("Violated rules are : {'LU.b', 'M1.e'}\n") == {"LU.b", "M1.e"}
     for log in ("", "Violated rules are : {'LU.b'\n", "Violated rules are : {LU.b}\n"):

@@ -8,7 +8,7 @@ import pytest
 
 from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, res_array
-from conftest import ROOT, draw
+from conftest import ROOT, draw, patched_copy
 
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
 
@@ -196,9 +196,7 @@ def test_spans_a_space_apart_share_a_lane(spans):
 
 
 def test_the_strap_patch_opens_only_the_drawing(tmp_path, kit):
-    shutil.copytree(ROOT / "aubry", tmp_path / "aubry")
-    shutil.copytree(ROOT / "designs", tmp_path / "designs")
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/r1_strap_open.patch")], cwd=tmp_path, check=True, capture_output=True)
+    patched_copy(tmp_path, "r1_strap_open.patch")
     probe = ("from aubry import kit, netlist\nfrom aubry.place import res_array\n"
              "p = res_array.load('designs/res_array.toml', kit.load('ihp-sg13g2'))\n"
              "print(sum(1 for b in p.wires if b.net == 'E' and b.layer == 'Metal3.drawing'))\n"

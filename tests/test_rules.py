@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -7,31 +6,16 @@ import klayout.db as db
 import pytest
 
 from aubry import rules, tile
-from aubry.place import quad, res_array
-from conftest import ROOT
-
-
-def _generator():
-    spec = importlib.util.spec_from_file_location("planted_rules", ROOT / "tests/cases/planted_rules.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from aubry.place import quad
+from conftest import ROOT, case_module
 
 
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
-    return _generator().main(tmp_path_factory.mktemp("planted"))
+    return case_module("planted_rules").main(tmp_path_factory.mktemp("planted"))
 
 
 QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, kit, placement):
-    folder = tmp_path_factory.mktemp("built")
-    found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds"),
-             "res_array": tile.write(res_array.load(ROOT / "designs/res_array.toml", kit), kit, folder / "res_array.gds")}
-    return found | {cell: tile.write(quad.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds") for cell in QUADS}
 
 
 def test_a_closed_ring_with_its_dummies_passes(planted, kit):
@@ -41,13 +25,13 @@ def test_a_closed_ring_with_its_dummies_passes(planted, kit):
 
 
 def test_array_instances_count_element_by_element(tmp_path, kit):
-    report = rules.check(_generator().draw(tmp_path, "arrays", arrays=True), kit)
+    report = rules.check(case_module("planted_rules").draw(tmp_path, "arrays", arrays=True), kit)
     assert report.ok, report.lines()
     assert (report.units, report.rows) == (12, 2)
 
 
 def test_a_ring_open_by_one_grid_step_fails_at_the_gap(planted, kit):
-    generator = _generator()
+    generator = case_module("planted_rules")
     report = rules.check(planted["ring_gap"], kit)
     assert not report.ok
     [finding] = report.findings
@@ -65,7 +49,7 @@ def test_a_row_without_its_right_end_dummy_fails_named(planted, kit):
 
 @pytest.mark.parametrize("drop, end, row", [((0, 0), "left", "-0.430"), ((1, 5), "right", "12.570"), ((0, 5), "right", "-0.430")])
 def test_either_end_of_either_row(tmp_path, kit, drop, end, row):
-    path = _generator().draw(tmp_path, "dropped", drop=drop)
+    path = case_module("planted_rules").draw(tmp_path, "dropped", drop=drop)
     [finding] = rules.check(path, kit).findings
     assert f"the {end} end unit" in finding and f"y = {row} um" in finding
 
@@ -137,7 +121,7 @@ def test_a_closed_mos_ring_with_its_dummies_passes(planted, kit, case):
 
 # the kit's pmos draws its NWell 0.31 um past its Activ, under a ring drawn close
 def test_a_well_ring_over_the_atoms_own_nwell_passes(tmp_path, kit):
-    report = rules.check(_generator().draw_mos(tmp_path, "close", margin=200), kit)
+    report = rules.check(case_module("planted_rules").draw_mos(tmp_path, "close", margin=200), kit)
     assert report.ok, report.lines()
 
 
@@ -159,7 +143,7 @@ ROW_Y = {"pmos": ("-0.300", "3.700"), "nmos": ("-0.180", "3.820")}  # the atoms'
 @pytest.mark.parametrize("row, end", [(0, "left"), (1, "right"), (0, "right"), (1, "left")])
 @pytest.mark.parametrize("fault, says", [("apart", "its gate is not on the guard ring's net"), ("floating", "its gate floats")])
 def test_a_dummy_whose_gate_is_not_on_the_ring_fails(tmp_path, kit, model, row, end, fault, says):
-    path = _generator().draw_mos(tmp_path, "gate", model=model, fault=(row, end, fault))
+    path = case_module("planted_rules").draw_mos(tmp_path, "gate", model=model, fault=(row, end, fault))
     [finding] = rules.check(path, kit).findings
     assert f"row of {model} at y = {ROW_Y[model][row]} um: the {end} end unit" in finding
     assert "is no dummy" in finding and says in finding and "its Metal1" not in finding
@@ -173,7 +157,7 @@ def test_the_planted_gate_faults_fail(planted, kit):
 
 # traced through Activ, source and drain would be one net under the gate
 def test_a_dummy_with_its_drain_off_the_ring_fails(tmp_path, kit):
-    path = _generator().draw_mos(tmp_path, "drain", fault=(1, "left", "drain"))
+    path = case_module("planted_rules").draw_mos(tmp_path, "drain", fault=(1, "left", "drain"))
     dummy, device, live = rules.check(path, kit).findings
     assert "y = 3.700 um: the left end unit" in dummy and "its Metal1 is not all on the guard ring's net" in dummy
     # its loose drain makes it a device of one atom, off the centre, and moves the live atoms' centre
@@ -187,7 +171,7 @@ def test_a_pmos_array_in_a_ptap_ring_without_a_well_ring_fails(planted, kit):
 
 
 def test_a_well_ring_in_a_well_of_its_own_fails(tmp_path, kit):
-    [finding] = rules.check(_generator().draw_mos(tmp_path, "wells", wells="apart"), kit).findings
+    [finding] = rules.check(case_module("planted_rules").draw_mos(tmp_path, "wells", wells="apart"), kit).findings
     assert "not in the NWell of their well ring" in finding
 
 
@@ -223,7 +207,7 @@ def test_a_mos_unit_without_gatpoly_is_no_dummy(gateless, kit):
 # the live head would join the strapped one and the unit would read as a dummy.
 @pytest.mark.parametrize("half, says", [((1, "right"), "y = 12.570 um: the right end unit"), ((0, "left"), "y = -0.430 um: the left end unit")])
 def test_a_resistor_strapped_by_one_head_is_no_dummy(tmp_path, kit, half, says):
-    [finding] = rules.check(_generator().draw(tmp_path, "half", half=half), kit).findings
+    [finding] = rules.check(case_module("planted_rules").draw(tmp_path, "half", half=half), kit).findings
     assert says in finding and "is no dummy" in finding
 
 

@@ -11,7 +11,7 @@ import planted_measures  # noqa: E402
 
 DECK = "libs.tech/klayout/tech/drc/run_drc.py"
 TABLES = {"lu": ["latchup"], "metal1": ["metal1"], "topmetal2": ["topmetal2"]}
-BREAKING = ("lu_break", "lu_clear", "lu_apart", "lu_long_strip", "lu_uncontacted", "lu_diagonal")
+ASKED = ("lu_break", "lu_clear", "lu_apart", "lu_long_strip", "lu_uncontacted", "lu_diagonal")
 
 
 class DeckError(RuntimeError):
@@ -47,7 +47,7 @@ def run(path: Path, folder: Path) -> set:
 def main(folder):
     folder = Path(folder)
     cases = planted_measures.main(folder / "gds")
-    chosen = [name for name in cases if name in BREAKING or name.endswith(("_break", "_edges_past"))]
+    chosen = [name for name in cases if name in ASKED or name.endswith(("_break", "_edges_past"))]
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(chosen, pool.map(lambda name: run(cases[name], folder / name), chosen)))
     for name in chosen:

@@ -69,7 +69,7 @@ uncontacted rings as ties.
 `tests/cases/planted_measures.py` writes the planted layouts at test time (no GDS is committed; each
 file's library name says it was generated there), and `tests/test_measures.py` expects each verdict.
 `tests/cases/kit_deck.py` ran the kit's `run_drc.py` (`--no_density`, with the latchup, metal1, metaln
-or topmetal2 table) once on each breaking layout, outside CI, on 2026-12-25. Distances in µm; the tie is a
+or topmetal2 table) once on each breaking layout and on lu_clear, outside CI, on 2026-12-25. Distances in µm; the tie is a
 contacted 2 µm square.
 
 | case | layout | own verdict | kit's deck |
