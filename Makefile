@@ -3,7 +3,7 @@ CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff test clean
+.PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff crossings test clean
 
 all: setup layout schematic rules
 
@@ -53,6 +53,13 @@ size: setup
 
 signoff: layout schematic
 	signoff run signoff/bandgap.toml
+
+# every bench at the crossed corners, on the schematic; outside CI, about 18 minutes on 7 cores. A crossing
+# that misses a row is a finding of doc/crossings.md, so signoff's verdict does not stop the table.
+JOBS ?= 7
+crossings: schematic
+	-signoff run signoff/crossings.toml --only spec -j $(JOBS)
+	$(PYTHON) -m aubry crossings build/signoff/crossings/spec/values.csv --out doc/crossings.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

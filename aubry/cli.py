@@ -3,6 +3,7 @@ from __future__ import annotations
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import kit as kits
 from .klvs import KlvsError
@@ -73,7 +74,7 @@ def _sized(args, check: str, name: str):
     import os
     from . import opcheck
     try:
-        return getattr(opcheck, check)(args.log, args.sized, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP"))
+        return getattr(opcheck, check)(args.log, args.sized, os.environ)
     except opcheck.BenchError as error:
         print(f"aubry {name}: {error}", file=sys.stderr)
         return None
@@ -83,9 +84,9 @@ def _op(args) -> int:
     found = _sized(args, "from_files", "op")
     if found is None:
         return 1
-    ratio, sized = found
-    print(f"q1_sized_ua = {sized:.5g}")
-    print(f"q1_ratio = {ratio:.5f}")
+    print(f"q1_sized_ua = {found['q1_sized_ua']:.5g}")
+    print(f"q1_ratio = {found['q1_ratio']:.5f}")
+    print(f"mirror_margin_mv = {found['mirror_margin_mv']:.5g}")
     return 0
 
 
@@ -123,6 +124,18 @@ def _startup(args) -> int:
     settled, why = found
     print(f"startup: {why}")
     print(f"t_settle_us = {settled:.4g}")
+    return 0
+
+
+def _crossings(args) -> int:
+    from . import crossings
+    try:
+        text = crossings.report(args.values)
+    except crossings.CrossingError as error:
+        print(f"aubry crossings: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    print(f"crossings: {args.out} from {args.values}")
     return 0
 
 
@@ -217,6 +230,9 @@ def main(argv=None) -> int:
     start = commands.add_parser("startup", help="settling time of a start-up run, or its length if it never started")
     start.add_argument("log")
     start.add_argument("--sized", default="designs/bandgap.sized.toml")
+    crossed = commands.add_parser("crossings", help="the table of the crossed corners from a signoff run's figures")
+    crossed.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
+    crossed.add_argument("--out", default="doc/crossings.md")
     character = commands.add_parser("characterise", help="ngspice characterisation of the kit's devices")
     character.add_argument("--short", action="store_true")
     character.add_argument("--out")
@@ -231,7 +247,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "op": _op, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "size": _size}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "op": _op, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

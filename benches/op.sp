@@ -17,6 +17,7 @@ save @n.xdut.xmsn_0.nsg13_lv_nmos[ige] @n.xdut.xmsn_0.nsg13_lv_nmos[ids] @n.xdut
 save @n.xdut.xmld_0.nsg13_lv_pmos[ige] @n.xdut.xmld_0.nsg13_lv_pmos[ids]
 save @n.xdut.xmlc_0.nsg13_lv_pmos[ige] @n.xdut.xmlc_0.nsg13_lv_pmos[ids] @n.xdut.xmsp_0.nsg13_lv_pmos[ige] @n.xdut.xmsp_0.nsg13_lv_pmos[ids]
 save @n.xdut.xmsn_0.nsg13_lv_nmos[vdss]
+save @n.xdut.xmi1_0.nsg13_lv_pmos[vdss] @n.xdut.xmi2_0.nsg13_lv_pmos[vdss] @n.xdut.xmi3_0.nsg13_lv_pmos[vdss] @n.xdut.xmib0_0.nsg13_lv_pmos[vdss]
 * ngspice's op at -40 C fails from every guess tried: the point is reached in 1 C steps from near 27 C
 let target = $temp
 if target < 27.5
@@ -40,6 +41,12 @@ let iq1 = iq1 + @q.xdut.xarray.xq1_12.qnpn13g2[ic][n] + @q.xdut.xarray.xq1_13.qn
 let iq1_ua = iq1 * 1e6
 * the mirrors' VDD - VSG is V(G); the second stage's least output is its VDSAT
 let headroom_mv = (v(xdut.g)[n] - @n.xdut.xmsn_0.nsg13_lv_nmos[vdss][n]) * 1e3
+* each mirror's VDD - V(drain) - VDSAT; I3 drains into VREF
+let mirror_i1_mv = (v(vdd)[n] - v(xdut.a)[n] - @n.xdut.xmi1_0.nsg13_lv_pmos[vdss][n]) * 1e3
+let mirror_i2_mv = (v(vdd)[n] - v(xdut.b)[n] - @n.xdut.xmi2_0.nsg13_lv_pmos[vdss][n]) * 1e3
+let mirror_i3_mv = (v(vdd)[n] - v(vref)[n] - @n.xdut.xmi3_0.nsg13_lv_pmos[vdss][n]) * 1e3
+let mirror_ibias_mv = (v(vdd)[n] - v(ibias)[n] - @n.xdut.xmib0_0.nsg13_lv_pmos[vdss][n]) * 1e3
+let vdsat_i3_mv = @n.xdut.xmi3_0.nsg13_lv_pmos[vdss][n] * 1e3
 * largest gate current over its device's drain current
 let gate_fraction = 0
 let f = abs(@n.xdut.xmpa_0.nsg13_lv_nmos[ige][n] / @n.xdut.xmpa_0.nsg13_lv_nmos[ids][n])
@@ -79,5 +86,6 @@ if f > gate_fraction
   let gate_fraction = f
 end
 print vref_v idd_ua ibias_ua iq1_ua headroom_mv gate_fraction
+print mirror_i1_mv mirror_i2_mv mirror_i3_mv mirror_ibias_mv vdsat_i3_mv
 .endc
 .end

@@ -4,8 +4,8 @@ Xdut vdd 0 vref ibias bandgap
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Rbias ibias 0 240k
 * trapezoidal steps fail in the HBTs near the end of the ramp, and so do gear steps over 0.1 us or
-* at the default reltol
-.option method=gear reltol=1e-4
+* at the default reltol; at sf, 1.08 V and 27 C the step also collapsed at 9.4 us with the default abstol
+.option method=gear reltol=1e-4 abstol=1e-13
 .control
 save v(vref) v(vdd)
 save @q.xdut.xarray.xq1_0.qnpn13g2[ic] @q.xdut.xarray.xq1_1.qnpn13g2[ic] @q.xdut.xarray.xq1_2.qnpn13g2[ic] @q.xdut.xarray.xq1_3.qnpn13g2[ic]

@@ -5,7 +5,8 @@ The plan of Aubry had one review round (Aubry: design review of the plan, one ro
 findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size``), R18 to R20 out of
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
-clean-clone CI run, R27 to R30 out of the mirror quads, and R31 and R32 out of the LU.b measure. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
+clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
+R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
 now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
@@ -222,7 +223,8 @@ cost
    * - R16
      - The mirrors' noise stays over its 30 µV target at 125 °C. Their gm/ID is at its least at
        L = 10 µm, the longest length the tables hold, and a wider atom raises gm/ID faster than it adds
-       area: 40.0 µV with 1.5/10 µm atoms at 2.5 µA.
+       area: 40.0 µV with 1.5/10 µm atoms at 2.5 µA, and 43.9 µV with the 3/10 µm atoms that the
+       mirrors' saturation asks (R33).
      - cost
      - None in the sizing: the flag is printed. Branch current (2.5 µA in place of 2 µA) took the sum
        below 70 µV before R17 shortened the load; 2.75 and 3 µA leave the mirrors at 37.2 and 36.8 µV,
@@ -278,11 +280,15 @@ cost
        the schematic 23.6 ppm/°C, with VREF at 125 °C 1.9 mV under the sized value (0.6149 against
        0.6168 V); ff 35.3 against 14.0, ss 10.4 against 19.4.
      - cost
-     - None yet: the rows are met (limit 50 ppm/°C). The sizing's core has ideal mirrors; the
-       candidates are the mirrors' unequal VDS (A and B near 0.49 V at 125 °C, VREF at 0.615 V) and the
-       amplifier's systematic offset, which the sizing takes as zero.
-     - The item tc/schematic of ``signoff run``. Not covered yet: a sizing term for the mirrors' VDS
-       (step 4, second half).
+     - The sizing models the mirrors' unequal drain voltages: I2 and I3 carry what the mirror atom carries
+       at B and at VREF with its gate set by I1 at A, from the sg13_lv tables at −40, 27 and 125 °C. With
+       the 3/10 µm atom of R33 it gives 20.9 / 13.0, 32.7 / 22.3 and 7.7 / 10.5 ppm/°C at tt, ff and ss
+       and 1.08 / 1.2 V, against 17.9 / 10.0, 31.3 / 20.6 and 9.4 / 14.8 on the schematic; the ideal
+       mirrors gave 6.7, 14.0 and 19.4. The amplifier's systematic offset is still taken as zero.
+     - ``tests/test_size_kit.py::test_the_mirror_tc_against_the_schematic`` (tt, 1.2 V, the ratio held
+       within 0.6 to 1.5) and
+       ``tests/test_size_kit.py::test_mirror_errors_vanish_with_equal_drains_and_follow_the_drain``; the
+       items tc/schematic and tc_supply/schematic of ``signoff run``.
    * - R21
      - The plan's unity-gain window of 8 to 15 kHz is out of reach. The loop crosses unity at 55.5 to
        144.4 kHz with 15 pF; a crossing near 10 kHz would need 85 to 220 pF of Miller capacitance, 60000
@@ -362,13 +368,13 @@ cost
        devices of the Pelgrom fit these terms scale as 1/√(WL) and sit inside Abeta, but for a 1.5/10 µm
        atom the width term alone is 0.27 % a device, twice the fit's β term.
      - spec
-     - None yet. With the kit's terms in place of the fitted β term the mirror unit gives 0.37 %, which
-       raises the mirrors' share of σ(VREF)/VREF from 0.156 to about 0.21 % and the total from 0.723 to
-       about 0.735 %, still under the 0.75 % target. The width and length terms belong in the sizing's
-       pair spread (step 10, with the σ samples after extraction).
+     - None in the sizing. With the kit's terms in place of the fitted β term the 1.5/10 µm unit gave
+       0.37 %, still under the 0.75 % total. Since R33 the atom is 3/10 µm, whose width term is 0.13 %,
+       and 40 copies give 0.274, 0.281 and 0.260 % against 0.263 %. The width and length terms still
+       belong in the sizing's pair spread for narrow atoms (step 10, with the σ samples after extraction).
      - ``tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure`` (the ratio held within
-       0.7 to 1.4) and the listed miss
-       ``tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing``.
+       0.7 to 1.4) and ``tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing``, a listed
+       miss until the atom grew.
    * - R28
      - A rule on Metal1 alone passes a MOS end atom that is no dummy. The kit's MOS PCell draws no gate
        contact, so its only Metal1 are source and drain. An end atom with both on the rail and its gate on
@@ -425,3 +431,70 @@ cost
      - ``tests/test_measures.py::test_lu_b_cases`` (the cases lu_long_strip, lu_uncontacted and
        lu_diagonal); the kit deck's verdicts are in the rules reference (doc/rules.md), from one run of
        ``tests/cases/kit_deck.py``.
+   * - R33
+     - I3 leaves saturation at the hot end of the lower supply. On the schematic at mos ff with bcs
+       passives and 1.08 V, I3's drain at VREF left it 0.473 V against a VDSAT of 0.475 V at 125 °C, I3/I1
+       fell to 0.981 and the box TC was 94.2 ppm/°C; the plan review (L4) found mos fs with bcs passives
+       worse (I3 −9.6 mV, gate reach 25.5 mV, 99.1 ppm/°C), and I1 and I2 at 55 mV at −40 °C with hbt wcs
+       and res bcs. The sizing's mirror line took I1's drain at A alone, at tt, ff and ss.
+     - spec
+     - The sizing holds every mirror's VDD − V(drain) − knee (I1 and I2 at A and B, I3 at VREF, the IBIAS
+       copy at its 0.6 V load) and the gate line at 50 mV or more at all five mos corners against all nine
+       pairs of hbt and res sections, at −40 and 125 °C and 1.08 V. The mirror atom went from 1.5/10 to
+       3/10 µm (two a unit), the one of least noise that holds them: least I3 margin 78.7 mV (mos ss,
+       hbt wcs, res bcs, 125 °C), I1 and I2 107.7 mV, IBIAS 104.0 mV, gate 211.4 mV. On the schematic at
+       mos fs with bcs passives, 125 °C and 1.08 V, I3 keeps 100.6 mV and the gate 198.0 mV, and at ff with
+       bcs passives and 1.08 V the box TC is 31.3 ppm/°C.
+     - ``tests/test_size_kit.py::test_the_former_mirror_atom_fails_the_vref_line``,
+       ``tests/test_size_kit.py::test_an_ibias_load_just_past_the_bound_moves_the_pick`` and
+       ``tests/test_size_kit.py::test_the_crossed_conditions``; the own row mirror_margin and the row
+       tc_supply of ``signoff run``; every crossing of ``make crossings`` (``doc/crossings.md``).
+   * - R34
+     - The sizing's knee put a mirror in saturation 130 mV early. The knee, where the current falls to
+       90 % of its saturated line, was 0.348 V for the 1.5/10 µm atom at ff and 125 °C, where psp's VDSAT
+       is 0.475 V and the current at 0.473 V already lies 2.4 % under its line.
+     - check
+     - A mirror's knee is where its current falls to 98.5 % of the line: for the 3/10 µm atom 0.291 V at
+       tt and 27 °C and 0.359 V at tt and 125 °C, against psp's VDSAT of 0.2735 and 0.3492 V printed by
+       the op bench, so 10 to 17 mV on the safe side. The other lines keep 90 %.
+     - ``tests/test_size_mos.py::test_the_knee_against_the_analytic_curve`` (both fractions) and
+       ``tests/test_bandgap_benches.py::test_mirror_margin_against_the_hand_value`` (I3's margin against
+       VDD − VREF − VDSAT from the printed figures).
+   * - R35
+     - The posts of the op and startup benches stopped with "sized record: no corner" at any corner that
+       ``designs/bandgap.sized.toml`` did not name, so no crossing could give q1_current or startup.
+     - spec
+     - Q1's sized current is the core's, which follows the hbt and res sections and no mos corner. The
+       record holds it for all nine pairs of sections, and the posts read SIGNOFF_HBT and SIGNOFF_RES:
+       unset is typ, and any other value, a missing pair or a garbled record fails by name.
+     - ``tests/test_opcheck.py::test_cli_at_a_crossed_corner``,
+       ``tests/test_opcheck.py::test_an_unknown_section_fails`` and
+       ``tests/test_opcheck.py::test_short_or_garbled_record_fails``; the op and startup items of
+       ``make crossings`` at 23 corners.
+   * - R36
+     - The start-up transient stopped at mos sf, 1.08 V and 27 °C: "Timestep too small" at 9.4 µs in Q1's
+       first unit, so the row startup had no figure there. Each of a halved step limit, gmin = 1e-13,
+       abstol = 1e-13, reltol = 5e-5 and trtol = 1 converged to the same 54.5 µs.
+     - spec
+     - ``abstol=1e-13`` in the startup deck, a simulator option: 28.6 s a run against 51.7 s with the
+       halved step. The circuit is unchanged.
+     - The startup items of ``make crossings`` at every corner, and startup/schematic of ``signoff run``.
+   * - R37
+     - VREF moves with the supply by more than the stretch row line allows. From 1.08 to 1.32 V it rises by
+       0.84, 1.41 and 2.45 mV at tt and −40, 27 and 125 °C, and by up to 3.34 mV at mos ss with hbt wcs
+       and res bcs at 125 °C; 22 of the 23 corners of the crossings miss 2 mV at the hot end.
+     - cost
+     - None: line is a stretch row, printed and missed. The rise follows the mirrors' output conductance
+       at L = 10 µm, the longest the tables hold, and a cascode has no room at 1.08 V, where I3 keeps
+       86.7 mV at the worst crossing.
+     - The item line/schematic of ``signoff run`` and the line rows of ``doc/crossings.md``;
+       ``tests/test_bandgap_benches.py::test_line_against_two_op_runs``.
+   * - R38
+     - The supply current comes within 0.66 µA of its limit at the top of the supply's range: 24.34 µA at
+       mos ff with bcs passives, 125 °C and 1.32 V, against 23.20 µA at 1.2 V. The sizing's current line
+       takes 1.2 V only (21.3 µA there, 9 % under the schematic).
+     - cost
+     - None yet: the row idd holds at the specification's corners (1.2 V) and at every crossing. The
+       amplifier's bias string runs from VDD, so its current rises with the supply; the sizing's hot-end
+       current should be taken at 1.32 V too before the bias string is drawn (step 6a).
+     - The idd rows of ``doc/crossings.md`` (``make crossings``).

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -10,6 +11,8 @@ from aubry import opcheck
 from aubry.devices.spice import CORNERS, OSDI
 from conftest import ROOT
 
+# "mirror" holds "rror": an error is the word
+ERROR = re.compile(r"\berror\b", re.I)
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
 SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
 
@@ -35,7 +38,7 @@ def deck(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
     (folder / "run.sp").write_text(f"{bench} on the schematic at {corner}, {temp} C\n.include {head}\n"
                                    f".include {ROOT / 'cells/hbt_array.spice'}\n.include {cell}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout[-2000:] + done.stderr[-2000:]
+    assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
 
 
@@ -107,7 +110,7 @@ def test_tc_arithmetic_on_a_known_curve(tmp_path, a, b, turning):
     (tmp_path / "run.sp").write_text(f"tc on a stand-in\n.option tnom=27\n.param vdd=1.2 a={a} b={b}\n"
                                      f".include {ROOT / 'tests/cases/tc_stand_in.spice'}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout[-2000:]
+    assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:]
     curve = [0.6 * (1 + a * (t - 27) + b * (t - 27) ** 2) for t in range(-40, 126)]
     high, low = max(curve), min(curve)
     assert value(done.stdout, "vref_max") == pytest.approx(high, rel=1e-5)
@@ -126,7 +129,7 @@ def _stand_in(folder, gain="0.5", feed="240k"):
 
 
 def _settled(log, temp=27):
-    return opcheck.settle(log, SIZED, "tt", temp)[0]
+    return opcheck.settle(log, SIZED, ("typ", "typ"), temp)[0]
 
 
 # A ramp of 0.06 V/us for 10 us into a 10 us RC: after the ramp VREF lags 0.6 V by
@@ -150,3 +153,23 @@ def test_the_schematic_starts(tmp_path):
     log = deck(tmp_path, "startup")
     assert value(log, "vref_end_v") == pytest.approx(SIZED["corners"]["tt"]["vref_27c_v"], abs=2e-3)
     assert _settled(log) < 100
+
+
+# I3's margin by hand from the deck's printed VREF and the model's VDSAT, at tt, 125 C and 1.08 V
+def test_mirror_margin_against_the_hand_value(tmp_path):
+    log = deck(tmp_path, "op", temp=125, vdd=1.08)
+    hand = (1.08 - value(log, "vref_v")) * 1e3 - value(log, "vdsat_i3_mv")
+    assert value(log, "mirror_i3_mv") == pytest.approx(hand, abs=0.01)
+    assert opcheck.mirror_margin(log)[0] <= value(log, "mirror_i3_mv")
+
+
+# the line deck's two supplies against two op runs at tt and 27 C
+def test_line_against_two_op_runs(tmp_path):
+    for name in ("line", "low", "high"):
+        (tmp_path / name).mkdir()
+    line = deck(tmp_path / "line", "line")
+    low = value(deck(tmp_path / "low", "op", vdd=1.08), "vref_v")
+    high = value(deck(tmp_path / "high", "op", vdd=1.32), "vref_v")
+    assert value(line, "vref_low_v") == pytest.approx(low, abs=20e-6)
+    assert value(line, "dv_signed_mv") == pytest.approx((high - low) * 1e3, abs=0.03)
+    assert value(line, "dv_mv") == abs(value(line, "dv_signed_mv"))

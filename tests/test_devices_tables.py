@@ -149,7 +149,10 @@ def test_a_kit_without_the_models_is_refused(tmp_path):
 def test_the_plans_jobs(kit):
     short, full = tables.jobs(kit, spice.SHORT), tables.jobs(kit, spice.FULL)
     assert sorted(job.name for job in short) == ["gate-nmos-tt-27c", "gate-pmos-tt-27c", "table-nmos-tt-27c", "table-pmos-tt-27c"]
-    assert len([job for job in full if job.name.startswith("table-")]) == 2 * 3 * 3
+    # two kinds at five mos corners and three temperatures; sf and fs carry tables only
+    assert len([job for job in full if job.name.startswith("table-")]) == 2 * 5 * 3
+    assert {"table-pmos-sf-125c", "table-nmos-fs-m40c"} <= {job.name for job in full}
+    assert "mos_fs" in next(job for job in full if job.name == "table-pmos-fs-125c").deck
     assert sorted(job.name for job in full if job.name.startswith("gate-")) == [
         "gate-nmos-tt-125c", "gate-nmos-tt-27c", "gate-pmos-tt-125c", "gate-pmos-tt-27c"]
     assert len({job.name for job in full}) == len(full)

@@ -59,4 +59,4 @@ def test_startup_removed_fails_startup_at_ss_cold(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/startup_removed.patch")], cwd=tmp_path, check=True, capture_output=True)
     assert "XMKICK" not in (tmp_path / "cells/bandgap.spice").read_text()
     log = deck(tmp_path, "startup", corner="ss", temp=-40, cell=tmp_path / "cells/bandgap.spice")
-    assert opcheck.settle(log, SIZED, "ss", -40.0)[0] >= 100
+    assert opcheck.settle(log, SIZED, ("wcs", "wcs"), -40.0)[0] >= 100

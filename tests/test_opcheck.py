@@ -7,14 +7,34 @@ import pytest
 from aubry import opcheck
 from conftest import ROOT
 
-RECORD = {"corners": {"tt": {"q1_ua_low_27c_high": [2.0, 2.5, 3.0]}, "ss": {"q1_ua_low_27c_high": [1.8, 2.3, 2.9]}}}
+TYP = ("typ", "typ")
+RECORD = {"q1_ua_low_27c_high": {"hbt_typ_res_typ": [2.0, 2.5, 3.0], "hbt_wcs_res_bcs": [1.8, 2.3, 2.9]}}
 
 
 def test_ratio_at_each_temperature():
     log = "vref_v = 6.17e-01\niq1_ua = 2.6\n"
-    assert opcheck.q1_ratio(log, RECORD, "tt", 27.0) == (pytest.approx(2.6 / 2.5), 2.5)
-    assert opcheck.q1_ratio(log, RECORD, "tt", -40.0)[0] == pytest.approx(1.3)
-    assert opcheck.q1_ratio(log, RECORD, "ss", 125.0)[0] == pytest.approx(2.6 / 2.9)
+    assert opcheck.q1_ratio(log, RECORD, TYP, 27.0) == (pytest.approx(2.6 / 2.5), 2.5)
+    assert opcheck.q1_ratio(log, RECORD, TYP, -40.0)[0] == pytest.approx(1.3)
+    assert opcheck.q1_ratio(log, RECORD, ("wcs", "bcs"), 125.0)[0] == pytest.approx(2.6 / 2.9)
+
+
+MARGINS = "mirror_i1_mv = {}\nmirror_i2_mv = {}\nmirror_i3_mv = {}\nmirror_ibias_mv = {}\n"
+
+
+@pytest.mark.parametrize("values, least", [
+    ((120.0, 121.0, 60.0, 80.0), (60.0, "mirror_i3_mv")),
+    ((60.0, 121.0, 120.0, 80.0), (60.0, "mirror_i1_mv")),
+    ((120.0, 49.9, 50.1, 80.0), (49.9, "mirror_i2_mv")),
+    ((120.0, 121.0, 80.0, -9.6), (-9.6, "mirror_ibias_mv")),
+])
+def test_mirror_margin_is_the_least_of_four(values, least):
+    assert opcheck.mirror_margin(MARGINS.format(*values)) == least
+
+
+@pytest.mark.parametrize("log", [MARGINS.format(1, 2, 3, "x"), MARGINS.format(1, 2, 3, 4).replace("mirror_i2_mv", "m2"), ""])
+def test_garbled_mirror_margins_fail(log):
+    with pytest.raises(opcheck.BenchError):
+        opcheck.mirror_margin(log)
 
 
 @pytest.mark.parametrize("log, says", [
@@ -27,18 +47,33 @@ def test_ratio_at_each_temperature():
 ])
 def test_garbled_log_fails(log, says):
     with pytest.raises(opcheck.BenchError, match=says):
-        opcheck.q1_ratio(log, RECORD, "tt", 27.0)
+        opcheck.q1_ratio(log, RECORD, TYP, 27.0)
 
 
-@pytest.mark.parametrize("corner, temp, says", [("ff", 27.0, "no corner 'ff'"), ("tt", 85.0, "not at 85 C")])
-def test_unsized_point_fails(corner, temp, says):
+@pytest.mark.parametrize("sections, temp, says", [(("bcs", "typ"), 27.0, "no q1_ua_low_27c_high.hbt_bcs_res_typ"),
+                                                  (TYP, 85.0, "not at 85 C")])
+def test_unsized_point_fails(sections, temp, says):
     with pytest.raises(opcheck.BenchError, match=says):
-        opcheck.q1_ratio("iq1_ua = 2.5\n", RECORD, corner, temp)
+        opcheck.q1_ratio("iq1_ua = 2.5\n", RECORD, sections, temp)
 
 
-def test_short_record_fails():
-    with pytest.raises(opcheck.BenchError, match="three positive"):
-        opcheck.q1_ratio("iq1_ua = 2.5\n", {"corners": {"tt": {"q1_ua_low_27c_high": [2.0, 2.5]}}}, "tt", 27.0)
+@pytest.mark.parametrize("record", [{"q1_ua_low_27c_high": {"hbt_typ_res_typ": [2.0, 2.5]}},
+                                    {"q1_ua_low_27c_high": {"hbt_typ_res_typ": [2.0, -2.5, 3.0]}},
+                                    {"q1_ua_low_27c_high": [2.0, 2.5, 3.0]}, {}])
+def test_short_or_garbled_record_fails(record):
+    with pytest.raises(opcheck.BenchError, match="three positive|no q1_ua"):
+        opcheck.q1_ratio("iq1_ua = 2.5\n", record, TYP, 27.0)
+
+
+@pytest.mark.parametrize("hbt, res, found", [(None, None, TYP), ("", "", TYP), ("bcs", "wcs", ("bcs", "wcs"))])
+def test_passive_sections_from_the_environment(hbt, res, found):
+    assert opcheck.passives(hbt, res) == found
+
+
+@pytest.mark.parametrize("hbt, res", [("nokit", "typ"), ("typ", "BCS")])
+def test_an_unknown_section_fails(hbt, res):
+    with pytest.raises(opcheck.BenchError, match="is none of"):
+        opcheck.passives(hbt, res)
 
 
 def run(tmp_path, log_text, env):
@@ -48,11 +83,29 @@ def run(tmp_path, log_text, env):
                           timeout=60, env={"PATH": "/usr/bin:/bin", **env})
 
 
+SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["q1_ua_low_27c_high"]
+
+
 def test_cli_prints_the_ratio_from_the_sized_record(tmp_path):
-    sized = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["corners"]["tt"]["q1_ua_low_27c_high"][1]
-    done = run(tmp_path, f"iq1_ua = {sized}\n", {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
+    log = f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n" + MARGINS.format(120, 121, 60, 80)
+    done = run(tmp_path, log, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
+    assert done.returncode == 0, done.stderr
+    assert "q1_ratio = 1.00000" in done.stdout and "mirror_margin_mv = 60" in done.stdout
+
+
+# a crossed corner that the sized record names by its hbt and res sections only
+def test_cli_at_a_crossed_corner(tmp_path):
+    log = f"iq1_ua = {SIZED['hbt_wcs_res_bcs'][2]}\n" + MARGINS.format(120, 121, 60, 80)
+    env = {"SIGNOFF_CORNER": "ff_hwcs", "SIGNOFF_PROCESS": "ff", "SIGNOFF_HBT": "wcs", "SIGNOFF_RES": "bcs",
+           "SIGNOFF_TEMP": "125.0"}
+    done = run(tmp_path, log, env)
     assert done.returncode == 0, done.stderr
     assert "q1_ratio = 1.00000" in done.stdout
+
+
+def test_cli_without_the_mirror_margins_fails(tmp_path):
+    done = run(tmp_path, f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n", {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
+    assert done.returncode != 0 and "mirror_i1_mv" in done.stderr
 
 
 @pytest.mark.parametrize("env", [{}, {"SIGNOFF_CORNER": "tt"}, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "warm"}])
@@ -80,7 +133,7 @@ def _startup(vref=0.617, iq1=2.5, inside=18.1, run=1000.0):
     (0.0, 0.0, 1000.0),
 ])
 def test_settling_counts_only_a_started_reference(vref, iq1, settled):
-    assert opcheck.settle(_startup(vref, iq1), RECORD, "tt", 27.0)[0] == settled
+    assert opcheck.settle(_startup(vref, iq1), RECORD, TYP, 27.0)[0] == settled
 
 
 @pytest.mark.parametrize("log, says", [
@@ -92,7 +145,7 @@ def test_settling_counts_only_a_started_reference(vref, iq1, settled):
 ])
 def test_garbled_startup_log_fails(log, says):
     with pytest.raises(opcheck.BenchError, match=says):
-        opcheck.settle(log, RECORD, "tt", 27.0)
+        opcheck.settle(log, RECORD, TYP, 27.0)
 
 
 def test_startup_command_without_the_corner_fails(tmp_path):

@@ -224,9 +224,7 @@ def test_mirror_spread_against_the_sizings_pelgrom_figure(mirror_spread):
     assert 0.7 < simulated / pelgrom < 1.4
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing's Pelgrom fit takes the beta spread as area-scaled, but the kit draws each "
-                   "device's width with a sigma of 4 nm whatever its area: a 1.5 um atom's 0.27 % is missed, and the sizing gives "
-                   "0.276 % where 40 samples give 0.355 % (design review R27)")
+# met since the mirror atom grew to 3 um: the kit's width spread of 4 nm is 0.13 % of it (design review R27)
 def test_mirror_spread_within_a_tenth_of_the_sizing(mirror_spread):
     simulated, pelgrom = mirror_spread
     assert abs(simulated / pelgrom - 1) < 0.1

@@ -69,7 +69,8 @@ def test_the_record_holds_its_bounds(root):
     assert res["n2"] == res["r2_own"] + 2 * res["r2_shared"]
     assert res["units"] == res["n1"] * res["p"] + 2 * res["r2_own"] + res["r2_shared"] + res["n4"]
     assert 0.55 <= res["vref_units_v"] <= 0.65
-    assert all(data["headroom"][line]["margin_mv"] >= 50 for line in ("gate", "mirror", "tail", "drain"))
+    lines = ("gate", "mirror", "vref_mirror", "ibias_mirror", "tail", "drain")
+    assert all(data["headroom"][line]["margin_mv"] >= 50 for line in lines)
     assert data["current"]["nominal_ua"] <= 18.6 and data["current"]["hot_ua"] <= 25
     assert data["sigma"]["total_pct"] <= data["sigma"]["target_pct"]
     assert data["flags"]["count"] == len(data["flags"]["text"])
@@ -124,3 +125,56 @@ def test_a_drain_headroom_just_past_the_load_moves_the_pick(design, loaded, resu
         return
     assert sizing.mos.least(found["pair"]["drain"], "drain")[1] >= 0.052
 
+
+
+def test_the_crossed_conditions(design, result):
+    crossed = result["every"][len(result["conditions"]):]
+    assert len(crossed) == 5 * 9 * 2
+    assert {c.corner for c in crossed} == {"tt", "ff", "ss", "sf", "fs"}
+    assert {c.vdd for c in crossed} == {1.08} and {c.temp for c in crossed} == {-40.0, 125.0}
+    assert len({(c.corner, c.hbt, c.res, c.temp) for c in crossed}) == len(crossed)
+    assert any(c.where == "mos fs, hbt bcs, res bcs, 125 C, 1.08 V" for c in crossed)
+
+
+# The mirror atom before the crossings, 1.5/10 um in pairs, leaves I3 short of saturation at the hot end,
+# as the schematic did at ff, 125 C and 1.08 V
+def test_the_former_mirror_atom_fails_the_vref_line(design, loaded, result):
+    atom = sizing.circuit.Atom("pmos", 1.5, 10.0, 2)
+    rows = sizing.circuit.pmos_rows(loaded, atom, result["every"], result["gains"], result["t0_point"].vref,
+                                    design.ibias_load)
+    assert sizing.mos.least(rows["vref_mirror"], "vref_mirror")[1] < 0.0
+    chosen = result["pmos"]["rows"]
+    assert sizing.mos.least(chosen["vref_mirror"], "vref_mirror")[1] >= design.headroom
+
+
+# A load on IBIAS that leaves the chosen atom 1 mV short of the bound must move the pick or stop the sizing.
+def test_an_ibias_load_just_past_the_bound_moves_the_pick(design, loaded, result):
+    least = sizing.mos.least(result["pmos"]["rows"]["ibias_mirror"], "ibias_mirror")[1]
+    tight = dataclasses.replace(design, ibias_load=design.ibias_load + least - design.headroom + 0.001)
+    try:
+        found = sizing.size(tight, loaded)
+    except SizingError as error:
+        assert "headroom" in str(error)
+        return
+    assert found["pmos"]["atom"] != result["pmos"]["atom"]
+    assert sizing.mos.least(found["pmos"]["rows"]["ibias_mirror"], "ibias_mirror")[1] >= design.headroom
+
+
+def test_mirror_errors_vanish_with_equal_drains_and_follow_the_drain(design, loaded, result):
+    atom, found = result["pmos"]["atom"], result["conditions"][0].point
+    level = dataclasses.replace(found, vb=found.va, vref=found.va)
+    assert sizing.circuit.mirror_errors(loaded, atom, "tt", 1.2, level) == pytest.approx((0.0, 0.0, 0.0), abs=1e-12)
+    # I3's drain 0.1 V lower than A gives it more drain voltage and so more current; higher, less
+    lower = sizing.circuit.mirror_errors(loaded, atom, "tt", 1.2, dataclasses.replace(level, vref=found.va - 0.1))[2]
+    higher = sizing.circuit.mirror_errors(loaded, atom, "tt", 1.2, dataclasses.replace(level, vref=found.va + 0.1))[2]
+    assert 0 < lower < 0.02 and -0.02 < higher < 0
+
+
+# the box TC with the mirrors' drains against the schematic's at tt and 1.2 V (tests/test_bandgap_benches.py
+# runs the same deck): 13.0 against 10.0 ppm/C at this sizing; the ideal mirrors gave 6.7
+def test_the_mirror_tc_against_the_schematic(root, tmp_path):
+    from test_bandgap_benches import deck
+    from aubry import opcheck
+    sized = tomllib.loads((root / "designs/bandgap.sized.toml").read_text())["corners"]["tt"]["tc_mirrors_ppm"][1]
+    schematic = opcheck.printed(deck(tmp_path, "tc"), "tc_ppm")
+    assert 0.6 < sized / schematic < 1.5

@@ -54,19 +54,20 @@ def test_a_diode_sits_where_vds_is_vgs(synthetic):
     assert known(found.vgs, found.vgs, 0.0, 1.0)[0] * 2.0 == pytest.approx(2e-7, rel=1e-6)
 
 
-def test_the_knee_against_the_analytic_curve(synthetic):
+@pytest.mark.parametrize("fraction", [mos.KNEE, mos.MIRROR_KNEE])
+def test_the_knee_against_the_analytic_curve(synthetic, fraction):
     vgs = mos.bias(synthetic, 1e-6, 4.0, 2.0, 0.5).vgs
     current, _, gds, _, _ = known(vgs, 0.6, 0.0, 2.0)
 
     def ratio(v):
-        return known(vgs, v, 0.0, 2.0)[0] / (mos.KNEE * (current - gds * (0.6 - v)))
+        return known(vgs, v, 0.0, 2.0)[0] / (fraction * (current - gds * (0.6 - v)))
     low, high = 0.025, 0.6
     for _ in range(60):
         middle = (low + high) / 2
         low, high = (middle, high) if ratio(middle) < 1 else (low, middle)
-    assert mos.knee(synthetic, vgs, 4.0, 2.0) == pytest.approx(low, abs=2e-3)
-    # close to Ut ln 10 in weak inversion
-    assert low == pytest.approx(UT * math.log(10), rel=0.1)
+    assert mos.knee(synthetic, vgs, 4.0, 2.0, fraction=fraction) == pytest.approx(low, abs=2e-3)
+    # close to Ut ln(1 / (1 - fraction)) in weak inversion: 59.6 mV at 90 %, 108.7 mV at 98.5 %
+    assert low == pytest.approx(-UT * math.log(1 - fraction), rel=0.1)
 
 
 @pytest.mark.parametrize("current", [1e30, 0.0, -1e-6])

@@ -19,7 +19,9 @@ TIMEOUT = 1800
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 CORNERS = {"tt": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ"},
            "ff": {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs"},
-           "ss": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs"}}
+           "ss": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs"},
+           "sf": {"mos": "mos_sf", "hbt": "hbt_typ", "res": "res_typ"},
+           "fs": {"mos": "mos_fs", "hbt": "hbt_typ", "res": "res_typ"}}
 
 
 class DeviceError(ValueError):
@@ -29,13 +31,15 @@ class DeviceError(ValueError):
 @dataclass(frozen=True)
 class Plan:
     corners: tuple = ("tt", "ff", "ss")
+    # the crossed mos corners need only the tables
+    mos_corners: tuple = ("tt", "ff", "ss", "sf", "fs")
     temps: tuple = (-40.0, 27.0, 125.0)
     samples: int = 400
     short: bool = False
 
 
 FULL = Plan()
-SHORT = Plan(corners=("tt",), temps=(27.0,), samples=100, short=True)
+SHORT = Plan(corners=("tt",), mos_corners=("tt",), temps=(27.0,), samples=100, short=True)
 
 
 @dataclass

@@ -101,7 +101,7 @@ def gate_job(kit, kind: str, corner: str, temp: float, grid: Grid) -> Job:
 
 def jobs(kit, plan) -> list[Job]:
     chosen = plan_grid(plan)
-    found = [table_job(kit, kind, corner, temp, chosen) for kind in MODELS for corner in plan.corners for temp in plan.temps]
+    found = [table_job(kit, kind, corner, temp, chosen) for kind in MODELS for corner in plan.mos_corners for temp in plan.temps]
     if "tt" in plan.corners:
         found += [gate_job(kit, kind, "tt", temp, chosen) for kind in MODELS for temp in plan.temps if temp in GATE_TEMPS]
     return found
@@ -302,7 +302,7 @@ def facts(data, jobs, kit, plan) -> dict:
               "cascode": {"l_um": REFERENCE_L, "vgs_v": CASCODE_VGS, "vds_v": CASCODE_VDS, "vsb_v": CASCODE_VSB}}
     for kind in MODELS:
         result[kind] = {}
-        for corner in plan.corners:
+        for corner in plan.mos_corners:
             result[kind][corner] = {}
             for temp in plan.temps:
                 table = load_table(data, jobs, kind, corner, temp)

@@ -115,13 +115,24 @@ def size(design: Design, inputs) -> dict:
                           f"{design.matching['resistor_pct']:g} %")
 
     conds = circuit.conditions(inputs, network_for, design)
+    q1_passives = {f"hbt_{circuit.SECTIONS[h]}_res_{circuit.SECTIONS[r]}":
+                   [core.solve(inputs.hbt[h], network_for(r), t).q1 * 1e6 for t in (design.temps[0], 27.0, design.temps[1])]
+                   for h in design.corners for r in design.corners}
+    # the headroom lines hold at the crossed corners as well
+    every = conds + circuit.crossed(inputs, network_for, design)
     temp_noise = design.noise["temp_c"]
     hot = {"vos": response(tt, network, temp_noise, lambda s: Errors(vos=s)),
            "mirror": noise.mirror_gains(tt, network, temp_noise)}
     bias = circuit.size_bias(inputs, conds, design)
-    second = circuit.second_bias(inputs, conds, design, bias["atom"], width, strings.length)
+    second = circuit.second_bias(inputs, every, design, bias["atom"], width, strings.length)
     knees = circuit.pull_down_knees(inputs, bias["atom"], second["rows"])
-    pmos = circuit.size_pmos(inputs, conds, design, found_gains, hot, vref, temp_noise, knees)
+    pmos = circuit.size_pmos(inputs, every, design, found_gains, hot, vref, temp_noise, knees)
+    second["rows"] = second["rows"][:len(conds)]
+    for corner in design.corners:
+        sweeps[corner]["tc_mirrors_ppm"] = [
+            core.box_tc_ppm(temps, [p.vref for p in circuit.mirror_sweep(inputs, pmos["atom"], inputs.hbt[corner],
+                                                                         network_for(corner), corner, vdd, temps)])
+            for vdd in design.vdd]
     target = design.matching["sigma_vref_pct"] / 100
     mirror_part = pmos["rows"]["sigma_pct"] / 100
     rest = target ** 2 - hbt_part ** 2 - mirror_part ** 2 - r_part ** 2
@@ -147,8 +158,8 @@ def size(design: Design, inputs) -> dict:
     mos.check_current(hot_row["total"], design.current["limit_ua"] * 1e-6, hot_row["where"])
 
     # headroom lines
-    lines = {"gate": pmos["gate"], "mirror": pmos["rows"]["mirror"], "tail": [(c, m) for c, m, *_ in pair["tails"]],
-             "drain": pair["drain"]}
+    lines = {"gate": pmos["gate"], **{line: pmos["rows"][line] for line in circuit.MIRROR_LINES},
+             "tail": [(c, m) for c, m, *_ in pair["tails"]], "drain": pair["drain"]}
     for name, rows in lines.items():
         c, m = mos.least(rows, name)
         mos.check_margin(name, m, design.headroom, c.where)
@@ -180,4 +191,4 @@ def size(design: Design, inputs) -> dict:
             "mirror_part": mirror_part, "sigma_total": total, "startup": startup,
             "currents": current_rows, "nominal_current": nominal_row, "hot_current": hot_row, "lines": lines,
             "core_noise": core_parts, "core_total": core_total, "noise_sum": noise_sum, "conditions": conds,
-            "hbt_sigma": sigma_unit, "flags": flags}
+            "every": every, "knees": knees, "q1_passives": q1_passives, "hbt_sigma": sigma_unit, "flags": flags}

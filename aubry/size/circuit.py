@@ -3,6 +3,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+import numpy as np
 
 from . import core, mos, noise
 from .core import SizingError
@@ -26,16 +27,28 @@ TEMPS = (-40.0, 27.0, 125.0)
 GATE_TEMPS = (27.0, 125.0)
 
 
+SECTIONS = {"tt": "typ", "ff": "bcs", "ss": "wcs"}
+
+
 @dataclass(frozen=True)
 class Condition:
     corner: str
     temp: float
     vdd: float
     point: core.Point
+    # the corners whose hbt and res sections the core takes, where they are not the mos corner's own
+    hbt: str = ""
+    res: str = ""
+
+    @property
+    def res_corner(self) -> str:
+        return self.res or self.corner
 
     @property
     def where(self) -> str:
-        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+        if not self.hbt:
+            return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+        return f"mos {self.corner}, hbt {SECTIONS[self.hbt]}, res {SECTIONS[self.res]}, {self.temp:g} C, {self.vdd:g} V"
 
 
 @dataclass(frozen=True)
@@ -61,6 +74,17 @@ def conditions(inputs, network_for, design) -> list[Condition]:
     return found
 
 
+def crossed(inputs, network_for, design) -> list[Condition]:
+    # every mos corner against every pair of hbt and res sections, hot and cold, at the lower supply
+    points = {}
+    for h in design.corners:
+        for r in design.corners:
+            for temp in design.temps:
+                points[h, r, temp] = core.solve(inputs.hbt[h], network_for(r), temp)
+    return [Condition(m, temp, design.vdd[0], found, h, r)
+            for m in design.mos_corners for (h, r, temp), found in points.items()]
+
+
 def nominal(conds, temp: float = 27.0) -> Condition:
     return next(c for c in conds if c.corner == "tt" and c.temp == temp)
 
@@ -80,20 +104,51 @@ def gate_fraction(inputs, atom: Atom, conds, divisor: float, diode: bool = True,
 
 
 # pmos atom: every pmos of the reference is a whole number of them, each at I/share
-def pmos_rows(inputs, atom: Atom, conds, gains, vref) -> dict:
-    gate, mirror = [], []
+def pmos_rows(inputs, atom: Atom, conds, gains, vref, ibias_load: float) -> dict:
+    gate, mirror, vref_mirror, copy = [], [], [], []
     for c in conds:
         table = inputs.table("pmos", c.corner, c.temp)
         current = c.point.current / atom.share
         # the loop sets the mirror gates where a unit carries the branch current with its drain at A
         vsd = min(max(c.vdd - c.point.va, table.vds[0]), mos.TOP)
         unit = mos.bias(table, current, atom.w, atom.l, vsd)
+        knee = mos.knee(table, unit.vgs, atom.w, atom.l, fraction=mos.MIRROR_KNEE)
         gate.append((c, unit))
-        mirror.append((c, c.vdd - c.point.va - mos.knee(table, unit.vgs, atom.w, atom.l)))
+        # I1 and I2 drain into A and B, which the loop holds equal; I3 into VREF; each IBIAS copy into its load
+        mirror.append((c, c.vdd - max(c.point.va, c.point.vb) - knee))
+        vref_mirror.append((c, c.vdd - c.point.vref - knee))
+        copy.append((c, c.vdd - ibias_load - knee))
     middle = next(b for c, b in gate if c.corner == "tt" and c.temp == 27.0)
     single = mos.pair_sigma(inputs.pelgrom["pmos"], atom.w, atom.l, atom.share, middle.gm_id)[1] / math.sqrt(2)
     sigma = math.sqrt(sum((g * single) ** 2 for g in gains["mirror"])) / vref
-    return {"gate": gate, "mirror": mirror, "sigma_pct": sigma * 100, "single_pct": single * 100, "nominal": middle}
+    return {"gate": gate, "mirror": mirror, "vref_mirror": vref_mirror, "ibias_mirror": copy, "sigma_pct": sigma * 100, "single_pct": single * 100, "nominal": middle}
+
+
+def mirror_errors(inputs, atom: Atom, corner: str, vdd: float, found: core.Point) -> tuple:
+    # the loop sets the gates where I1 carries the branch current into A; I2 and I3 follow their own drains
+    table = inputs.table("pmos", corner, found.temp)
+    vsd = vdd - found.va
+    unit = mos.bias(table, found.current / atom.share, atom.w, atom.l, vsd)
+    base = table.lookup(unit.vgs, vsd, 0.0, atom.l)[0]
+    return tuple(table.lookup(unit.vgs, vdd - drain, 0.0, atom.l)[0] / base - 1 for drain in (found.va, found.vb, found.vref))
+
+
+def mirror_sweep(inputs, atom: Atom, hbt, network, corner: str, vdd: float, temps) -> list:
+    # the errors at the tables' temperatures, and a quadratic in temperature between them
+    errors = []
+    for temp in TEMPS:
+        found = core.solve(hbt, network, temp)
+        for _ in range(3):
+            found = core.solve(hbt, network, temp, core.Errors(mirror=mirror_errors(inputs, atom, corner, vdd, found)),
+                               start=found)
+        errors.append(mirror_errors(inputs, atom, corner, vdd, found))
+    fits = [np.polyfit(TEMPS, [e[k] for e in errors], 2) for k in range(3)]
+    points, start = [], None
+    for temp in temps:
+        start = core.solve(hbt, network, temp, core.Errors(mirror=tuple(float(np.polyval(f, temp)) for f in fits)),
+                           start=start)
+        points.append(start)
+    return points
 
 
 def mirror_noise(inputs, atom: Atom, conds, temp, design, hot) -> float:
@@ -107,13 +162,16 @@ def mirror_noise(inputs, atom: Atom, conds, temp, design, hot) -> float:
     return noise.integrate(f, sum(per_unit * noise.transfer(f, closed, held, bandwidth) for closed, held in hot["mirror"]))
 
 
+MIRROR_LINES = ("mirror", "vref_mirror", "ibias_mirror")
+
+
 def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dict:
     met, closest = None, None
     for share in UNIT_ATOMS:
         for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
             atom = Atom("pmos", w, l, share)
             try:
-                rows = pmos_rows(inputs, atom, conds, gains, vref)
+                rows = pmos_rows(inputs, atom, conds, gains, vref, design.ibias_load)
                 fraction = gate_fraction(inputs, atom, conds, atom.share)
                 found_noise = mirror_noise(inputs, atom, conds, temp_noise, design, hot)
             except (SizingError, ValueError):
@@ -121,7 +179,7 @@ def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dic
             if rows["sigma_pct"] > design.matching["mirror_pct"] or fraction > design.gate_fraction:
                 continue
             gate = gate_line(rows["gate"], knees)
-            if min(mos.least(rows["mirror"], "mirror")[1], mos.least(gate, "gate")[1]) < design.headroom:
+            if min([mos.least(rows[line], line)[1] for line in MIRROR_LINES] + [mos.least(gate, "gate")[1]]) < design.headroom:
                 continue
             found = {"atom": atom, "rows": rows, "gate": gate, "fraction": fraction, "noise": found_noise}
             if found_noise <= design.noise["mirrors_uv"] * 1e-6:
@@ -133,8 +191,8 @@ def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dic
         return {**met, "over": False}
     if closest is None:
         raise SizingError(f"no pmos atom of at most {mos.LARGEST_AREA:g} um^2 meets the mirror's sigma of "
-                          f"{design.matching['mirror_pct']:g} % with {design.headroom * 1e3:g} mV of headroom on its drain "
-                          f"and on the gate drive")
+                          f"{design.matching['mirror_pct']:g} % with {design.headroom * 1e3:g} mV of headroom on its drains "
+                          f"at A, B, VREF and IBIAS and on the gate drive")
     return {**closest, "over": True}
 
 
@@ -358,7 +416,7 @@ def second_bias(inputs, conds, design, atom: Atom, width: float, length: float) 
     rows = []
     for c in conds:
         table = inputs.table("nmos", c.corner, c.temp)
-        resistance = units * inputs.rppd[c.corner].resistance(c.temp, width, length)
+        resistance = units * inputs.rppd[c.res_corner].resistance(c.temp, width, length)
 
         def excess(current):
             return c.vdd - mos.diode(table, current, atom.w, atom.l).vgs - current * resistance

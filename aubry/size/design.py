@@ -8,6 +8,7 @@ from pathlib import Path
 from .core import SizingError
 
 CORNERS = ("tt", "ff", "ss")
+MOS_CORNERS = ("tt", "ff", "ss", "sf", "fs")
 
 
 @dataclass(frozen=True)
@@ -19,11 +20,13 @@ class Design:
     units: int
     ratio: int
     corners: tuple
+    mos_corners: tuple
     temps: tuple
     vdd: tuple
     window: tuple
     ptat: float
     ibias_copies: int
+    ibias_load: float
     resistors: dict
     matching: dict
     noise: dict
@@ -100,6 +103,10 @@ def read(path, root=None) -> Design:
     corners = tuple(_get(data, "corners", where, list))
     if not corners or any(corner not in CORNERS for corner in corners) or "tt" not in corners:
         raise SizingError(f"{where}: corners = {list(corners)} must be among {', '.join(CORNERS)} and hold tt")
+    mos_corners = tuple(_get(data, "mos_corners", where, list))
+    if any(corner not in MOS_CORNERS for corner in mos_corners) or not set(corners) <= set(mos_corners):
+        raise SizingError(f"{where}: mos_corners = {list(mos_corners)} must be among {', '.join(MOS_CORNERS)} "
+                          f"and hold every corner")
     temps = _pair(data, "temp_c", where)
     vdd = _pair(data, "vdd_v", where)
     vref = _section(data, "vref", where)
@@ -144,6 +151,9 @@ def read(path, root=None) -> Design:
     if filters["atoms"] < 1:
         raise SizingError(f"{where} [filter]: atoms = {filters['atoms']} must be one or more")
     copies = _get(branch, "ibias_copies", where + " [branch]", int)
+    ibias_load = _positive(branch, "ibias_load_v", where + " [branch]")
+    if not ibias_load < vdd[0]:
+        raise SizingError(f"{where} [branch]: ibias_load_v = {ibias_load:g} does not lie below VDD")
     if copies < 0:
         raise SizingError(f"{where} [branch]: ibias_copies = {copies} is negative")
     try:
@@ -151,6 +161,7 @@ def read(path, root=None) -> Design:
     except ValueError:
         named = where
     return Design(named, _get(data, "cell", where, str), _get(data, "kit", where, str), array, units, ratio,
-                  corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
+                  corners, mos_corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
+                  ibias_load,
                   resistor, match, noises, _positive(headroom, "margin_mv", where + " [headroom]") * 1e-3,
                   currents, _positive(gate, "fraction_max", where + " [gate]"), caps, share, filters)

@@ -54,7 +54,7 @@ def load(data: dict, jobs: dict, design) -> Inputs:
         mismatch = res.load_mismatch(data, every)
         fitted = pelgrom.models(data, every)
         found = {(kind, corner, temp): tables.load_table(data, every, kind, corner, temp)
-                 for kind in tables.MODELS for corner in corners for temp in temps}
+                 for kind in tables.MODELS for corner in design.mos_corners for temp in temps}
         gates = {(kind, temp): tables.load_gate(data, every, kind, temp)
                  for kind in tables.MODELS for temp in temps if temp in GATE_TEMPS}
         fits = {(kind, temp): noise.load_noise(data, every, kind, "tt", temp)

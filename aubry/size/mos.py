@@ -11,6 +11,8 @@ TOP = 1.2
 BISECTIONS = 32
 REFINE = 6
 KNEE = 0.9
+# a mirror's current must stay within 1.5 % of its line; this knee lies within 20 mV of the psp model's vdss
+MIRROR_KNEE = 0.985
 VSB_TOP = 0.3
 WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 LARGEST_AREA = 64.0
@@ -77,12 +79,12 @@ def diode(table, current: float, w: float, l: float, vsb: float = 0.0) -> Bias:
     return Bias(vgs, gm * w, gds * w, found * w)
 
 
-def knee(table, vgs: float, w: float, l: float, vsb: float = 0.0, reference: float = 0.6) -> float:
+def knee(table, vgs: float, w: float, l: float, vsb: float = 0.0, reference: float = 0.6, fraction: float = KNEE) -> float:
     # the drain voltage where the current falls to KNEE of the saturated line through the reference point
     current, _, gds = table.lookup(vgs, reference, vsb, l)
     axis = table.vds[table.vds <= reference + 1e-12]
     sweep = table.lookup(vgs, axis, vsb, l)[0]
-    ratio = sweep / (KNEE * (current - gds * (reference - axis)))
+    ratio = sweep / (fraction * (current - gds * (reference - axis)))
     if ratio[0] >= 1:
         return float(axis[0])
     above = np.flatnonzero(ratio >= 1)
@@ -92,7 +94,7 @@ def knee(table, vgs: float, w: float, l: float, vsb: float = 0.0, reference: flo
     low, high = float(axis[j - 1]), float(axis[j])
     for _ in range(REFINE):
         middle = (low + high) / 2
-        found = table.lookup(vgs, middle, vsb, l)[0] / (KNEE * (current - gds * (reference - middle)))
+        found = table.lookup(vgs, middle, vsb, l)[0] / (fraction * (current - gds * (reference - middle)))
         low, high = (middle, high) if found < 1 else (low, middle)
     return (low + high) / 2
 

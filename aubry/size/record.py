@@ -110,7 +110,8 @@ def record(result) -> dict:
                       "tc_rounding_ppm": r(rounding["tc_units_ppm"] - rounding["tc_b0_ppm"], 3),
                       "vref_units_v": r(result["t0_point"].vref), "candidates": result["search"].tried,
                       "candidates_met": result["search"].met},
-        "corners": {corner: {"tc_ppm": r(v["tc_ppm"], 4), "vref_27c_v": r(v["vref_27c_v"]),
+        "corners": {corner: {"tc_ppm": r(v["tc_ppm"], 4), "tc_mirrors_ppm": [r(x, 4) for x in v["tc_mirrors_ppm"]],
+                             "vref_27c_v": r(v["vref_27c_v"]),
                              "vref_low_v": r(v["vref_low_v"]), "vref_high_v": r(v["vref_high_v"]),
                              "vref_max_v": r(v["vref_max_v"]), "vref_min_v": r(v["vref_min_v"]),
                              "turning_c": v["turning_c"], "branch_ua_low_27c_high": [r(x) for x in v["current_ua"]],
@@ -118,6 +119,7 @@ def record(result) -> dict:
                              "floor_b0": r(result["floors"][corner]["b0"]),
                              "floor_tc_ppm": r(result["floors"][corner]["tc_ppm"], 4)}
                     for corner, v in result["sweeps"].items()},
+        "q1_ua_low_27c_high": {key: [r(x) for x in values] for key, values in result["q1_passives"].items()},
         "gains": {"offset": r(gains["vos"], 4), "veb1": r(gains["veb1"], 4), "veb2": r(gains["veb2"], 4),
                   "offset_closed": r(closed["vos"], 4), "veb1_closed": r(closed["veb1"], 4),
                   "mirror_v": [r(g, 4) for g in gains["mirror"]]},
@@ -212,11 +214,14 @@ def markdown(result, command: str) -> str:
     out += ["## Corners", "",
             "VREF over −40…125 °C from the core with an ideal amplifier and ideal mirrors, the resistors at the "
             "corner's rppd section and the HBTs at its HBT section. The floor is the box TC with that corner's own "
-            "zero-slope B.", ""]
-    out += _table(["corner", "box TC (ppm/°C)", "VREF at 27 °C (V)", "VREF at −40 / 125 °C (V)", "turning point (°C)",
-                   "floor (ppm/°C)"],
-                  [[c, v["tc_ppm"], v["vref_27c_v"], f"{v['vref_low_v']} / {v['vref_high_v']}", v["turning_c"],
-                    v["floor_tc_ppm"]] for c, v in data["corners"].items()])
+            "zero-slope B. With the mirrors' drains, I2 and I3 carry what the sized mirror atom carries at their own "
+            "drain voltages (B and VREF) with the gate set by I1 at A, from the sg13_lv tables at −40, 27 and 125 °C "
+            "and a quadratic between them.", ""]
+    out += _table(["corner", "box TC (ppm/°C)", f"with the mirrors' drains at {d.vdd[0]:g} / {d.vdd[1]:g} V (ppm/°C)",
+                   "VREF at 27 °C (V)", "VREF at −40 / 125 °C (V)", "turning point (°C)", "floor (ppm/°C)"],
+                  [[c, v["tc_ppm"], " / ".join(str(x) for x in v["tc_mirrors_ppm"]), v["vref_27c_v"],
+                    f"{v['vref_low_v']} / {v['vref_high_v']}", v["turning_c"], v["floor_tc_ppm"]]
+                   for c, v in data["corners"].items()])
     out += ["## Matching", "",
             "Each gain is the change of VREF for a unit change of its source, from the core's operating point at T0 "
             "with the loop closed; the offset is V(A) − V(B), and a positive one lowers the PTAT voltage across R1, "
@@ -246,13 +251,17 @@ def markdown(result, command: str) -> str:
                     row.get("current_ua", ""), row["nets"]] for name, row in data["devices"].items()])
     head = data["headroom"]
     out += ["## Headroom", "",
-            "Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate line is "
-            "VDD − VSG of a mirror atom − the knee of the second stage's pull-down, the mirror line "
-            "VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail, the drain "
-            "line VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is "
-            "where the current falls to 90 % of the saturated line through VDS = 0.6 V.", ""]
+            "Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate and mirror "
+            "lines are held again at 1.08 V, −40 and 125 °C at every mos corner (tt, ff, ss, sf, fs) against every "
+            "pair of hbt and res sections (typ, bcs, wcs). The gate line is VDD − VSG of a mirror atom − the knee of the second stage's "
+            "pull-down; the mirror lines are VDD − V(drain) − the mirror's knee with the drain at A and B (I1, I2), "
+            "at VREF (I3) and at the IBIAS load; the tail line is the tail node − the knee of the tail; the drain "
+            "line is VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is where the "
+            "current falls to 90 % of the saturated line through VDS = 0.6 V, and a mirror's where it falls to "
+            "98.5 %, near the psp model's VDSAT.", ""]
     out += _table(["line", "least margin (mV)", "at", "bound (mV)"],
-                  [[name, head[name]["margin_mv"], head[name]["at"], head["least_mv"]] for name in ("gate", "mirror", "tail", "drain")])
+                  [[name, head[name]["margin_mv"], head[name]["at"], head["least_mv"]]
+                   for name in ("gate", "mirror", "vref_mirror", "ibias_mirror", "tail", "drain")])
     out += ["## Current", ""]
     out += _table(["case", "supply current (µA)", "bound (µA)"], [
         [current["nominal_at"], current["nominal_ua"], current["budget_ua"]],

@@ -29,7 +29,7 @@ no `m=` on a subcircuit of the project's own.
 | R1 | 3 strings of 4 rppd units of 1 × 64.31 µm, from B to one strap net E |
 | R2, R3 | 21 units each from A and from B to J, then 5 shared units from J to VREF |
 | R4 | 15 units from VREF to VSS |
-| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 1.5/10 µm a unit |
+| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 3/10 µm a unit |
 | first stage | NMOS pair of 8 atoms of 8/5 µm a side, PMOS load 10/5 µm, tail 2 × 10/2 µm |
 | second stage | PMOS common source 20/5 µm from the first stage's output C, NMOS pull-down 2 × 10/2 µm on G |
 | amplifier bias | 49 rppd units from VDD into an NMOS diode 10/2 µm (NS), mirrored by the tail and the pull-down |
@@ -44,36 +44,66 @@ does not find the reference's operating point (R19). The op and tc benches start
 
 | bench | what it runs | prints |
 |---|---|---|
-| `op` | operating point, stepped to the run's temperature | vref_v, idd_ua, iq1_ua, headroom_mv, gate_fraction; q1_ratio by `python -m aubry op` |
+| `op` | operating point, stepped to the run's temperature | vref_v, idd_ua, iq1_ua, headroom_mv, gate_fraction, each mirror's VDD − V(drain) − VDSAT (mirror_i1_mv, mirror_i2_mv, mirror_i3_mv, mirror_ibias_mv); q1_ratio and mirror_margin_mv, the least of the four, by `python -m aubry op` |
 | `tc` | VREF from 27 °C down to −40 °C and up to 125 °C | tc_ppm, vref_max, vref_min, turning_c |
 | `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's nets |
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
+| `line` | op at 1.08 V, then at 1.32 V, each stepped to the run's temperature | vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
 | `startup` | VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us; t_settle_us by `python -m aubry startup`, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 
-`signoff run signoff/bandgap.toml` on 2026-12-25, on the schematic (the layout is not drawn, so each row
-also stands on `signoff/pending`):
+`signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN), on the schematic with the 3/10 µm mirror
+atoms (the layout is not drawn, so each row also stands on `signoff/pending`):
 
 | row | figure | limit | margin | worst at |
 |---|---|---|---|---|
-| tc, tt / ff / ss | 23.5 / 38.3 / 10.1 ppm/°C | 50 | 11.7 | ff |
-| vref, −40 / 27 / 125 °C | 0.6125 to 0.6212 V | 0.55 to 0.65 | 28.8 mV | ss, 27 °C |
-| idd, −40 / 27 / 125 °C | 13.7 to 22.8 µA | 25 | 2.2 µA | ff, 125 °C |
-| sigma_vref, 40 samples at tt | 0.883 % | 1 % | 0.117 % | tt |
-| noise, −40 / 27 / 125 °C | 50.8 to 75.9 µV | 80 | 4.1 µV | ss, 125 °C |
-| startup, −40 / 27 / 125 °C | 45.9 to 68.5 µs | 100 | 31.5 µs | ss, 125 °C |
-| pm, −40 / 27 / 125 °C | 69.3 to 74.2° | 45 | 24.3° | ff, −40 °C |
-| headroom (own, stretch), 1.08 and 1.2 V | 59.9 mV | 50 | 9.9 mV | ss, 125 °C, 1.08 V |
-| q1_current (own, stretch) | 0.995 to 1.005 of the sized value | 0.95 to 1.05 | 0.045 | ss, 125 °C |
-| gate_current (own, stretch) | 2.6e-4 of the drain current | 1e-3 | | ff, 125 °C |
-| noise at 125 °C (own, stretch): core, amplifier, mirrors | 18.8, 53.7, 50.1 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
-| ugf (own, stretch) | 55.5 to 144.4 kHz | 8 to 15 | missed | ff, −40 °C |
-| fault emitter_ratio | tc 630.8 ppm/°C | must fail tc | caught | ff |
+| tc, tt / ff / ss | 10.0 / 20.6 / 14.8 ppm/°C | 50 | 29.4 | ff |
+| vref, −40 / 27 / 125 °C | 0.6149 to 0.6224 V | 0.55 to 0.65 | 27.6 mV | ss, 125 °C |
+| idd, −40 / 27 / 125 °C | 13.9 to 23.2 µA | 25 | 1.8 µA | ff, 125 °C |
+| sigma_vref, 40 samples at tt | 0.874 % | 1 % | 0.126 % | tt |
+| noise, −40 / 27 / 125 °C | 48.7 to 72.5 µV | 80 | 7.5 µV | ss, 125 °C |
+| startup, −40 / 27 / 125 °C | 45.4 to 66.8 µs | 100 | 33.2 µs | ss, 125 °C |
+| pm, −40 / 27 / 125 °C | 60.3 to 68.9° | 45 | 15.3° | ff, −40 °C |
+| line (stretch), −40 / 27 / 125 °C | 0.73 to 2.57 mV | 2 | missed at 125 °C | ss, 125 °C |
+| tc_supply (own, stretch), 1.08 / 1.32 V | 17.9 / 7.5, 31.3 / 17.1, 9.4 / 19.7 ppm/°C at tt, ff, ss | 50 | 18.7 | ff, 1.08 V |
+| mirror_margin (own, stretch), 1.08 V | 107.7 to 192.5 mV | 50 | 57.7 mV | ff, 125 °C (I3) |
+| headroom (own, stretch), 1.08 and 1.2 V | 216.3 mV | 50 | 166.3 mV | ss, 125 °C, 1.08 V |
+| q1_current (own, stretch) | 0.999 to 1.008 of the sized value | 0.95 to 1.05 | 0.042 | ff, −40 °C |
+| gate_current (own, stretch) | 2.3e-4 of the drain current | 1e-3 | | ff, 125 °C |
+| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.3, 54.9, 43.2 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
+| ugf (own, stretch) | 78.8 to 208.5 kHz | 8 to 15 | missed | ff, −40 °C |
+| fault emitter_ratio | tc 622.1 ppm/°C | must fail tc | caught | ff |
 
 The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
 `signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
 and 27 °C, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
-supply current (17.22 µA) against the sizing's sum of branch currents (16.53 µA).
+supply current (17.48 µA) against the sizing's sum of branch currents (16.53 µA).
+
+### Crossed corners
+
+`make crossings` runs every bench of the reference on the schematic at the 23 corners of
+`signoff/crossings.toml` and of the specification: mos sf and fs; ss with bcs and ff with wcs passives;
+hbt bcs against res wcs and the other way round; 1.08 and 1.32 V at all five mos corners, each with its
+own passives; and the worst cases of the plan review (L4) and of the sizing at 1.08 V (fs with bcs
+passives; ff, sf and ss with hbt wcs and res bcs). Each row holds at −40, 27 and 125 °C as it asks.
+`doc/crossings.md` holds every figure; the run of 2026-12-25 (18 minutes on 7 cores) gave:
+
+| row | worst over the crossings | limit | at |
+|---|---|---|---|
+| tc | 31.3 ppm/°C | 50 | ff, 1.08 V (fs with bcs passives, 1.08 V: 30.6) |
+| tc_supply (own, stretch), 1.08 and 1.32 V | 39.9 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.08 V |
+| idd | 24.34 µA | 25 | ff, 1.32 V, 125 °C (R38) |
+| noise | 72.9 µV | 80 | ss, 1.08 V, 125 °C |
+| startup | 67.1 µs | 100 | ss, 1.08 V, 125 °C |
+| pm | 59.6° | 45 | ff, 1.32 V, −40 °C |
+| vref | 0.6262 V | 0.55 to 0.65 | tt, hbt wcs, res bcs, 125 °C |
+| mirror_margin (own, stretch), 1.08 V | 86.7 mV | 50 | ss, hbt wcs, res bcs, 125 °C |
+| headroom (own, stretch) | 171.5 mV | 50 | ss, hbt wcs, res bcs, 125 °C, 1.08 V |
+| line (stretch) | 3.34 mV, missed at 22 of 23 corners | 2 | ss, hbt wcs, res bcs, 125 °C (R37) |
+
+Every binding row holds at every crossing, and no bench lost its figure after the start-up deck took
+abstol = 1e-13 (R36). The posts of op and startup take Q1's sized current by the corner's hbt and res
+sections (R35), so they run at any corner.
 
 ## hbt_array
 
@@ -222,7 +252,7 @@ group sits inside a ptap ring on VSS whose pSD stands at pSD.d (0.18 µm) from t
 
 | cell | devices (atoms) | atom W/L (µm) | pattern | ports |
 |---|---|---|---|---|
-| `quad_mirror` | I1 (A), I2 (B), I3 (VREF), IBIAS copy (2 each) | pmos 1.5/10 | ABCD / DCBA | A B G IBIAS VREF VDD |
+| `quad_mirror` | I1 (A), I2 (B), I3 (VREF), IBIAS copy (2 each) | pmos 3/10 | ABCD / DCBA | A B G IBIAS VREF VDD |
 | `quad_pair` | input pair, gates A and B, drains D1 and C, source T (8 each) | nmos 8/5 | ABBAABBA / BAABBAAB | A B C D1 T VSS |
 | `quad_load` | load diode on D1, load on C (2 halves each) | pmos 5/5 | ABBA | C D1 VDD |
 | `quad_tail` | tail on T (2), pull-down on G (2), bias diode NS (1) | nmos 10/2 | ABCBA | G NS T VSS |
@@ -240,7 +270,7 @@ atoms' own pSD shapes would stand 0.24 µm apart, under pSD.b (R30).
 
 | cell | row pitch × rows | ring, outer edge (µm) | bounding box (µm) | area (µm²) |
 |---|---|---|---|---|
-| `quad_mirror` | 11.28 µm × 2 | 68.70 × 13.98 | 71.85 × 15.72 | 1129.5 |
+| `quad_mirror` | 11.28 µm × 2 | 68.70 × 16.98 | 71.85 × 18.72 | 1345.0 |
 | `quad_pair` | 6.28 µm × 2 | 64.12 × 25.90 | 67.21 × 27.58 | 1853.7 |
 | `quad_load` | 6.28 µm × 1 | 38.70 × 10.22 | 40.23 × 11.96 | 481.2 |
 | `quad_tail` | 3.28 µm × 1 | 24.28 × 15.76 | 26.29 × 17.44 | 458.5 |
@@ -252,7 +282,7 @@ reference):
 |---|---|---|---|---|
 | drc | no violation | no violation | no violation | no violation |
 | lvs (devices, with the dummies; ports) | 12; 6 | 20; 6 | 6; 3 | 7; 4 |
-| pex, wiring, capacitance only | 101.7 fF | 195.5 fF | 33.5 fF | 37.0 fF |
+| pex, wiring, capacitance only | 114.5 fF | 195.5 fF | 33.5 fF | 37.0 fF |
 | rebuilt | equal | equal | equal | equal |
 
 The fault quad_end_dummy_removed (the left end dummy of quad_mirror's lower row taken out of the built
@@ -263,13 +293,13 @@ drain or the bias diode left out does not match (`tests/test_quad.py`).
 
 The spread of the mirrors was simulated a second time: 40 copies of `cells/quad_mirror.spice` in one
 ngspice run with the kit's mismatch models (mos_tt_mismatch, seed 1501), their gates on one diode at the
-sized 2.49 µA, every drain at 0.6 V. The current of each mirror against I1 spreads by 0.347, 0.375 and
-0.343 % (mean 0.355 %), against 0.276 % from the sizing's Pelgrom figure for two atoms a unit
-(`tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure`, which holds the ratio
-within 0.7 to 1.4). The sizing is low because the kit draws each device's width with σ = 4 nm whatever its
-area, which for a 1.5 µm atom is 0.27 %. The Pelgrom fit on square devices takes that term as area-scaled
-(design review, R27). With the kit's width and length terms in place of the fitted β term, at the sizing's
-gm/ID (4.1 V⁻¹), the hand figure is 0.37 %, and 400 copies at two seeds gave 0.358 to 0.377 % (one run each, outside CI).
+sized 2.49 µA, every drain at 0.6 V. With the 3/10 µm atom the current of each mirror against I1 spreads
+by 0.274, 0.281 and 0.260 % (mean 0.272 %), against 0.263 % from the sizing's Pelgrom figure for two atoms
+a unit (`tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure` holds the ratio within
+0.7 to 1.4, and `tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing` within 10 %). The
+kit draws each device's width with σ = 4 nm whatever its area, 0.13 % of a 3 µm atom; the Pelgrom fit on
+square devices takes that term as area-scaled, which cost 0.08 % at the former 1.5 µm atom (0.355 %
+against 0.276 %; design review, R27).
 
 ## Guard rings, dummies and measured rules
 
@@ -370,8 +400,13 @@ is set where VREF comes out equal at −40 and 125 °C, VREF = VEB1(T0), and B n
 units, R2 and R3 sharing their VREF-side units (section 4.8.4), with |B − B0| ≤ 0.15. The MOS devices come
 from the sg13_lv tables at tt, ff and ss, −40, 27 and 125 °C and 1.08 and 1.2 V, with Pelgrom's spread
 (equation 3.20) against the σ(VREF) budget, the noise fits against the noise budget at 125 °C, and the
-headroom lines. A bound that is missed stops the sizing with its case named; a design target that is
-missed is listed as a flag.
+headroom lines. The gate and mirror lines hold at the crossed corners too: every mos corner (tt, ff, ss, sf, fs)
+against every pair of hbt and res sections, at −40 and 125 °C and 1.08 V. Each mirror keeps
+VDD − V(drain) − its knee: I1 and I2 at A and B, I3 at VREF, the IBIAS copy at its 0.6 V load, with a
+mirror's knee where its current falls to 98.5 % of its saturated line, 10 to 17 mV above psp's VDSAT
+(design review, R33 and R34). A bound that is missed stops the sizing with its case named; a design target
+that is missed is listed as a flag. The box TC is given twice: with ideal mirrors, and with I2 and I3 at
+their own drain voltages (B and VREF) while I1 at A sets the gate, which is what the schematic does (R20).
 
 `make size` on 2026-12-25, 2.5 µA in R1 at T0 (`designs/bandgap.sized.toml`):
 
@@ -382,13 +417,18 @@ missed is listed as a flag.
 | R1; R2 = R3; R4 | 3 strings of 4 units; 31 units, 5 of them shared; 15 units of 1 × 64.31 µm | |
 | B, M, VREF | 23.25, 11.25, 0.6174 V | \|B − B0\| ≤ 0.15 |
 | box TC of the core, tt / ff / ss | 6.7 / 14.0 / 19.4 ppm/°C | 50 ppm/°C |
-| σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.332, 0.156, 0.038, 0.723 % | 0.75 % |
-| least headroom: gate drive, mirror, tail, first-stage drain | 83, 136, 199, 51 mV | 50 mV |
+| box TC with the mirrors' drains, tt / ff / ss at 1.08 and 1.2 V | 20.9 and 13.0 / 32.7 and 22.3 / 7.7 and 10.5 ppm/°C | 50 ppm/°C |
+| mirror atom | 3/10 µm, two a unit | |
+| σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.332, 0.149, 0.038, 0.721 % | 0.75 % |
+| least headroom: gate drive; I1 and I2, I3, IBIAS copy; tail; first-stage drain | 211; 108, 79, 104; 199; 51 mV | 50 mV |
 | supply current at 27 °C, tt; at 125 °C, ff | 16.5 µA; 21.3 µA | 18.6 µA; 25 µA |
-| noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 59.3, 40.0, 76.4 µV | 40, 45, 30, 70 µV |
+| noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 59.3, 43.9, 78.5 µV | 40, 45, 30, 70 µV |
 
 The amplifier's, the mirrors' and the summed noise are flagged over their targets; the amplifier's load
-is 10/5 µm so that the first stage's drains keep their headroom (design review, R17). The offset reaches VREF with a gain of 5.48 in the solved
+is 10/5 µm so that the first stage's drains keep their headroom (design review, R17). The mirror atom is
+the one of least noise that keeps I3 saturated at every crossed corner: its least margin, 78.7 mV, is at
+mos ss with hbt wcs and res bcs, 125 °C and 1.08 V, where the schematic gives 86.7 mV. The 1.5/10 µm atom
+before it left I3 −19 mV there. The offset reaches VREF with a gain of 5.48 in the solved
 core against 4.59 from the closed form B/(B/M + 3), because the offset moves the PTAT current and so VEB1;
 the budget uses the solved gain. The tests hold the relations against the thesis's worked example
 (section 5.6.1), the offset gain against a hand linearisation, the architecture's design point at k = 16,
@@ -407,6 +447,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
 | `make rules` | guard rings, end dummies and MOS centroids of every built array, and LU.b and the wide-metal space of every built layout, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
+| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, 18 minutes on 7 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
 ## What it needs
@@ -424,7 +465,8 @@ that every failing item stands on `signoff/pending`.
 ## The specification
 
 `signoff/bandgap.limits.toml` and `signoff/biasdist.limits.toml` are the locked specification, copied
-unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built.
+unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built;
+`signoff/crossings.toml` includes it too, with the reference's benches and the crossed corners.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
 The reference is netlisted but not drawn. hbt_array, res_array and the four mirror quads are drawn, and the
 bias distributor is not built yet. Their rows stay on that list.
@@ -444,8 +486,13 @@ process over 3 runs on the same machine (2026-12-25): 31.8 s wall (30.4 to 33.1 
 0.27 s), 17 MiB peak.
 
 `python -m aubry size` with the device runs cached, timed as a whole process over 5 runs after one
-warm-up on the same machine (2026-12-25, with the amplifier's bias string and VREF's filter): 9.4 s
-wall (8.6 to 9.8 s), 11.0 s of CPU, 410 MiB peak.
+warm-up on the same machine (2026-12-25, idle, with the headroom lines at 90 crossed conditions, the
+tables of five mos corners and the mirrors' drains in the box TC): 19.3 s wall (19.1 to 19.4 s), 20.7 s
+of CPU, 628 MiB peak. Before the crossed conditions it took 9.4 s.
+
+`python -m aubry crossings` on the figures of one `make crossings` run (1,037 figures), timed the same way
+(2026-12-25, idle machine): 0.13 s wall (0.13 to 0.13 s), 0.13 s of CPU, 17 MiB peak. The run itself
+took 17 min 50 s wall on 7 cores (122 min of CPU), as `time make crossings` gave it.
 
 `python -m aubry loop` on the schematic at tt and 27 °C (the netlist edit and two ac runs of ngspice),
 timed the same way (2026-12-25): 3.4 s wall (2.9 to 4.5 s), 4.2 s of CPU, 57.6 MiB peak (an ngspice
@@ -467,10 +514,10 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current and the settling time against the sizing, for the op and startup benches), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time, for the op and startup benches), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
-| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
-| `signoff/` | `bandgap.toml`, the locked limits, `pending` |
+| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
+| `signoff/` | `bandgap.toml` (the arrays, their benches, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), the locked limits, `pending` |
 | `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), and `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
-| `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `out-of-reach/` (attempt records) |
+| `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `crossings.md` (generated by `make crossings`), `out-of-reach/` (attempt records) |

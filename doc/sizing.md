@@ -33,13 +33,13 @@ R1 is 3 parallel strings of 4 series rppd units under one strap; R2 and R3 are 3
 
 ## Corners
 
-VREF over −40…125 °C from the core with an ideal amplifier and ideal mirrors, the resistors at the corner's rppd section and the HBTs at its HBT section. The floor is the box TC with that corner's own zero-slope B.
+VREF over −40…125 °C from the core with an ideal amplifier and ideal mirrors, the resistors at the corner's rppd section and the HBTs at its HBT section. The floor is the box TC with that corner's own zero-slope B. With the mirrors' drains, I2 and I3 carry what the sized mirror atom carries at their own drain voltages (B and VREF) with the gate set by I1 at A, from the sg13_lv tables at −40, 27 and 125 °C and a quadratic between them.
 
-| corner | box TC (ppm/°C) | VREF at 27 °C (V) | VREF at −40 / 125 °C (V) | turning point (°C) | floor (ppm/°C) |
-|---|---|---|---|---|---|
-| tt | 6.747 | 0.61736 | 0.6167 / 0.61676 | 30.0 | 7.094 |
-| ff | 14.04 | 0.61537 | 0.61517 / 0.61404 | 5.0 | 7.139 |
-| ss | 19.35 | 0.62059 | 0.61918 / 0.62116 | 125.0 | 7.063 |
+| corner | box TC (ppm/°C) | with the mirrors' drains at 1.08 / 1.2 V (ppm/°C) | VREF at 27 °C (V) | VREF at −40 / 125 °C (V) | turning point (°C) | floor (ppm/°C) |
+|---|---|---|---|---|---|---|
+| tt | 6.747 | 20.9 / 13.01 | 0.61736 | 0.6167 / 0.61676 | 30.0 | 7.094 |
+| ff | 14.04 | 32.72 / 22.33 | 0.61537 | 0.61517 / 0.61404 | 5.0 | 7.139 |
+| ss | 19.35 | 7.725 / 10.46 | 0.62059 | 0.61918 / 0.62116 | 125.0 | 7.063 |
 
 ## Matching
 
@@ -48,10 +48,10 @@ Each gain is the change of VREF for a unit change of its source, from the core's
 | source | spread | gain | share of σ(VREF)/VREF |
 |---|---|---|---|
 | VEB of Q1 and Q2 | 2.68 mV a unit | 5.466 and -4.874 (closed form 5.181) | 0.6219 % |
-| amplifier offset | 0.3733 mV (allowed 0.4362) | -5.482 (closed form 4.589) | 0.3315 % |
-| mirrors I1, I2, I3 | 0.1949 % a unit | 0.145 V, -0.3982 V, 0.2532 V | 0.1559 % |
+| amplifier offset | 0.3733 mV (allowed 0.4394) | -5.482 (closed form 4.589) | 0.3315 % |
+| mirrors I1, I2, I3 | 0.1858 % a unit | 0.145 V, -0.3982 V, 0.2532 V | 0.1486 % |
 | rppd units | 0.2318 % a unit | R1, R2, R3, R4 | 0.03808 % |
-| total |  |  | 0.7227 % (target 0.75 %) |
+| total |  |  | 0.7212 % (target 0.75 %) |
 
 ## Devices
 
@@ -61,7 +61,7 @@ Every MOS is a whole number of atoms in parallel. The mirrors, the bias copy and
 |---|---|---|---|---|---|---|
 | q1 | npn13G2 |  | 16 | 1 |  | A A VSS |
 | q2 | npn13G2 |  | 128 | 1 |  | E E VSS |
-| mirror | sg13_lv_pmos | 1.5/10.0 | 2 | 4 | 2.4855 | out G VDD VDD |
+| mirror | sg13_lv_pmos | 3.0/10.0 | 2 | 4 | 2.4855 | out G VDD VDD |
 | load | sg13_lv_pmos | 10.0/5.0 | 1 | 2 | 1.2428 | D1 D1 VDD VDD and C D1 VDD VDD |
 | second_p | sg13_lv_pmos | 20.0/5.0 | 1 | 1 | 2.4785 | G C VDD VDD |
 | pair | sg13_lv_nmos | 8.0/5.0 | 8 | 2 | 1.2428 | D1 A T VSS and C B T VSS |
@@ -79,12 +79,14 @@ Every MOS is a whole number of atoms in parallel. The mirrors, the bias copy and
 
 ## Headroom
 
-Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate line is VDD − VSG of a mirror atom − the knee of the second stage's pull-down, the mirror line VDD − V(A) − the knee of a mirror unit, the tail line the tail node − the knee of the tail, the drain line VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is where the current falls to 90 % of the saturated line through VDS = 0.6 V.
+Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 °C. The gate and mirror lines are held again at 1.08 V, −40 and 125 °C at every mos corner (tt, ff, ss, sf, fs) against every pair of hbt and res sections (typ, bcs, wcs). The gate line is VDD − VSG of a mirror atom − the knee of the second stage's pull-down; the mirror lines are VDD − V(drain) − the mirror's knee with the drain at A and B (I1, I2), at VREF (I3) and at the IBIAS load; the tail line is the tail node − the knee of the tail; the drain line is VDD − VSG of a load atom − the pair's source − the knee of a pair atom. A knee is where the current falls to 90 % of the saturated line through VDS = 0.6 V, and a mirror's where it falls to 98.5 %, near the psp model's VDSAT.
 
 | line | least margin (mV) | at | bound (mV) |
 |---|---|---|---|
-| gate | 83.15 | ss, 125 C, 1.08 V | 50.0 |
-| mirror | 136.1 | ff, -40 C, 1.08 V | 50.0 |
+| gate | 211.4 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
+| mirror | 107.7 | mos tt, hbt wcs, res bcs, -40 C, 1.08 V | 50.0 |
+| vref_mirror | 78.74 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
+| ibias_mirror | 104.0 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
 | tail | 199.4 | tt, 125 C, 1.08 V | 50.0 |
 | drain | 51.08 | ss, -40 C, 1.08 V | 50.0 |
 
@@ -103,8 +105,8 @@ At 125 °C over 10 Hz to 100000 Hz. Each source reaches VREF by its closed-loop 
 |---|---|---|
 | core (rppd and HBT) | 26.73 | 40.0 |
 | amplifier | 59.33 | 45.0 |
-| mirrors I1 to I3 | 40.01 | 30.0 |
-| sum | 76.39 | 70.0 |
+| mirrors I1 to I3 | 43.9 | 30.0 |
+| sum | 78.5 | 70.0 |
 
 ## Gate current
 
@@ -112,7 +114,7 @@ The gate current of each device over the branch current, the largest of 27 and 1
 
 | device | IG / branch current |
 |---|---|
-| mirror | 0.000128 |
+| mirror | 0.000105 |
 | load | 1.27e-05 |
 | second_p | 2.54e-05 |
 | pair | 1.43e-06 |
@@ -124,6 +126,6 @@ The gate current of each device over the branch current, the largest of 27 and 1
 ## Flags
 
 - amplifier noise of 59.3 uV at 125 C is over its target of 45 uV
-- mirror noise of 40.0 uV at 125 C is over its target of 30 uV
-- summed noise of 76.4 uV at 125 C is over its target of 70 uV
+- mirror noise of 43.9 uV at 125 C is over its target of 30 uV
+- summed noise of 78.5 uV at 125 C is over its target of 70 uV
 - the amplifier draws 6.20 uA at 27 C, tt, outside its 4 to 6 uA
