@@ -86,10 +86,12 @@ def values(path) -> list[tuple[str, str, str, float]]:
 
 
 def worst(rows: list[Row], corners: list[str], found) -> list[dict]:
-    by_name = {row.name: row for row in rows}
     unknown = sorted({corner for _, corner, _, _ in found} - set(corners))
     if unknown:
         raise CrossingError(f"figures at corners the configuration does not name: {', '.join(unknown)}")
+    strange = sorted({name for name, _, _, _ in found} - {row.name for row in rows})
+    if strange:
+        raise CrossingError(f"figures of rows the configuration does not name: {', '.join(strange)}")
     table = []
     for corner in corners:
         for row in rows:
@@ -100,8 +102,7 @@ def worst(rows: list[Row], corners: list[str], found) -> list[dict]:
                 table.append({"corner": corner, "row": row, "value": None, "margin": None, "where": ""})
                 continue
             margin, value, where = min(points)
-            table.append({"corner": corner, "row": row, "value": value, "margin": margin, "where": where,
-                          "count": len(points)})
+            table.append({"corner": corner, "row": row, "value": value, "margin": margin, "where": where})
     return table
 
 

@@ -128,6 +128,7 @@ def test_a_figure_no_run_gave_is_a_row_of_the_table(root):
     (["tc,tt,nan,ppm/C"], "no figure"),
     (["tc,,10,ppm/C"], "no figure"),
     (["tc,nokit temp=27,10,ppm/C"], "corners the configuration does not name: nokit"),
+    (["psrr,tt temp=27,40,dB"], "rows the configuration does not name: psrr"),
     ([], "holds no figure"),
 ])
 def test_a_garbled_file_fails(root, lines, says):
