@@ -49,7 +49,7 @@ does not find the reference's operating point (R19). The op and tc benches start
 | `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's nets |
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
-| `line` | op at 1.08 V, then at 1.32 V, each stepped to the run's temperature | vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
+| `line` | op at the corner's supply, then at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_v, vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
 | `startup` | VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us; t_settle_us by `python -m aubry startup`, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 
 `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN), on the schematic with the 3/10 µm mirror
