@@ -9,40 +9,24 @@ Vbias ibias 0 0.6
 * row's two, which the specification fixes
 let target = $temp
 let steps = abs(target - 27) + 1
-if target < 27.5
-  dc temp 28 $temp -1
-else
-  dc temp 26 $temp 1
+* 0 keeps the corner's supply
+foreach supply 0 1.08 1.32
+  if $supply > 0
+    alter vdd dc = $supply
+  end
+  if target < 27.5
+    dc temp 28 $temp -1
+  else
+    dc temp 26 $temp 1
+  end
+  if length(v(vref)) - 1 <> dc1.steps
+    echo "line: the sweep at $supply stopped short of the run's temperature"
+    quit 1
+  end
 end
-if length(v(vref)) - 1 <> dc1.steps
-  echo "line: the sweep at the corner's supply stopped short of the run's temperature"
-  quit 1
-end
-let vref_v = v(vref)[dc1.steps]
-alter vdd dc = 1.08
-if target < 27.5
-  dc temp 28 $temp -1
-else
-  dc temp 26 $temp 1
-end
-if length(v(vref)) - 1 <> dc1.steps
-  echo "line: the sweep at 1.08 V stopped short of the run's temperature"
-  quit 1
-end
-let low_v = v(vref)[dc1.steps]
-alter vdd dc = 1.32
-if target < 27.5
-  dc temp 28 $temp -1
-else
-  dc temp 26 $temp 1
-end
-if length(v(vref)) - 1 <> dc1.steps
-  echo "line: the sweep at 1.32 V stopped short of the run's temperature"
-  quit 1
-end
-let vref_v = dc1.vref_v
-let vref_low_v = dc2.low_v
-let vref_high_v = v(vref)[dc1.steps]
+let vref_v = dc1.vref[dc1.steps]
+let vref_low_v = dc2.vref[dc1.steps]
+let vref_high_v = dc3.vref[dc1.steps]
 let dv_signed_mv = (vref_high_v - vref_low_v) * 1e3
 let dv_mv = abs(dv_signed_mv)
 print vref_v vref_low_v vref_high_v dv_signed_mv dv_mv
