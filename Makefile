@@ -54,7 +54,7 @@ size: setup
 signoff: layout schematic
 	signoff run signoff/bandgap.toml
 
-# every bench at the crossed corners, on the schematic; outside CI, about 18 minutes on 7 cores. A crossing
+# every bench at the crossed corners, on the schematic; outside CI, about 20 minutes on 7 cores. A crossing
 # that misses a row is a finding of doc/crossings.md, so signoff's verdict does not stop the table.
 JOBS ?= 7
 crossings: schematic

@@ -70,30 +70,28 @@ def _dveb(args) -> int:
     return 0
 
 
-def _sized(args, check: str, name: str):
-    import os
-    from . import opcheck
+def _bench(name: str):
+    from . import bias
     try:
-        return getattr(opcheck, check)(args.log, args.sized, os.environ)
-    except opcheck.BenchError as error:
+        return getattr(bias, name)()
+    except bias.BenchError as error:
         print(f"aubry {name}: {error}", file=sys.stderr)
         return None
 
 
-def _op(args) -> int:
-    found = _sized(args, "from_files", "op")
+def _bias(args) -> int:
+    found = _bench("bias")
     if found is None:
         return 1
-    print(f"q1_sized_ua = {found['q1_sized_ua']:.5g}")
-    print(f"q1_ratio = {found['q1_ratio']:.5f}")
-    print(f"mirror_margin_mv = {found['mirror_margin_mv']:.5g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
 def _loop(args) -> int:
     from . import loop
     try:
-        found, output = loop.from_env(args.netlist, args.header, args.dir)
+        found, output = loop.from_env()
     except loop.LoopError as error:
         print(f"aubry loop: {error}", file=sys.stderr)
         return 1
@@ -118,12 +116,13 @@ def _noise(args) -> int:
 
 
 def _startup(args) -> int:
-    found = _sized(args, "settle_from_files", "startup")
+    found = _bench("startup")
     if found is None:
         return 1
-    settled, why = found
+    figures, why = found
     print(f"startup: {why}")
-    print(f"t_settle_us = {settled:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
@@ -217,19 +216,12 @@ def main(argv=None) -> int:
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
-    op = commands.add_parser("op", help="Q1's current in an op run against its sized value")
-    op.add_argument("log")
-    op.add_argument("--sized", default="designs/bandgap.sized.toml")
-    probe = commands.add_parser("loop", help="phase margin of the reference by a Tian probe at its output device")
-    probe.add_argument("--netlist")
-    probe.add_argument("--header")
-    probe.add_argument("--dir")
+    commands.add_parser("bias", help="device figures at the operating point, each device found by its nets in a copy of the netlist")
+    commands.add_parser("loop", help="phase margin of the reference by a Tian probe at its output device")
     noise = commands.add_parser("noise", help="VREF's output noise by source group from a .noise rawfile")
     noise.add_argument("raw")
     noise.add_argument("netlist")
-    start = commands.add_parser("startup", help="settling time of a start-up run, or its length if it never started")
-    start.add_argument("log")
-    start.add_argument("--sized", default="designs/bandgap.sized.toml")
+    commands.add_parser("startup", help="settling time of a start-up run, or its length if it never started, with Q1 found by its nets")
     crossed = commands.add_parser("crossings", help="the table of the crossed corners from a signoff run's figures")
     crossed.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
     crossed.add_argument("--out", default="doc/crossings.md")
@@ -247,7 +239,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "op": _op, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "bias": _bias, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

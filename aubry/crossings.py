@@ -58,7 +58,7 @@ def configuration(root) -> tuple[list[Row], list[str]]:
                 raise CrossingError(f"{name}: row {spec.get('name')!r} has no limit")
             rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
                             bool(spec.get("stretch")), "samples" in spec))
-    # rows whose figure no bench of the configuration prints (psrr, area) are left out
+    # rows whose figure no bench of the configuration prints (area) are left out
     return [row for row in rows if row.figure.split(".")[0] in benches], corners
 
 

@@ -1,14 +1,13 @@
 from __future__ import annotations
 
 import math
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .netlist import body, cards as joined
+from .bias import environment, ngspice
+from .netlist import body, cards as joined, flatten
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 OUTPUT = {"model": "sg13_lv_pmos", "drain": "G", "gate": "C", "source": "VDD", "bulk": "VDD"}
@@ -41,7 +40,7 @@ def _mos(card: str):
 
 
 def split(text: str, cell: str = "bandgap") -> tuple[str, str]:
-    cards = joined(text)
+    cards = joined(flatten(text, cell, LoopError))
     start, end = body(cards, cell, LoopError)
 
     # the amplifier's output device, by its nets
@@ -128,17 +127,6 @@ def read_sweep(path: Path):
     return a[:, 0], a[:, 1] + 1j * a[:, 2], a[:, 3] + 1j * a[:, 4], a[:, 5] + 1j * a[:, 6]
 
 
-def _ngspice(folder: Path, deck: str) -> None:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if "error" in line.lower() or "could not be simulated" in line]
-    if done.returncode != 0 or bad:
-        raise LoopError(f"ngspice failed in {folder} (exit {done.returncode}): " + " / ".join(bad[:3]))
-
-
 def run(netlist: Path, header: Path, folder: Path, cell: str = "bandgap") -> tuple[Margin, str]:
     edited, output = split(Path(netlist).read_text(), cell)
     folder.mkdir(parents=True, exist_ok=True)
@@ -148,7 +136,7 @@ def run(netlist: Path, header: Path, folder: Path, cell: str = "bandgap") -> tup
     sweeps = {}
     for name, (v, i) in (("v", (1, 0)), ("i", (0, 1))):
         where = folder / f"inject_{name}"
-        _ngspice(where, f"* loop gain, {name} injection\n.include {Path(header).resolve()}\n.param loop_v={v} loop_i={i}\n"
+        ngspice(where, f"* loop gain, {name} injection\n.include {Path(header).resolve()}\n.param loop_v={v} loop_i={i}\n"
                         f".include {copy.resolve()}\n{body}")
         sweeps[name] = read_sweep(where / "loop.txt")
     freq, load_v, out_v, _ = sweeps["v"]
@@ -158,13 +146,6 @@ def run(netlist: Path, header: Path, folder: Path, cell: str = "bandgap") -> tup
     return margin(freq, tian(load_v, out_v, drive_i)), output
 
 
-def from_env(netlist=None, header=None, folder=None) -> tuple[Margin, str]:
-    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
-    header = header or os.environ.get("SIGNOFF_HEADER")
-    folder = folder or os.environ.get("SIGNOFF_DIR")
-    if not (netlist and header and folder):
-        raise LoopError("the netlist, the header and the run folder are needed (SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR)")
-    for path in (netlist, header):
-        if not Path(path).is_file():
-            raise LoopError(f"{path}: missing")
-    return run(Path(netlist), Path(header), Path(folder) / "loop")
+def from_env() -> tuple[Margin, str]:
+    netlist, header, folder = environment(LoopError)
+    return run(netlist, header, folder / "loop")

@@ -75,7 +75,7 @@ def mirror_margin(log: str) -> tuple[float, str]:
     return min(found)
 
 
-def _inputs(log_path, record_path, env) -> tuple[str, dict, tuple[str, str], float]:
+def corner(env) -> tuple[tuple[str, str], float]:
     temp = env.get("SIGNOFF_TEMP")
     if not env.get("SIGNOFF_CORNER") or temp is None:
         raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
@@ -83,7 +83,11 @@ def _inputs(log_path, record_path, env) -> tuple[str, dict, tuple[str, str], flo
         temp_c = float(temp)
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP = {temp!r} is not a number") from None
-    sections = passives(env.get("SIGNOFF_HBT"), env.get("SIGNOFF_RES"))
+    return passives(env.get("SIGNOFF_HBT"), env.get("SIGNOFF_RES")), temp_c
+
+
+def _inputs(log_path, record_path, env) -> tuple[str, dict, tuple[str, str], float]:
+    sections, temp_c = corner(env)
     log = Path(log_path).read_text(errors="replace")
     try:
         record = tomllib.loads(Path(record_path).read_text())
@@ -92,11 +96,15 @@ def _inputs(log_path, record_path, env) -> tuple[str, dict, tuple[str, str], flo
     return log, record, sections, temp_c
 
 
+PRINTED_BIAS = ("vref_v", "iq1_ua", "headroom_mv", "gate_fraction", *MIRRORS, "vdsat_i3_mv")
+
+
 def from_files(log_path, record_path, env) -> dict:
     log, record, sections, temp_c = _inputs(log_path, record_path, env)
     ratio, sized = q1_ratio(log, record, sections, temp_c)
     margin, _ = mirror_margin(log)
-    return {"q1_sized_ua": sized, "q1_ratio": ratio, "mirror_margin_mv": margin}
+    return {**{name: printed(log, name) for name in PRINTED_BIAS},
+            "q1_sized_ua": sized, "q1_ratio": ratio, "mirror_margin_mv": margin}
 
 
 # a start-up run counts only if it ends in the window with Q1 at half its sized current or more
@@ -119,6 +127,10 @@ def settle(log: str, record: dict, sections: tuple[str, str], temp: float) -> tu
     return inside, "started"
 
 
-def settle_from_files(log_path, record_path, env) -> tuple[float, str]:
+PRINTED_STARTUP = ("run_us", "vref_end_v", "iq1_end_ua", "t_inside_us")
+
+
+def settle_from_files(log_path, record_path, env) -> tuple[dict, str]:
     log, record, sections, temp_c = _inputs(log_path, record_path, env)
-    return settle(log, record, sections, temp_c)
+    settled, why = settle(log, record, sections, temp_c)
+    return {**{name: printed(log, name) for name in PRINTED_STARTUP}, "t_settle_us": settled}, why

@@ -6,8 +6,10 @@ findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size`
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
-R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4. Each is a row below, with the case that fails, its severity, the fix taken, and the test or run that covers it
-now. A test is named by its path and test name, a run by its make
+R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, and R39
+out of the psrr bench. L1 and L2 are findings of the review of the plan for the drawn reference (Aubry:
+review of the plan for the drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
+that fails, its severity, the fix taken, and the test or run that covers it now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
 
@@ -80,7 +82,8 @@ cost
        by hand) and by ``tests/test_bandgap_benches.py::test_a_reference_that_never_started_gives_the_run_length``
        (a stand-in held at 0.21 V, and one whose Q1 starves). Not covered: the start-up fault. Since R18
        the amplifier draws its bias from VDD and pulls G down at power-up, so the reference starts
-       without its kick (48.4 to 69.2 µs at the nine points, hand runs of the patched netlist), and the false
+       without its kick (45.9 to 66.9 µs at the nine points with self-heating on, hand runs of the patched
+       netlist through ``python -m aubry startup``, 2026-12-25), and the false
        state was not found (an operating point from V(A) = 0.35 V lands on the right one at tt, 27 °C and
        ss, −40 °C). ``tests/faults/startup_removed.patch`` is not a [[fault]] therefore, and
        ``tests/test_faults.py::test_startup_removed_fails_startup_at_ss_cold`` is a listed miss.
@@ -260,21 +263,20 @@ cost
      - The item pm/schematic of ``signoff run``: 69.3 to 74.2° at tt, ff and ss and −40, 27, 125 °C,
        against 45°, with VREF's filter (R22) in place; the item startup/schematic (R3).
    * - R19
-     - ngspice cannot find the whole reference's operating point. With the kit's self-heating HBTs the
-       op fails with a NaN in VBIC's temperature limiting at tt and 27 °C from zero and from most
-       guesses; without it, the op at −40 °C still fails from every guess tried, and a ramp of VDD in DC
-       stops at 0.72 V where the start-up takes over.
+     - ngspice could not find the whole reference's operating point. With the kit's self-heating HBTs the
+       op failed with a NaN in VBIC's temperature limiting at tt and 27 °C from zero and from most
+       guesses, and the op at −40 °C failed from every guess tried; a ramp of VDD in DC stops at 0.72 V,
+       where the start-up takes over.
      - spec
-     - The netlists write selft=0 on every npn13G2: at 0.15 µA a unit the rise is near 1 mK (rth
-       11.3 K/mW), and VREF with and without self-heating differs by 8 µV at tt and 27 °C (a hand deck
-       that converged from a guess). op and tc start near 27 °C and reach −40 and 125 °C in 1 °C steps.
-       The extracted netlist of step 8 must carry selft=0 too. With the Miller capacitor's top plate
-       (and the kit's 55 mΩ in series with it) on C, the op at −40 °C failed from every guess; with the
-       top plate on G it converges directly at every corner, temperature and supply, which the noise
-       and loop benches need.
-     - ``tests/test_netlist.py::test_signoff_dialect_devices_on_each_net`` and
-       ``tests/test_bandgap_benches.py::test_tc_ends_agree_with_op``; every op and tc item of
-       ``signoff run``.
+     - op, tc, line and bias start near 27 °C and reach −40 and 125 °C in 1 °C steps. With the Miller
+       capacitor's top plate (and the kit's 55 mΩ in series with it) on C, the op at −40 °C failed from
+       every guess; with the top plate on G it converges directly at every corner, temperature and
+       supply, which the noise, loop and psrr benches need. The netlists first wrote selft=0 on every
+       npn13G2; since L2 they keep self-heating on. ngspice still prints the NaN note of VBIC's
+       temperature limiting while it iterates, and a plain op now reaches the point at tt, 27 and −40 °C
+       (0.61898 and 0.61845 V, a hand deck of 2026-12-25).
+     - ``tests/test_bandgap_benches.py::test_tc_ends_agree_with_op``; every op and tc item of ``signoff
+       run``.
    * - R20
      - The schematic's TC is three to five times the sizing's. At tt the sizing gives 6.75 ppm/°C and
        the schematic 23.6 ppm/°C, with VREF at 125 °C 1.9 mV under the sized value (0.6149 against
@@ -461,15 +463,15 @@ cost
        ``tests/test_bandgap_benches.py::test_mirror_margin_against_the_hand_value`` (I3's margin against
        VDD − VREF − VDSAT from the printed figures).
    * - R35
-     - The posts of the op and startup benches stopped with "sized record: no corner" at any corner that
+     - The op and startup benches' posts stopped with "sized record: no corner" at any corner that
        ``designs/bandgap.sized.toml`` did not name, so no crossing could give q1_current or startup.
      - spec
      - Q1's sized current is the core's, which follows the hbt and res sections and no mos corner. The
-       record holds it for all nine pairs of sections, and the posts read SIGNOFF_HBT and SIGNOFF_RES:
-       unset is typ, and any other value, a missing pair or a garbled record fails by name.
-     - ``tests/test_opcheck.py::test_cli_at_a_crossed_corner``,
+       record holds it for all nine pairs of sections, and the bias and startup commands read SIGNOFF_HBT
+       and SIGNOFF_RES: unset is typ, and any other value, a missing pair or a garbled record fails by name.
+     - ``tests/test_opcheck.py::test_the_ratio_at_a_crossed_corner``,
        ``tests/test_opcheck.py::test_an_unknown_section_fails`` and
-       ``tests/test_opcheck.py::test_short_or_garbled_record_fails``; the op and startup items of
+       ``tests/test_opcheck.py::test_short_or_garbled_record_fails``; the bias and startup items of
        ``make crossings`` at 23 corners.
    * - R36
      - The start-up transient stopped at mos sf, 1.08 V and 27 °C: "Timestep too small" at 9.4 µs in Q1's
@@ -477,7 +479,8 @@ cost
        abstol = 1e-13, reltol = 5e-5 and trtol = 1 converged to the same 54.5 µs.
      - spec
      - ``abstol=1e-13`` in the startup deck, a simulator option: 28.6 s a run against 51.7 s with the
-       halved step. The circuit is unchanged.
+       halved step. The circuit is unchanged. With self-heating on, the deck takes reltol = 1e-5 as well
+       (L2).
      - The startup items of ``make crossings`` at every corner, and startup/schematic of ``signoff run``.
    * - R37
      - VREF moves with the supply by more than the stretch row line allows. From 1.08 to 1.32 V it rises by
@@ -498,3 +501,48 @@ cost
        amplifier's bias string runs from VDD, so its current rises with the supply; the sizing's hot-end
        current should be taken at 1.32 V too before the bias string is drawn (step 6a).
      - The idd rows of ``doc/crossings.md`` (``make crossings``).
+   * - R39
+     - The supply reaches VREF at 10 kHz by more than the stretch row psrr allows: 33.3 dB at ss and
+       125 °C against 35 dB. At ss and 125 °C the rejection is 40.3 dB at 10 Hz, 40.0 at 1 kHz, 33.3 at
+       10 kHz and 32.9 at 100 kHz (hand runs of the psrr deck, 2026-12-25). ``make crossings`` misses 35 dB
+       at 14 of 23 corners, worst 29.2 dB at ss with hbt wcs and res bcs, 125 °C and 1.08 V.
+     - cost
+     - None: psrr is a stretch row, printed and missed. Its DC value is the line row's (R37), the mirrors'
+       output conductance, and it falls by 7 dB towards 10 kHz as the loop gain falls.
+     - The item psrr/schematic of ``signoff run`` and the psrr rows of ``doc/crossings.md``;
+       ``tests/test_bandgap_benches.py::test_psrr_against_a_transient_sine``.
+   * - L1
+     - The op and startup benches read devices by name, and extraction renames them. op printed VREF and
+       the supply current on the same line as the 16 Q1 units (@q.xdut.xarray.xq1_0…15) and nine atoms
+       (@n.xdut.xmpa_0…), and startup summed the same Q1 probes. With those 42 devices renamed in a copy
+       of the tt schematic, op gave 14 "RHS invalid" errors and printed nothing, so vref, idd, sigma_vref
+       and startup would have had no figure at any corner.
+     - spec
+     - The binding figures come from nets and sources alone: op prints vref_v, idd_ua and ibias_ua. The
+       device figures move to ``python -m aubry bias``, which, like loop, flattens a copy of
+       ``$SIGNOFF_NETLIST`` and finds each role by its nets (``aubry/bias.py``). Q1 is the npn13G2 group
+       with collector and base on A, and a 0 V source in series with its collectors reads its current.
+       startup runs the same way for Q1's current. A role that is not found, or found in another count
+       than the sized record's, fails with its nets named.
+     - ``tests/test_renumbered.py::test_every_bench_gives_the_same_figures`` (every bench at tt and 27 °C
+       on the schematic and on a flat copy with every device renamed, within 1e-4, and 0.2 µs in
+       startup); ``tests/test_bias.py::test_a_device_not_found_or_found_twice_fails_with_its_nets`` and
+       ``tests/test_bias.py::test_the_command_names_the_missing_q1``.
+   * - L2
+     - The extracted netlist carries no selft=0, and the kit's default is self-heating on. With selft
+       taken out of the tt schematic of the 1.5/10 µm mirrors, the startup deck of that time stopped
+       with "Timestep too small … xqs_1" at 8.0 µs at −40 °C and 8.9 µs at 27 °C.
+     - spec
+     - The netlists drop selft=0 (``aubry/netlist.py``), so that the schematic simulates what extraction
+       gives. With the 3/10 µm mirror atoms and the startup deck's options of R36 (gear, reltol 1e-4,
+       abstol 1e-13) the transient converged with self-heating at tt, ff and ss and −40, 27 and 125 °C,
+       but ``make crossings`` found it stopping at 4 of 69 points, with "Timestep too small … xqs_1" at
+       9.40 µs (sf, 1.08 V, 27 °C; and sf with hbt wcs and res bcs there), 9.50 µs (ss with hbt wcs and
+       res bcs, 1.08 V, 27 °C) and 8.27 µs (ff with hbt wcs and res bcs, 1.08 V, −40 °C). Three aids
+       were tried on those four points and failed at the same times: itl4 = 100, maxord = 2 and abstol =
+       1e-15. reltol = 1e-5, a simulator option, converges at all four (45.96 to 54.59 µs) and moves tt,
+       27 °C from 53.84 to 53.93 µs, at 27 s a run. The startup deck takes it. No 'tool:' row is needed,
+       and every other bench converged with self-heating at every point.
+     - ``tests/test_netlist.py::test_signoff_dialect_devices_on_each_net`` (no selft on a unit); every
+       item of ``signoff run signoff/bandgap.toml`` on the schematic without selft=0, and the 23 corners
+       of ``make crossings``.

@@ -97,3 +97,18 @@ def plain(value):
     if isinstance(value, float):
         return math.isfinite(value)
     return isinstance(value, (str, int))
+
+
+# the schematic as extraction writes it: one flat cell, every device renamed X0, X1, ... in a shuffled order
+def renumbered(text, cell="bandgap", seed=7):
+    import random
+    from aubry.netlist import flatten
+    lines = flatten(text, cell).splitlines()
+    cards = lines[1:-1]
+    random.Random(seed).shuffle(cards)
+    renamed = []
+    for k, card in enumerate(cards):
+        fields = card.split()
+        fields[0] = f"X{k}" if fields[0][0] in "Xx" else f"{fields[0][0]}{k}"
+        renamed.append(" ".join("npn13g2" if f == "npn13G2" else f.replace("Nx=", "nx=") for f in fields))
+    return "\n".join([lines[0], *renamed, lines[-1]]) + "\n"

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -40,6 +41,26 @@ def deck(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
+
+
+# a command bench as signoff runs it: the header, the netlist and the run folder in SIGNOFF_*
+def command(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    head = header(folder, corner, temp, vdd)
+    netlist = folder / "cells.spice"
+    netlist.write_text((ROOT / "cells/hbt_array.spice").read_text() + (cell or ROOT / "cells/bandgap.spice").read_text())
+    sections = {name: CORNERS[corner][name].split("_")[1] for name in ("hbt", "res")}
+    env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(head), "SIGNOFF_DIR": str(folder),
+           "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner, "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd),
+           "SIGNOFF_HBT": sections["hbt"], "SIGNOFF_RES": sections["res"], "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run([sys.executable, "-m", "aubry", bench], cwd=ROOT, env=env, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    return command(tmp_path_factory.mktemp("bias"), "bias")
 
 
 @pytest.fixture(scope="module")
@@ -93,12 +114,14 @@ def test_the_filter_leaves_vref_alone(tmp_path):
     assert value(deck(tmp_path / "without", "op", temp=125, cell=bare), "vref_v") == pytest.approx(kept, abs=0.5e-3)
 
 
-def test_op_matches_the_sized_point(op):
+def test_op_matches_the_sized_point(op, bias):
     tt = SIZED["corners"]["tt"]
     assert value(op, "vref_v") == pytest.approx(tt["vref_27c_v"], abs=2e-3)
-    assert value(op, "iq1_ua") == pytest.approx(tt["q1_ua_low_27c_high"][1], rel=0.02)
-    assert 0 < value(op, "gate_fraction") < SIZED["gate"]["fraction_max"]
-    assert value(op, "headroom_mv") > SIZED["headroom"]["least_mv"]
+    assert value(bias, "vref_v") == pytest.approx(value(op, "vref_v"), abs=1e-6)
+    assert value(bias, "iq1_ua") == pytest.approx(tt["q1_ua_low_27c_high"][1], rel=0.02)
+    assert value(bias, "q1_ratio") == pytest.approx(value(bias, "iq1_ua") / value(bias, "q1_sized_ua"), rel=1e-5)
+    assert 0 < value(bias, "gate_fraction") < SIZED["gate"]["fraction_max"]
+    assert value(bias, "headroom_mv") > SIZED["headroom"]["least_mv"]
 
 
 # the deck's arithmetic on a known curve: a hump inside the range, and both monotone senses
@@ -128,39 +151,36 @@ def _stand_in(folder, gain="0.5", feed="240k"):
     return path
 
 
-def _settled(log, temp=27):
-    return opcheck.settle(log, SIZED, ("typ", "typ"), temp)[0]
-
-
 # A ramp of 0.06 V/us for 10 us into a 10 us RC: after the ramp VREF lags 0.6 V by
 # a tau (1 - exp(-1)) exp(-(t - 10 us)/tau), which falls to 1 % of 0.6 V at 10 + 10 ln(63.2) = 51.5 us.
 def test_settling_of_a_known_curve(tmp_path):
-    log = deck(tmp_path, "startup", cell=_stand_in(tmp_path))
+    log = command(tmp_path, "startup", cell=_stand_in(tmp_path))
     hand = 10 + 10 * math.log(0.06 * 10 * (1 - math.exp(-1)) / 0.006)
     assert value(log, "t_inside_us") == pytest.approx(hand, abs=0.3)
-    assert _settled(log) == pytest.approx(hand, abs=0.3)
+    assert value(log, "t_settle_us") == pytest.approx(hand, abs=0.3)
 
 
 # a reference held at 0.21 V, and one at 0.6 V whose Q1 starves, never count as started
 @pytest.mark.parametrize("gain, feed", [("0.175", "240k"), ("0.5", "2.4meg")])
 def test_a_reference_that_never_started_gives_the_run_length(tmp_path, gain, feed):
-    log = deck(tmp_path, "startup", cell=_stand_in(tmp_path, gain, feed))
+    log = command(tmp_path, "startup", cell=_stand_in(tmp_path, gain, feed))
     assert value(log, "t_inside_us") < 100
-    assert _settled(log) == 1000
+    assert value(log, "t_settle_us") == 1000
 
 
 def test_the_schematic_starts(tmp_path):
-    log = deck(tmp_path, "startup")
+    log = command(tmp_path, "startup")
     assert value(log, "vref_end_v") == pytest.approx(SIZED["corners"]["tt"]["vref_27c_v"], abs=2e-3)
-    assert _settled(log) < 100
+    assert value(log, "iq1_end_ua") == pytest.approx(SIZED["corners"]["tt"]["q1_ua_low_27c_high"][1], rel=0.02)
+    assert value(log, "t_settle_us") < 100
 
 
-# I3's margin by hand from the deck's printed VREF and the model's VDSAT, at tt, 125 C and 1.08 V
+# I3's margin by hand from the printed VREF and the model's VDSAT, at tt, 125 C and 1.08 V
 def test_mirror_margin_against_the_hand_value(tmp_path):
-    log = deck(tmp_path, "op", temp=125, vdd=1.08)
+    log = command(tmp_path, "bias", temp=125, vdd=1.08)
     hand = (1.08 - value(log, "vref_v")) * 1e3 - value(log, "vdsat_i3_mv")
     assert value(log, "mirror_i3_mv") == pytest.approx(hand, abs=0.01)
-    assert opcheck.mirror_margin(log)[0] <= value(log, "mirror_i3_mv")
+    assert value(log, "mirror_margin_mv") == opcheck.mirror_margin(log)[0] <= value(log, "mirror_i3_mv")
 
 
 # the line deck's two supplies against two op runs at tt and 27 C
@@ -173,3 +193,28 @@ def test_line_against_two_op_runs(tmp_path):
     assert value(line, "vref_low_v") == pytest.approx(low, abs=20e-6)
     assert value(line, "dv_signed_mv") == pytest.approx((high - low) * 1e3, abs=0.03)
     assert value(line, "dv_mv") == abs(value(line, "dv_signed_mv"))
+
+
+# The ac rejection at 10 kHz against a transient with a 10 mV sine on VDD, each wave's 10 kHz part taken
+# over the last three periods. 0.5 dB catches a factor of 2 (6 dB) and a dB of the wrong sign.
+def test_psrr_against_a_transient_sine(tmp_path):
+    import numpy as np
+    (tmp_path / "ac").mkdir()
+    (tmp_path / "sine").mkdir()
+    ac = value(deck(tmp_path / "ac", "psrr"), "psrr_db")
+    head = header(tmp_path / "sine")
+    body = (ROOT / "tests/cases/psrr_sine.sp").read_text().split("\n", 1)[1]
+    (tmp_path / "sine/run.sp").write_text(f"psrr by a transient\n.include {head}\n.include {ROOT / 'cells/hbt_array.spice'}\n"
+                                          f".include {ROOT / 'cells/bandgap.spice'}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path / "sine", capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:]
+    data = np.loadtxt(tmp_path / "sine/sine.txt")
+    t = np.linspace(0.3e-3, 0.6e-3, 3001)
+    parts = []
+    for column in (1, 2):
+        wave = np.interp(t, data[:, 0], data[:, column])
+        wave = wave - wave.mean()
+        parts.append(2 * np.mean(wave * np.exp(-2j * np.pi * 10e3 * t)))
+    assert abs(parts[0]) == pytest.approx(10e-3, rel=0.01)
+    transient = -20 * math.log10(abs(parts[1]) / abs(parts[0]))
+    assert ac > 20 and transient == pytest.approx(ac, abs=0.5)

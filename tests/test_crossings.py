@@ -154,4 +154,4 @@ def test_the_project_configuration_reads():
     rows, corners = crossings.configuration(ROOT)
     assert corners[:3] == ["tt", "ff", "ss"] and "fs_bcs_1.08" in corners
     assert {"tc", "line", "mirror_margin", "tc_supply"} <= {row.name for row in rows}
-    assert "psrr" not in {row.name for row in rows}
+    assert "psrr" in {row.name for row in rows} and "area" not in {row.name for row in rows}

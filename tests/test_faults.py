@@ -51,12 +51,12 @@ def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the reference starts without its kick: the amplifier, biased from VDD, "
-                   "pulls G down at power-up, and ss at -40 C settles in 63.2 us, under the 100 us limit")
+                   "pulls G down at power-up, and ss at -40 C settles in 55.5 us, under the 100 us limit")
 def test_startup_removed_fails_startup_at_ss_cold(tmp_path):
     from aubry import opcheck
-    from test_bandgap_benches import SIZED, deck
+    from test_bandgap_benches import command
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/startup_removed.patch")], cwd=tmp_path, check=True, capture_output=True)
     assert "XMKICK" not in (tmp_path / "cells/bandgap.spice").read_text()
-    log = deck(tmp_path, "startup", corner="ss", temp=-40, cell=tmp_path / "cells/bandgap.spice")
-    assert opcheck.settle(log, SIZED, ("wcs", "wcs"), -40.0)[0] >= 100
+    log = command(tmp_path / "run", "startup", corner="ss", temp=-40, cell=tmp_path / "cells/bandgap.spice")
+    assert opcheck.printed(log, "t_settle_us") >= 100

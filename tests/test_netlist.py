@@ -15,7 +15,8 @@ def test_signoff_dialect_devices_on_each_net(placement):
     rows = elements(text)
     assert len(rows) == 16 + 128 + 52
     assert len({row[0] for row in rows}) == len(rows)  # unique names
-    assert all(row[5:] == ["npn13G2", "Nx=1", "selft=0"] for row in rows)  # one unit an instance, never m=
+    # one unit an instance, never m=, and self-heating left on as extraction gives it
+    assert all(row[5:] == ["npn13G2", "Nx=1"] for row in rows)
     assert not re.search(r"(?i)\bm\s*=", text)
     by_nodes = Counter(tuple(row[1:5]) for row in rows)
     assert by_nodes == {("Q1", "Q1", "VSS", "VSS"): 16, ("Q2", "Q2", "VSS", "VSS"): 128, ("VSS", "VSS", "VSS", "VSS"): 52}

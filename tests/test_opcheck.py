@@ -76,48 +76,53 @@ def test_an_unknown_section_fails(hbt, res):
         opcheck.passives(hbt, res)
 
 
-def run(tmp_path, log_text, env):
+SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["q1_ua_low_27c_high"]
+BIAS = "vref_v = 0.617\nheadroom_mv = 400\ngate_fraction = 7e-05\nvdsat_i3_mv = 270\n"
+
+
+def post(tmp_path, log_text, env):
     log = tmp_path / "run.log"
     log.write_text(log_text)
-    return subprocess.run([sys.executable, "-m", "aubry", "op", str(log)], cwd=ROOT, capture_output=True, text=True,
-                          timeout=60, env={"PATH": "/usr/bin:/bin", **env})
+    return opcheck.from_files(log, ROOT / "designs/bandgap.sized.toml", env)
 
 
-SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["q1_ua_low_27c_high"]
-
-
-def test_cli_prints_the_ratio_from_the_sized_record(tmp_path):
-    log = f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n" + MARGINS.format(120, 121, 60, 80)
-    done = run(tmp_path, log, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
-    assert done.returncode == 0, done.stderr
-    assert "q1_ratio = 1.00000" in done.stdout and "mirror_margin_mv = 60" in done.stdout
+def test_the_ratio_from_the_sized_record(tmp_path):
+    log = BIAS + f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n" + MARGINS.format(120, 121, 60, 80)
+    found = post(tmp_path, log, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
+    assert found["q1_ratio"] == pytest.approx(1.0) and found["mirror_margin_mv"] == 60
+    assert found["headroom_mv"] == 400 and found["gate_fraction"] == 7e-05
 
 
 # a crossed corner that the sized record names by its hbt and res sections only
-def test_cli_at_a_crossed_corner(tmp_path):
-    log = f"iq1_ua = {SIZED['hbt_wcs_res_bcs'][2]}\n" + MARGINS.format(120, 121, 60, 80)
+def test_the_ratio_at_a_crossed_corner(tmp_path):
+    log = BIAS + f"iq1_ua = {SIZED['hbt_wcs_res_bcs'][2]}\n" + MARGINS.format(120, 121, 60, 80)
     env = {"SIGNOFF_CORNER": "ff_hwcs", "SIGNOFF_PROCESS": "ff", "SIGNOFF_HBT": "wcs", "SIGNOFF_RES": "bcs",
            "SIGNOFF_TEMP": "125.0"}
-    done = run(tmp_path, log, env)
-    assert done.returncode == 0, done.stderr
-    assert "q1_ratio = 1.00000" in done.stdout
+    assert post(tmp_path, log, env)["q1_ratio"] == pytest.approx(1.0)
 
 
-def test_cli_without_the_mirror_margins_fails(tmp_path):
-    done = run(tmp_path, f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n", {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
-    assert done.returncode != 0 and "mirror_i1_mv" in done.stderr
+def test_a_log_without_the_mirror_margins_fails(tmp_path):
+    with pytest.raises(opcheck.BenchError, match="mirror_i1_mv"):
+        post(tmp_path, BIAS + f"iq1_ua = {SIZED['hbt_typ_res_typ'][1]}\n", {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
 
 
 @pytest.mark.parametrize("env", [{}, {"SIGNOFF_CORNER": "tt"}, {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "warm"}])
-def test_cli_without_its_corner_fails(tmp_path, env):
-    done = run(tmp_path, "iq1_ua = 2.488\n", env)
-    assert done.returncode != 0 and "q1_ratio" not in done.stdout
+def test_a_log_without_its_corner_fails(tmp_path, env):
+    with pytest.raises(opcheck.BenchError, match="SIGNOFF_CORNER|SIGNOFF_TEMP"):
+        post(tmp_path, BIAS + "iq1_ua = 2.488\n" + MARGINS.format(120, 121, 60, 80), env)
 
 
-def test_cli_without_a_log_fails(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "aubry", "op", str(tmp_path / "none.log")], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60, env={"PATH": "/usr/bin:/bin", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
-    assert done.returncode != 0 and "q1_ratio" not in done.stdout
+@pytest.mark.parametrize("bench", ["bias", "startup"])
+@pytest.mark.parametrize("given, says", [
+    ({}, "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR"),
+    ({"SIGNOFF_NETLIST": "none.spice", "SIGNOFF_HEADER": "none.spice", "SIGNOFF_DIR": "."}, "none.spice: missing"),
+    ({"SIGNOFF_NETLIST": "cells/bandgap.spice", "SIGNOFF_HEADER": "cells/bandgap.spice", "SIGNOFF_DIR": "."},
+     "SIGNOFF_CORNER and SIGNOFF_TEMP must be set"),
+])
+def test_a_command_without_its_inputs_fails(bench, given, says):
+    done = subprocess.run([sys.executable, "-m", "aubry", bench], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                          env={"PATH": "/usr/bin:/bin", **given})
+    assert done.returncode == 1 and says in done.stderr and " = " not in done.stdout
 
 
 def _startup(vref=0.617, iq1=2.5, inside=18.1, run=1000.0):
@@ -146,10 +151,3 @@ def test_settling_counts_only_a_started_reference(vref, iq1, settled):
 def test_garbled_startup_log_fails(log, says):
     with pytest.raises(opcheck.BenchError, match=says):
         opcheck.settle(log, RECORD, TYP, 27.0)
-
-
-def test_startup_command_without_the_corner_fails(tmp_path):
-    (tmp_path / "run.log").write_text(_startup())
-    done = subprocess.run([sys.executable, "-m", "aubry", "startup", str(tmp_path / "run.log")], cwd=ROOT,
-                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
-    assert done.returncode == 1 and "SIGNOFF_CORNER and SIGNOFF_TEMP must be set" in done.stderr

@@ -1,0 +1,72 @@
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import ROOT, renumbered
+from test_bandgap_benches import command, deck
+
+DECKS = ("op", "tc", "noise", "line", "psrr")
+COMMANDS = ("bias", "loop", "startup")
+FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)
+# The same circuit in another device order: ngspice's pivots and time steps move, its answers hardly. A
+# difference of two VREFs moves by their own error, near 0.2 uV: 0.01 ppm/C in tc and 5 uV in line are about 1 uV.
+BOUND = {"rel": 1e-4, "abs": 1e-9}
+SMALL = {"tc.tc_ppm": 0.01, "line.dv_signed_mv": 0.005, "line.dv_mv": 0.005, "startup.t_inside_us": 0.2,
+         "startup.t_settle_us": 0.2}
+
+
+def _figures(bench, text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[f"{bench}.{match.group(1)}"] = float(match.group(2))
+    return found
+
+
+def _every_bench(folder, cell):
+    found = {}
+    for bench in DECKS:
+        (folder / bench).mkdir()
+        found |= _figures(bench, deck(folder / bench, bench, cell=cell))
+    post = subprocess.run([sys.executable, "-m", "aubry", "noise", str(folder / "noise/noise.raw"), str(cell)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode == 0, post.stderr
+    found |= _figures("noise", post.stdout)
+    for bench in COMMANDS:
+        found |= _figures(bench, command(folder / bench, bench, cell=cell))
+    return found
+
+
+@pytest.fixture(scope="module")
+def both(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("renumbered")
+    schematic = ROOT / "cells/bandgap.spice"
+    copy = folder / "copy.spice"
+    copy.write_text(renumbered((ROOT / "cells/hbt_array.spice").read_text() + schematic.read_text()))
+    (folder / "a").mkdir()
+    (folder / "b").mkdir()
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(_every_bench, folder / name, cell) for name, cell in (("a", schematic), ("b", copy))]
+        return runs[0].result(), runs[1].result(), copy.read_text()
+
+
+def test_the_copy_is_renumbered(both):
+    copy = both[2]
+    names = [line.split()[0] for line in copy.splitlines()[1:-1]]
+    assert names == [f"X{k}" for k in range(len(names))] and len(names) == 448
+    assert "XMSP_0" not in copy and "Xarray" not in copy
+
+
+# every figure that the reference's benches print, at tt and 27 C, on the schematic and on the renumbered copy
+def test_every_bench_gives_the_same_figures(both):
+    schematic, copy, _ = both
+    assert set(copy) == set(schematic)
+    assert {"op.vref_v", "op.idd_ua", "tc.tc_ppm", "noise.vn_uvrms", "loop.pm_deg", "line.dv_mv", "psrr.psrr_db",
+            "startup.t_settle_us", "bias.q1_ratio", "bias.mirror_margin_mv", "noise.core_uv"} <= set(copy)
+    moved = {name: (schematic[name], copy[name]) for name in schematic
+             if copy[name] != pytest.approx(schematic[name], abs=SMALL.get(name, BOUND["abs"]), rel=BOUND["rel"])}
+    assert not moved

@@ -38,46 +38,69 @@ no `m=` on a subcircuit of the project's own.
 | start-up | 2 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A |
 
 The amplifier takes its bias from VDD, not from G. Biased from G, the pull-down closed a positive loop
-through G, which rang, and at power-up the amplifier had no current (design review, R18). The netlists write `selft=0` on every npn13G2: with the kit's self-heating network ngspice
-does not find the reference's operating point (R19). The op and tc benches start near 27 °C and step to
-−40 and 125 °C by 1 °C.
+through G, which rang, and at power-up the amplifier had no current (design review, R18). The netlists
+leave the kit's self-heating on (selft = 1, its default), as the extracted netlist has it (L2). The op,
+tc, line and bias benches start near 27 °C and step to −40 and 125 °C by 1 °C (R19).
+
+Every bench reads the netlist as extraction writes it, where devices are renamed (L1). The binding
+figures come from nets and sources alone. The device figures come from commands that flatten a copy of
+`$SIGNOFF_NETLIST`, find each device by its nets, give one role's atoms the schematic's names and put a
+0 V source in series with Q1's collectors. Q1, for example, is the npn13G2 group with collector and base on
+A. A device that is not found, or found in another count than the sized record's, fails with its nets named.
+
+| role | found as | count |
+|---|---|---|
+| Q1 | npn13G2, collector A, base A | 16 units |
+| MPA, MPB | nmos D1, A, T and C, B, T (drain, gate, source) | 8 atoms each |
+| MT, MSN, MSD | nmos T, NS, VSS; G, NS, VSS; NS, NS, VSS | 2, 2, 1 |
+| MI1, MI2, MI3, MIB0 | pmos A, B, VREF and IBIAS from G and VDD | 2 atoms each |
+| MLD, MLC, MSP | pmos D1, D1, VDD; C, D1, VDD; G, C, VDD | 1 each |
 
 | bench | what it runs | prints |
 |---|---|---|
-| `op` | operating point, stepped to the run's temperature | vref_v, idd_ua, iq1_ua, headroom_mv, gate_fraction, each mirror's VDD − V(drain) − VDSAT (mirror_i1_mv, mirror_i2_mv, mirror_i3_mv, mirror_ibias_mv); q1_ratio and mirror_margin_mv, the least of the four, by `python -m aubry op` |
+| `op` | operating point, stepped to the run's temperature | vref_v, idd_ua, ibias_ua |
+| `bias` | `python -m aubry bias` on a copy of the netlist, each role found by its nets; the operating point, stepped as in `op` | iq1_ua, q1_ratio, headroom_mv, gate_fraction, each mirror's VDD − V(drain) − VDSAT (mirror_i1_mv, mirror_i2_mv, mirror_i3_mv, mirror_ibias_mv) and mirror_margin_mv, the least of the four |
 | `tc` | VREF from 27 °C down to −40 °C and up to 125 °C | tc_ppm, vref_max, vref_min, turning_c |
 | `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's nets |
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
 | `line` | op at the corner's supply, then at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_v, vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
-| `startup` | VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us; t_settle_us by `python -m aubry startup`, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
+| `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
+| `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
 `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN), on the schematic with the 3/10 µm mirror
-atoms (the layout is not drawn, so each row also stands on `signoff/pending`):
+atoms and the HBTs' self-heating on (the layout is not drawn, so each row also stands on `signoff/pending`):
 
 | row | figure | limit | margin | worst at |
 |---|---|---|---|---|
-| tc, tt / ff / ss | 10.0 / 20.6 / 14.8 ppm/°C | 50 | 29.4 | ff |
-| vref, −40 / 27 / 125 °C | 0.6149 to 0.6224 V | 0.55 to 0.65 | 27.6 mV | ss, 125 °C |
+| tc, tt / ff / ss | 9.7 / 20.3 / 14.7 ppm/°C | 50 | 29.7 | ff |
+| vref, −40 / 27 / 125 °C | 0.6150 to 0.6224 V | 0.55 to 0.65 | 27.6 mV | ss, 125 °C |
 | idd, −40 / 27 / 125 °C | 13.9 to 23.2 µA | 25 | 1.8 µA | ff, 125 °C |
 | sigma_vref, 40 samples at tt | 0.874 % | 1 % | 0.126 % | tt |
 | noise, −40 / 27 / 125 °C | 48.7 to 72.5 µV | 80 | 7.5 µV | ss, 125 °C |
-| startup, −40 / 27 / 125 °C | 45.4 to 66.8 µs | 100 | 33.2 µs | ss, 125 °C |
+| startup, −40 / 27 / 125 °C | 45.5 to 66.9 µs | 100 | 33.1 µs | ss, 125 °C |
 | pm, −40 / 27 / 125 °C | 60.3 to 68.9° | 45 | 15.3° | ff, −40 °C |
-| line (stretch), −40 / 27 / 125 °C | 0.73 to 2.57 mV | 2 | missed at 125 °C | ss, 125 °C |
-| tc_supply (own, stretch), 1.08 / 1.32 V | 17.9 / 7.5, 31.3 / 17.1, 9.4 / 19.7 ppm/°C at tt, ff, ss | 50 | 18.7 | ff, 1.08 V |
+| line (stretch), −40 / 27 / 125 °C | 0.74 to 2.57 mV | 2 | missed at 125 °C | ss, 125 °C |
+| psrr (stretch), −40 / 27 / 125 °C | 33.3 to 41.8 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
+| tc_supply (own, stretch), 1.08 / 1.32 V | 17.7 / 7.2, 31.0 / 16.8, 9.0 / 19.6 ppm/°C at tt, ff, ss | 50 | 19.0 | ff, 1.08 V |
 | mirror_margin (own, stretch), 1.08 V | 107.7 to 192.5 mV | 50 | 57.7 mV | ff, 125 °C (I3) |
 | headroom (own, stretch), 1.08 and 1.2 V | 216.3 mV | 50 | 166.3 mV | ss, 125 °C, 1.08 V |
-| q1_current (own, stretch) | 0.999 to 1.008 of the sized value | 0.95 to 1.05 | 0.042 | ff, −40 °C |
+| q1_current (own, stretch) | 0.999 to 1.006 of the sized value | 0.95 to 1.05 | 0.044 | ff, −40 °C |
 | gate_current (own, stretch) | 2.3e-4 of the drain current | 1e-3 | | ff, 125 °C |
 | noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.3, 54.9, 43.2 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
-| ugf (own, stretch) | 78.8 to 208.5 kHz | 8 to 15 | missed | ff, −40 °C |
-| fault emitter_ratio | tc 622.1 ppm/°C | must fail tc | caught | ff |
+| ugf (own, stretch) | 78.8 to 208.4 kHz | 8 to 15 | missed | ff, −40 °C |
+| fault emitter_ratio | tc 622.0 ppm/°C | must fail tc | caught | ff |
 
 The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
 `signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
 and 27 °C, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
 supply current (17.48 µA) against the sizing's sum of branch currents (16.53 µA).
+
+`tests/test_renumbered.py` runs every bench of the reference at tt and 27 °C on the schematic and on a
+flat copy in which every device is renamed X0, X1, ... in a shuffled order, as extraction writes it. Every
+figure agrees within the test's bounds: 1e-4, 0.2 µs in startup, and about 1 µV of VREF in tc and line. The psrr
+bench's 37.38 dB at tt and 27 °C against a transient with a 10 mV sine at 10 kHz on VDD gives 37.37 dB
+(`tests/test_bandgap_benches.py::test_psrr_against_a_transient_sine`).
 
 ### Crossed corners
 
@@ -86,23 +109,24 @@ supply current (17.48 µA) against the sizing's sum of branch currents (16.53 µ
 hbt bcs against res wcs and the other way round; 1.08 and 1.32 V at all five mos corners, each with its
 own passives; and the worst cases of the plan review (L4) and of the sizing at 1.08 V (fs with bcs
 passives; ff, sf and ss with hbt wcs and res bcs). Each row holds at −40, 27 and 125 °C as it asks.
-`doc/crossings.md` holds every figure; the run of 2026-12-25 (18 minutes on 7 cores) gave:
+`doc/crossings.md` holds every figure; the run of 2026-12-25 (25 minutes on 5 cores, beside a sign-off run) gave:
 
 | row | worst over the crossings | limit | at |
 |---|---|---|---|
-| tc | 31.3 ppm/°C | 50 | ff, 1.08 V (fs with bcs passives, 1.08 V: 30.6) |
-| tc_supply (own, stretch), 1.08 and 1.32 V | 39.9 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.08 V |
+| tc | 31.1 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.2 V (ff, 1.08 V: 31.0; fs with bcs passives, 1.08 V: 30.4) |
+| tc_supply (own, stretch), 1.08 and 1.32 V | 40.0 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.08 V |
 | idd | 24.34 µA | 25 | ff, 1.32 V, 125 °C (R38) |
 | noise | 72.9 µV | 80 | ss, 1.08 V, 125 °C |
-| startup | 67.1 µs | 100 | ss, 1.08 V, 125 °C |
+| startup | 67.2 µs | 100 | ss, 1.08 V, 125 °C |
 | pm | 59.6° | 45 | ff, 1.32 V, −40 °C |
 | vref | 0.6262 V | 0.55 to 0.65 | tt, hbt wcs, res bcs, 125 °C |
 | mirror_margin (own, stretch), 1.08 V | 86.7 mV | 50 | ss, hbt wcs, res bcs, 125 °C |
 | headroom (own, stretch) | 171.5 mV | 50 | ss, hbt wcs, res bcs, 125 °C, 1.08 V |
 | line (stretch) | 3.34 mV, missed at 22 of 23 corners | 2 | ss, hbt wcs, res bcs, 125 °C (R37) |
+| psrr (stretch) | 29.2 dB, missed at 14 of 23 corners | 35 | ss, hbt wcs, res bcs, 125 °C, 1.08 V (R39) |
 
-Every binding row holds at every crossing, and no bench lost its figure after the start-up deck took
-abstol = 1e-13 (R36). The posts of op and startup take Q1's sized current by the corner's hbt and res
+Every binding row holds at every crossing, with the HBTs' self-heating on, and no bench lost its figure
+after the start-up deck took abstol = 1e-13 (R36) and reltol = 1e-5 (L2). The bias and startup commands take Q1's sized current by the corner's hbt and res
 sections (R35), so they run at any corner.
 
 ## hbt_array
@@ -447,7 +471,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
 | `make rules` | guard rings, end dummies and MOS centroids of every built array, and LU.b and the wide-metal space of every built layout, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
-| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, 18 minutes on 7 cores |
+| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
 ## What it needs
@@ -514,10 +538,10 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time, for the op and startup benches), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
-| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `startup.sp`, and `loop.sp` for `python -m aubry loop`; `devices/` for the characterisation |
+| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `devices/` for the characterisation |
 | `signoff/` | `bandgap.toml` (the arrays, their benches, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), the locked limits, `pending` |
 | `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), and `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
 | `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `crossings.md` (generated by `make crossings`), `out-of-reach/` (attempt records) |

@@ -8,20 +8,21 @@ Every bench of the reference at each corner of `signoff/crossings.toml` and of t
 
 | row | kind | limit | worst | margin | at | corners missed | not measured |
 |---|---|---|---|---|---|---|---|
-| tc | binding | at most 50 | 31.278 ppm/C | 18.72 | ff_1.08 | 0 of 23 | 0 of 23 |
-| idd | binding | at most 25 | 24.338 uA | 0.6615 | ff_1.32 temp=125 | 0 of 23 | 0 of 23 |
-| noise | binding | at most 80 | 72.918 uV | 7.082 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
-| sigma_vref | binding | at most 0.01 | 0.0087429 | 0.001257 | tt, sigma/mean of 40 samples | 0 of 1 | 0 of 1 |
-| startup | binding | at most 100 | 67.13 us | 32.87 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
-| pm | binding | at least 45 | 59.642 deg | 14.64 | ff_1.32 temp=-40 | 0 of 23 | 0 of 23 |
-| vref | binding | 0.55 to 0.65 | 0.62621 V | 0.02379 | tt_hwcs_rbcs temp=125 | 0 of 23 | 0 of 23 |
-| line | stretch | at most 2 | 3.3362 mV | -1.336 | ss_hwcs_rbcs_1.08 temp=125 | 22 of 23 | 0 of 23 |
-| noise_low | stretch | at most 30 | 72.918 uV | -42.92 | ss_1.08 temp=125 | 23 of 23 | 0 of 23 |
-| sigma_vref_low | stretch | at most 0.005 | 0.0087429 | -0.003743 | tt, sigma/mean of 40 samples | 1 of 1 | 0 of 1 |
-| headroom | stretch | at least 50 | 171.55 mV | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
-| mirror_margin | stretch | at least 50 | 86.689 mV | 36.69 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
-| tc_supply | stretch | at most 50 | 39.927 ppm/C | 10.07 | tt_hbcs_rwcs vdd=1.08 | 0 of 23 | 0 of 23 |
-| q1_current | stretch | 0.95 to 1.05 | 1.0103 | 0.03973 | sf_1.32 temp=-40 | 0 of 23 | 0 of 23 |
+| tc | binding | at most 50 | 31.056 ppm/C | 18.94 | tt_hbcs_rwcs | 0 of 23 | 0 of 23 |
+| idd | binding | at most 25 | 24.34 uA | 0.6604 | ff_1.32 temp=125 | 0 of 23 | 0 of 23 |
+| noise | binding | at most 80 | 72.921 uV | 7.079 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
+| sigma_vref | binding | at most 0.01 | 0.0087423 | 0.001258 | tt, sigma/mean of 40 samples | 0 of 1 | 0 of 1 |
+| startup | binding | at most 100 | 67.186 us | 32.81 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
+| pm | binding | at least 45 | 59.643 deg | 14.64 | ff_1.32 temp=-40 | 0 of 23 | 0 of 23 |
+| vref | binding | 0.55 to 0.65 | 0.62622 V | 0.02378 | tt_hwcs_rbcs temp=125 | 0 of 23 | 0 of 23 |
+| line | stretch | at most 2 | 3.337 mV | -1.337 | ss_hwcs_rbcs_1.08 temp=125 | 22 of 23 | 0 of 23 |
+| psrr | stretch | at least 35 | 29.187 dB | -5.813 | ss_hwcs_rbcs_1.08 temp=125 | 14 of 23 | 0 of 23 |
+| noise_low | stretch | at most 30 | 72.921 uV | -42.92 | ss_1.08 temp=125 | 23 of 23 | 0 of 23 |
+| sigma_vref_low | stretch | at most 0.005 | 0.0087423 | -0.003742 | tt, sigma/mean of 40 samples | 1 of 1 | 0 of 1 |
+| headroom | stretch | at least 50 | 171.53 mV | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
+| mirror_margin | stretch | at least 50 | 86.659 mV | 36.66 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
+| tc_supply | stretch | at most 50 | 40.006 ppm/C | 9.994 | tt_hbcs_rwcs vdd=1.08 | 0 of 23 | 0 of 23 |
+| q1_current | stretch | 0.95 to 1.05 | 1.0082 | 0.04182 | sf_1.32 temp=-40 | 0 of 23 | 0 of 23 |
 | gate_current | stretch | at most 0.001 | 0.000227 | 0.000773 | ff_hwcs_rbcs_1.08 temp=125 | 0 of 23 | 0 of 23 |
 | noise_core | stretch | at most 40 | 19.43 uV | 20.57 | tt_hbcs_rwcs temp=125 | 0 of 23 | 0 of 23 |
 | noise_amplifier | stretch | at most 45 | 55.99 uV | -10.99 | ss_1.08 temp=125 | 23 of 23 | 0 of 23 |
@@ -36,396 +37,419 @@ None.
 
 | crossing | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|---|
-| tt | tc | 10 ppm/C | at most 50 | 40 | tt | met |
-| tt | idd | 20.165 uA | at most 25 | 4.835 | tt temp=125 | met |
-| tt | noise | 69.887 uV | at most 80 | 10.11 | tt temp=125 | met |
-| tt | sigma_vref | 0.0087429 | at most 0.01 | 0.001257 | tt, sigma/mean of 40 samples | met |
-| tt | startup | 60.84 us | at most 100 | 39.16 | tt temp=125 | met |
-| tt | pm | 61.432 deg | at least 45 | 16.43 | tt temp=-40 | met |
-| tt | vref | 0.61899 V | 0.55 to 0.65 | 0.03101 | tt temp=27 | met |
-| tt | line | 2.4516 mV | at most 2 | -0.4516 | tt temp=125 | missed (stretch) |
-| tt | noise_low | 69.887 uV | at most 30 | -39.89 | tt temp=125 | missed (stretch) |
-| tt | sigma_vref_low | 0.0087429 | at most 0.005 | -0.003743 | tt, sigma/mean of 40 samples | missed (stretch) |
-| tt | headroom | 248.39 mV | at least 50 | 198.4 | tt temp=125 vdd=1.08 | met (stretch) |
-| tt | mirror_margin | 114.37 mV | at least 50 | 64.37 | tt temp=125 vdd=1.08 | met (stretch) |
-| tt | tc_supply | 17.932 ppm/C | at most 50 | 32.07 | tt vdd=1.08 | met (stretch) |
-| tt | q1_current | 1.0074 | 0.95 to 1.05 | 0.04262 | tt temp=-40 | met (stretch) |
-| tt | gate_current | 9.8239e-05 | at most 0.001 | 0.0009018 | tt temp=125 | met (stretch) |
+| tt | tc | 9.739 ppm/C | at most 50 | 40.26 | tt | met |
+| tt | idd | 20.166 uA | at most 25 | 4.834 | tt temp=125 | met |
+| tt | noise | 69.889 uV | at most 80 | 10.11 | tt temp=125 | met |
+| tt | sigma_vref | 0.0087423 | at most 0.01 | 0.001258 | tt, sigma/mean of 40 samples | met |
+| tt | startup | 60.92 us | at most 100 | 39.08 | tt temp=125 | met |
+| tt | pm | 61.434 deg | at least 45 | 16.43 | tt temp=-40 | met |
+| tt | vref | 0.61898 V | 0.55 to 0.65 | 0.03102 | tt temp=27 | met |
+| tt | line | 2.4518 mV | at most 2 | -0.4518 | tt temp=125 | missed (stretch) |
+| tt | psrr | 35.171 dB | at least 35 | 0.1705 | tt temp=125 | met (stretch) |
+| tt | noise_low | 69.889 uV | at most 30 | -39.89 | tt temp=125 | missed (stretch) |
+| tt | sigma_vref_low | 0.0087423 | at most 0.005 | -0.003742 | tt, sigma/mean of 40 samples | missed (stretch) |
+| tt | headroom | 248.37 mV | at least 50 | 198.4 | tt temp=125 vdd=1.08 | met (stretch) |
+| tt | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt temp=125 vdd=1.08 | met (stretch) |
+| tt | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt vdd=1.08 | met (stretch) |
+| tt | q1_current | 1.0053 | 0.95 to 1.05 | 0.0447 | tt temp=-40 | met (stretch) |
+| tt | gate_current | 9.824e-05 | at most 0.001 | 0.0009018 | tt temp=125 | met (stretch) |
 | tt | noise_core | 19.23 uV | at most 40 | 20.77 | tt temp=125 | met (stretch) |
 | tt | noise_amplifier | 52.48 uV | at most 45 | -7.48 | tt temp=125 | missed (stretch) |
-| tt | noise_mirrors | 41.95 uV | at most 30 | -11.95 | tt temp=125 | missed (stretch) |
+| tt | noise_mirrors | 41.96 uV | at most 30 | -11.96 | tt temp=125 | missed (stretch) |
 | tt | ugf | 168.4 kHz | 8 to 15 | -153.4 | tt temp=-40 | missed (stretch) |
-| ff | tc | 20.612 ppm/C | at most 50 | 29.39 | ff | met |
-| ff | idd | 23.204 uA | at most 25 | 1.796 | ff temp=125 | met |
-| ff | noise | 67.055 uV | at most 80 | 12.94 | ff temp=125 | met |
-| ff | startup | 54.8 us | at most 100 | 45.2 | ff temp=125 | met |
-| ff | pm | 60.342 deg | at least 45 | 15.34 | ff temp=-40 | met |
-| ff | vref | 0.61688 V | 0.55 to 0.65 | 0.03312 | ff temp=27 | met |
-| ff | line | 2.4066 mV | at most 2 | -0.4066 | ff temp=125 | missed (stretch) |
-| ff | noise_low | 67.055 uV | at most 30 | -37.06 | ff temp=125 | missed (stretch) |
-| ff | headroom | 279.74 mV | at least 50 | 229.7 | ff temp=125 vdd=1.08 | met (stretch) |
-| ff | mirror_margin | 107.69 mV | at least 50 | 57.69 | ff temp=125 vdd=1.08 | met (stretch) |
-| ff | tc_supply | 31.278 ppm/C | at most 50 | 18.72 | ff vdd=1.08 | met (stretch) |
-| ff | q1_current | 1.0081 | 0.95 to 1.05 | 0.04187 | ff temp=-40 | met (stretch) |
-| ff | gate_current | 0.00022534 | at most 0.001 | 0.0007747 | ff temp=125 | met (stretch) |
+| ff | tc | 20.34 ppm/C | at most 50 | 29.66 | ff | met |
+| ff | idd | 23.206 uA | at most 25 | 1.794 | ff temp=125 | met |
+| ff | noise | 67.057 uV | at most 80 | 12.94 | ff temp=125 | met |
+| ff | startup | 54.836 us | at most 100 | 45.16 | ff temp=125 | met |
+| ff | pm | 60.343 deg | at least 45 | 15.34 | ff temp=-40 | met |
+| ff | vref | 0.61687 V | 0.55 to 0.65 | 0.03313 | ff temp=27 | met |
+| ff | line | 2.4069 mV | at most 2 | -0.4069 | ff temp=125 | missed (stretch) |
+| ff | psrr | 37.156 dB | at least 35 | 2.156 | ff temp=125 | met (stretch) |
+| ff | noise_low | 67.057 uV | at most 30 | -37.06 | ff temp=125 | missed (stretch) |
+| ff | headroom | 279.72 mV | at least 50 | 229.7 | ff temp=125 vdd=1.08 | met (stretch) |
+| ff | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff temp=125 vdd=1.08 | met (stretch) |
+| ff | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff vdd=1.08 | met (stretch) |
+| ff | q1_current | 1.006 | 0.95 to 1.05 | 0.044 | ff temp=-40 | met (stretch) |
+| ff | gate_current | 0.00022535 | at most 0.001 | 0.0007747 | ff temp=125 | met (stretch) |
 | ff | noise_core | 19.11 uV | at most 40 | 20.89 | ff temp=125 | met (stretch) |
 | ff | noise_amplifier | 49.77 uV | at most 45 | -4.77 | ff temp=125 | missed (stretch) |
 | ff | noise_mirrors | 40.67 uV | at most 30 | -10.67 | ff temp=125 | missed (stretch) |
-| ff | ugf | 208.5 kHz | 8 to 15 | -193.5 | ff temp=-40 | missed (stretch) |
-| ss | tc | 14.766 ppm/C | at most 50 | 35.23 | ss | met |
-| ss | idd | 17.858 uA | at most 25 | 7.142 | ss temp=125 | met |
-| ss | noise | 72.479 uV | at most 80 | 7.521 | ss temp=125 | met |
-| ss | startup | 66.83 us | at most 100 | 33.17 | ss temp=125 | met |
-| ss | pm | 62.305 deg | at least 45 | 17.3 | ss temp=-40 | met |
-| ss | vref | 0.62242 V | 0.55 to 0.65 | 0.02758 | ss temp=125 | met |
-| ss | line | 2.5745 mV | at most 2 | -0.5745 | ss temp=125 | missed (stretch) |
-| ss | noise_low | 72.479 uV | at most 30 | -42.48 | ss temp=125 | missed (stretch) |
-| ss | headroom | 216.3 mV | at least 50 | 166.3 | ss temp=125 vdd=1.08 | met (stretch) |
-| ss | mirror_margin | 118.08 mV | at least 50 | 68.08 | ss temp=125 vdd=1.08 | met (stretch) |
-| ss | tc_supply | 19.709 ppm/C | at most 50 | 30.29 | ss vdd=1.32 | met (stretch) |
-| ss | q1_current | 1.0062 | 0.95 to 1.05 | 0.04378 | ss temp=-40 | met (stretch) |
+| ff | ugf | 208.4 kHz | 8 to 15 | -193.4 | ff temp=-40 | missed (stretch) |
+| ss | tc | 14.688 ppm/C | at most 50 | 35.31 | ss | met |
+| ss | idd | 17.859 uA | at most 25 | 7.141 | ss temp=125 | met |
+| ss | noise | 72.48 uV | at most 80 | 7.52 | ss temp=125 | met |
+| ss | startup | 66.902 us | at most 100 | 33.1 | ss temp=125 | met |
+| ss | pm | 62.307 deg | at least 45 | 17.31 | ss temp=-40 | met |
+| ss | vref | 0.62244 V | 0.55 to 0.65 | 0.02756 | ss temp=125 | met |
+| ss | line | 2.5743 mV | at most 2 | -0.5743 | ss temp=125 | missed (stretch) |
+| ss | psrr | 33.337 dB | at least 35 | -1.663 | ss temp=125 | missed (stretch) |
+| ss | noise_low | 72.48 uV | at most 30 | -42.48 | ss temp=125 | missed (stretch) |
+| ss | headroom | 216.28 mV | at least 50 | 166.3 | ss temp=125 vdd=1.08 | met (stretch) |
+| ss | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss temp=125 vdd=1.08 | met (stretch) |
+| ss | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss vdd=1.32 | met (stretch) |
+| ss | q1_current | 1.0042 | 0.95 to 1.05 | 0.0458 | ss temp=-40 | met (stretch) |
 | ss | gate_current | 4.1405e-05 | at most 0.001 | 0.0009586 | ss temp=125 | met (stretch) |
 | ss | noise_core | 19.29 uV | at most 40 | 20.71 | ss temp=125 | met (stretch) |
 | ss | noise_amplifier | 54.91 uV | at most 45 | -9.91 | ss temp=125 | missed (stretch) |
 | ss | noise_mirrors | 43.2 uV | at most 30 | -13.2 | ss temp=125 | missed (stretch) |
 | ss | ugf | 137.5 kHz | 8 to 15 | -122.5 | ss temp=-40 | missed (stretch) |
-| sf | tc | 10.411 ppm/C | at most 50 | 39.59 | sf | met |
-| sf | idd | 19.916 uA | at most 25 | 5.084 | sf temp=125 | met |
-| sf | noise | 70.006 uV | at most 80 | 9.994 | sf temp=125 | met |
-| sf | startup | 61.25 us | at most 100 | 38.75 | sf temp=125 | met |
-| sf | pm | 62.122 deg | at least 45 | 17.12 | sf temp=-40 | met |
-| sf | vref | 0.61915 V | 0.55 to 0.65 | 0.03085 | sf temp=27 | met |
-| sf | line | 2.2809 mV | at most 2 | -0.2809 | sf temp=125 | missed (stretch) |
-| sf | noise_low | 70.006 uV | at most 30 | -40.01 | sf temp=125 | missed (stretch) |
-| sf | headroom | 276.64 mV | at least 50 | 226.6 | sf temp=125 vdd=1.08 | met (stretch) |
-| sf | mirror_margin | 116.49 mV | at least 50 | 66.49 | sf temp=125 vdd=1.08 | met (stretch) |
-| sf | tc_supply | 18.178 ppm/C | at most 50 | 31.82 | sf vdd=1.08 | met (stretch) |
-| sf | q1_current | 1.0083 | 0.95 to 1.05 | 0.04173 | sf temp=-40 | met (stretch) |
+| sf | tc | 10.144 ppm/C | at most 50 | 39.86 | sf | met |
+| sf | idd | 19.917 uA | at most 25 | 5.083 | sf temp=125 | met |
+| sf | noise | 70.008 uV | at most 80 | 9.992 | sf temp=125 | met |
+| sf | startup | 61.267 us | at most 100 | 38.73 | sf temp=125 | met |
+| sf | pm | 62.123 deg | at least 45 | 17.12 | sf temp=-40 | met |
+| sf | vref | 0.61914 V | 0.55 to 0.65 | 0.03086 | sf temp=27 | met |
+| sf | line | 2.2815 mV | at most 2 | -0.2815 | sf temp=125 | missed (stretch) |
+| sf | psrr | 34.928 dB | at least 35 | -0.07221 | sf temp=125 | missed (stretch) |
+| sf | noise_low | 70.008 uV | at most 30 | -40.01 | sf temp=125 | missed (stretch) |
+| sf | headroom | 276.62 mV | at least 50 | 226.6 | sf temp=125 vdd=1.08 | met (stretch) |
+| sf | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf temp=125 vdd=1.08 | met (stretch) |
+| sf | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf vdd=1.08 | met (stretch) |
+| sf | q1_current | 1.0062 | 0.95 to 1.05 | 0.04382 | sf temp=-40 | met (stretch) |
 | sf | gate_current | 0.0001473 | at most 0.001 | 0.0008527 | sf temp=125 | met (stretch) |
 | sf | noise_core | 19.17 uV | at most 40 | 20.83 | sf temp=125 | met (stretch) |
 | sf | noise_amplifier | 52.86 uV | at most 45 | -7.86 | sf temp=125 | missed (stretch) |
-| sf | noise_mirrors | 41.7 uV | at most 30 | -11.7 | sf temp=125 | missed (stretch) |
+| sf | noise_mirrors | 41.71 uV | at most 30 | -11.71 | sf temp=125 | missed (stretch) |
 | sf | ugf | 162.4 kHz | 8 to 15 | -147.4 | sf temp=-40 | missed (stretch) |
-| fs | tc | 9.8705 ppm/C | at most 50 | 40.13 | fs | met |
-| fs | idd | 20.473 uA | at most 25 | 4.527 | fs temp=125 | met |
-| fs | noise | 69.674 uV | at most 80 | 10.33 | fs temp=125 | met |
-| fs | startup | 60.4 us | at most 100 | 39.6 | fs temp=125 | met |
-| fs | pm | 60.681 deg | at least 45 | 15.68 | fs temp=-40 | met |
-| fs | vref | 0.61879 V | 0.55 to 0.65 | 0.03121 | fs temp=27 | met |
-| fs | line | 2.6306 mV | at most 2 | -0.6306 | fs temp=125 | missed (stretch) |
-| fs | noise_low | 69.674 uV | at most 30 | -39.67 | fs temp=125 | missed (stretch) |
-| fs | headroom | 221.45 mV | at least 50 | 171.4 | fs temp=125 vdd=1.08 | met (stretch) |
-| fs | mirror_margin | 112.46 mV | at least 50 | 62.46 | fs temp=125 vdd=1.08 | met (stretch) |
-| fs | tc_supply | 18.333 ppm/C | at most 50 | 31.67 | fs vdd=1.08 | met (stretch) |
-| fs | q1_current | 1.0065 | 0.95 to 1.05 | 0.04355 | fs temp=-40 | met (stretch) |
-| fs | gate_current | 6.4391e-05 | at most 0.001 | 0.0009356 | fs temp=125 | met (stretch) |
+| fs | tc | 9.6048 ppm/C | at most 50 | 40.4 | fs | met |
+| fs | idd | 20.474 uA | at most 25 | 4.526 | fs temp=125 | met |
+| fs | noise | 69.676 uV | at most 80 | 10.32 | fs temp=125 | met |
+| fs | startup | 60.507 us | at most 100 | 39.49 | fs temp=125 | met |
+| fs | pm | 60.683 deg | at least 45 | 15.68 | fs temp=-40 | met |
+| fs | vref | 0.61878 V | 0.55 to 0.65 | 0.03122 | fs temp=27 | met |
+| fs | line | 2.6309 mV | at most 2 | -0.6309 | fs temp=125 | missed (stretch) |
+| fs | psrr | 35.444 dB | at least 35 | 0.4445 | fs temp=125 | met (stretch) |
+| fs | noise_low | 69.676 uV | at most 30 | -39.68 | fs temp=125 | missed (stretch) |
+| fs | headroom | 221.43 mV | at least 50 | 171.4 | fs temp=125 vdd=1.08 | met (stretch) |
+| fs | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs temp=125 vdd=1.08 | met (stretch) |
+| fs | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs vdd=1.08 | met (stretch) |
+| fs | q1_current | 1.0044 | 0.95 to 1.05 | 0.04564 | fs temp=-40 | met (stretch) |
+| fs | gate_current | 6.4392e-05 | at most 0.001 | 0.0009356 | fs temp=125 | met (stretch) |
 | fs | noise_core | 19.3 uV | at most 40 | 20.7 | fs temp=125 | met (stretch) |
 | fs | noise_amplifier | 51.98 uV | at most 45 | -6.98 | fs temp=125 | missed (stretch) |
 | fs | noise_mirrors | 42.2 uV | at most 30 | -12.2 | fs temp=125 | missed (stretch) |
 | fs | ugf | 175 kHz | 8 to 15 | -160 | fs temp=-40 | missed (stretch) |
-| ss_bcs | tc | 17.944 ppm/C | at most 50 | 32.06 | ss_bcs | met |
-| ss_bcs | idd | 21.45 uA | at most 25 | 3.55 | ss_bcs temp=125 | met |
-| ss_bcs | noise | 71.46 uV | at most 80 | 8.54 | ss_bcs temp=125 | met |
-| ss_bcs | startup | 55.45 us | at most 100 | 44.55 | ss_bcs temp=125 | met |
-| ss_bcs | pm | 62.354 deg | at least 45 | 17.35 | ss_bcs temp=-40 | met |
-| ss_bcs | vref | 0.61697 V | 0.55 to 0.65 | 0.03303 | ss_bcs temp=27 | met |
-| ss_bcs | line | 3.0794 mV | at most 2 | -1.079 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | noise_low | 71.46 uV | at most 30 | -41.46 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | headroom | 172.59 mV | at least 50 | 122.6 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
-| ss_bcs | mirror_margin | 98.097 mV | at least 50 | 48.1 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
-| ss_bcs | tc_supply | 30.703 ppm/C | at most 50 | 19.3 | ss_bcs vdd=1.08 | met (stretch) |
-| ss_bcs | q1_current | 1.0075 | 0.95 to 1.05 | 0.04246 | ss_bcs temp=-40 | met (stretch) |
-| ss_bcs | gate_current | 4.2836e-05 | at most 0.001 | 0.0009572 | ss_bcs temp=125 | met (stretch) |
+| ss_bcs | tc | 17.678 ppm/C | at most 50 | 32.32 | ss_bcs | met |
+| ss_bcs | idd | 21.451 uA | at most 25 | 3.549 | ss_bcs temp=125 | met |
+| ss_bcs | noise | 71.462 uV | at most 80 | 8.538 | ss_bcs temp=125 | met |
+| ss_bcs | startup | 55.486 us | at most 100 | 44.51 | ss_bcs temp=125 | met |
+| ss_bcs | pm | 62.355 deg | at least 45 | 17.35 | ss_bcs temp=-40 | met |
+| ss_bcs | vref | 0.61696 V | 0.55 to 0.65 | 0.03304 | ss_bcs temp=27 | met |
+| ss_bcs | line | 3.0802 mV | at most 2 | -1.08 | ss_bcs temp=125 | missed (stretch) |
+| ss_bcs | psrr | 34.288 dB | at least 35 | -0.7117 | ss_bcs temp=125 | missed (stretch) |
+| ss_bcs | noise_low | 71.462 uV | at most 30 | -41.46 | ss_bcs temp=125 | missed (stretch) |
+| ss_bcs | headroom | 172.57 mV | at least 50 | 122.6 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
+| ss_bcs | mirror_margin | 98.065 mV | at least 50 | 48.07 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
+| ss_bcs | tc_supply | 30.445 ppm/C | at most 50 | 19.56 | ss_bcs vdd=1.08 | met (stretch) |
+| ss_bcs | q1_current | 1.0054 | 0.95 to 1.05 | 0.04458 | ss_bcs temp=-40 | met (stretch) |
+| ss_bcs | gate_current | 4.2837e-05 | at most 0.001 | 0.0009572 | ss_bcs temp=125 | met (stretch) |
 | ss_bcs | noise_core | 19.26 uV | at most 40 | 20.74 | ss_bcs temp=125 | met (stretch) |
 | ss_bcs | noise_amplifier | 54.82 uV | at most 45 | -9.82 | ss_bcs temp=125 | missed (stretch) |
 | ss_bcs | noise_mirrors | 41.6 uV | at most 30 | -11.6 | ss_bcs temp=125 | missed (stretch) |
 | ss_bcs | ugf | 176 kHz | 8 to 15 | -161 | ss_bcs temp=-40 | missed (stretch) |
-| ff_wcs | tc | 12.586 ppm/C | at most 50 | 37.41 | ff_wcs | met |
-| ff_wcs | idd | 19.485 uA | at most 25 | 5.515 | ff_wcs temp=125 | met |
-| ff_wcs | noise | 67.777 uV | at most 80 | 12.22 | ff_wcs temp=125 | met |
-| ff_wcs | startup | 66.2 us | at most 100 | 33.8 | ff_wcs temp=125 | met |
-| ff_wcs | pm | 60.335 deg | at least 45 | 15.34 | ff_wcs temp=-40 | met |
+| ff_wcs | tc | 12.234 ppm/C | at most 50 | 37.77 | ff_wcs | met |
+| ff_wcs | idd | 19.486 uA | at most 25 | 5.514 | ff_wcs temp=125 | met |
+| ff_wcs | noise | 67.779 uV | at most 80 | 12.22 | ff_wcs temp=125 | met |
+| ff_wcs | startup | 66.211 us | at most 100 | 33.79 | ff_wcs temp=125 | met |
+| ff_wcs | pm | 60.336 deg | at least 45 | 15.34 | ff_wcs temp=-40 | met |
 | ff_wcs | vref | 0.62202 V | 0.55 to 0.65 | 0.02798 | ff_wcs temp=27 | met |
-| ff_wcs | line | 1.9924 mV | at most 2 | 0.007564 | ff_wcs temp=125 | met (stretch) |
-| ff_wcs | noise_low | 67.777 uV | at most 30 | -37.78 | ff_wcs temp=125 | missed (stretch) |
-| ff_wcs | headroom | 322.69 mV | at least 50 | 272.7 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
-| ff_wcs | mirror_margin | 127.32 mV | at least 50 | 77.32 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
-| ff_wcs | tc_supply | 14.624 ppm/C | at most 50 | 35.38 | ff_wcs vdd=1.32 | met (stretch) |
-| ff_wcs | q1_current | 1.0067 | 0.95 to 1.05 | 0.04331 | ff_wcs temp=-40 | met (stretch) |
+| ff_wcs | line | 1.9924 mV | at most 2 | 0.007565 | ff_wcs temp=125 | met (stretch) |
+| ff_wcs | psrr | 36.523 dB | at least 35 | 1.523 | ff_wcs temp=125 | met (stretch) |
+| ff_wcs | noise_low | 67.779 uV | at most 30 | -37.78 | ff_wcs temp=125 | missed (stretch) |
+| ff_wcs | headroom | 322.68 mV | at least 50 | 272.7 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
+| ff_wcs | mirror_margin | 127.28 mV | at least 50 | 77.28 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
+| ff_wcs | tc_supply | 14.616 ppm/C | at most 50 | 35.38 | ff_wcs vdd=1.32 | met (stretch) |
+| ff_wcs | q1_current | 1.0047 | 0.95 to 1.05 | 0.04533 | ff_wcs temp=-40 | met (stretch) |
 | ff_wcs | gate_current | 0.0002161 | at most 0.001 | 0.0007839 | ff_wcs temp=125 | met (stretch) |
 | ff_wcs | noise_core | 19.15 uV | at most 40 | 20.85 | ff_wcs temp=125 | met (stretch) |
 | ff_wcs | noise_amplifier | 49.51 uV | at most 45 | -4.51 | ff_wcs temp=125 | missed (stretch) |
 | ff_wcs | noise_mirrors | 42.14 uV | at most 30 | -12.14 | ff_wcs temp=125 | missed (stretch) |
 | ff_wcs | ugf | 163.7 kHz | 8 to 15 | -148.7 | ff_wcs temp=-40 | missed (stretch) |
-| tt_hbcs_rwcs | tc | 31.253 ppm/C | at most 50 | 18.75 | tt_hbcs_rwcs | met |
-| tt_hbcs_rwcs | idd | 18.439 uA | at most 25 | 6.561 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | noise | 70.629 uV | at most 80 | 9.371 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | startup | 65.7 us | at most 100 | 34.3 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | pm | 60.98 deg | at least 45 | 15.98 | tt_hbcs_rwcs temp=-40 | met |
-| tt_hbcs_rwcs | vref | 0.61454 V | 0.55 to 0.65 | 0.03546 | tt_hbcs_rwcs temp=-40 | met |
-| tt_hbcs_rwcs | line | 2.1154 mV | at most 2 | -0.1154 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | noise_low | 70.629 uV | at most 30 | -40.63 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | headroom | 269.32 mV | at least 50 | 219.3 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | mirror_margin | 133.84 mV | at least 50 | 83.84 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | tc_supply | 39.927 ppm/C | at most 50 | 10.07 | tt_hbcs_rwcs vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | q1_current | 1.0083 | 0.95 to 1.05 | 0.04174 | tt_hbcs_rwcs temp=-40 | met (stretch) |
-| tt_hbcs_rwcs | gate_current | 9.6421e-05 | at most 0.001 | 0.0009036 | tt_hbcs_rwcs temp=125 | met (stretch) |
+| tt_hbcs_rwcs | tc | 31.056 ppm/C | at most 50 | 18.94 | tt_hbcs_rwcs | met |
+| tt_hbcs_rwcs | idd | 18.44 uA | at most 25 | 6.56 | tt_hbcs_rwcs temp=125 | met |
+| tt_hbcs_rwcs | noise | 70.631 uV | at most 80 | 9.369 | tt_hbcs_rwcs temp=125 | met |
+| tt_hbcs_rwcs | startup | 65.683 us | at most 100 | 34.32 | tt_hbcs_rwcs temp=125 | met |
+| tt_hbcs_rwcs | pm | 60.981 deg | at least 45 | 15.98 | tt_hbcs_rwcs temp=-40 | met |
+| tt_hbcs_rwcs | vref | 0.61456 V | 0.55 to 0.65 | 0.03544 | tt_hbcs_rwcs temp=-40 | met |
+| tt_hbcs_rwcs | line | 2.1159 mV | at most 2 | -0.1159 | tt_hbcs_rwcs temp=125 | missed (stretch) |
+| tt_hbcs_rwcs | psrr | 35.382 dB | at least 35 | 0.3818 | tt_hbcs_rwcs temp=125 | met (stretch) |
+| tt_hbcs_rwcs | noise_low | 70.631 uV | at most 30 | -40.63 | tt_hbcs_rwcs temp=125 | missed (stretch) |
+| tt_hbcs_rwcs | headroom | 269.3 mV | at least 50 | 219.3 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | mirror_margin | 133.8 mV | at least 50 | 83.8 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | tc_supply | 40.006 ppm/C | at most 50 | 9.994 | tt_hbcs_rwcs vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | q1_current | 1.0061 | 0.95 to 1.05 | 0.04392 | tt_hbcs_rwcs temp=-40 | met (stretch) |
+| tt_hbcs_rwcs | gate_current | 9.6422e-05 | at most 0.001 | 0.0009036 | tt_hbcs_rwcs temp=125 | met (stretch) |
 | tt_hbcs_rwcs | noise_core | 19.43 uV | at most 40 | 20.57 | tt_hbcs_rwcs temp=125 | met (stretch) |
 | tt_hbcs_rwcs | noise_amplifier | 52.78 uV | at most 45 | -7.78 | tt_hbcs_rwcs temp=125 | missed (stretch) |
 | tt_hbcs_rwcs | noise_mirrors | 42.72 uV | at most 30 | -12.72 | tt_hbcs_rwcs temp=125 | missed (stretch) |
 | tt_hbcs_rwcs | ugf | 163.5 kHz | 8 to 15 | -148.5 | tt_hbcs_rwcs temp=-40 | missed (stretch) |
-| tt_hwcs_rbcs | tc | 28.628 ppm/C | at most 50 | 21.37 | tt_hwcs_rbcs | met |
-| tt_hwcs_rbcs | idd | 22.272 uA | at most 25 | 2.728 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | noise | 69.044 uV | at most 80 | 10.96 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | startup | 56.05 us | at most 100 | 43.95 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | pm | 61.92 deg | at least 45 | 16.92 | tt_hwcs_rbcs temp=-40 | met |
-| tt_hwcs_rbcs | vref | 0.62621 V | 0.55 to 0.65 | 0.02379 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | line | 2.9708 mV | at most 2 | -0.9708 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | noise_low | 69.044 uV | at most 30 | -39.04 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | headroom | 223.94 mV | at least 50 | 173.9 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hwcs_rbcs | mirror_margin | 91.148 mV | at least 50 | 41.15 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hwcs_rbcs | tc_supply | 34.1 ppm/C | at most 50 | 15.9 | tt_hwcs_rbcs vdd=1.32 | met (stretch) |
-| tt_hwcs_rbcs | q1_current | 1.006 | 0.95 to 1.05 | 0.04402 | tt_hwcs_rbcs temp=-40 | met (stretch) |
-| tt_hwcs_rbcs | gate_current | 0.00010055 | at most 0.001 | 0.0008994 | tt_hwcs_rbcs temp=125 | met (stretch) |
+| tt_hwcs_rbcs | tc | 28.543 ppm/C | at most 50 | 21.46 | tt_hwcs_rbcs | met |
+| tt_hwcs_rbcs | idd | 22.273 uA | at most 25 | 2.727 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | noise | 69.047 uV | at most 80 | 10.95 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | startup | 56.065 us | at most 100 | 43.94 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | pm | 61.922 deg | at least 45 | 16.92 | tt_hwcs_rbcs temp=-40 | met |
+| tt_hwcs_rbcs | vref | 0.62622 V | 0.55 to 0.65 | 0.02378 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | line | 2.9712 mV | at most 2 | -0.9712 | tt_hwcs_rbcs temp=125 | missed (stretch) |
+| tt_hwcs_rbcs | psrr | 34.861 dB | at least 35 | -0.1392 | tt_hwcs_rbcs temp=125 | missed (stretch) |
+| tt_hwcs_rbcs | noise_low | 69.047 uV | at most 30 | -39.05 | tt_hwcs_rbcs temp=125 | missed (stretch) |
+| tt_hwcs_rbcs | headroom | 223.92 mV | at least 50 | 173.9 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hwcs_rbcs | mirror_margin | 91.118 mV | at least 50 | 41.12 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hwcs_rbcs | tc_supply | 34.009 ppm/C | at most 50 | 15.99 | tt_hwcs_rbcs vdd=1.32 | met (stretch) |
+| tt_hwcs_rbcs | q1_current | 1.004 | 0.95 to 1.05 | 0.046 | tt_hwcs_rbcs temp=-40 | met (stretch) |
+| tt_hwcs_rbcs | gate_current | 0.00010056 | at most 0.001 | 0.0008994 | tt_hwcs_rbcs temp=125 | met (stretch) |
 | tt_hwcs_rbcs | noise_core | 18.99 uV | at most 40 | 21.01 | tt_hwcs_rbcs temp=125 | met (stretch) |
-| tt_hwcs_rbcs | noise_amplifier | 52.1 uV | at most 45 | -7.1 | tt_hwcs_rbcs temp=125 | missed (stretch) |
+| tt_hwcs_rbcs | noise_amplifier | 52.11 uV | at most 45 | -7.11 | tt_hwcs_rbcs temp=125 | missed (stretch) |
 | tt_hwcs_rbcs | noise_mirrors | 41.13 uV | at most 30 | -11.13 | tt_hwcs_rbcs temp=125 | missed (stretch) |
 | tt_hwcs_rbcs | ugf | 173.8 kHz | 8 to 15 | -158.8 | tt_hwcs_rbcs temp=-40 | missed (stretch) |
-| tt_1.08 | tc | 17.932 ppm/C | at most 50 | 32.07 | tt_1.08 | met |
-| tt_1.08 | idd | 19.144 uA | at most 25 | 5.856 | tt_1.08 temp=125 | met |
-| tt_1.08 | noise | 70.087 uV | at most 80 | 9.913 | tt_1.08 temp=125 | met |
-| tt_1.08 | startup | 61 us | at most 100 | 39 | tt_1.08 temp=125 | met |
-| tt_1.08 | pm | 61.824 deg | at least 45 | 16.82 | tt_1.08 temp=-40 | met |
+| tt_1.08 | tc | 17.665 ppm/C | at most 50 | 32.33 | tt_1.08 | met |
+| tt_1.08 | idd | 19.145 uA | at most 25 | 5.855 | tt_1.08 temp=125 | met |
+| tt_1.08 | noise | 70.089 uV | at most 80 | 9.911 | tt_1.08 temp=125 | met |
+| tt_1.08 | startup | 60.974 us | at most 100 | 39.03 | tt_1.08 temp=125 | met |
+| tt_1.08 | pm | 61.825 deg | at least 45 | 16.83 | tt_1.08 temp=-40 | met |
 | tt_1.08 | vref | 0.61814 V | 0.55 to 0.65 | 0.03186 | tt_1.08 temp=27 | met |
-| tt_1.08 | line | 2.4516 mV | at most 2 | -0.4516 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | noise_low | 70.087 uV | at most 30 | -40.09 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | headroom | 248.39 mV | at least 50 | 198.4 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.08 | mirror_margin | 114.37 mV | at least 50 | 64.37 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.08 | tc_supply | 17.932 ppm/C | at most 50 | 32.07 | tt_1.08 vdd=1.08 | met (stretch) |
-| tt_1.08 | q1_current | 1.004 | 0.95 to 1.05 | 0.04604 | tt_1.08 temp=-40 | met (stretch) |
-| tt_1.08 | gate_current | 9.8609e-05 | at most 0.001 | 0.0009014 | tt_1.08 temp=125 | met (stretch) |
+| tt_1.08 | line | 2.4518 mV | at most 2 | -0.4518 | tt_1.08 temp=125 | missed (stretch) |
+| tt_1.08 | psrr | 32.068 dB | at least 35 | -2.932 | tt_1.08 temp=125 | missed (stretch) |
+| tt_1.08 | noise_low | 70.089 uV | at most 30 | -40.09 | tt_1.08 temp=125 | missed (stretch) |
+| tt_1.08 | headroom | 248.37 mV | at least 50 | 198.4 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.08 | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.08 | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt_1.08 vdd=1.08 | met (stretch) |
+| tt_1.08 | q1_current | 1.0019 | 0.95 to 1.05 | 0.04812 | tt_1.08 temp=-40 | met (stretch) |
+| tt_1.08 | gate_current | 9.861e-05 | at most 0.001 | 0.0009014 | tt_1.08 temp=125 | met (stretch) |
 | tt_1.08 | noise_core | 19.03 uV | at most 40 | 20.97 | tt_1.08 temp=125 | met (stretch) |
 | tt_1.08 | noise_amplifier | 53.29 uV | at most 45 | -8.29 | tt_1.08 temp=125 | missed (stretch) |
 | tt_1.08 | noise_mirrors | 41.35 uV | at most 30 | -11.35 | tt_1.08 temp=125 | missed (stretch) |
 | tt_1.08 | ugf | 148.7 kHz | 8 to 15 | -133.7 | tt_1.08 temp=-40 | missed (stretch) |
-| tt_1.32 | tc | 7.5214 ppm/C | at most 50 | 42.48 | tt_1.32 | met |
-| tt_1.32 | idd | 21.19 uA | at most 25 | 3.81 | tt_1.32 temp=125 | met |
-| tt_1.32 | noise | 69.116 uV | at most 80 | 10.88 | tt_1.32 temp=125 | met |
-| tt_1.32 | startup | 60.55 us | at most 100 | 39.45 | tt_1.32 temp=125 | met |
-| tt_1.32 | pm | 60.89 deg | at least 45 | 15.89 | tt_1.32 temp=-40 | met |
-| tt_1.32 | vref | 0.61955 V | 0.55 to 0.65 | 0.03045 | tt_1.32 temp=27 | met |
-| tt_1.32 | line | 2.4516 mV | at most 2 | -0.4516 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | noise_low | 69.116 uV | at most 30 | -39.12 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | headroom | 248.39 mV | at least 50 | 198.4 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.32 | mirror_margin | 114.37 mV | at least 50 | 64.37 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.32 | tc_supply | 17.932 ppm/C | at most 50 | 32.07 | tt_1.32 vdd=1.08 | met (stretch) |
-| tt_1.32 | q1_current | 1.0096 | 0.95 to 1.05 | 0.04036 | tt_1.32 temp=-40 | met (stretch) |
-| tt_1.32 | gate_current | 9.7983e-05 | at most 0.001 | 0.000902 | tt_1.32 temp=125 | met (stretch) |
+| tt_1.32 | tc | 7.1728 ppm/C | at most 50 | 42.83 | tt_1.32 | met |
+| tt_1.32 | idd | 21.191 uA | at most 25 | 3.809 | tt_1.32 temp=125 | met |
+| tt_1.32 | noise | 69.118 uV | at most 80 | 10.88 | tt_1.32 temp=125 | met |
+| tt_1.32 | startup | 60.547 us | at most 100 | 39.45 | tt_1.32 temp=125 | met |
+| tt_1.32 | pm | 60.891 deg | at least 45 | 15.89 | tt_1.32 temp=-40 | met |
+| tt_1.32 | vref | 0.61954 V | 0.55 to 0.65 | 0.03046 | tt_1.32 temp=27 | met |
+| tt_1.32 | line | 2.4518 mV | at most 2 | -0.4518 | tt_1.32 temp=125 | missed (stretch) |
+| tt_1.32 | psrr | 36.872 dB | at least 35 | 1.872 | tt_1.32 temp=125 | met (stretch) |
+| tt_1.32 | noise_low | 69.118 uV | at most 30 | -39.12 | tt_1.32 temp=125 | missed (stretch) |
+| tt_1.32 | headroom | 248.37 mV | at least 50 | 198.4 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.32 | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.32 | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt_1.32 vdd=1.08 | met (stretch) |
+| tt_1.32 | q1_current | 1.0075 | 0.95 to 1.05 | 0.04245 | tt_1.32 temp=-40 | met (stretch) |
+| tt_1.32 | gate_current | 9.7985e-05 | at most 0.001 | 0.000902 | tt_1.32 temp=125 | met (stretch) |
 | tt_1.32 | noise_core | 19.28 uV | at most 40 | 20.72 | tt_1.32 temp=125 | met (stretch) |
 | tt_1.32 | noise_amplifier | 51.31 uV | at most 45 | -6.31 | tt_1.32 temp=125 | missed (stretch) |
 | tt_1.32 | noise_mirrors | 42.1 uV | at most 30 | -12.1 | tt_1.32 temp=125 | missed (stretch) |
 | tt_1.32 | ugf | 188.3 kHz | 8 to 15 | -173.3 | tt_1.32 temp=-40 | missed (stretch) |
-| ff_1.08 | tc | 31.278 ppm/C | at most 50 | 18.72 | ff_1.08 | met |
-| ff_1.08 | idd | 22.07 uA | at most 25 | 2.93 | ff_1.08 temp=125 | met |
-| ff_1.08 | noise | 66.937 uV | at most 80 | 13.06 | ff_1.08 temp=125 | met |
-| ff_1.08 | startup | 54.9 us | at most 100 | 45.1 | ff_1.08 temp=125 | met |
-| ff_1.08 | pm | 60.95 deg | at least 45 | 15.95 | ff_1.08 temp=-40 | met |
-| ff_1.08 | vref | 0.61643 V | 0.55 to 0.65 | 0.03357 | ff_1.08 temp=-40 | met |
-| ff_1.08 | line | 2.4066 mV | at most 2 | -0.4066 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | noise_low | 66.937 uV | at most 30 | -36.94 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | headroom | 279.74 mV | at least 50 | 229.7 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.08 | mirror_margin | 107.69 mV | at least 50 | 57.69 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.08 | tc_supply | 31.278 ppm/C | at most 50 | 18.72 | ff_1.08 vdd=1.08 | met (stretch) |
-| ff_1.08 | q1_current | 1.005 | 0.95 to 1.05 | 0.04502 | ff_1.08 temp=-40 | met (stretch) |
+| ff_1.08 | tc | 31.017 ppm/C | at most 50 | 18.98 | ff_1.08 | met |
+| ff_1.08 | idd | 22.072 uA | at most 25 | 2.928 | ff_1.08 temp=125 | met |
+| ff_1.08 | noise | 66.939 uV | at most 80 | 13.06 | ff_1.08 temp=125 | met |
+| ff_1.08 | startup | 54.913 us | at most 100 | 45.09 | ff_1.08 temp=125 | met |
+| ff_1.08 | pm | 60.952 deg | at least 45 | 15.95 | ff_1.08 temp=-40 | met |
+| ff_1.08 | vref | 0.61646 V | 0.55 to 0.65 | 0.03354 | ff_1.08 temp=-40 | met |
+| ff_1.08 | line | 2.4069 mV | at most 2 | -0.4069 | ff_1.08 temp=125 | missed (stretch) |
+| ff_1.08 | psrr | 33.028 dB | at least 35 | -1.972 | ff_1.08 temp=125 | missed (stretch) |
+| ff_1.08 | noise_low | 66.939 uV | at most 30 | -36.94 | ff_1.08 temp=125 | missed (stretch) |
+| ff_1.08 | headroom | 279.72 mV | at least 50 | 229.7 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.08 | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.08 | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff_1.08 vdd=1.08 | met (stretch) |
+| ff_1.08 | q1_current | 1.0029 | 0.95 to 1.05 | 0.04714 | ff_1.08 temp=-40 | met (stretch) |
 | ff_1.08 | gate_current | 0.00022652 | at most 0.001 | 0.0007735 | ff_1.08 temp=125 | met (stretch) |
 | ff_1.08 | noise_core | 18.88 uV | at most 40 | 21.12 | ff_1.08 temp=125 | met (stretch) |
 | ff_1.08 | noise_amplifier | 50.24 uV | at most 45 | -5.24 | ff_1.08 temp=125 | missed (stretch) |
 | ff_1.08 | noise_mirrors | 39.99 uV | at most 30 | -9.99 | ff_1.08 temp=125 | missed (stretch) |
 | ff_1.08 | ugf | 184.6 kHz | 8 to 15 | -169.6 | ff_1.08 temp=-40 | missed (stretch) |
-| ff_1.32 | tc | 17.08 ppm/C | at most 50 | 32.92 | ff_1.32 | met |
-| ff_1.32 | idd | 24.338 uA | at most 25 | 0.6615 | ff_1.32 temp=125 | met |
-| ff_1.32 | noise | 66.468 uV | at most 80 | 13.53 | ff_1.32 temp=125 | met |
-| ff_1.32 | startup | 54.6 us | at most 100 | 45.4 | ff_1.32 temp=125 | met |
-| ff_1.32 | pm | 59.642 deg | at least 45 | 14.64 | ff_1.32 temp=-40 | met |
-| ff_1.32 | vref | 0.61739 V | 0.55 to 0.65 | 0.03261 | ff_1.32 temp=27 | met |
-| ff_1.32 | line | 2.4066 mV | at most 2 | -0.4066 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | noise_low | 66.468 uV | at most 30 | -36.47 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | headroom | 279.74 mV | at least 50 | 229.7 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.32 | mirror_margin | 107.69 mV | at least 50 | 57.69 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.32 | tc_supply | 31.278 ppm/C | at most 50 | 18.72 | ff_1.32 vdd=1.08 | met (stretch) |
-| ff_1.32 | q1_current | 1.0102 | 0.95 to 1.05 | 0.03979 | ff_1.32 temp=-40 | met (stretch) |
-| ff_1.32 | gate_current | 0.00022466 | at most 0.001 | 0.0007753 | ff_1.32 temp=125 | met (stretch) |
+| ff_1.32 | tc | 16.811 ppm/C | at most 50 | 33.19 | ff_1.32 | met |
+| ff_1.32 | idd | 24.34 uA | at most 25 | 0.6604 | ff_1.32 temp=125 | met |
+| ff_1.32 | noise | 66.47 uV | at most 80 | 13.53 | ff_1.32 temp=125 | met |
+| ff_1.32 | startup | 54.604 us | at most 100 | 45.4 | ff_1.32 temp=125 | met |
+| ff_1.32 | pm | 59.643 deg | at least 45 | 14.64 | ff_1.32 temp=-40 | met |
+| ff_1.32 | vref | 0.61738 V | 0.55 to 0.65 | 0.03262 | ff_1.32 temp=27 | met |
+| ff_1.32 | line | 2.4069 mV | at most 2 | -0.4069 | ff_1.32 temp=125 | missed (stretch) |
+| ff_1.32 | psrr | 39.019 dB | at least 35 | 4.019 | ff_1.32 temp=125 | met (stretch) |
+| ff_1.32 | noise_low | 66.47 uV | at most 30 | -36.47 | ff_1.32 temp=125 | missed (stretch) |
+| ff_1.32 | headroom | 279.72 mV | at least 50 | 229.7 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.32 | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.32 | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff_1.32 vdd=1.08 | met (stretch) |
+| ff_1.32 | q1_current | 1.0081 | 0.95 to 1.05 | 0.04193 | ff_1.32 temp=-40 | met (stretch) |
+| ff_1.32 | gate_current | 0.00022467 | at most 0.001 | 0.0007753 | ff_1.32 temp=125 | met (stretch) |
 | ff_1.32 | noise_core | 19.16 uV | at most 40 | 20.84 | ff_1.32 temp=125 | met (stretch) |
 | ff_1.32 | noise_amplifier | 48.83 uV | at most 45 | -3.83 | ff_1.32 temp=125 | missed (stretch) |
 | ff_1.32 | noise_mirrors | 40.82 uV | at most 30 | -10.82 | ff_1.32 temp=125 | missed (stretch) |
 | ff_1.32 | ugf | 232.2 kHz | 8 to 15 | -217.2 | ff_1.32 temp=-40 | missed (stretch) |
-| ss_1.08 | tc | 9.3752 ppm/C | at most 50 | 40.62 | ss_1.08 | met |
-| ss_1.08 | idd | 16.93 uA | at most 25 | 8.07 | ss_1.08 temp=125 | met |
-| ss_1.08 | noise | 72.918 uV | at most 80 | 7.082 | ss_1.08 temp=125 | met |
-| ss_1.08 | startup | 67.13 us | at most 100 | 32.87 | ss_1.08 temp=125 | met |
-| ss_1.08 | pm | 62.488 deg | at least 45 | 17.49 | ss_1.08 temp=-40 | met |
-| ss_1.08 | vref | 0.6213 V | 0.55 to 0.65 | 0.0287 | ss_1.08 temp=27 | met |
-| ss_1.08 | line | 2.5745 mV | at most 2 | -0.5745 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | noise_low | 72.918 uV | at most 30 | -42.92 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | headroom | 216.3 mV | at least 50 | 166.3 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.08 | mirror_margin | 118.08 mV | at least 50 | 68.08 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.08 | tc_supply | 19.709 ppm/C | at most 50 | 30.29 | ss_1.08 vdd=1.32 | met (stretch) |
-| ss_1.08 | q1_current | 0.99603 | 0.95 to 1.05 | 0.04603 | ss_1.08 temp=125 | met (stretch) |
+| ss_1.08 | tc | 9.0201 ppm/C | at most 50 | 40.98 | ss_1.08 | met |
+| ss_1.08 | idd | 16.931 uA | at most 25 | 8.069 | ss_1.08 temp=125 | met |
+| ss_1.08 | noise | 72.921 uV | at most 80 | 7.079 | ss_1.08 temp=125 | met |
+| ss_1.08 | startup | 67.186 us | at most 100 | 32.81 | ss_1.08 temp=125 | met |
+| ss_1.08 | pm | 62.489 deg | at least 45 | 17.49 | ss_1.08 temp=-40 | met |
+| ss_1.08 | vref | 0.62129 V | 0.55 to 0.65 | 0.02871 | ss_1.08 temp=27 | met |
+| ss_1.08 | line | 2.5743 mV | at most 2 | -0.5743 | ss_1.08 temp=125 | missed (stretch) |
+| ss_1.08 | psrr | 30.745 dB | at least 35 | -4.255 | ss_1.08 temp=125 | missed (stretch) |
+| ss_1.08 | noise_low | 72.921 uV | at most 30 | -42.92 | ss_1.08 temp=125 | missed (stretch) |
+| ss_1.08 | headroom | 216.28 mV | at least 50 | 166.3 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.08 | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.08 | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss_1.08 vdd=1.32 | met (stretch) |
+| ss_1.08 | q1_current | 0.99563 | 0.95 to 1.05 | 0.04563 | ss_1.08 temp=125 | met (stretch) |
 | ss_1.08 | gate_current | 4.1525e-05 | at most 0.001 | 0.0009585 | ss_1.08 temp=125 | met (stretch) |
 | ss_1.08 | noise_core | 19.1 uV | at most 40 | 20.9 | ss_1.08 temp=125 | met (stretch) |
 | ss_1.08 | noise_amplifier | 55.99 uV | at most 45 | -10.99 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | noise_mirrors | 42.63 uV | at most 30 | -12.63 | ss_1.08 temp=125 | missed (stretch) |
+| ss_1.08 | noise_mirrors | 42.64 uV | at most 30 | -12.64 | ss_1.08 temp=125 | missed (stretch) |
 | ss_1.08 | ugf | 121 kHz | 8 to 15 | -106 | ss_1.08 temp=-40 | missed (stretch) |
-| ss_1.32 | tc | 19.709 ppm/C | at most 50 | 30.29 | ss_1.32 | met |
-| ss_1.32 | idd | 18.792 uA | at most 25 | 6.208 | ss_1.32 temp=125 | met |
+| ss_1.32 | tc | 19.623 ppm/C | at most 50 | 30.38 | ss_1.32 | met |
+| ss_1.32 | idd | 18.793 uA | at most 25 | 6.207 | ss_1.32 temp=125 | met |
 | ss_1.32 | noise | 71.557 uV | at most 80 | 8.443 | ss_1.32 temp=125 | met |
-| ss_1.32 | startup | 66.45 us | at most 100 | 33.55 | ss_1.32 temp=125 | met |
-| ss_1.32 | pm | 61.912 deg | at least 45 | 16.91 | ss_1.32 temp=-40 | met |
-| ss_1.32 | vref | 0.62333 V | 0.55 to 0.65 | 0.02667 | ss_1.32 temp=125 | met |
-| ss_1.32 | line | 2.5745 mV | at most 2 | -0.5745 | ss_1.32 temp=125 | missed (stretch) |
+| ss_1.32 | startup | 66.538 us | at most 100 | 33.46 | ss_1.32 temp=125 | met |
+| ss_1.32 | pm | 61.913 deg | at least 45 | 16.91 | ss_1.32 temp=-40 | met |
+| ss_1.32 | vref | 0.62335 V | 0.55 to 0.65 | 0.02665 | ss_1.32 temp=125 | met |
+| ss_1.32 | line | 2.5743 mV | at most 2 | -0.5743 | ss_1.32 temp=125 | missed (stretch) |
+| ss_1.32 | psrr | 34.999 dB | at least 35 | -0.001206 | ss_1.32 temp=125 | missed (stretch) |
 | ss_1.32 | noise_low | 71.557 uV | at most 30 | -41.56 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | headroom | 216.3 mV | at least 50 | 166.3 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.32 | mirror_margin | 118.08 mV | at least 50 | 68.08 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.32 | tc_supply | 19.709 ppm/C | at most 50 | 30.29 | ss_1.32 vdd=1.32 | met (stretch) |
-| ss_1.32 | q1_current | 1.0087 | 0.95 to 1.05 | 0.04133 | ss_1.32 temp=-40 | met (stretch) |
+| ss_1.32 | headroom | 216.28 mV | at least 50 | 166.3 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.32 | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.32 | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss_1.32 vdd=1.32 | met (stretch) |
+| ss_1.32 | q1_current | 1.0066 | 0.95 to 1.05 | 0.04336 | ss_1.32 temp=-40 | met (stretch) |
 | ss_1.32 | gate_current | 4.1311e-05 | at most 0.001 | 0.0009587 | ss_1.32 temp=125 | met (stretch) |
 | ss_1.32 | noise_core | 19.33 uV | at most 40 | 20.67 | ss_1.32 temp=125 | met (stretch) |
 | ss_1.32 | noise_amplifier | 53.55 uV | at most 45 | -8.55 | ss_1.32 temp=125 | missed (stretch) |
 | ss_1.32 | noise_mirrors | 43.35 uV | at most 30 | -13.35 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | ugf | 154.5 kHz | 8 to 15 | -139.5 | ss_1.32 temp=-40 | missed (stretch) |
-| sf_1.08 | tc | 18.178 ppm/C | at most 50 | 31.82 | sf_1.08 | met |
-| sf_1.08 | idd | 18.903 uA | at most 25 | 6.097 | sf_1.08 temp=125 | met |
-| sf_1.08 | noise | 70.309 uV | at most 80 | 9.691 | sf_1.08 temp=125 | met |
-| sf_1.08 | startup | 61.45 us | at most 100 | 38.55 | sf_1.08 temp=125 | met |
-| sf_1.08 | pm | 62.597 deg | at least 45 | 17.6 | sf_1.08 temp=-40 | met |
-| sf_1.08 | vref | 0.6184 V | 0.55 to 0.65 | 0.0316 | sf_1.08 temp=27 | met |
-| sf_1.08 | line | 2.2809 mV | at most 2 | -0.2809 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | noise_low | 70.309 uV | at most 30 | -40.31 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | headroom | 276.64 mV | at least 50 | 226.6 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.08 | mirror_margin | 116.49 mV | at least 50 | 66.49 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.08 | tc_supply | 18.178 ppm/C | at most 50 | 31.82 | sf_1.08 vdd=1.08 | met (stretch) |
-| sf_1.08 | q1_current | 1.0052 | 0.95 to 1.05 | 0.04477 | sf_1.08 temp=-40 | met (stretch) |
+| ss_1.32 | ugf | 154.4 kHz | 8 to 15 | -139.4 | ss_1.32 temp=-40 | missed (stretch) |
+| sf_1.08 | tc | 17.915 ppm/C | at most 50 | 32.09 | sf_1.08 | met |
+| sf_1.08 | idd | 18.904 uA | at most 25 | 6.096 | sf_1.08 temp=125 | met |
+| sf_1.08 | noise | 70.311 uV | at most 80 | 9.689 | sf_1.08 temp=125 | met |
+| sf_1.08 | startup | 61.499 us | at most 100 | 38.5 | sf_1.08 temp=125 | met |
+| sf_1.08 | pm | 62.598 deg | at least 45 | 17.6 | sf_1.08 temp=-40 | met |
+| sf_1.08 | vref | 0.61839 V | 0.55 to 0.65 | 0.03161 | sf_1.08 temp=27 | met |
+| sf_1.08 | line | 2.2815 mV | at most 2 | -0.2815 | sf_1.08 temp=125 | missed (stretch) |
+| sf_1.08 | psrr | 32.004 dB | at least 35 | -2.996 | sf_1.08 temp=125 | missed (stretch) |
+| sf_1.08 | noise_low | 70.311 uV | at most 30 | -40.31 | sf_1.08 temp=125 | missed (stretch) |
+| sf_1.08 | headroom | 276.62 mV | at least 50 | 226.6 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.08 | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.08 | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf_1.08 vdd=1.08 | met (stretch) |
+| sf_1.08 | q1_current | 1.0031 | 0.95 to 1.05 | 0.04685 | sf_1.08 temp=-40 | met (stretch) |
 | sf_1.08 | gate_current | 0.00014797 | at most 0.001 | 0.000852 | sf_1.08 temp=125 | met (stretch) |
 | sf_1.08 | noise_core | 18.97 uV | at most 40 | 21.03 | sf_1.08 temp=125 | met (stretch) |
 | sf_1.08 | noise_amplifier | 53.78 uV | at most 45 | -8.78 | sf_1.08 temp=125 | missed (stretch) |
 | sf_1.08 | noise_mirrors | 41.13 uV | at most 30 | -11.13 | sf_1.08 temp=125 | missed (stretch) |
 | sf_1.08 | ugf | 142.8 kHz | 8 to 15 | -127.8 | sf_1.08 temp=-40 | missed (stretch) |
-| sf_1.32 | tc | 7.88 ppm/C | at most 50 | 42.12 | sf_1.32 | met |
-| sf_1.32 | idd | 20.935 uA | at most 25 | 4.065 | sf_1.32 temp=125 | met |
-| sf_1.32 | noise | 69.172 uV | at most 80 | 10.83 | sf_1.32 temp=125 | met |
-| sf_1.32 | startup | 60.95 us | at most 100 | 39.05 | sf_1.32 temp=125 | met |
-| sf_1.32 | pm | 61.572 deg | at least 45 | 16.57 | sf_1.32 temp=-40 | met |
-| sf_1.32 | vref | 0.61966 V | 0.55 to 0.65 | 0.03034 | sf_1.32 temp=27 | met |
-| sf_1.32 | line | 2.2809 mV | at most 2 | -0.2809 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | noise_low | 69.172 uV | at most 30 | -39.17 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | headroom | 276.64 mV | at least 50 | 226.6 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.32 | mirror_margin | 116.49 mV | at least 50 | 66.49 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.32 | tc_supply | 18.178 ppm/C | at most 50 | 31.82 | sf_1.32 vdd=1.08 | met (stretch) |
-| sf_1.32 | q1_current | 1.0103 | 0.95 to 1.05 | 0.03973 | sf_1.32 temp=-40 | met (stretch) |
+| sf_1.32 | tc | 7.6099 ppm/C | at most 50 | 42.39 | sf_1.32 | met |
+| sf_1.32 | idd | 20.937 uA | at most 25 | 4.063 | sf_1.32 temp=125 | met |
+| sf_1.32 | noise | 69.175 uV | at most 80 | 10.83 | sf_1.32 temp=125 | met |
+| sf_1.32 | startup | 60.99 us | at most 100 | 39.01 | sf_1.32 temp=125 | met |
+| sf_1.32 | pm | 61.574 deg | at least 45 | 16.57 | sf_1.32 temp=-40 | met |
+| sf_1.32 | vref | 0.61965 V | 0.55 to 0.65 | 0.03035 | sf_1.32 temp=27 | met |
+| sf_1.32 | line | 2.2815 mV | at most 2 | -0.2815 | sf_1.32 temp=125 | missed (stretch) |
+| sf_1.32 | psrr | 36.589 dB | at least 35 | 1.589 | sf_1.32 temp=125 | met (stretch) |
+| sf_1.32 | noise_low | 69.175 uV | at most 30 | -39.17 | sf_1.32 temp=125 | missed (stretch) |
+| sf_1.32 | headroom | 276.62 mV | at least 50 | 226.6 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.32 | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.32 | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf_1.32 vdd=1.08 | met (stretch) |
+| sf_1.32 | q1_current | 1.0082 | 0.95 to 1.05 | 0.04182 | sf_1.32 temp=-40 | met (stretch) |
 | sf_1.32 | gate_current | 0.00014689 | at most 0.001 | 0.0008531 | sf_1.32 temp=125 | met (stretch) |
 | sf_1.32 | noise_core | 19.21 uV | at most 40 | 20.79 | sf_1.32 temp=125 | met (stretch) |
 | sf_1.32 | noise_amplifier | 51.62 uV | at most 45 | -6.62 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | noise_mirrors | 41.84 uV | at most 30 | -11.84 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | ugf | 182 kHz | 8 to 15 | -167 | sf_1.32 temp=-40 | missed (stretch) |
-| fs_1.08 | tc | 18.333 ppm/C | at most 50 | 31.67 | fs_1.08 | met |
-| fs_1.08 | idd | 19.443 uA | at most 25 | 5.557 | fs_1.08 temp=125 | met |
-| fs_1.08 | noise | 69.77 uV | at most 80 | 10.23 | fs_1.08 temp=125 | met |
-| fs_1.08 | startup | 60.6 us | at most 100 | 39.4 | fs_1.08 temp=125 | met |
-| fs_1.08 | pm | 61.15 deg | at least 45 | 16.15 | fs_1.08 temp=-40 | met |
-| fs_1.08 | vref | 0.61787 V | 0.55 to 0.65 | 0.03213 | fs_1.08 temp=27 | met |
-| fs_1.08 | line | 2.6306 mV | at most 2 | -0.6306 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | noise_low | 69.77 uV | at most 30 | -39.77 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | headroom | 221.45 mV | at least 50 | 171.4 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.08 | mirror_margin | 112.46 mV | at least 50 | 62.46 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.08 | tc_supply | 18.333 ppm/C | at most 50 | 31.67 | fs_1.08 vdd=1.08 | met (stretch) |
-| fs_1.08 | q1_current | 1.0029 | 0.95 to 1.05 | 0.04709 | fs_1.08 temp=-40 | met (stretch) |
-| fs_1.08 | gate_current | 6.4597e-05 | at most 0.001 | 0.0009354 | fs_1.08 temp=125 | met (stretch) |
-| fs_1.08 | noise_core | 19.09 uV | at most 40 | 20.91 | fs_1.08 temp=125 | met (stretch) |
+| sf_1.32 | noise_mirrors | 41.85 uV | at most 30 | -11.85 | sf_1.32 temp=125 | missed (stretch) |
+| sf_1.32 | ugf | 181.9 kHz | 8 to 15 | -166.9 | sf_1.32 temp=-40 | missed (stretch) |
+| fs_1.08 | tc | 18.074 ppm/C | at most 50 | 31.93 | fs_1.08 | met |
+| fs_1.08 | idd | 19.444 uA | at most 25 | 5.556 | fs_1.08 temp=125 | met |
+| fs_1.08 | noise | 69.772 uV | at most 80 | 10.23 | fs_1.08 temp=125 | met |
+| fs_1.08 | startup | 60.61 us | at most 100 | 39.39 | fs_1.08 temp=125 | met |
+| fs_1.08 | pm | 61.151 deg | at least 45 | 16.15 | fs_1.08 temp=-40 | met |
+| fs_1.08 | vref | 0.61786 V | 0.55 to 0.65 | 0.03214 | fs_1.08 temp=27 | met |
+| fs_1.08 | line | 2.6309 mV | at most 2 | -0.6309 | fs_1.08 temp=125 | missed (stretch) |
+| fs_1.08 | psrr | 32.145 dB | at least 35 | -2.855 | fs_1.08 temp=125 | missed (stretch) |
+| fs_1.08 | noise_low | 69.772 uV | at most 30 | -39.77 | fs_1.08 temp=125 | missed (stretch) |
+| fs_1.08 | headroom | 221.43 mV | at least 50 | 171.4 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.08 | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.08 | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs_1.08 vdd=1.08 | met (stretch) |
+| fs_1.08 | q1_current | 0.99777 | 0.95 to 1.05 | 0.04777 | fs_1.08 temp=125 | met (stretch) |
+| fs_1.08 | gate_current | 6.4598e-05 | at most 0.001 | 0.0009354 | fs_1.08 temp=125 | met (stretch) |
+| fs_1.08 | noise_core | 19.1 uV | at most 40 | 20.9 | fs_1.08 temp=125 | met (stretch) |
 | fs_1.08 | noise_amplifier | 52.68 uV | at most 45 | -7.68 | fs_1.08 temp=125 | missed (stretch) |
 | fs_1.08 | noise_mirrors | 41.57 uV | at most 30 | -11.57 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | ugf | 154.4 kHz | 8 to 15 | -139.4 | fs_1.08 temp=-40 | missed (stretch) |
-| fs_1.32 | tc | 7.3324 ppm/C | at most 50 | 42.67 | fs_1.32 | met |
-| fs_1.32 | idd | 21.505 uA | at most 25 | 3.495 | fs_1.32 temp=125 | met |
-| fs_1.32 | noise | 68.973 uV | at most 80 | 11.03 | fs_1.32 temp=125 | met |
-| fs_1.32 | startup | 60.1 us | at most 100 | 39.9 | fs_1.32 temp=125 | met |
-| fs_1.32 | pm | 60.151 deg | at least 45 | 15.15 | fs_1.32 temp=-40 | met |
+| fs_1.08 | ugf | 154.3 kHz | 8 to 15 | -139.3 | fs_1.08 temp=-40 | missed (stretch) |
+| fs_1.32 | tc | 7.064 ppm/C | at most 50 | 42.94 | fs_1.32 | met |
+| fs_1.32 | idd | 21.506 uA | at most 25 | 3.494 | fs_1.32 temp=125 | met |
+| fs_1.32 | noise | 68.975 uV | at most 80 | 11.03 | fs_1.32 temp=125 | met |
+| fs_1.32 | startup | 60.143 us | at most 100 | 39.86 | fs_1.32 temp=125 | met |
+| fs_1.32 | pm | 60.153 deg | at least 45 | 15.15 | fs_1.32 temp=-40 | met |
 | fs_1.32 | vref | 0.61941 V | 0.55 to 0.65 | 0.03059 | fs_1.32 temp=27 | met |
-| fs_1.32 | line | 2.6306 mV | at most 2 | -0.6306 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | noise_low | 68.973 uV | at most 30 | -38.97 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | headroom | 221.45 mV | at least 50 | 171.4 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.32 | mirror_margin | 112.46 mV | at least 50 | 62.46 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.32 | tc_supply | 18.333 ppm/C | at most 50 | 31.67 | fs_1.32 vdd=1.08 | met (stretch) |
-| fs_1.32 | q1_current | 1.009 | 0.95 to 1.05 | 0.04102 | fs_1.32 temp=-40 | met (stretch) |
-| fs_1.32 | gate_current | 6.4236e-05 | at most 0.001 | 0.0009358 | fs_1.32 temp=125 | met (stretch) |
+| fs_1.32 | line | 2.6309 mV | at most 2 | -0.6309 | fs_1.32 temp=125 | missed (stretch) |
+| fs_1.32 | psrr | 37.205 dB | at least 35 | 2.205 | fs_1.32 temp=125 | met (stretch) |
+| fs_1.32 | noise_low | 68.975 uV | at most 30 | -38.97 | fs_1.32 temp=125 | missed (stretch) |
+| fs_1.32 | headroom | 221.43 mV | at least 50 | 171.4 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.32 | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.32 | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs_1.32 vdd=1.08 | met (stretch) |
+| fs_1.32 | q1_current | 1.0069 | 0.95 to 1.05 | 0.04311 | fs_1.32 temp=-40 | met (stretch) |
+| fs_1.32 | gate_current | 6.4237e-05 | at most 0.001 | 0.0009358 | fs_1.32 temp=125 | met (stretch) |
 | fs_1.32 | noise_core | 19.34 uV | at most 40 | 20.66 | fs_1.32 temp=125 | met (stretch) |
 | fs_1.32 | noise_amplifier | 50.89 uV | at most 45 | -5.89 | fs_1.32 temp=125 | missed (stretch) |
 | fs_1.32 | noise_mirrors | 42.35 uV | at most 30 | -12.35 | fs_1.32 temp=125 | missed (stretch) |
 | fs_1.32 | ugf | 195.3 kHz | 8 to 15 | -180.3 | fs_1.32 temp=-40 | missed (stretch) |
-| fs_bcs_1.08 | tc | 30.603 ppm/C | at most 50 | 19.4 | fs_bcs_1.08 | met |
-| fs_bcs_1.08 | idd | 21.362 uA | at most 25 | 3.638 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | noise | 69.021 uV | at most 80 | 10.98 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | startup | 54.9 us | at most 100 | 45.1 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | pm | 61.232 deg | at least 45 | 16.23 | fs_bcs_1.08 temp=-40 | met |
-| fs_bcs_1.08 | vref | 0.61617 V | 0.55 to 0.65 | 0.03383 | fs_bcs_1.08 temp=-40 | met |
-| fs_bcs_1.08 | line | 2.9226 mV | at most 2 | -0.9226 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | noise_low | 69.021 uV | at most 30 | -39.02 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | headroom | 197.97 mV | at least 50 | 148 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | mirror_margin | 100.64 mV | at least 50 | 50.64 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | tc_supply | 30.603 ppm/C | at most 50 | 19.4 | fs_bcs_1.08 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | q1_current | 1.0032 | 0.95 to 1.05 | 0.04683 | fs_bcs_1.08 temp=-40 | met (stretch) |
-| fs_bcs_1.08 | gate_current | 6.5932e-05 | at most 0.001 | 0.0009341 | fs_bcs_1.08 temp=125 | met (stretch) |
+| fs_bcs_1.08 | tc | 30.362 ppm/C | at most 50 | 19.64 | fs_bcs_1.08 | met |
+| fs_bcs_1.08 | idd | 21.363 uA | at most 25 | 3.637 | fs_bcs_1.08 temp=125 | met |
+| fs_bcs_1.08 | noise | 69.023 uV | at most 80 | 10.98 | fs_bcs_1.08 temp=125 | met |
+| fs_bcs_1.08 | startup | 54.987 us | at most 100 | 45.01 | fs_bcs_1.08 temp=125 | met |
+| fs_bcs_1.08 | pm | 61.234 deg | at least 45 | 16.23 | fs_bcs_1.08 temp=-40 | met |
+| fs_bcs_1.08 | vref | 0.6162 V | 0.55 to 0.65 | 0.0338 | fs_bcs_1.08 temp=-40 | met |
+| fs_bcs_1.08 | line | 2.9234 mV | at most 2 | -0.9234 | fs_bcs_1.08 temp=125 | missed (stretch) |
+| fs_bcs_1.08 | psrr | 31.614 dB | at least 35 | -3.386 | fs_bcs_1.08 temp=125 | missed (stretch) |
+| fs_bcs_1.08 | noise_low | 69.023 uV | at most 30 | -39.02 | fs_bcs_1.08 temp=125 | missed (stretch) |
+| fs_bcs_1.08 | headroom | 197.95 mV | at least 50 | 148 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | mirror_margin | 100.61 mV | at least 50 | 50.61 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | tc_supply | 30.362 ppm/C | at most 50 | 19.64 | fs_bcs_1.08 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | q1_current | 1.001 | 0.95 to 1.05 | 0.04895 | fs_bcs_1.08 temp=-40 | met (stretch) |
+| fs_bcs_1.08 | gate_current | 6.5933e-05 | at most 0.001 | 0.0009341 | fs_bcs_1.08 temp=125 | met (stretch) |
 | fs_bcs_1.08 | noise_core | 19 uV | at most 40 | 21 | fs_bcs_1.08 temp=125 | met (stretch) |
 | fs_bcs_1.08 | noise_amplifier | 52.48 uV | at most 45 | -7.48 | fs_bcs_1.08 temp=125 | missed (stretch) |
 | fs_bcs_1.08 | noise_mirrors | 40.61 uV | at most 30 | -10.61 | fs_bcs_1.08 temp=125 | missed (stretch) |
 | fs_bcs_1.08 | ugf | 175.1 kHz | 8 to 15 | -160.1 | fs_bcs_1.08 temp=-40 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | tc | 16.477 ppm/C | at most 50 | 33.52 | ff_hwcs_rbcs_1.08 | met |
-| ff_hwcs_rbcs_1.08 | idd | 22.159 uA | at most 25 | 2.841 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | noise | 66.397 uV | at most 80 | 13.6 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | startup | 55.6 us | at most 100 | 44.4 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | pm | 60.759 deg | at least 45 | 15.76 | ff_hwcs_rbcs_1.08 temp=-40 | met |
-| ff_hwcs_rbcs_1.08 | vref | 0.62433 V | 0.55 to 0.65 | 0.02567 | ff_hwcs_rbcs_1.08 temp=27 | met |
-| ff_hwcs_rbcs_1.08 | line | 2.6203 mV | at most 2 | -0.6203 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | noise_low | 66.397 uV | at most 30 | -36.4 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | headroom | 278.69 mV | at least 50 | 228.7 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | mirror_margin | 96.24 mV | at least 50 | 46.24 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | tc_supply | 30.749 ppm/C | at most 50 | 19.25 | ff_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | q1_current | 0.99681 | 0.95 to 1.05 | 0.04681 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | tc | 16.123 ppm/C | at most 50 | 33.88 | ff_hwcs_rbcs_1.08 | met |
+| ff_hwcs_rbcs_1.08 | idd | 22.161 uA | at most 25 | 2.839 | ff_hwcs_rbcs_1.08 temp=125 | met |
+| ff_hwcs_rbcs_1.08 | noise | 66.4 uV | at most 80 | 13.6 | ff_hwcs_rbcs_1.08 temp=125 | met |
+| ff_hwcs_rbcs_1.08 | startup | 55.591 us | at most 100 | 44.41 | ff_hwcs_rbcs_1.08 temp=125 | met |
+| ff_hwcs_rbcs_1.08 | pm | 60.761 deg | at least 45 | 15.76 | ff_hwcs_rbcs_1.08 temp=-40 | met |
+| ff_hwcs_rbcs_1.08 | vref | 0.62432 V | 0.55 to 0.65 | 0.02568 | ff_hwcs_rbcs_1.08 temp=27 | met |
+| ff_hwcs_rbcs_1.08 | line | 2.6206 mV | at most 2 | -0.6206 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ff_hwcs_rbcs_1.08 | psrr | 32.431 dB | at least 35 | -2.569 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ff_hwcs_rbcs_1.08 | noise_low | 66.4 uV | at most 30 | -36.4 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ff_hwcs_rbcs_1.08 | headroom | 278.67 mV | at least 50 | 228.7 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | mirror_margin | 96.209 mV | at least 50 | 46.21 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | tc_supply | 30.662 ppm/C | at most 50 | 19.34 | ff_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | q1_current | 0.99635 | 0.95 to 1.05 | 0.04635 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | ff_hwcs_rbcs_1.08 | gate_current | 0.000227 | at most 0.001 | 0.000773 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | ff_hwcs_rbcs_1.08 | noise_core | 18.65 uV | at most 40 | 21.35 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | ff_hwcs_rbcs_1.08 | noise_amplifier | 49.74 uV | at most 45 | -4.74 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
 | ff_hwcs_rbcs_1.08 | noise_mirrors | 39.83 uV | at most 30 | -9.83 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
 | ff_hwcs_rbcs_1.08 | ugf | 185.8 kHz | 8 to 15 | -170.8 | ff_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | tc | 17.502 ppm/C | at most 50 | 32.5 | sf_hwcs_rbcs_1.08 | met |
-| sf_hwcs_rbcs_1.08 | idd | 20.898 uA | at most 25 | 4.102 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | noise | 68.966 uV | at most 80 | 11.03 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | startup | 56.55 us | at most 100 | 43.45 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | pm | 63.063 deg | at least 45 | 18.06 | sf_hwcs_rbcs_1.08 temp=-40 | met |
-| sf_hwcs_rbcs_1.08 | vref | 0.62459 V | 0.55 to 0.65 | 0.02541 | sf_hwcs_rbcs_1.08 temp=27 | met |
-| sf_hwcs_rbcs_1.08 | line | 2.7666 mV | at most 2 | -0.7666 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_low | 68.966 uV | at most 30 | -38.97 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | headroom | 252.28 mV | at least 50 | 202.3 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | mirror_margin | 93.28 mV | at least 50 | 43.28 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | tc_supply | 33.783 ppm/C | at most 50 | 16.22 | sf_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | q1_current | 1.0036 | 0.95 to 1.05 | 0.04637 | sf_hwcs_rbcs_1.08 temp=-40 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | tc | 17.149 ppm/C | at most 50 | 32.85 | sf_hwcs_rbcs_1.08 | met |
+| sf_hwcs_rbcs_1.08 | idd | 20.899 uA | at most 25 | 4.101 | sf_hwcs_rbcs_1.08 temp=125 | met |
+| sf_hwcs_rbcs_1.08 | noise | 68.969 uV | at most 80 | 11.03 | sf_hwcs_rbcs_1.08 temp=125 | met |
+| sf_hwcs_rbcs_1.08 | startup | 56.5 us | at most 100 | 43.5 | sf_hwcs_rbcs_1.08 temp=125 | met |
+| sf_hwcs_rbcs_1.08 | pm | 63.064 deg | at least 45 | 18.06 | sf_hwcs_rbcs_1.08 temp=-40 | met |
+| sf_hwcs_rbcs_1.08 | vref | 0.62458 V | 0.55 to 0.65 | 0.02542 | sf_hwcs_rbcs_1.08 temp=27 | met |
+| sf_hwcs_rbcs_1.08 | line | 2.7676 mV | at most 2 | -0.7676 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| sf_hwcs_rbcs_1.08 | psrr | 30.809 dB | at least 35 | -4.191 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| sf_hwcs_rbcs_1.08 | noise_low | 68.969 uV | at most 30 | -38.97 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| sf_hwcs_rbcs_1.08 | headroom | 252.26 mV | at least 50 | 202.3 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | mirror_margin | 93.25 mV | at least 50 | 43.25 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | tc_supply | 33.698 ppm/C | at most 50 | 16.3 | sf_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | q1_current | 0.99649 | 0.95 to 1.05 | 0.04649 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | sf_hwcs_rbcs_1.08 | gate_current | 0.00015164 | at most 0.001 | 0.0008484 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | sf_hwcs_rbcs_1.08 | noise_core | 18.62 uV | at most 40 | 21.38 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_amplifier | 52.97 uV | at most 45 | -7.97 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| sf_hwcs_rbcs_1.08 | noise_amplifier | 52.98 uV | at most 45 | -7.98 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
 | sf_hwcs_rbcs_1.08 | noise_mirrors | 40.04 uV | at most 30 | -10.04 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
 | sf_hwcs_rbcs_1.08 | ugf | 147.3 kHz | 8 to 15 | -132.3 | sf_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | tc | 16.45 ppm/C | at most 50 | 33.55 | ss_hwcs_rbcs_1.08 | met |
-| ss_hwcs_rbcs_1.08 | idd | 20.425 uA | at most 25 | 4.575 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | noise | 70.791 uV | at most 80 | 9.209 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | startup | 56.53 us | at most 100 | 43.47 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | pm | 63.46 deg | at least 45 | 18.46 | ss_hwcs_rbcs_1.08 temp=-40 | met |
-| ss_hwcs_rbcs_1.08 | vref | 0.62415 V | 0.55 to 0.65 | 0.02585 | ss_hwcs_rbcs_1.08 temp=27 | met |
-| ss_hwcs_rbcs_1.08 | line | 3.3362 mV | at most 2 | -1.336 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | noise_low | 70.791 uV | at most 30 | -40.79 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | headroom | 171.55 mV | at least 50 | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | mirror_margin | 86.689 mV | at least 50 | 36.69 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | tc_supply | 34.928 ppm/C | at most 50 | 15.07 | ss_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | q1_current | 0.99496 | 0.95 to 1.05 | 0.04496 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | gate_current | 4.3031e-05 | at most 0.001 | 0.000957 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | tc | 16.097 ppm/C | at most 50 | 33.9 | ss_hwcs_rbcs_1.08 | met |
+| ss_hwcs_rbcs_1.08 | idd | 20.426 uA | at most 25 | 4.574 | ss_hwcs_rbcs_1.08 temp=125 | met |
+| ss_hwcs_rbcs_1.08 | noise | 70.794 uV | at most 80 | 9.206 | ss_hwcs_rbcs_1.08 temp=125 | met |
+| ss_hwcs_rbcs_1.08 | startup | 56.568 us | at most 100 | 43.43 | ss_hwcs_rbcs_1.08 temp=125 | met |
+| ss_hwcs_rbcs_1.08 | pm | 63.462 deg | at least 45 | 18.46 | ss_hwcs_rbcs_1.08 temp=-40 | met |
+| ss_hwcs_rbcs_1.08 | vref | 0.62414 V | 0.55 to 0.65 | 0.02586 | ss_hwcs_rbcs_1.08 temp=27 | met |
+| ss_hwcs_rbcs_1.08 | line | 3.337 mV | at most 2 | -1.337 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ss_hwcs_rbcs_1.08 | psrr | 29.187 dB | at least 35 | -5.813 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ss_hwcs_rbcs_1.08 | noise_low | 70.794 uV | at most 30 | -40.79 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ss_hwcs_rbcs_1.08 | headroom | 171.53 mV | at least 50 | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | mirror_margin | 86.659 mV | at least 50 | 36.66 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | tc_supply | 34.841 ppm/C | at most 50 | 15.16 | ss_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | q1_current | 0.99449 | 0.95 to 1.05 | 0.04449 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | gate_current | 4.3032e-05 | at most 0.001 | 0.000957 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | ss_hwcs_rbcs_1.08 | noise_core | 18.68 uV | at most 40 | 21.32 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
 | ss_hwcs_rbcs_1.08 | noise_amplifier | 54.9 uV | at most 45 | -9.9 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
 | ss_hwcs_rbcs_1.08 | noise_mirrors | 40.6 uV | at most 30 | -10.6 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | ugf | 128 kHz | 8 to 15 | -113 | ss_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
+| ss_hwcs_rbcs_1.08 | ugf | 127.9 kHz | 8 to 15 | -112.9 | ss_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
