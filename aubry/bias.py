@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import opcheck
 from .opcheck import BenchError
-from .netlist import flatten
+from .netlist import flatten, pins
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RECORD = Path(__file__).resolve().parent.parent / "designs/bandgap.sized.toml"
@@ -51,14 +51,10 @@ def _device(card: str):
     fields = card.split()
     if not fields or fields[0][0] not in "Xx":
         return None
-    nodes = []
-    for field in fields[1:]:
-        if "=" in field:
-            break
-        nodes.append(field)
-    if len(nodes) < 2 or nodes[-1].lower() not in TERMINALS:
+    nets, model = pins(fields)
+    if not nets or model.lower() not in TERMINALS:
         return None
-    return nodes[-1].lower(), tuple(n.upper() for n in nodes[:-1])
+    return model.lower(), tuple(n.upper() for n in nets)
 
 
 def expected(record: dict, role: Role) -> int:

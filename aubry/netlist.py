@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from collections import Counter
 from pathlib import Path
 
 from .place import Placement
@@ -28,7 +29,7 @@ def body(found: list[str], cell: str, error=ValueError) -> tuple[int, int]:
     return heads[0], ends[0]
 
 
-def _nets(fields: list[str]) -> tuple[list[str], str]:
+def pins(fields: list[str]) -> tuple[list[str], str]:
     nodes = []
     for field in fields[1:]:
         if "=" in field:
@@ -68,21 +69,21 @@ def flatten(text: str, cell: str, error=ValueError) -> str:
                 continue
             kind = fields[0][0].upper()
             if kind == "X":
-                pins, model = _nets(fields)
-                if not pins:
+                wires, model = pins(fields)
+                if not wires:
                     raise error(f"{name}: instance card {card[:60]!r} has no model")
                 child = model.lower()
                 if child in defined:
                     ports, params, _ = defined[child]
                     if child in path:
                         raise error(f"{name}: subcircuit {model} instantiates itself")
-                    if params or len(fields) > len(pins) + 2:
+                    if params or len(fields) > len(wires) + 2:
                         raise error(f"{name}: {fields[0]} passes parameters to {model}, which flattening can't carry")
-                    if len(pins) != len(ports):
-                        raise error(f"{name}: {fields[0]} gives {model} {len(pins)} nets for its {len(ports)} ports")
-                    expand(child, {p.lower(): net(n) for p, n in zip(ports, pins)}, prefix + fields[0] + "_", (*path, child))
+                    if len(wires) != len(ports):
+                        raise error(f"{name}: {fields[0]} gives {model} {len(wires)} nets for its {len(ports)} ports")
+                    expand(child, {p.lower(): net(n) for p, n in zip(ports, wires)}, prefix + fields[0] + "_", (*path, child))
                     continue
-                flat.append(" ".join([prefix + fields[0], *(net(n) for n in pins), model, *fields[len(pins) + 2:]]))
+                flat.append(" ".join([prefix + fields[0], *(net(n) for n in wires), model, *fields[len(wires) + 2:]]))
             elif kind in ELEMENTS and len(fields) > ELEMENTS[kind]:
                 count = ELEMENTS[kind]
                 flat.append(" ".join([prefix + fields[0], *(net(n) for n in fields[1:count + 1]), *fields[count + 1:]]))
@@ -91,8 +92,7 @@ def flatten(text: str, cell: str, error=ValueError) -> str:
 
     ports, params, _ = defined[cell.lower()]
     expand(cell.lower(), {p.lower(): p for p in ports}, "", (cell.lower(),))
-    names = [card.split()[0].lower() for card in flat]
-    twice = sorted({n for n in names if names.count(n) > 1})
+    twice = sorted(n for n, count in Counter(card.split()[0].lower() for card in flat).items() if count > 1)
     if twice:
         raise error(f"flattened {cell} names {', '.join(twice[:3])} twice")
     return "\n".join([f".subckt {cell} {' '.join([*ports, *params])}", *flat, f".ends {cell}"]) + "\n"
