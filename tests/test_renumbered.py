@@ -1,6 +1,8 @@
+import os
 import re
+import shutil
 import subprocess
-import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -8,8 +10,7 @@ import pytest
 from conftest import ROOT, renumbered
 from test_bandgap_benches import command, deck
 
-DECKS = ("op", "tc", "noise", "line", "psrr")
-COMMANDS = ("bias", "loop", "startup")
+BENCHES = tomllib.loads((ROOT / "signoff/reference.toml").read_text())["bench"]
 FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)
 # The same circuit in another device order: ngspice's pivots and time steps move, its answers hardly. A
 # difference of two VREFs moves by their own error, near 0.2 uV: 0.01 ppm/C in tc and 5 uV in line are about 1 uV.
@@ -27,17 +28,24 @@ def _figures(bench, text):
     return found
 
 
+# each bench of signoff/reference.toml as signoff runs it: a deck with its post, or a command
 def _every_bench(folder, cell):
     found = {}
-    for bench in DECKS:
-        (folder / bench).mkdir()
-        found |= _figures(bench, deck(folder / bench, bench, cell=cell))
-    post = subprocess.run([sys.executable, "-m", "aubry", "noise", str(folder / "noise/noise.raw"), str(cell)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
-    assert post.returncode == 0, post.stderr
-    found |= _figures("noise", post.stdout)
-    for bench in COMMANDS:
-        found |= _figures(bench, command(folder / bench, bench, cell=cell))
+    for bench in BENCHES:
+        name, where = bench["name"], folder / bench["name"]
+        if "command" in bench:
+            assert bench["command"] == f"python3 -m aubry {name}", bench
+            found |= _figures(name, command(where, name, cell=cell))
+            continue
+        assert bench["deck"] == f"benches/{name}.sp", bench
+        where.mkdir()
+        found |= _figures(name, deck(where, name, cell=cell))
+        if "post" in bench:
+            shutil.copy(cell, where / "cells.spice")
+            post = subprocess.run(["bash", "-c", bench["post"]], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                                  env={**os.environ, "SIGNOFF_DIR": str(where)})
+            assert post.returncode == 0, post.stderr
+            found |= _figures(name, post.stdout)
     return found
 
 
