@@ -1,5 +1,7 @@
 PYTHON ?= python3
-CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail
+CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail second_stage bias_string startup
+# no matched devices: rings, LU.b and wide-metal space only
+UNMATCHED := startup
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
@@ -38,7 +40,7 @@ klvs: layout
 
 # rings, dummies, LU.b and wide-metal space, read from the built GDS; no rebuild, so that a damaged copy stays damaged
 rules:
-	$(PYTHON) -m aubry rules $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+	$(PYTHON) -m aubry rules $(foreach cell,$(filter-out $(UNMATCHED),$(CELLS)),build/gds/$(cell).gds) --unmatched $(foreach cell,$(UNMATCHED),build/gds/$(cell).gds)
 
 # full run: every corner and temperature, cached in build/devices, summary in designs/kit_facts.toml
 characterise: setup

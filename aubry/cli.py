@@ -10,7 +10,8 @@ from .klvs import KlvsError
 from .place import DesignError
 
 CELLS = {"hbt_array": "aubry.place.hbt_array", "res_array": "aubry.place.res_array", "bandgap": "aubry.place.bandgap",
-         **{cell: "aubry.place.quad" for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail")}}
+         "bias_string": "aubry.place.bias_string", "startup": "aubry.place.startup",
+         **{cell: "aubry.place.quad" for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail", "second_stage")}}
 
 
 def _cell(args) -> int:
@@ -52,8 +53,11 @@ def _klvs(args) -> int:
 
 def _rules(args) -> int:
     from . import rules
+    if not args.gds and not args.unmatched:
+        print("aubry rules: no layout given", file=sys.stderr)
+        return 2
     try:
-        ok, lines = rules.run(args.gds, kits.load(args.kit))
+        ok, lines = rules.run(args.gds, kits.load(args.kit), args.unmatched)
     except rules.RulesError as error:
         print(f"aubry rules: {error}", file=sys.stderr)
         return 2
@@ -211,7 +215,8 @@ def main(argv=None) -> int:
     lvs.add_argument("--run")
     lvs.add_argument("--kit", default="ihp-sg13g2")
     guard = commands.add_parser("rules", help="guard rings, end dummies, LU.b and wide-metal space of built layouts, read from their GDS")
-    guard.add_argument("gds", nargs="+")
+    guard.add_argument("gds", nargs="*")
+    guard.add_argument("--unmatched", nargs="+", default=[], metavar="GDS", help="layouts whose devices are not matched: no end dummies or centroids")
     guard.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")

@@ -122,8 +122,9 @@ def spice(placement: Placement, source: str, command: str) -> str:
 # device from VSS to the substrate, which is the inner net sub!. A well ring has no 'well' text, so it is a plain tie there.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines = header(placement, source, command)
-    ring = placement.design.get("_ring", {})
-    if ring.get("kind") == "ntap":
+    rings = placement.design.get("_rings", [])
+    ptap = [ring for ring in rings if ring["kind"] == "ptap"]
+    if rings and not ptap:
         lines.append("* The kit's KLayout LVS dialect: the well ring is a plain tie, and the pmos bulk is its net.")
     else:
         lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
@@ -135,15 +136,14 @@ def klayout_cdl(placement: Placement, source: str, command: str) -> str:
             continue
         if unit.model.startswith("sg13_lv_"):
             d, g, s, b = unit.nets
-            bulk = SUBSTRATE if unit.model.endswith("nmos") and ring.get("kind") == "ptap" else b
+            bulk = SUBSTRATE if unit.model.endswith("nmos") and ptap else b
             lines.append(f"M{unit.name[1:]} {d} {g} {s} {bulk} {unit.model} {_params(unit)} m=1")
             continue
         c, b, e, _ = unit.nets
         # The kit's xschem symbol writes an npn13G2 for LVS as "Q... le=900e-9 we=70.0n m=@Nx": m carries Nx.
         lines.append(f"Q{unit.name[1:]} {c} {b} {e} {SUBSTRATE} {unit.model} le=900e-9 we=70.0n m={dict(unit.params).get('Nx', 1)}")
-    active = [box for box in placement.ring if box.layer == "Activ.drawing"]
-    if active and ring.get("kind", "ptap") == "ptap":
-        lines.append(_ptap1("R_ring", active[0].net, ring["outer"], ring["inner"]))
+    for ring in ptap:
+        lines.append(_ptap1("R_ring", ring["net"], ring["outer"], ring["inner"]))
     for n, tie in enumerate(placement.design.get("_ties", [])):
         lines.append(_ptap1(f"R_tie_{n}", "VSS", tie[:4], tie[4:]))
     lines.append(f".ends {placement.cell}")

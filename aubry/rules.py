@@ -26,12 +26,15 @@ class Report:
     rows: int = 0
     findings: list = field(default_factory=list)
     centroids: list = field(default_factory=list)
+    matched: bool = True
 
     @property
     def ok(self) -> bool:
         return not self.findings
 
     def lines(self) -> list[str]:
+        if self.ok and not self.matched:
+            return [f"{self.cell}: guard ring closed around {self.units} units; unmatched, so no end dummies or centroids are asked"]
         if self.ok:
             rows = f"{self.rows} row" + ("s, each" if self.rows != 1 else ",")
             found = [f"{self.cell}: guard ring closed around {self.units} units; {rows} with a dummy at both ends"]
@@ -66,11 +69,11 @@ def unit_kind(name: str) -> str | None:
     return base if base in UNITS else None
 
 
-def check(gds: str | Path, kit: kits.Kit) -> Report:
+def check(gds: str | Path, kit: kits.Kit, matched: bool = True) -> Report:
     import klayout.db as db
     gds = Path(gds)
     layout, top = _read(gds)
-    report = Report(top.name)
+    report = Report(top.name, matched=matched)
 
     def region(name, cell=top):
         found = layout.find_layer(*kit.layer(f"{name}.drawing").pair)
@@ -164,6 +167,8 @@ def check(gds: str | Path, kit: kits.Kit) -> Report:
         if net is None:
             raise RulesError(f"{gds}: no net found on the ring's Metal1 at {_um(probe.x)}, {_um(probe.y)} um")
         ring_metal, ring_poly = l2n.shapes_of_net(net, metal1, True), l2n.shapes_of_net(net, poly, True)
+        if not matched:
+            return
 
         # rows: units of one kind at one height; both ends dummies, which have all their Metal1 on the ring's
         # net, and a MOS dummy its gate too
@@ -278,10 +283,10 @@ def _no_ring(tie, field_box, well, db) -> str:
     return f"the guard ring is open at {_um(gap.left)}, {_um(gap.bottom)} to {_um(gap.right)}, {_um(gap.top)} um" + (" (well ring)" if well else "")
 
 
-def run(paths: list, kit: kits.Kit) -> tuple[bool, list[str]]:
+def run(paths: list, kit: kits.Kit, unmatched: list = ()) -> tuple[bool, list[str]]:
     lines, ok = [], True
-    for path in paths:
-        report = check(path, kit)
+    for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched]:
+        report = check(path, kit, matched)
         ok &= report.ok
         lines += report.lines()
         # a measure that can't be taken fails here, after the findings above are printed

@@ -6,8 +6,8 @@ findings are R1 to R13. Findings R14 to R17 came out of the sizing (``make size`
 the first simulations of the whole reference on its schematic (``signoff run signoff/bandgap.toml``),
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
-R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, and R39
-out of the psrr bench. L1 and L2 are findings of the review of the plan for the drawn reference (Aubry:
+R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
+out of the psrr bench, and R40 and R41 out of the second stage, bias string and start-up cells. L1 and L2 are findings of the review of the plan for the drawn reference (Aubry:
 review of the plan for the drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
 that fails, its severity, the fix taken, and the test or run that covers it now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
@@ -498,8 +498,10 @@ cost
        takes 1.2 V only (21.3 µA there, 9 % under the schematic).
      - cost
      - None yet: the row idd holds at the specification's corners (1.2 V) and at every crossing. The
-       amplifier's bias string runs from VDD, so its current rises with the supply; the sizing's hot-end
-       current should be taken at 1.32 V too before the bias string is drawn (step 6a).
+       amplifier's bias string runs from VDD, so its current rises with the supply, and the sizing's
+       hot-end current should be taken at 1.32 V too. The device tables that the sizing reads stop at
+       1.2 V, so that needs them extended first. ``bias_string`` was drawn at the sizing's 49 units
+       without it (step 6a); with those units the crossings hold idd at 1.32 V.
      - The idd rows of ``doc/crossings.md`` (``make crossings``).
    * - R39
      - The supply reaches VREF at 10 kHz by more than the stretch row psrr allows: 33.3 dB at ss and
@@ -511,6 +513,32 @@ cost
        output conductance, and it falls by 7 dB towards 10 kHz as the loop gain falls.
      - The item psrr/schematic of ``signoff run`` and the psrr rows of ``doc/crossings.md``;
        ``tests/test_bandgap_benches.py::test_psrr_against_a_transient_sine``.
+   * - R40
+     - The first drawing of ``startup`` placed its ptap ring at pSD.c plus pSD.d (0.36 µm) from the
+       devices' outline, as the NMOS quads do. Around the sense npn13G2 units, whose outline is their own
+       pSD, the ring's pSD then stood 0.18 µm from theirs, and ``signoff run`` found 4 pSD.b errors
+       (0.31 µm) at the units' lower and right edges.
+     - cost
+     - The rings of ``startup`` stand at pSD.c plus the larger of pSD.d and pSD.b (0.49 µm) from the
+       devices' outline, so that the ring's pSD keeps pSD.b from an npn13G2's pSD and pSD.d from N+ Activ.
+     - ``tests/test_cells.py::test_the_rings_sit_at_their_rules`` (exactly pSD.b, and under it 5 nm
+       nearer); the item drc:startup of ``signoff run``.
+   * - R41
+     - The own rules and the kit's KLayout dialect took each cell as one matched group in one ring. The
+       start-up holds 18 PMOS devices of their own nets in one well and an NMOS and two npn13G2 in a ptap
+       ring. Checked as matched, ``make rules`` finds 13 rows without end dummies and 18 devices off their
+       group's centre. The first KLayout netlist of it kept only the last ring (the ntap), so it had no
+       ptap1 and put the NMOS bulk on VSS, and the kit's LVS did not match.
+     - cost
+     - ``python -m aubry rules --unmatched`` checks a cell's rings, LU.b and wide-metal space and asks no
+       end dummies or centroids; ``UNMATCHED`` in the Makefile names the start-up alone. Each ring of a
+       placement is kept, and the KLayout netlist writes a ptap1 for every ptap ring and puts the NMOS bulk
+       on the substrate where any ptap ring is.
+     - ``tests/test_rules.py::test_the_unmatched_startup_passes_on_its_rings_alone``,
+       ``tests/test_rules.py::test_unmatched_layouts_of_the_command_are_checked_too`` and the startup case
+       of ``tests/test_rules.py::test_the_fault_scripts_break_the_built_arrays``;
+       ``tests/test_cells.py::test_the_drawing_matches_in_klayout_lvs``; the faults startup_ring_removed
+       and bias_string_end_dummy_removed of ``signoff run``.
    * - L1
      - The op and startup benches read devices by name, and extraction renames them. op printed VREF and
        the supply current on the same line as the 16 Q1 units (@q.xdut.xarray.xq1_0…15) and nine atoms

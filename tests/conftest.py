@@ -37,6 +37,23 @@ def draw(folder, placement, kit, source):
     return folder, gds, cdl
 
 
+# layer and net pairs whose wires touch or overlap
+def touching(placement):
+    import klayout.db as db
+    by_layer = {}
+    for box in placement.ring + placement.wires:
+        if box.net:
+            by_layer.setdefault(box.layer, {}).setdefault(box.net, db.Region()).insert(db.Box(box.left, box.bottom, box.right, box.top))
+    found = []
+    for layer, nets in by_layer.items():
+        names = sorted(nets)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                if not (nets[a].merged().sized(1) & nets[b].merged()).is_empty():
+                    found.append((layer, a, b))
+    return found
+
+
 # a script of tests/cases, loaded as a module
 def case_module(name):
     import importlib.util
@@ -50,11 +67,12 @@ def case_module(name):
 @pytest.fixture(scope="session")
 def built(tmp_path_factory, kit, placement):
     from aubry import tile
-    from aubry.place import quad, res_array
+    from aubry.place import bias_string, quad, res_array, startup
     folder = tmp_path_factory.mktemp("built")
-    found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds"),
-             "res_array": tile.write(res_array.load(ROOT / "designs/res_array.toml", kit), kit, folder / "res_array.gds")}
-    for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail"):
+    found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds")}
+    for cell, module in (("res_array", res_array), ("bias_string", bias_string), ("startup", startup)):
+        found[cell] = tile.write(module.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")
+    for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail", "second_stage"):
         found[cell] = tile.write(quad.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")
     return found
 

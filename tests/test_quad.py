@@ -79,26 +79,6 @@ def test_the_committed_netlist_is_the_placements(placed, cell):
     assert netlist.spice(placed[cell], f"designs/{cell}.toml", f"python -m aubry cell {cell}") == (ROOT / f"cells/{cell}.spice").read_text()
 
 
-@pytest.mark.parametrize("cell", QUADS)
-def test_wires_of_two_nets_never_touch(placed, cell):
-    by_layer = {}
-    for box in placed[cell].ring + placed[cell].wires:
-        if box.net:
-            by_layer.setdefault(box.layer, {}).setdefault(box.net, db.Region()).insert(db.Box(box.left, box.bottom, box.right, box.top))
-    for layer, nets in by_layer.items():
-        names = sorted(nets)
-        for i, a in enumerate(names):
-            for b in names[i + 1:]:
-                assert (nets[a].merged().sized(1) & nets[b].merged()).is_empty(), (cell, layer, a, b)
-
-
-@pytest.mark.parametrize("cell", QUADS)
-def test_ports_are_labelled_on_their_nets(placed, cell):
-    placement = placed[cell]
-    assert {label.text for label in placement.labels} == set(placement.ports)
-    assert all(label.box.net == label.text for label in placement.labels)
-
-
 @pytest.mark.parametrize("cell, layer, rules", [("quad_mirror", "pSD.drawing", ("pSD_d1",)), ("quad_mirror", "Activ.drawing", ("Act_b",)),
                                                ("quad_pair", "Activ.drawing", ("pSD_c", "pSD_d")), ("quad_tail", "Activ.drawing", ("pSD_c", "pSD_d"))])
 def test_the_ring_sits_at_its_rule(placed, kit, cell, layer, rules):

@@ -54,22 +54,45 @@ def test_either_end_of_either_row(tmp_path, kit, drop, end, row):
     assert f"the {end} end unit" in finding and f"y = {row} um" in finding
 
 
-@pytest.mark.parametrize("cell", ["hbt_array", "res_array", *QUADS])
+@pytest.mark.parametrize("cell", ["hbt_array", "res_array", *QUADS, "second_stage", "bias_string"])
 def test_the_built_arrays_pass(built, kit, cell):
     report = rules.check(built[cell], kit)
     assert report.ok, report.lines()
     assert report.cell == cell
 
 
-@pytest.mark.parametrize("cell, damage, says", [("res_array", "ring", "no guard ring around the units"), ("res_array", "dummy", "is no dummy"),
-                                               ("quad_mirror", "dummy", "is no dummy")])
-def test_the_fault_scripts_break_the_built_arrays(tmp_path, built, kit, cell, damage, says):
+@pytest.mark.parametrize("cell, damage, says, matched", [
+    ("res_array", "ring", "no guard ring around the units", True), ("res_array", "dummy", "is no dummy", True),
+    ("quad_mirror", "dummy", "is no dummy", True), ("bias_string", "dummy", "is no dummy", True),
+    ("startup", "ring", "no guard ring around the units", False)])
+def test_the_fault_scripts_break_the_built_arrays(tmp_path, built, kit, cell, damage, says, matched):
     copy = tmp_path / f"{cell}.gds"
     shutil.copy(built[cell], copy)
     subprocess.run([sys.executable, str(ROOT / "tests/faults/damage_layout.py"), damage, str(copy)], cwd=ROOT, check=True)
     assert (ROOT / "tests/faults/damage_layout.py").read_text().startswith("# deliberate test bug")
-    report = rules.check(copy, kit)
+    report = rules.check(copy, kit, matched)
     assert any(says in finding for finding in report.findings), report.lines()
+
+
+def test_the_unmatched_startup_passes_on_its_rings_alone(built, kit):
+    report = rules.check(built["startup"], kit, matched=False)
+    assert report.ok and report.units == 21 and not report.centroids, report.lines()
+    assert "unmatched" in report.lines()[0]
+    # checked as matched, its rows have no dummies and its 18 devices no common centre
+    findings = rules.check(built["startup"], kit).findings
+    assert len([f for f in findings if "is no dummy" in f]) == 13
+    assert len([f for f in findings if "centroid lies" in f]) == 18
+
+
+def test_unmatched_layouts_of_the_command_are_checked_too(tmp_path, planted, built):
+    command = [sys.executable, "-m", "aubry", "rules"]
+    run = lambda *args: subprocess.run(command + [str(a) for a in args], cwd=ROOT, capture_output=True, text=True)  # noqa: E731
+    assert run("--unmatched", built["startup"]).returncode == 0
+    assert run(planted["ring_closed"], "--unmatched", built["startup"]).returncode == 0
+    assert run(planted["ring_closed"], "--unmatched", planted["ring_gap"]).returncode == 1
+    assert run(planted["ring_closed"], "--unmatched", tmp_path / "absent.gds").returncode == 2
+    done = run()
+    assert done.returncode == 2 and "no layout given" in done.stderr
 
 
 def test_a_ring_without_metal1_fails(tmp_path, kit, planted):

@@ -132,7 +132,8 @@ def contact_row(start: int, stop: int, rule) -> list[int]:
 
 def guard_ring(placement: Placement, inner: tuple, width: int, gap: int, rule, net: str = "VSS", kind: str = "ptap") -> None:
     outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
-    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width, "kind": kind}
+    placement.design["_ring"] = {"inner": inner, "outer": outer, "gap": gap, "width": width, "kind": kind, "net": net}
+    placement.design.setdefault("_rings", []).append(placement.design["_ring"])
     # Substrate.drawing over the ring's Activ with a 'sub!' text marks it as the kit's ptap1, as its ptap1
     # PCell does: the kit's KLayout LVS then extracts a ptap1 device and gives the substrate a net of its own.
     # A well ring carries no 'well' text, so that its n-well is the ring's own net there.

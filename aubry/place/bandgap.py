@@ -110,6 +110,15 @@ def read(path: str | Path) -> dict:
     return record
 
 
+# a cell's design input and the sized record that it names, of the same kit
+def read_input(path, schema: dict) -> tuple[dict, dict]:
+    design = read_design(path, schema)
+    record = read(design["sized"])
+    if record["design"]["kit"] != design["kit"]:
+        raise DesignError(f"{path}: kit {design['kit']!r}, but {design['sized']} is sized for {record['design']['kit']!r}")
+    return design, record
+
+
 def _typed(path, section: str, table: dict, key: str, kind) -> None:
     if key not in table:
         raise DesignError(f"{path}: [{section}] lacks {key}")

@@ -57,7 +57,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     if width < rule("Cnt_a") + 2 * rule("Cnt_c"):
         raise DesignError(f"{path}: ring_width_um = {design['ring_width_um']} can't hold a contact inside Activ (Cnt.a + 2 Cnt.c)")
 
-    pins = _terminals(shapes)
+    pins = terminals(shapes)
 
     # q1 centre block, q2 around it, dummies outside
     units = []
@@ -84,7 +84,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     return placement
 
 
-def _terminals(shapes):
+def terminals(shapes):
     # base bar below the emitter, collector bar above
     bars = sorted(shapes.get("Metal1.pin", []), key=lambda box: box[1])
     if len(bars) != 2:

@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import string
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, snap, via
-from .bandgap import place as place_reference, read as read_sized
+from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, snap, via
+from .bandgap import place as place_reference, read_input
 
 SCHEMA = {"cell": str, "kit": str, "sized": str, "devices": list, "pattern": list, "parts": int,
           "gap_um": float, "ring_width_um": float}
@@ -23,10 +24,7 @@ def kit_name(design: dict) -> str:
 
 
 def read(path: str | Path) -> dict:
-    design = read_design(path, SCHEMA)
-    record = read_sized(design["sized"])
-    if record["design"]["kit"] != design["kit"]:
-        raise DesignError(f"{path}: kit {design['kit']!r}, but {design['sized']} is sized for {record['design']['kit']!r}")
+    design, record = read_input(path, SCHEMA)
     design["atoms"] = atoms(place_reference(record), design, path)
     check(design, path)
     return design
@@ -86,6 +84,56 @@ def check(design: dict, path="design") -> None:
             raise DesignError(f"{path}: {key} = {design[key]} must be positive")
 
 
+@dataclass(frozen=True)
+class Atom:
+    active: tuple
+    poly: tuple
+    strips: list  # source and drain metal1, left and right
+    implant: tuple
+    cont_y: int
+    poly_top: int
+    bar: tuple
+    cont_x: list
+
+
+# one MOS atom of the kit's PCell, with gate contacts above its channel on a metal1 bar clear of the strips' tops
+def mos_atom(kit: kits.Kit, model: str, params: tuple, path="design") -> Atom:
+    rule = lambda name: nm(kit.rule(name))  # noqa: E731
+    grid = rule("grid")
+    shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes(model, params).items()}
+    active = extent(shapes, "Activ.drawing", model)
+    poly = extent(shapes, "GatPoly.drawing", model)
+    strips = sorted((b for b in shapes.get("Metal1.drawing", []) if b[1] <= active[1] and b[3] >= active[3]), key=lambda b: b[0])
+    strips = [strips[0], strips[-1]] if len(strips) >= 2 and strips[0][0] != strips[-1][0] else []
+    if not strips:
+        raise kits.KitError(f"the kit's {model} draws no source and drain Metal1 across its channel")
+    implant = extent(shapes, "pSD.drawing", model) if shapes.get("pSD.drawing") else active
+
+    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
+    cont_y = active[3] + CONTACT_GAP
+    if CONTACT_GAP < rule("Cnt_e"):
+        raise kits.KitError("gate contacts under Cnt.e from the channel")
+    poly_top = cont_y + size + rule("Cnt_d")
+    bar = (strips[0][2] + rule("M1_b"), cont_y - 50, strips[1][0] - rule("M1_b"), cont_y + size + 50)
+    span = (max(bar[0], poly[0] + rule("Cnt_d")), min(bar[2], poly[2] - rule("Cnt_d")))
+    count = (span[1] - span[0] + space) // (size + space)
+    if count < 1:
+        raise DesignError(f"{path}: a gate of {(poly[2] - poly[0]) / 1000:g} um is too short for a contact")
+    used = count * size + (count - 1) * space
+    cont_x = [snap(span[0] + (span[1] - span[0] - used) // 2, grid) + k * (size + space) for k in range(count)]
+    return Atom(active, poly, strips, implant, cont_y, poly_top, bar, cont_x)
+
+
+# gate poly up to its contacts, the contacts, and the metal1 bar where the gate has a net
+def gate_contacts(geometry: Atom, size: int, net: str | None) -> list[Box]:
+    poly, active = geometry.poly, geometry.active
+    found = [Box("GatPoly.drawing", poly[0], active[3], poly[2], geometry.poly_top)]
+    found += [Box("Cont.drawing", x, geometry.cont_y, x + size, geometry.cont_y + size) for x in geometry.cont_x]
+    if net is not None:
+        found.append(Box("Metal1.drawing", *geometry.bar, net))
+    return found
+
+
 def _lanes(nets: list) -> dict:
     return {net: k for k, net in enumerate(sorted(set(nets)))}
 
@@ -99,28 +147,9 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     ring_kind, ring_net = RINGS[model]
     rule = lambda name: nm(kit.rule(name))  # noqa: E731
     grid = rule("grid")
-    shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes(model, params).items()}
-    active = extent(shapes, "Activ.drawing", model)
-    poly = extent(shapes, "GatPoly.drawing", model)
-    strips = sorted((b for b in shapes.get("Metal1.drawing", []) if b[1] <= active[1] and b[3] >= active[3]), key=lambda b: b[0])
-    strips = [strips[0], strips[-1]] if len(strips) >= 2 and strips[0][0] != strips[-1][0] else []
-    if not strips:
-        raise kits.KitError(f"the kit's {model} draws no source and drain Metal1 across its channel")
-    implant = extent(shapes, "pSD.drawing", model) if ring_kind == "ntap" else active
-
-    # gate contacts above the channel, a metal1 bar clear of the strips' tops
-    size, space = rule("Cnt_a"), rule("Cnt_b") + 40
-    cont_y = active[3] + CONTACT_GAP
-    if CONTACT_GAP < rule("Cnt_e"):
-        raise kits.KitError("gate contacts under Cnt.e from the channel")
-    poly_top = cont_y + size + rule("Cnt_d")
-    bar = (strips[0][2] + rule("M1_b"), cont_y - 50, strips[1][0] - rule("M1_b"), cont_y + size + 50)
-    span = (max(bar[0], poly[0] + rule("Cnt_d")), min(bar[2], poly[2] - rule("Cnt_d")))
-    count = (span[1] - span[0] + space) // (size + space)
-    if count < 1:
-        raise DesignError(f"{path}: a gate of {(poly[2] - poly[0]) / 1000:g} um is too short for a contact")
-    used = count * size + (count - 1) * space
-    cont_x = [snap(span[0] + (span[1] - span[0] - used) // 2, grid) + k * (size + space) for k in range(count)]
+    geometry = mos_atom(kit, model, params, path)
+    active, strips, implant, poly_top, bar = geometry.active, geometry.strips, geometry.implant, geometry.poly_top, geometry.bar
+    size = rule("Cnt_a")
 
     gap = nm(design["gap_um"])
     pitch = active[2] - active[0] + gap
@@ -178,14 +207,11 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     spans: dict[tuple, list] = {}
     for unit in placed:
         dx, dy = unit.x, unit.y
-        # gate poly up to its contacts, contacts, metal1 bar
-        wires.append(Box("GatPoly.drawing", poly[0], active[3], poly[2], poly_top).moved(dx, dy))
-        wires += [Box("Cont.drawing", x, cont_y, x + size, cont_y + size).moved(dx, dy) for x in cont_x]
         drain, gate, source = unit.nets[0], unit.nets[1], unit.nets[2]
+        wires += [box.moved(dx, dy) for box in gate_contacts(geometry, size, None if unit.role == "dummy" else gate)]
         if unit.role == "dummy":
             wires += _dummy(unit, strips, bar, inner, width, ring_net)
             continue
-        wires.append(Box("Metal1.drawing", *bar, gate).moved(dx, dy))
         x = snap((bar[0] + bar[2]) // 2, grid)
         y = level[("gate", unit.row, gate)] - dy
         wires += [Box("Metal1.drawing", x - PAD // 2, bar[1], x + PAD // 2, y + PAD // 2, gate).moved(dx, dy),

@@ -3,8 +3,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import kit as kits
-from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, read_design, via
-from .bandgap import STRAP, read as read_sized, string_units, strings, unit_params
+from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, via
+from .bandgap import STRAP, read_input, string_units, strings, unit_params
 
 SCHEMA = {"cell": str, "kit": str, "sized": str, "rows": int, "pitch_um": float, "ring_width_um": float}
 DESIGN = "designs/res_array.toml"
@@ -21,22 +21,19 @@ def kit_name(design: dict) -> str:
 
 
 def read(path: str | Path = DESIGN) -> dict:
-    design = read_design(path, SCHEMA)
-    record = read_sized(design["sized"])
-    if record["design"]["kit"] != design["kit"]:
-        raise DesignError(f"{path}: kit {design['kit']!r}, but {design['sized']} is sized for {record['design']['kit']!r}")
+    design, record = read_input(path, SCHEMA)
     design["resistors"] = dict(record["resistors"])
     check(design, path)
     return design
 
 
-def check(design: dict, path="design") -> None:
+def check(design: dict, path="design", found: list | None = None) -> None:
     if design["rows"] < 1:
         raise DesignError(f"{path}: rows = {design['rows']}: the array needs at least one row")
     for key in ("pitch_um", "ring_width_um"):
         if design[key] <= 0:
             raise DesignError(f"{path}: {key} = {design[key]} must be positive")
-    longest = max(found[4] for found in strings(design["resistors"]))
+    longest = max(string[4] for string in (found or strings(design["resistors"])))
     if design["rows"] > longest:
         raise DesignError(f"{path}: rows = {design['rows']} is more than the longest string's {longest} units")
 
@@ -113,7 +110,17 @@ def lanes(spans: dict[str, tuple[int, int]], space: int) -> dict[str, int]:
 
 
 def place(design: dict, kit: kits.Kit, path="design") -> Placement:
-    check(design, path)
+    res = design["resistors"]
+    placement = draw(design, kit, strings(res), PORTS, path)
+    placement.summary = (f"R1 {res['p']} strings of {res['n1']} rppd units strapped at {STRAP}; R2 and R3 {res['r2_own']} own units "
+                         f"each and {res['r2_shared']} shared; R4 {res['n4']} units; {len(placement.by_role('dummy'))} dummies; "
+                         "one instance a unit, strings in order, then the dummies.")
+    return placement
+
+
+# strings of rppd units in rows, with a dummy at both ends of each row and a ptap ring
+def draw(design: dict, kit: kits.Kit, found: list, ports: tuple, path="design") -> Placement:
+    check(design, path, found)
     res, rows = design["resistors"], design["rows"]
     params = unit_params(res)
     shapes = {layer: [tuple(nm(v) for v in box) for box in boxes] for layer, boxes in kit.device_shapes("rppd", params).items()}
@@ -132,7 +139,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     if width < rule("Cnt_a") + 2 * rule("Cnt_c"):
         raise DesignError(f"{path}: ring_width_um = {design['ring_width_um']} can't hold a contact inside Activ (Cnt.a + 2 Cnt.c)")
 
-    units, ends, slots = arrange(strings(res), rows, params)
+    units, ends, slots = arrange(found, rows, params)
     dummies = len([u for u in units if u.role == "dummy"])
 
     # tracks by left edge, in each channel (row, side)
@@ -144,8 +151,8 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     for key, nets in channels.items():
         for net in nets:
             seen.setdefault(net, set()).add(key)
-    columns = ["VSS"] + sorted(net for net in seen if net != "VSS" and (net in PORTS or len(seen[net]) > 1))
-    missing = [port for port in PORTS if port not in seen]
+    columns = ["VSS"] + sorted(net for net in seen if net != "VSS" and (net in ports or len(seen[net]) > 1))
+    missing = [port for port in ports if port not in seen and port != SUBSTRATE]
     if missing:
         raise DesignError(f"{path}: no unit reaches port(s) {', '.join(missing)}")
 
@@ -182,9 +189,7 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
             level[(row, side, net)] = y
 
     placed = [Unit(u.name, u.role, u.model, u.params, u.col, u.row, u.col * pitch, row_y[u.row], u.nets) for u in units]
-    summary = (f"R1 {res['p']} strings of {res['n1']} rppd units strapped at {STRAP}; R2 and R3 {res['r2_own']} own units each and "
-               f"{res['r2_shared']} shared; R4 {res['n4']} units; {dummies} dummies; one instance a unit, strings in order, then the dummies.")
-    placement = Placement(design["cell"], design["kit"], PORTS, placed, [], [], [], design=dict(design), summary=summary)
+    placement = Placement(design["cell"], design["kit"], ports, placed, [], [], [], design=dict(design))
     guard_ring(placement, inner, width, gap, rule)
 
     half, via1, via2 = TRACK // 2, rule("V1_a"), rule("Vn_a")
@@ -211,11 +216,11 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     strap_y = row_y[0] + (block[1] + block[3]) // 2
     for net, x in column_x.items():
         ys = [y for (_, _, name), y in level.items() if name == net] + [strap_y] * (net == "VSS")
-        if net in PORTS and net != "VSS":
+        if net in ports and net != "VSS":
             ys.append(top + 2 * TRACK)
         box = Box("Metal2.drawing", x - half, min(ys) - half, x + half, max(ys) + half, net)
         wires.append(box)
-        if net in PORTS and net != "VSS":
+        if net in ports and net != "VSS":
             placement.labels.append(Label(net, "Metal2", Box("Metal2.drawing", x - half, top, x + half, top + 2 * TRACK, net)))
     # vss column to the ring's right side
     strap = 2 * via1 + rule("V1_b") + 2 * 50

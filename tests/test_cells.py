@@ -1,0 +1,179 @@
+import re
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from aubry import klvs, netlist
+from aubry.place import DesignError, bandgap, bias_string, quad, startup
+from conftest import ROOT, draw, touching
+
+QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
+MODULES = {"second_stage": quad, "bias_string": bias_string, "startup": startup}
+ROLES = {"second_stage": ("second_p",), "bias_string": ("second_bias",), "startup": startup.ROLES}
+SIZED_UNITS = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["devices"]["second_bias"]["units"]
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return bandgap.place(bandgap.read(ROOT / "designs/bandgap.sized.toml"))
+
+
+@pytest.fixture(scope="module")
+def placed(kit):
+    return {cell: module.load(ROOT / f"designs/{cell}.toml", kit) for cell, module in ({q: quad for q in QUADS} | MODULES).items()}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, placed, kit):
+    return {cell: draw(tmp_path_factory.mktemp(cell), placed[cell], kit, f"designs/{cell}.toml") for cell in MODULES}
+
+
+def _rewrite(tmp_path, cell, change):
+    design = tomllib.loads((ROOT / f"designs/{cell}.toml").read_text()) | change
+    path = tmp_path / f"{cell}.toml"
+    path.write_text("\n".join(f"{key} = {value!r}".replace("'", '"') for key, value in design.items()) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("cell", ["bias_string", "startup"])
+def test_the_devices_are_the_references(placed, reference, cell):
+    own = {u.name: (u.model, u.nets, u.params) for u in placed[cell].units if u.role != "dummy"}
+    assert own == {u.name: (u.model, u.nets, u.params) for u in reference.units if u.role in ROLES[cell]}
+
+
+def test_the_second_stage_is_the_references_width_in_halves(placed, reference):
+    [whole] = [u for u in reference.units if u.role == "second_p"]
+    halves = [u for u in placed["second_stage"].units if u.role != "dummy"]
+    assert len(halves) == 2 and {u.nets for u in halves} == {whole.nets}
+    assert sum(float(dict(u.params)["w"].rstrip("u")) for u in halves) == float(dict(whole.params)["w"].rstrip("u"))
+
+
+@pytest.mark.parametrize("cell", MODULES)
+def test_the_committed_netlist_is_the_placements(placed, cell):
+    text = netlist.spice(placed[cell], f"designs/{cell}.toml", f"python -m aubry cell {cell}")
+    assert text == (ROOT / f"cells/{cell}.spice").read_text()
+
+
+@pytest.mark.parametrize("cell", [*QUADS, *MODULES])
+def test_wires_of_two_nets_never_touch(placed, cell):
+    assert touching(placed[cell]) == []
+
+
+@pytest.mark.parametrize("cell", [*QUADS, *MODULES])
+def test_each_port_is_labelled_once_on_its_net(placed, cell):
+    placement = placed[cell]
+    assert sorted(label.text for label in placement.labels) == sorted(placement.ports)
+    assert all(label.box.net == label.text for label in placement.labels)
+
+
+def test_the_bias_string_runs_from_vdd_to_the_diode_in_series(placed, reference):
+    units = [u for u in placed["bias_string"].units if u.role != "dummy"]
+    assert len(units) == SIZED_UNITS == len([u for u in reference.units if u.role == "second_bias"])
+    assert units[0].nets[0] == "VDD" and units[-1].nets[1] == "NS"
+    assert all(a.nets[1] == b.nets[0] for a, b in zip(units, units[1:]))
+    assert {u.row for u in units} == {0, 1}
+
+
+def test_the_stacks_inner_nodes_have_no_track(placed):
+    placement = placed["startup"]
+    inner = {u.nets[0] for u in placement.by_role("pull_up")[:-1]}
+    assert len(inner) == 15
+    for box in placement.wires:
+        if box.net in inner:
+            assert box.layer == "Metal1.drawing", box
+    # a node joins two strips, beside each other or one above the other
+    joins = {net: [b for b in placement.wires if b.net == net] for net in inner}
+    assert all(len(boxes) == 1 for boxes in joins.values())
+
+
+def test_the_rings_sit_at_their_rules(placed, kit):
+    placement = placed["startup"]
+    rings = {ring["kind"]: ring for ring in placement.design["_rings"]}
+    assert set(rings) == {"ptap", "ntap"}
+    npn = [round(v * 1000) for v in kit.device_box("npn13G2", "pSD.drawing", (("Nx", 1),))]
+    sense = db.Region([db.Box(u.x + npn[0], u.y + npn[1], u.x + npn[2], u.y + npn[3]) for u in placement.by_role("sense")])
+    implant = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in placement.ring if b.layer == "pSD.drawing"]).merged()
+    space = round(kit.rule("pSD_b") * 1000)
+    assert (implant & sense).is_empty()
+    assert implant.separation_check(sense, space).is_empty()
+    assert not implant.separation_check(sense, space + 5).is_empty()
+    well = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in placement.ring if b.layer == "NWell.drawing"])
+    ties = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in placement.ring if b.layer == "Activ.drawing" and b.net == "VSS"])
+    assert well.separation_check(ties, round(kit.rule("NW_d") * 1000)).is_empty()
+
+
+@pytest.mark.parametrize("cell", MODULES)
+def test_the_drawing_matches_in_klayout_lvs(drawn, kit, cell):
+    folder, gds, cdl = drawn[cell]
+    result = klvs.run(cell, gds, cdl, folder / "good", kit)
+    assert result.match, result.line
+
+
+def _drop_pull_up(text):
+    text = re.sub(r"MMPU_7 [^\n]*\n", "", text)
+    return text.replace("MMPU_8 P_9 VSS P_8 ", "MMPU_8 P_9 VSS P_7 ")
+
+
+@pytest.mark.parametrize("cell, edit", [
+    ("second_stage", lambda text: text.replace("MMSP_1 G C VDD", "MMSP_1 G G VDD")),
+    ("bias_string", lambda text: re.sub(r"RRS_48 RS_48 NS sub! rppd[^\n]*\n", "", text).replace("RRS_47 RS_47 RS_48 ", "RRS_47 RS_47 NS ")),
+    ("startup", lambda text: text.replace("MMKICK A K VDD", "MMKICK K K VDD")),
+    ("startup", _drop_pull_up),
+    ("startup", lambda text: text.replace("QQS_1 S A VSS", "QQS_1 S S VSS")),
+])
+def test_a_wrong_netlist_does_not_match(drawn, kit, cell, edit):
+    folder, gds, cdl = drawn[cell]
+    text = cdl.read_text()
+    wrong = folder / "wrong.cdl"
+    wrong.write_text(edit(text))
+    assert wrong.read_text() != text
+    assert not klvs.run(cell, gds, wrong, folder / "wrong", kit).match
+
+
+def test_the_startup_dialect_ties_the_nmos_to_the_substrate_and_the_pmos_to_vdd(drawn):
+    text = drawn["startup"][2].read_text()
+    assert re.search(r"^MMKN K S VSS sub! ", text, re.M) and re.search(r"^MMKP K S VDD VDD ", text, re.M)
+    assert re.findall(r"^R_ring VSS sub! ptap1", text, re.M) == ["R_ring VSS sub! ptap1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"stack_rows": 0}, "from 1 to the stack's 16"), ({"stack_rows": 17}, "from 1 to the stack's 16"),
+    ({"gap_um": 0.205}, "Act.b"), ({"sense_pitch_um": 6.505}, "Act.b"), ({"ring_width_um": 0.25}, "contact"),
+    ({"sense_pitch_um": -1.0}, "positive"), ({"sense_pitch_um": 7.005}, "pSD.b"),
+])
+def test_bad_startup_designs_fail(tmp_path, kit, change, message):
+    with pytest.raises(DesignError, match=message):
+        startup.place(startup.read(_rewrite(tmp_path, "startup", change)), kit)
+
+
+@pytest.mark.parametrize("pitch", [6.51, 6.7, 7.01])
+def test_startup_rules_just_at_the_limits_pass(tmp_path, kit, pitch):
+    placement = startup.place(startup.read(_rewrite(tmp_path, "startup", {"gap_um": 0.21, "sense_pitch_um": pitch})), kit)
+    assert len(placement.units) == 21
+
+
+@pytest.mark.parametrize("rows", [1, 16])
+def test_any_fold_of_the_stack_joins_it_in_series(tmp_path, kit, rows):
+    placement = startup.place(startup.read(_rewrite(tmp_path, "startup", {"stack_rows": rows})), kit)
+    assert touching(placement) == []
+    inner = {u.nets[0] for u in placement.by_role("pull_up")[:-1]}
+    assert all(len([b for b in placement.wires if b.net == net]) == 1 for net in inner)
+
+
+def test_a_bias_string_of_more_rows_than_units_fails(tmp_path, kit):
+    with pytest.raises(DesignError, match="more than the longest string's 49 units"):
+        bias_string.read(_rewrite(tmp_path, "bias_string", {"rows": 50}))
+
+
+@pytest.mark.parametrize("module, cell", [(startup, "startup"), (bias_string, "bias_string")])
+def test_a_design_of_another_kit_garbled_or_absent_fails(tmp_path, module, cell):
+    text = (ROOT / f"designs/{cell}.toml").read_text()
+    (tmp_path / "nokit.toml").write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(DesignError, match="nokit"):
+        module.read(tmp_path / "nokit.toml")
+    (tmp_path / "garbled.toml").write_text(text.replace("rows = ", "rows = [", 1))
+    with pytest.raises(DesignError, match="not readable"):
+        module.read(tmp_path / "garbled.toml")
+    with pytest.raises(DesignError, match="no such design"):
+        module.read(tmp_path / "absent.toml")

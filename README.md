@@ -325,11 +325,69 @@ kit draws each device's width with σ = 4 nm whatever its area, 0.13 % of a 3 µ
 square devices takes that term as area-scaled, which cost 0.08 % at the former 1.5 µm atom (0.355 %
 against 0.276 %; design review, R27).
 
+## Second stage, bias string and start-up
+
+Three more groups of the reference's devices are drawn as cells of their own, so that the top cell will
+only place and wire cells. Each is one placement of the sizing's devices (`designs/bandgap.sized.toml`),
+from which `python -m aubry cell NAME` writes `cells/NAME.spice`, the KLayout netlist and the GDS. Every
+device is one instance.
+
+| cell | placer | devices | ports |
+|---|---|---|---|
+| `second_stage` | `aubry.place.quad` | the second stage's pmos, 20/5 µm, drawn as two halves of 10/5 µm (`parts = 2`), and 2 dummies | C G VDD |
+| `bias_string` | `aubry.place.bias_string` (the `res_array` placer) | 49 rppd units of 1 × 64.31 µm in series from VDD to the bias diode NS, and 5 dummies | VDD NS VSS |
+| `startup` | `aubry.place.startup` | 2 sense npn13G2 (collector S, base A), 16 pull-ups of 0.5/10 µm in series from VDD to S with their gates on VSS, the inverter (nmos 0.5/10 µm and pmos 2/1 µm, S to K) and the kick (pmos 0.5/1 µm, K to A) | A VDD VSS |
+
+The second stage's pull-down and the bias diode are in `quad_tail`, beside the tail, so `second_stage`
+holds the PMOS device alone. It is drawn as a quad with the pattern AA in an ntap ring on VDD.
+`bias_string` runs along its first row and back along the second (25 and 24 units) with a dummy at each
+end of each row and a ptap ring on VSS, as in `res_array`.
+
+In `startup` the sense units and the inverter's nmos sit in a ptap ring on VSS, and the pmos devices in
+one NWell inside an ntap ring on VDD, 2 µm above it. The pull-ups are folded into four rows of four that
+run left to right and back (`stack_rows = 4`), so that each device's drain meets the next one's source
+on Metal1, beside it or straight above at a row's end. The 15 nodes inside the stack get no track. The
+other terminals drop to Metal2 tracks and Metal3 columns as in the quads. The sense units' emitters sit
+on a Metal2 rail to both sides of the ptap ring, as in `hbt_array`. The ptap ring stands at pSD.c plus
+pSD.b (0.49 µm) from the devices' outline, so that its pSD keeps pSD.b from the sense units' own pSD
+(design review, R40). The start-up is not matched, so it has no dummies and `make rules` checks its
+rings but asks no end dummies or centroids of it (`--unmatched`, R41).
+
+| cell | bounding box (µm) | area (µm²) |
+|---|---|---|
+| `second_stage` | 27.67 × 16.42 | 454.3 |
+| `bias_string` | 58.13 × 139.06 | 8083.6 |
+| `startup` | 49.67 × 40.35 | 2004.2 |
+
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN, for the rows of the undrawn
+reference):
+
+| item | second_stage | bias_string | startup |
+|---|---|---|---|
+| drc | no violation | no violation | no violation |
+| lvs (devices, with the dummies; ports) | 4; 3 | 54; 3 | 21; 3 |
+| pex, wiring, capacitance only | 21.35 fF | 635.9 fF | 119.3 fF |
+| rebuilt | equal | equal | equal |
+
+The kit's KLayout LVS (`make klvs`) matches each cell. A gate moved to the drain, a unit left out of the
+string, the kick's drain moved to K, a pull-up left out of the stack and a sense unit's base moved to S
+each fail to match (`tests/test_cells.py`). `make rules` passes on all three. The faults
+bias_string_end_dummy_removed (the left end dummy of the first row taken out) and startup_ring_removed
+(both rings taken out) are caught by `make rules`. No bench measures these cells yet, which signoff
+notes.
+
+| cell | LU.b, farthest N+ from a contacted tie | least wide-metal margin |
+|---|---|---|
+| `second_stage` | no N+ outside NWell | no neighbour within reach of M1.e, no line wide enough on Metal2 and Metal3 |
+| `bias_string` | no N+ outside NWell | no neighbour within reach of M1.e and M2.e |
+| `startup` | 4.765 µm (limit 20 µm) | +0.520 µm on Metal1 (M1.e), +0.540 µm on Metal2 (M2.e) |
+
 ## Guard rings, dummies and measured rules
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
 open, a matched row lacks an end dummy or a MOS device's centroid is off its group's centre, naming the
-cell and the place. It reads the layout, not the placement. The units are the instances of the kit's
+cell and the place. A cell named after `--unmatched` (`UNMATCHED` in the Makefile, the start-up) is
+checked for its rings alone. It reads the layout, not the placement. The units are the instances of the kit's
 npn13G2, rppd, pmos and nmos cells, and the units of one kind at one height form a row. The ring of units
 outside NWell is a ptap polygon (Activ and pSD outside NWell), and that of units in NWell an ntap polygon
 (Activ in NWell, not pSD) in the units' own NWell, with a hole that holds every unit. Where it is open,
@@ -468,8 +526,8 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
-| `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every array, in `build/klvs/` |
-| `make rules` | guard rings, end dummies and MOS centroids of every built array, and LU.b and the wide-metal space of every built layout, from its GDS |
+| `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell, in `build/klvs/` |
+| `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up), and LU.b and the wide-metal space of every built layout, from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
@@ -538,7 +596,7 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
 | `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `devices/` for the characterisation |

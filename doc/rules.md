@@ -46,7 +46,7 @@ least margin, its class and its place.
 
 ## Built cells
 
-`python -m aubry rules build/gds/*.gds`, 2026-12-25, on the cells of this commit:
+`make rules`, 2026-12-25, on the cells of this commit:
 
 | cell | LU.b: farthest N+ from a tie | least wide-metal margin |
 |---|---|---|
@@ -56,6 +56,9 @@ least margin, its class and its place.
 | quad_pair | 10.430 µm | none within 1 µm |
 | quad_load | no N+ Activ (PMOS in NWell) | none within 1 µm |
 | quad_tail | 7.280 µm | none within 1 µm |
+| second_stage | no N+ Activ (PMOS in NWell) | none within 1 µm |
+| bias_string | no N+ Activ | none within 1 µm |
+| startup | 4.765 µm | Metal1 +0.520 µm (M1.e) |
 
 The hbt_array figure matches the hand value from the drawing: a collector runs from y = 0.98 to 1.28 µm,
 and its ring's hole ends at y = 3.08 µm, 2.10 µm above the collector's lower edge. With the unit rings'
