@@ -7,8 +7,9 @@ the first simulations of the whole reference on its schematic (``signoff run sig
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
-out of the psrr bench, and R40 and R41 out of the second stage, bias string and start-up cells. L1 and L2 are findings of the review of the plan for the drawn reference (Aubry:
-review of the plan for the drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
+out of the psrr bench, and R40 and R41 out of the second stage, bias string and start-up cells. L1 and
+L2 are findings of the review of the plan for the drawn reference (Aubry: review of the plan for the
+drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
 that fails, its severity, the fix taken, and the test or run that covers it now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
@@ -497,12 +498,14 @@ cost
        mos ff with bcs passives, 125 °C and 1.32 V, against 23.20 µA at 1.2 V. The sizing's current line
        takes 1.2 V only (21.3 µA there, 9 % under the schematic).
      - cost
-     - None yet: the row idd holds at the specification's corners (1.2 V) and at every crossing. The
-       amplifier's bias string runs from VDD, so its current rises with the supply, and the sizing's
-       hot-end current should be taken at 1.32 V too. The device tables that the sizing reads stop at
-       1.2 V, so that needs them extended first. ``bias_string`` was drawn at the sizing's 49 units
-       without it (step 6a); with those units the crossings hold idd at 1.32 V.
-     - The idd rows of ``doc/crossings.md`` (``make crossings``).
+     - The amplifier's bias string runs from VDD, so its current rises with the supply. The sizing now
+       holds the current limit at ff, 125 °C and the supply's top as well (``supply_top_v = 1.32`` in
+       ``designs/bandgap.toml``): 22.09 µA there against 21.30 µA at 1.2 V. The sg13_lv tables run to
+       1.35 V for it, which left every other figure of the record unchanged. The 49 units of
+       ``bias_string`` stand.
+     - ``tests/test_size_kit.py::test_a_limit_just_under_the_supply_tops_current_fails_there``;
+       ``tests/test_bandgap_benches.py::test_the_current_at_the_supply_top_against_two_op_runs``; the idd
+       rows of ``doc/crossings.md`` (``make crossings``).
    * - R39
      - The supply reaches VREF at 10 kHz by more than the stretch row psrr allows: 33.3 dB at ss and
        125 °C against 35 dB. At ss and 125 °C the rejection is 40.3 dB at 10 Hz, 40.0 at 1 kHz, 33.3 at

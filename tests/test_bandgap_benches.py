@@ -103,6 +103,22 @@ def test_idd_against_the_sizing_sum(op):
     assert value(op, "ibias_ua") == pytest.approx(SIZED["devices"]["mirror"]["current_ua"], rel=0.02)
 
 
+# The sizing's rise of the supply current from 1.2 V to the supply's top at ff and 125 C, against two op
+# runs there. The sizing leaves out the mirrors' output conductance, so it rises less; 0.5 to 1.2 of the
+# schematic's rise catches a factor of 2 either way and a rise of the wrong sign.
+def test_the_current_at_the_supply_top_against_two_op_runs(tmp_path):
+    current = SIZED["current"]
+    assert (current["hot_at"], current["top_at"]) == ("ff, 125 C, 1.2 V", "ff, 125 C, 1.32 V")
+    for name in ("hot", "top"):
+        (tmp_path / name).mkdir()
+    hot = value(deck(tmp_path / "hot", "op", corner="ff", temp=125, vdd=1.2), "idd_ua")
+    top = value(deck(tmp_path / "top", "op", corner="ff", temp=125, vdd=1.32), "idd_ua")
+    print(f"rise from 1.2 to 1.32 V at ff, 125 C: {current['top_ua'] - current['hot_ua']:.3f} uA sized, {top - hot:.3f} uA on the schematic")
+    assert top > hot
+    assert 0.5 < (current["top_ua"] - current["hot_ua"]) / (top - hot) < 1.2
+    assert current["top_ua"] == pytest.approx(top, rel=0.15)
+
+
 # The filter's gates sit on VREF: their tunnelling current must not move VREF by more than 0.5 mV at 125 C.
 def test_the_filter_leaves_vref_alone(tmp_path):
     bare = tmp_path / "bare.spice"

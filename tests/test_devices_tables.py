@@ -85,8 +85,8 @@ def test_scalar_lookup_gives_floats(synthetic):
 
 
 @pytest.mark.parametrize("point", [
-    (-1e-3, 0.6, 0.0, 1.25), (1.2 + 1e-3, 0.6, 0.0, 1.25),
-    (0.6, GRID.vds_step - 1e-3, 0.0, 1.25), (0.6, 1.2 + 1e-3, 0.0, 1.25),
+    (-1e-3, 0.6, 0.0, 1.25), (GRID.stop + 1e-3, 0.6, 0.0, 1.25),
+    (0.6, GRID.vds_step - 1e-3, 0.0, 1.25), (0.6, GRID.stop + 1e-3, 0.0, 1.25),
     (0.6, 0.6, -1e-3, 1.25), (0.6, 0.6, 0.3 + 1e-3, 1.25),
     (0.6, 0.6, 0.0, 0.129), (0.6, 0.6, 0.0, 10.01), (0.6, 0.6, 0.0, 1.0), (math.nan, 0.6, 0.0, 1.25)])
 def test_points_past_the_grid_are_refused(synthetic, point):
@@ -99,8 +99,8 @@ def test_points_past_the_grid_are_refused(synthetic, point):
 
 def test_one_bad_point_in_an_array_is_refused(synthetic):
     _, table = synthetic
-    with pytest.raises(DeviceError, match="VGS = 1.21"):
-        table.lookup(np.array([0.2, 0.4, 1.21]), 0.6, 0.0, 1.25)
+    with pytest.raises(DeviceError, match="VGS = 1.36"):
+        table.lookup(np.array([0.2, 0.4, 1.36]), 0.6, 0.0, 1.25)
 
 
 def test_a_table_in_the_wrong_order_is_refused(synthetic):
@@ -316,7 +316,7 @@ def test_facts_are_plain_values(kit, short):
     assert facts["l_um"] == list(GRID.lengths)
 
 
-@pytest.mark.parametrize("point", [(-1e-3, 3.0, 10.0), (1.2 + 1e-3, 3.0, 10.0), (0.6, 0.99, 10.0), (0.6, 10.01, 10.0),
+@pytest.mark.parametrize("point", [(-1e-3, 3.0, 10.0), (GRID.stop + 1e-3, 3.0, 10.0), (0.6, 0.99, 10.0), (0.6, 10.01, 10.0),
                                    (0.6, 3.0, 9.9), (0.6, 0.0, 10.0)])
 def test_gate_points_past_the_grid_are_refused(short, point):
     found, data = short

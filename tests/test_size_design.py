@@ -44,6 +44,8 @@ def test_the_design_reads(folder):
     ("[second_bias]\n", "[second]\n", r"no \[second_bias\]"),
     ("share = 0.5", "share = 0", "above zero"),
     ("atoms = 72", "atoms = 0", "one or more"),
+    ("supply_top_v = 1.32", "supply_top_v = 1.2", "above the upper supply"),
+    ("supply_top_v = 1.32", "supply_top_x = 1.32", "no supply_top_v"),
     ("l_um = 20.0\natoms", "l_um = -20.0\natoms", "above zero"),
 ])
 def test_a_garbled_or_incomplete_design_fails(folder, old, new, message):

@@ -96,6 +96,20 @@ def test_a_budget_just_too_tight_fails(design, loaded):
         sizing.size(tight, loaded)
 
 
+# the hot end at the supply's top draws more than at 1.2 V, and a limit between the two fails there
+def test_a_limit_just_under_the_supply_tops_current_fails_there(design, loaded, result):
+    hot, top = result["hot_current"], result["top_current"]
+    assert (hot["where"], top["where"]) == ("ff, 125 C, 1.2 V", "ff, 125 C, 1.32 V")
+    assert top["total"] > hot["total"] and top["amplifier"] > hot["amplifier"] and top["startup"] > hot["startup"]
+    assert top["mirrors"] == hot["mirrors"]
+    limit = (top["total"] - 0.01e-6) * 1e6
+    tight = dataclasses.replace(design, current={**design.current, "limit_ua": limit})
+    with pytest.raises(SizingError, match="at ff, 125 C, 1.32 V is over its budget"):
+        sizing.size(tight, loaded)
+    at = dataclasses.replace(design, current={**design.current, "limit_ua": (top["total"] + 0.01e-6) * 1e6})
+    assert sizing.size(at, loaded)["top_current"]["total"] == top["total"]
+
+
 def test_a_resistor_share_just_too_small_fails(design, loaded, result):
     # the drawn units give 0.038 %
     share = result["r_part"] * 100 * 0.99

@@ -35,7 +35,7 @@ class Grid:
     vsb: tuple
     lengths: tuple
     widths: tuple
-    stop: float = 1.2
+    stop: float = 1.35  # over the supply's top, 1.32 V
 
     def sweep(self, step: float) -> list:
         count = round(self.stop / step)

@@ -156,6 +156,13 @@ def size(design: Design, inputs) -> dict:
     hot_row = max(hot_rows, key=lambda r: r["total"])
     mos.check_current(nominal_row["total"], design.current["budget_ua"] * 1e-6, nominal_row["where"])
     mos.check_current(hot_row["total"], design.current["limit_ua"] * 1e-6, hot_row["where"])
+    # the hot end at the supply's top, where the bias string and the pull-ups draw most
+    top = [replace(c, vdd=design.current["supply_top_v"]) for c in conds
+           if c.corner == "ff" and c.temp == design.temps[1] and c.vdd == design.vdd[1]]
+    stage = circuit.string_currents(inputs, top, bias["atom"], second["units"], second["target"], width, strings.length)
+    top_rows = circuit.currents(top, design, {**startup, "pulls": circuit.pull_up(inputs, top, startup["stack"])}, {"rows": stage})
+    top_row = max(top_rows, key=lambda r: r["total"])
+    mos.check_current(top_row["total"], design.current["limit_ua"] * 1e-6, top_row["where"])
 
     # headroom lines
     lines = {"gate": pmos["gate"], **{line: pmos["rows"][line] for line in circuit.MIRROR_LINES},
@@ -189,6 +196,6 @@ def size(design: Design, inputs) -> dict:
             "closed": closed, "hbt_part": hbt_part, "r_single": r_single, "r_parts": r_parts, "r_part": r_part,
             "pmos": pmos, "bias": bias, "second": second, "pair": pair, "vos_allowed": vos_allowed, "vos_part": vos_part,
             "mirror_part": mirror_part, "sigma_total": total, "startup": startup,
-            "currents": current_rows, "nominal_current": nominal_row, "hot_current": hot_row, "lines": lines,
+            "currents": current_rows, "nominal_current": nominal_row, "hot_current": hot_row, "top_current": top_row, "lines": lines,
             "core_noise": core_parts, "core_total": core_total, "noise_sum": noise_sum, "conditions": conds,
             "every": every, "knees": knees, "q1_passives": q1_passives, "hbt_sigma": sigma_unit, "flags": flags}

@@ -413,6 +413,11 @@ def second_bias(inputs, conds, design, atom: Atom, width: float, length: float) 
     target = middle.point.current * design.second_share
     vgs = mos.diode(inputs.table("nmos", "tt", 27.0), target, atom.w, atom.l).vgs
     units = max(1, round((middle.vdd - vgs) / (target * inputs.rppd["tt"].resistance(27.0, width, length))))
+    return {"units": units, "target": target, "rows": string_currents(inputs, conds, atom, units, target, width, length)}
+
+
+# the string's current into its diode at each condition
+def string_currents(inputs, conds, atom: Atom, units: int, target: float, width: float, length: float) -> list:
     rows = []
     for c in conds:
         table = inputs.table("nmos", c.corner, c.temp)
@@ -429,7 +434,7 @@ def second_bias(inputs, conds, design, atom: Atom, width: float, length: float) 
             mid = math.sqrt(low * high)
             low, high = (mid, high) if excess(mid) > 0 else (low, mid)
         rows.append((c, math.sqrt(low * high)))
-    return {"units": units, "target": target, "rows": rows}
+    return rows
 
 
 def pull_down_knees(inputs, atom: Atom, rows) -> list:

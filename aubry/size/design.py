@@ -141,6 +141,9 @@ def read(path, root=None) -> Design:
     noises["loop_hz"] = _pair(noise, "loop_hz", where + " [noise]")
     currents = {key: _positive(current, key, where + " [current]") for key in ("limit_ua", "budget_ua", "startup_ua")}
     currents["amplifier_ua"] = _pair(current, "amplifier_ua", where + " [current]")
+    currents["supply_top_v"] = _positive(current, "supply_top_v", where + " [current]")
+    if not currents["supply_top_v"] > vdd[1]:
+        raise SizingError(f"{where} [current]: supply_top_v = {currents['supply_top_v']:g} does not lie above the upper supply {vdd[1]:g}")
     caps = {key: _positive(miller, key, where + " [miller]") for key in ("unit_w_um", "unit_l_um")}
     caps["units"] = _get(miller, "units", where + " [miller]", int)
     if caps["units"] < 1:

@@ -136,6 +136,7 @@ def record(result) -> dict:
                     "nominal_ua": r(result["nominal_current"]["total"] * 1e6, 4),
                     "nominal_at": result["nominal_current"]["where"],
                     "hot_ua": r(result["hot_current"]["total"] * 1e6, 4), "hot_at": result["hot_current"]["where"],
+                    "top_ua": r(result["top_current"]["total"] * 1e6, 4), "top_at": result["top_current"]["where"],
                     "amplifier_ua": r(result["nominal_current"]["amplifier"] * 1e6, 4),
                     "startup_ua": r(result["nominal_current"]["startup"] * 1e6, 4)},
         "gate": gate(result),
@@ -265,7 +266,8 @@ def markdown(result, command: str) -> str:
     out += ["## Current", ""]
     out += _table(["case", "supply current (µA)", "bound (µA)"], [
         [current["nominal_at"], current["nominal_ua"], current["budget_ua"]],
-        [current["hot_at"], current["hot_ua"], current["limit_ua"]]])
+        [current["hot_at"], current["hot_ua"], current["limit_ua"]],
+        [current["top_at"], current["top_ua"], current["limit_ua"]]])
     out += ["## Noise", "",
             f"At {noise['temp_c']:g} °C over {noise['band_hz'][0]:g} Hz to {noise['band_hz'][1]:g} Hz. Each source "
             "reaches VREF by its closed-loop gain inside the loop's bandwidth and by its gain with the mirrors held "

@@ -432,8 +432,8 @@ the deck and a digest of the kit's model and OSDI files, and is run again when e
 | `hbt_mismatch.sp` | 1, 2, 4 and 8 separate units in parallel at 0.125 µA a unit | 400 samples, seed 11 | σ(VEB) |
 | `mos_pairs.sp` | sg13_lv nmos and pmos pairs, square, 0.5 to 8 µm a side, VDS = 50 mV | VGS 0 to 1.2 V, 400 pairs an area | VT at peak gm and β; AVT and Abeta through the origin against 1/√(WL) |
 | `mos_pair_vgs.sp` | diode pairs of 3/3 µm at a forced current | 400 pairs | σ(ΔVGS) against the thesis's equation 3.20 from the fit |
-| `mos_table.sp` | W = 10 µm, 14 lengths from 0.13 to 10 µm | VGS, VDS 0 to 1.2 V by 25 mV, VSB 0 to 0.3 V by 50 mV; tt, ff, ss; −40, 27, 125 °C | ID, gm, gds, gmb, VTH per µm |
-| `mos_gate.sp` | W = 1, 3, 10 µm and the 14 lengths, VDS = 0.6 V | VGS 0 to 1.2 V; tt at 27 and 125 °C | IG and IG/ID |
+| `mos_table.sp` | W = 10 µm, 14 lengths from 0.13 to 10 µm | VGS, VDS 0 to 1.35 V by 25 mV, VSB 0 to 0.3 V by 50 mV; tt, ff, ss; −40, 27, 125 °C | ID, gm, gds, gmb, VTH per µm |
+| `mos_gate.sp` | W = 1, 3, 10 µm and the 14 lengths, VDS = 0.6 V | VGS 0 to 1.35 V; tt at 27 and 125 °C | IG and IG/ID |
 | `rppd.sp` | rppd units, W = 0.5, 1, 2 µm and L = 5 to 80 µm, at 1 µA | −40 to 125 °C; res typ, bcs, wcs | R = a(T)·L + c(T) at each width |
 | `rppd_mismatch.sp` | rppd unit pairs of 0.5/10, 1/20 and 2/40 µm | 400 pairs a size, seed 8101 | σ(ΔR/R), A_R against 1/√(WL) |
 | `mos_noise.sp` | sg13_lv squares of 4, 16 and 100 µm² at 1 µA, VDS = 0.6 V | 1 Hz to 1 MHz; tt at 27 and 125 °C | Kf/(WL·f^af) + 4kT·γ/gm at the gate |
@@ -503,7 +503,7 @@ their own drain voltages (B and VREF) while I1 at A sets the gate, which is what
 | mirror atom | 3/10 µm, two a unit | |
 | σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.332, 0.149, 0.038, 0.721 % | 0.75 % |
 | least headroom: gate drive; I1 and I2, I3, IBIAS copy; tail; first-stage drain | 211; 108, 79, 104; 199; 51 mV | 50 mV |
-| supply current at 27 °C, tt; at 125 °C, ff | 16.5 µA; 21.3 µA | 18.6 µA; 25 µA |
+| supply current at 27 °C, tt; at 125 °C, ff, 1.2 and 1.32 V | 16.5 µA; 21.3 and 22.1 µA | 18.6 µA; 25 µA |
 | noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 59.3, 43.9, 78.5 µV | 40, 45, 30, 70 µV |
 
 The amplifier's, the mirrors' and the summed noise are flagged over their targets; the amplifier's load
@@ -550,8 +550,8 @@ that every failing item stands on `signoff/pending`.
 unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built;
 `signoff/crossings.toml` includes it too, with the reference's benches and the crossed corners.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
-The reference is netlisted but not drawn. hbt_array, res_array and the four mirror quads are drawn, and the
-bias distributor is not built yet. Their rows stay on that list.
+The reference is netlisted but not drawn as a whole. hbt_array, res_array, the four mirror quads, the
+second stage, the bias string and the start-up are drawn, and the bias distributor is not built yet. Their rows stay on that list.
 
 ## Benchmark
 
@@ -560,17 +560,21 @@ bias distributor is not built yet. Their rows stay on that list.
 library takes 0.45 to 0.73 s to load, placing 0.02 s, netlisting under 0.01 s and tiling 0.03 to 0.05 s,
 as the command prints them.
 
-`python -m aubry characterise` (46 ngspice runs on 8 workers, fresh output folder), timed as a whole
-process over 3 runs on the same machine (2026-12-25): 31.8 s wall (30.4 to 33.1 s), 176 s of CPU,
-335 MiB peak.
+`python -m aubry characterise` (58 ngspice runs on 8 workers, fresh output folder, sg13_lv tables to
+1.35 V), timed as a whole process over 3 runs after one warm-up on the same machine (2026-12-25, idle):
+37.9 s wall (36.8 to 42.0 s), 239 s of CPU, 464 MiB peak.
 
 `python -m aubry cell bandgap --spice FILE`, timed the same way (2026-12-25): 0.26 s wall (0.25 to
 0.27 s), 17 MiB peak.
 
 `python -m aubry size` with the device runs cached, timed as a whole process over 5 runs after one
 warm-up on the same machine (2026-12-25, idle, with the headroom lines at 90 crossed conditions, the
-tables of five mos corners and the mirrors' drains in the box TC): 19.3 s wall (19.1 to 19.4 s), 20.7 s
-of CPU, 628 MiB peak. Before the crossed conditions it took 9.4 s.
+tables of five mos corners to 1.35 V, the mirrors' drains in the box TC and the current at the supply's
+top): 19.1 s wall (17.9 to 19.6 s), 20.9 s of CPU, 781 MiB peak. Before the crossed conditions it took
+9.4 s.
+
+`python -m aubry cell startup` with its netlists and GDS, timed the same way (2026-12-25, idle): 0.58 s
+wall (0.54 to 0.60 s), 112 MiB peak.
 
 `python -m aubry crossings` on the figures of one `make crossings` run (1,037 figures), timed the same way
 (2026-12-25, idle machine): 0.13 s wall (0.13 to 0.13 s), 0.13 s of CPU, 17 MiB peak. The run itself

@@ -96,6 +96,7 @@ Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at âˆ’40, 27 and 125 Â
 |---|---|---|
 | tt, 27 C, 1.2 V | 16.53 | 18.6 |
 | ff, 125 C, 1.2 V | 21.3 | 25.0 |
+| ff, 125 C, 1.32 V | 22.09 | 25.0 |
 
 ## Noise
 
