@@ -166,13 +166,14 @@ def test_a_bias_string_of_more_rows_than_units_fails(tmp_path, kit):
         bias_string.read(_rewrite(tmp_path, "bias_string", {"rows": 50}))
 
 
-@pytest.mark.parametrize("module, cell", [(startup, "startup"), (bias_string, "bias_string")])
-def test_a_design_of_another_kit_garbled_or_absent_fails(tmp_path, module, cell):
+@pytest.mark.parametrize("module, cell, key", [(startup, "startup", "rows = "), (bias_string, "bias_string", "rows = "),
+                                              (quad, "quad_pair", "pattern = [")])
+def test_a_design_of_another_kit_garbled_or_absent_fails(tmp_path, module, cell, key):
     text = (ROOT / f"designs/{cell}.toml").read_text()
     (tmp_path / "nokit.toml").write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
     with pytest.raises(DesignError, match="nokit"):
         module.read(tmp_path / "nokit.toml")
-    (tmp_path / "garbled.toml").write_text(text.replace("rows = ", "rows = [", 1))
+    (tmp_path / "garbled.toml").write_text(text.replace(key, key + "[", 1))
     with pytest.raises(DesignError, match="not readable"):
         module.read(tmp_path / "garbled.toml")
     with pytest.raises(DesignError, match="no such design"):

@@ -128,18 +128,6 @@ def test_bad_designs_fail(tmp_path, change, message, kit):
         quad.place(quad.read(path), kit)
 
 
-def test_a_design_of_another_kit_or_garbled_fails(tmp_path):
-    text = (ROOT / "designs/quad_pair.toml").read_text()
-    (tmp_path / "nokit.toml").write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    with pytest.raises(DesignError, match="nokit"):
-        quad.read(tmp_path / "nokit.toml")
-    (tmp_path / "garbled.toml").write_text(text.replace("pattern = [", "pattern = [[", 1))
-    with pytest.raises(DesignError, match="not readable"):
-        quad.read(tmp_path / "garbled.toml")
-    with pytest.raises(DesignError, match="no such design"):
-        quad.read(tmp_path / "absent.toml")
-
-
 @pytest.mark.parametrize("cell", QUADS)
 def test_the_drawing_matches_in_klayout_lvs(drawn, kit, cell):
     folder, gds, cdl = drawn[cell]
