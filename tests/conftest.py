@@ -37,6 +37,17 @@ def draw(folder, placement, kit, source):
     return folder, gds, cdl
 
 
+# the kit's KLayout LVS of a drawing against its netlist as edited; the edit must change it
+def edited_match(drawn, cell, edit, kit, name="wrong"):
+    from aubry import klvs
+    folder, gds, cdl = drawn
+    text = cdl.read_text()
+    wrong = folder / f"{name}.cdl"
+    wrong.write_text(edit(text))
+    assert wrong.read_text() != text
+    return klvs.run(cell, gds, wrong, folder / name, kit).match
+
+
 # layer and net pairs whose wires touch or overlap
 def touching(placement):
     import klayout.db as db

@@ -6,7 +6,7 @@ import pytest
 
 from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, bias_string, quad, startup
-from conftest import ROOT, draw, touching
+from conftest import ROOT, draw, edited_match, touching
 
 QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
 MODULES = {"second_stage": quad, "bias_string": bias_string, "startup": startup}
@@ -123,12 +123,7 @@ def _drop_pull_up(text):
     ("startup", lambda text: text.replace("QQS_1 S A VSS", "QQS_1 S S VSS")),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, cell, edit):
-    folder, gds, cdl = drawn[cell]
-    text = cdl.read_text()
-    wrong = folder / "wrong.cdl"
-    wrong.write_text(edit(text))
-    assert wrong.read_text() != text
-    assert not klvs.run(cell, gds, wrong, folder / "wrong", kit).match
+    assert not edited_match(drawn[cell], cell, edit, kit)
 
 
 def test_the_startup_dialect_ties_the_nmos_to_the_substrate_and_the_pmos_to_vdd(drawn):

@@ -1,7 +1,7 @@
 import pytest
 
 from aubry import klvs
-from conftest import draw
+from conftest import draw, edited_match
 
 
 @pytest.fixture(scope="module")
@@ -22,12 +22,7 @@ def test_the_drawn_array_matches(drawn, kit):
     ("swapped_q2_unit", lambda text: text.replace("QQ2_0 Q2 Q2 VSS", "QQ2_0 Q1 Q1 VSS", 1)),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, name, edit):
-    folder, gds, cdl = drawn
-    wrong = folder / f"{name}.cdl"
-    text = cdl.read_text()
-    wrong.write_text(edit(text))
-    assert wrong.read_text() != text
-    assert not klvs.run("hbt_array", gds, wrong, folder / name, kit).match
+    assert not edited_match(drawn, "hbt_array", edit, kit, name)
 
 
 def test_a_missing_layout_fails(tmp_path, drawn, kit):

@@ -9,7 +9,7 @@ import pytest
 
 from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, quad
-from conftest import ROOT, draw
+from conftest import ROOT, draw, edited_match
 
 QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
@@ -142,12 +142,7 @@ def test_the_drawing_matches_in_klayout_lvs(drawn, kit, cell):
     ("quad_tail", lambda text: re.sub(r"MMSD_0 NS NS VSS sub! [^\n]*\n", "", text)),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, cell, edit):
-    folder, gds, cdl = drawn[cell]
-    text = cdl.read_text()
-    wrong = folder / "wrong.cdl"
-    wrong.write_text(edit(text))
-    assert wrong.read_text() != text
-    assert not klvs.run(cell, gds, wrong, folder / "wrong", kit).match
+    assert not edited_match(drawn[cell], cell, edit, kit)
 
 
 MC_COPIES = 40

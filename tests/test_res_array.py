@@ -8,7 +8,7 @@ import pytest
 
 from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, res_array
-from conftest import ROOT, draw, patched_copy
+from conftest import ROOT, draw, edited_match, patched_copy
 
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
 
@@ -140,12 +140,7 @@ def test_the_drawing_matches_in_klayout_lvs(drawn, kit):
     ("r2_end_on_vref", lambda text: text.replace("RR2_20 R2_20 J ", "RR2_20 R2_20 VREF ")),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, name, edit):
-    folder, gds, cdl = drawn
-    text = cdl.read_text()
-    wrong = folder / f"{name}.cdl"
-    wrong.write_text(edit(text))
-    assert wrong.read_text() != text
-    assert not klvs.run("res_array", gds, wrong, folder / name, kit).match
+    assert not edited_match(drawn, "res_array", edit, kit, name)
 
 
 def _kit_sheet(corner="res_typ"):
