@@ -1,7 +1,9 @@
 PYTHON ?= python3
-CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail second_stage bias_string startup
+CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail second_stage bias_string startup filter miller
 # no matched devices: rings, LU.b and wide-metal space only
-UNMATCHED := startup
+UNMATCHED := startup filter
+# metal and MIM alone: wide-metal space only
+PASSIVE := miller
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
@@ -40,7 +42,8 @@ klvs: layout
 
 # rings, dummies, LU.b and wide-metal space, read from the built GDS; no rebuild, so that a damaged copy stays damaged
 rules:
-	$(PYTHON) -m aubry rules $(foreach cell,$(filter-out $(UNMATCHED),$(CELLS)),build/gds/$(cell).gds) --unmatched $(foreach cell,$(UNMATCHED),build/gds/$(cell).gds)
+	$(PYTHON) -m aubry rules $(foreach cell,$(filter-out $(UNMATCHED) $(PASSIVE),$(CELLS)),build/gds/$(cell).gds) \
+	  --unmatched $(foreach cell,$(UNMATCHED),build/gds/$(cell).gds) --passive $(foreach cell,$(PASSIVE),build/gds/$(cell).gds)
 
 # full run: every corner and temperature, cached in build/devices, summary in designs/kit_facts.toml
 characterise: setup

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import opcheck
 from .opcheck import BenchError
-from .netlist import flatten, pins
+from .netlist import flatten, pins, size
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RECORD = Path(__file__).resolve().parent.parent / "designs/bandgap.sized.toml"
@@ -29,7 +29,8 @@ class Role:
         return f"{self.model} with {', '.join(named)}"
 
 
-# the found atoms of a role take the schematic's names, X<name>_0 on; the count is the sized record's
+# the found atoms of a role take the schematic's names, X<name>_0 on; Q1's count and each MOS role's width in
+# all are the sized record's
 ROLES = {role.name: role for role in (
     Role("Q1", "npn13g2", ("A", "A", None, None), "q1"),
     Role("MPA", "sg13_lv_nmos", ("D1", "A", "T", None), "pair"),
@@ -65,6 +66,35 @@ def expected(record: dict, role: Role) -> int:
     return count
 
 
+# a MOS role's width in all and its length, um: a drawn cell may split an atom into parts
+def drawn(record: dict, role: Role) -> tuple[float, float]:
+    section = record.get("devices", {}).get(role.device, {})
+    width, length = section.get("w_um"), section.get("l_um")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in (width, length)):
+        raise BenchError(f"sized record: devices.{role.device} gives no w_um and l_um")
+    return expected(record, role) * width, length
+
+
+def _check(cards: list[str], hits: list[int], record: dict, role: Role, cell: str) -> None:
+    listed = ", ".join(cards[k].split()[0] for k in hits[:4]) + (", ..." if len(hits) > 4 else "")
+    if role.model == "npn13g2":
+        count = expected(record, role)
+        if len(hits) != count:
+            raise BenchError(f"{len(hits)} devices are {role.where()} in {cell} ({listed}), not the {count} of {role.name}")
+        return
+    width, length = drawn(record, role)
+    sizes = [(size(cards[k], "w", BenchError), size(cards[k], "l", BenchError)) for k in hits]
+    if any(w is None or l is None for w, l in sizes):
+        raise BenchError(f"a device that is {role.where()} in {cell} ({listed}) has no w or l")
+    wrong = [cards[k].split()[0] for k, (_, l) in zip(hits, sizes) if abs(l * 1e6 - length) > 1e-6 * length]
+    if wrong:
+        raise BenchError(f"{', '.join(wrong[:4])} in {cell}: {role.where()}, but not the l = {length:g} um of {role.name}")
+    total = sum(w for w, _ in sizes) * 1e6
+    if abs(total - width) > 1e-6 * width:
+        raise BenchError(f"{len(hits)} devices are {role.where()} in {cell} ({listed}), {total:g} um wide in all, "
+                         f"not the {width:g} um of {role.name}")
+
+
 def found(cards: list[str], role: Role) -> list[int]:
     hits = []
     for k, card in enumerate(cards):
@@ -82,12 +112,10 @@ def copy(text: str, roles: tuple[str, ...], record: dict, cell: str = "bandgap")
     renamed = {}
     for name in roles:
         role = ROLES[name]
-        hits, count = found(cards, role), expected(record, role)
+        hits = found(cards, role)
         if not hits:
             raise BenchError(f"no {role.where()} in {cell}: {name} is missing")
-        if len(hits) != count:
-            listed = ", ".join(cards[k].split()[0] for k in hits[:4]) + (", ..." if len(hits) > 4 else "")
-            raise BenchError(f"{len(hits)} devices are {role.where()} in {cell} ({listed}), not the {count} of {name}")
+        _check(cards, hits, record, role, cell)
         for n, k in enumerate(hits):
             if k in renamed:
                 raise BenchError(f"{cards[k].split()[0]} is found for both {renamed[k][0]} and {name}")

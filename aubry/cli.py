@@ -10,7 +10,8 @@ from .klvs import KlvsError
 from .place import DesignError
 
 CELLS = {"hbt_array": "aubry.place.hbt_array", "res_array": "aubry.place.res_array", "bandgap": "aubry.place.bandgap",
-         "bias_string": "aubry.place.bias_string", "startup": "aubry.place.startup",
+         "bias_string": "aubry.place.bias_string", "startup": "aubry.place.startup", "filter": "aubry.place.filter",
+         "miller": "aubry.place.miller",
          **{cell: "aubry.place.quad" for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail", "second_stage")}}
 
 
@@ -53,11 +54,11 @@ def _klvs(args) -> int:
 
 def _rules(args) -> int:
     from . import rules
-    if not args.gds and not args.unmatched:
+    if not args.gds and not args.unmatched and not args.passive:
         print("aubry rules: no layout given", file=sys.stderr)
         return 2
     try:
-        ok, lines = rules.run(args.gds, kits.load(args.kit), args.unmatched)
+        ok, lines = rules.run(args.gds, kits.load(args.kit), args.unmatched, args.passive)
     except rules.RulesError as error:
         print(f"aubry rules: {error}", file=sys.stderr)
         return 2
@@ -217,6 +218,7 @@ def main(argv=None) -> int:
     guard = commands.add_parser("rules", help="guard rings, end dummies, LU.b and wide-metal space of built layouts, read from their GDS")
     guard.add_argument("gds", nargs="*")
     guard.add_argument("--unmatched", nargs="+", default=[], metavar="GDS", help="layouts whose devices are not matched: no end dummies or centroids")
+    guard.add_argument("--passive", nargs="+", default=[], metavar="GDS", help="layouts of metal and MIM alone: wide-metal space only")
     guard.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")

@@ -15,7 +15,7 @@ KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
                        "python": ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"],
                        "technology": "sg13g2", "pcells": "SG13_dev", "pcell_module": "sg13g2_pycell_lib",
                        "models": "libs.tech/ngspice/models", "osdi": "libs.tech/ngspice/osdi",
-                       "mos": {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}}}
+                       "drawn_by": {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}}}
 
 
 class KitError(RuntimeError):
@@ -85,9 +85,9 @@ class Kit:
     def pcells(self):
         return _pcell_library(str(self.root), tuple(self.spec["python"]), self.spec["pcell_module"], self.spec["pcells"])
 
-    # a MOS model is drawn by a PCell of another name, which takes the model as a parameter
+    # a MOS or MIM model is drawn by a PCell of another name, which takes the model as a parameter
     def pcell(self, model: str, params: tuple = ()) -> tuple[str, dict]:
-        name = self.spec.get("mos", {}).get(model)
+        name = self.spec.get("drawn_by", {}).get(model)
         return (name, {"model": model, **dict(params)}) if name else (model, dict(params))
 
     def device_shapes(self, model: str, params: tuple = ()) -> dict[str, list[tuple[float, float, float, float]]]:

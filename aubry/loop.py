@@ -50,10 +50,8 @@ def split(text: str, cell: str = "bandgap") -> tuple[str, str]:
     where = f"{OUTPUT['model']} with drain {OUTPUT['drain']}, gate {OUTPUT['gate']}, source and bulk {OUTPUT['source']}"
     if not found:
         raise LoopError(f"no {where} in {cell}: the amplifier's output device is missing")
-    if len(found) > 1:
-        names = ", ".join(cards[k].split()[0] for k in found)
-        raise LoopError(f"{len(found)} devices are {where} in {cell} ({names}): the output device is not unique")
-    output = cards[found[0]].split()[0]
+    # a drawn output device may stand in parts side by side
+    output = ", ".join(cards[k].split()[0] for k in found)
     if any(LOAD.lower() == field.lower() for card in cards[start:end] for field in card.split()):
         raise LoopError(f"net {LOAD} already exists in {cell}")
 
@@ -69,7 +67,7 @@ def split(text: str, cell: str = "bandgap") -> tuple[str, str]:
     if not moved:
         raise LoopError(f"no gate in {cell} is on {OUTPUT['drain']}: the loop does not close through {output}")
     probe = [f"Vloop {LOAD} {OUTPUT['drain']} dc 0 ac {{loop_v}}", f"Iloop 0 {OUTPUT['drain']} dc 0 ac {{loop_i}}"]
-    cards[found[0] + 1:found[0] + 1] = probe
+    cards[found[-1] + 1:found[-1] + 1] = probe
     return "\n".join(cards) + "\n", output
 
 

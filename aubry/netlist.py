@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -36,6 +37,21 @@ def pins(fields: list[str]) -> tuple[list[str], str]:
             break
         nodes.append(field)
     return nodes[:-1], (nodes[-1] if nodes else "")
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+# a key=value of a card, in SI units; None where the card has no such key
+def size(card: str, key: str, error=ValueError) -> float | None:
+    for field in card.split()[1:]:
+        name, eq, value = field.partition("=")
+        if eq and name.lower() == key.lower():
+            number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", value.lower())
+            if not number:
+                raise error(f"{card.split()[0]}: {key} = {value!r} is no number")
+            return float(number[1]) * SCALES.get(number[2] or "", 1.0)
+    return None
 
 
 # elements other than X that a flattened cell may hold, by their count of nets
@@ -117,14 +133,17 @@ def spice(placement: Placement, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device and each
-# nmos an M device with its bulk on the substrate, the ptap guard ring and each contacted npn13G2 ring a ptap1
-# device from VSS to the substrate, which is the inner net sub!. A well ring has no 'well' text, so it is a plain tie there.
+# The kit's KLayout dialect: each npn13G2 a Q device with its emitter size, each rppd an R device, each cap_cmim
+# a C device and each nmos an M device with its bulk on the substrate, the ptap guard ring and each contacted
+# npn13G2 ring a ptap1 device from VSS to the substrate, which is the inner net sub!. A well ring has no 'well'
+# text, so it is a plain tie there.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
     lines = header(placement, source, command)
     rings = placement.design.get("_rings", [])
     ptap = [ring for ring in rings if ring["kind"] == "ptap"]
-    if rings and not ptap:
+    if not rings and all(unit.model == "cap_cmim" for unit in placement.units):
+        lines.append("* The kit's KLayout LVS dialect: MIM units alone, with no terminal on the substrate.")
+    elif rings and not ptap:
         lines.append("* The kit's KLayout LVS dialect: the well ring is a plain tie, and the pmos bulk is its net.")
     else:
         lines.append("* The kit's KLayout LVS dialect: the substrate is the inner net sub!, and the guard ring is a ptap1 device.")
@@ -138,6 +157,9 @@ def klayout_cdl(placement: Placement, source: str, command: str) -> str:
             d, g, s, b = unit.nets
             bulk = SUBSTRATE if unit.model.endswith("nmos") and ptap else b
             lines.append(f"M{unit.name[1:]} {d} {g} {s} {bulk} {unit.model} {_params(unit)} m=1")
+            continue
+        if unit.model == "cap_cmim":
+            lines.append(f"C{unit.name[1:]} {' '.join(unit.nets)} {unit.model} {_params(unit)} m=1")
             continue
         c, b, e, _ = unit.nets
         # The kit's xschem symbol writes an npn13G2 for LVS as "Q... le=900e-9 we=70.0n m=@Nx": m carries Nx.

@@ -283,7 +283,7 @@ def _no_ring(tie, field_box, well, db) -> str:
     return f"the guard ring is open at {_um(gap.left)}, {_um(gap.bottom)} to {_um(gap.right)}, {_um(gap.top)} um" + (" (well ring)" if well else "")
 
 
-def run(paths: list, kit: kits.Kit, unmatched: list = ()) -> tuple[bool, list[str]]:
+def run(paths: list, kit: kits.Kit, unmatched: list = (), passive: list = ()) -> tuple[bool, list[str]]:
     lines, ok = [], True
     for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched]:
         report = check(path, kit, matched)
@@ -299,7 +299,24 @@ def run(paths: list, kit: kits.Kit, unmatched: list = ()) -> tuple[bool, list[st
         for figure in figures:
             ok &= figure.ok
             lines.append(f"{figure.cell}: {figure.text}")
+    for path in passive:
+        figures = passive_measure(path, kit)
+        for figure in figures:
+            ok &= figure.ok
+            lines.append(f"{figure.cell}: {figure.text}")
     return ok, lines
+
+
+# a cell of metal and MIM alone: no ring, dummy or tie is asked, and any Activ fails
+def passive_measure(gds: str | Path, kit: kits.Kit) -> list:
+    gds = Path(gds)
+    layout, top = _read(gds)
+    activ = _regions(layout, top, kit)("Activ.drawing")
+    if not activ.is_empty():
+        box = activ.bbox()
+        return [Figure(top.name, "passive", False, f"Activ at {_um(box.left)}, {_um(box.bottom)} um: a passive cell holds "
+                                                   "no device in the substrate, so its ring and LU.b are not checked")]
+    return [Figure(top.name, "passive", True, "no Activ, so no ring, dummy or LU.b is asked"), *metal_space(layout, top, kit, gds)]
 
 
 # the kit's two measures that its deck takes per shape or leaves to the recommended run

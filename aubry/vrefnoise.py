@@ -5,12 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import body, cards
+from .netlist import cards, flatten
+from .place.bandgap import SUBCELLS
 
 GROUPS = ("core", "amplifier", "mirrors", "other")
 MIRROR_OUTPUTS = ("A", "B", "VREF")
 STARTUP_NETS = ("S", "K")
 CORE_MODELS = ("rppd", "hbt_array", "npn13g2")
+# the bias string runs from VDD to NS
+BIAS_NETS = ("VDD", "NS")
+# drawn cells of one group; the quads' devices go by their nets
+WHOLE = {"hbt_array": "core", "res_array": "core", "bias_string": "amplifier", "miller": "amplifier", "startup": "other",
+         "filter": "other"}
 # ngspice's own total against the sum of its device densities, integrated here
 AGREE = 0.005
 
@@ -74,14 +80,11 @@ def integrate(freq, density) -> float:
     return total
 
 
-def devices(text: str, cell: str = "bandgap") -> dict[str, tuple[str, tuple[str, ...]]]:
-    found_cards = cards(text)
-    start, end = body(found_cards, cell, NoiseError)
+# every device of the cell with its drawn cell expanded, as (model, nets, cell it stands in)
+def devices(text: str, cell: str = "bandgap") -> dict[str, tuple[str, tuple[str, ...], str | None]]:
     found = {}
-    for card in found_cards[start + 1:end]:
+    for card in cards(flatten(text, cell, NoiseError))[1:-1]:
         fields = card.split()
-        if not fields or fields[0].startswith("*"):
-            continue
         nodes = []
         for field in fields[1:]:
             if "=" in field:
@@ -89,13 +92,27 @@ def devices(text: str, cell: str = "bandgap") -> dict[str, tuple[str, tuple[str,
             nodes.append(field)
         if len(nodes) < 2:
             raise NoiseError(f"{cell}: instance card {card[:60]!r} has no model")
-        found[fields[0].lower()] = (nodes[-1].lower(), tuple(n.upper() for n in nodes[:-1]))
+        nets = tuple(n.upper() for n in nodes[:-1])
+        found[fields[0].lower()] = (nodes[-1].lower(), nets, drawn_in(fields[0], nets))
     if not found:
         raise NoiseError(f"subcircuit {cell} holds no instances")
     return found
 
 
-def group(model: str, nets: tuple[str, ...]) -> str:
+# by the instance's prefix on the device's name, or after extraction on one of its inner nets
+def drawn_in(name: str, nets: tuple[str, ...]) -> str | None:
+    for instance, cell, _ in SUBCELLS:
+        prefix = instance.upper() + "_"
+        if name.upper().startswith(prefix) or any(net.startswith(prefix) for net in nets):
+            return cell
+    return None
+
+
+def group(model: str, nets: tuple[str, ...], cell: str | None = None) -> str:
+    if cell in WHOLE:
+        return WHOLE[cell]
+    if model == "rppd" and (set(nets) & set(BIAS_NETS) or any(n.startswith("RS_") for n in nets)):
+        return "amplifier"
     if model in CORE_MODELS and not set(nets) & set(STARTUP_NETS):
         return "core"
     if model == "sg13_lv_pmos" and len(nets) == 4 and nets[1] == "G" and nets[0] in MIRROR_OUTPUTS:
@@ -124,11 +141,12 @@ def split(names: list[str], data: np.ndarray, instances: dict, dut: str = "xdut"
         path = name[len("onoise_"):].split(".")
         if dut not in path or path.index(dut) + 1 >= len(path):
             raise NoiseError(f"{name}: not a device of {dut}")
-        instance = path[path.index(dut) + 1]
-        if instance not in instances:
-            raise NoiseError(f"{name}: instance {instance} is not in the netlist")
-        model, nets = instances[instance]
-        power[group(model, nets)] += integrate(freq, data[:, column[name]])
+        # xdut.xmirror.xmi1_0.nsg13_lv_pmos is the flattened xmirror_xmi1_0
+        inner = path[path.index(dut) + 1:]
+        instance = next(("_".join(inner[:k]) for k in range(len(inner), 0, -1) if "_".join(inner[:k]) in instances), None)
+        if instance is None:
+            raise NoiseError(f"{name}: instance {inner[0]} is not in the netlist")
+        power[group(*instances[instance])] += integrate(freq, data[:, column[name]])
     total = integrate(freq, data[:, column["onoise_spectrum"]])
     summed = sum(power.values())
     if total <= 0 or abs(summed / total - 1) > AGREE:

@@ -4,7 +4,7 @@ bias: device figures at the operating point, in a copy that finds each device by
 Xdut vdd 0 vref ibias bandgap
 Vdd vdd 0 {vdd}
 Vbias ibias 0 0.6
-.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.j)=0.62 v(vref)=0.62
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.xres.j)=0.62 v(vref)=0.62
 .control
 save all
 save @n.xdut.xmpa_0.nsg13_lv_nmos[ige] @n.xdut.xmpa_0.nsg13_lv_nmos[ids] @n.xdut.xmpb_0.nsg13_lv_nmos[ige] @n.xdut.xmpb_0.nsg13_lv_nmos[ids]

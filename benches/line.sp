@@ -3,7 +3,7 @@ line: VREF at 1.32 V less VREF at 1.08 V
 Xdut vdd 0 vref ibias bandgap
 Vdd vdd 0 {vdd}
 Vbias ibias 0 0.6
-.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.j)=0.62 v(vref)=0.62
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.xres.j)=0.62 v(vref)=0.62
 .control
 * as in op, each point is reached in 1 C steps from near 27 C: first at the corner's supply, then at the
 * row's two, which the specification fixes

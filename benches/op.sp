@@ -3,7 +3,7 @@ op: operating point of the reference
 Xdut vdd 0 vref ibias bandgap
 Vdd vdd 0 {vdd}
 Vbias ibias 0 0.6
-.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.j)=0.62 v(vref)=0.62
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.xres.j)=0.62 v(vref)=0.62
 .control
 * ngspice's op at -40 C fails from every guess tried: the point is reached in 1 C steps from near 27 C
 let target = $temp

@@ -2,7 +2,7 @@ tc: VREF over -40...125 C
 Xdut vdd 0 vref ibias bandgap
 Vdd vdd 0 {vdd}
 Vbias ibias 0 0.6
-.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.j)=0.62 v(vref)=0.62
+.nodeset v(xdut.a)=0.62 v(xdut.b)=0.62 v(xdut.e)=0.56 v(xdut.xres.j)=0.62 v(vref)=0.62
 .control
 * two sweeps out from 27 C: ngspice's op at -40 C fails from every guess tried
 dc temp 27 -40 -1

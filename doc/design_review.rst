@@ -7,7 +7,8 @@ the first simulations of the whole reference on its schematic (``signoff run sig
 R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` and its layout rule, R26 out of a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
-out of the psrr bench, and R40 and R41 out of the second stage, bias string and start-up cells. L1 and
+out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
+out of the filter, the Miller capacitor and the schematic of drawn cells. L1 and
 L2 are findings of the review of the plan for the drawn reference (Aubry: review of the plan for the
 drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
 that fails, its severity, the fix taken, and the test or run that covers it now. A test is named by its path and test name, a run by its make
@@ -166,7 +167,7 @@ cost
        reads a right-half-plane pole. The item pm/schematic gives 69.3 to 74.2° (ff, −40 °C the least).
        Held by ``tests/test_loop.py::test_finds_the_output_device_after_extraction``,
        ``tests/test_loop.py::test_a_missing_output_device_fails``,
-       ``tests/test_loop.py::test_an_output_device_found_twice_fails``,
+       ``tests/test_loop.py::test_an_output_device_in_two_halves_takes_the_probe_after_both`` (R45),
        ``tests/test_loop.py::test_the_probe_reads_a_known_loop`` (two poles, against a hand calculation)
        and ``tests/test_loop.py::test_command_against_a_probe_in_the_schematic`` (a probe written by hand,
        T and its margin worked out by ngspice, within 2°). Not covered yet: after extraction (step 8).
@@ -542,6 +543,76 @@ cost
        of ``tests/test_rules.py::test_the_fault_scripts_break_the_built_arrays``;
        ``tests/test_cells.py::test_the_drawing_matches_in_klayout_lvs``; the faults startup_ring_removed
        and bias_string_end_dummy_removed of ``signoff run``.
+   * - R42
+     - The drawn cells split three of the sizing's atoms in halves: the first stage's load (10/5 µm
+       into 5/5 µm, for its common centroid) and the second stage (20/5 into 10/5 µm). With the sizing's
+       single devices the flat schematic gave VREF 0.6190 V and a box TC of 9.74 ppm/°C at tt; with the
+       halves, 0.6184 V and 10.32 ppm/°C. Over tt, ff and ss VREF fell by 0.5 to 0.7 mV and the TC moved by
+       +0.6, +0.9 and −1.4 ppm/°C (tc deck, 2026-12-26). At tt the second stage's halves alone move VREF
+       by −0.96 mV and the load's by +0.35 mV: the kit's PSP gives the narrower halves another VSG, and the
+       pair's drains C and D1 part.
+     - cost
+     - None taken: the halves are the drawing, and the schematic is now made of the drawn cells, so every
+       row's figure is the drawn one. Every row still holds with the margins of the README's table.
+       The sizing's next change should size these atoms as the halves that are drawn.
+     - ``tests/test_bandgap_benches.py::test_the_drawn_cells_hold_the_flat_schematics_figures`` (the flat
+       netlist with the same halves, tt, ff and ss); the spec items of ``signoff run`` of 2026-12-26.
+   * - R43
+     - The noise grouping read the top cell's instances. On the schematic of drawn cells it took each
+       cell as one device and grouped it by its ports. At ss and 125 °C it gave mirrors 0.0 µV, other
+       43.2 µV and core 10.4 µV, since quad_mirror's ports hold IBIAS and res_array is no core model, so
+       noise_mirrors (at most 30 µV) would have passed with the mirrors at 43.2 µV. It also counted the
+       bias string's rppd units as core: 0.6 µV of the 19.3 µV.
+     - check
+     - ``aubry/vrefnoise.py`` flattens the netlist and finds each spectrum's device by its flattened name.
+       A device of hbt_array, res_array, bias_string, startup, filter or miller takes its cell's group, by
+       the instance on its name or, after extraction, on an inner net; a quad's devices go by their nets.
+       The bias string is the amplifier's bias.
+     - ``tests/test_vrefnoise.py::test_devices_of_drawn_cells_group_by_their_cell_or_nets``,
+       ``::test_extracted_devices_group_by_their_inner_nets``,
+       ``::test_a_nested_device_s_spectrum_finds_its_flattened_name`` and
+       ``::test_the_groups_of_the_schematic_add_to_ngspices_total``; the noise rows of ``signoff run``.
+   * - R44
+     - The filter's 72 atoms of 20 × 20 µm stand in one NWell. With n-ties in its ring alone, the kit's
+       deck found 72 LU.a errors (P+ Activ in an NWell more than 20 µm from an n-tie) in a trial drawing
+       (2026-12-26). The plan named LU.b for its ties, but the filter holds no N+ Activ outside its NWell.
+     - cost
+     - An n-tie between each two columns, apart from the ring's Activ so that the ring's hole holds every
+       atom, joined to the ring on Metal1. No atom is farther than about 10.6 µm from a tie.
+     - The item drc:filter of ``signoff run`` (the kit's maximal deck, LU.a on);
+       ``tests/test_cells.py::test_the_filter_ties_every_column_and_keeps_its_ring_apart``.
+   * - R45
+     - The bias and loop commands held each MOS role to the sized record's count of atoms. On the
+       schematic of drawn cells they failed before ngspice: "2 devices are sg13_lv_pmos with drain D1, gate
+       D1, source VDD in bandgap (Xload_XMLD_0, Xload_XMLD_1), not the 1 of MLD" and "the output device is
+       not unique" (Xsecond_XMSP_0 and _1).
+     - cost
+     - ``aubry/bias.py`` holds a MOS role to the sized record's width in all and its length, and Q1 to its
+       count of units. ``aubry/loop.py`` takes every device with the output's nets as the output and puts
+       the probe after the last.
+     - ``tests/test_bias.py::test_every_role_is_found_by_its_nets`` and
+       ``::test_a_device_not_found_or_found_twice_fails_with_its_nets`` (a third half, a width 0.1 µm
+       short, another length, a garbled width, no width);
+       ``tests/test_loop.py::test_an_output_device_in_two_halves_takes_the_probe_after_both`` and
+       ``::test_command_against_a_probe_in_the_schematic``.
+   * - R46
+     - ``test_the_filter_leaves_vref_alone`` took the filter out by dropping the lines ``XMCF_`` of
+       the reference's netlist. The schematic of drawn cells has no such line at its top, so it would have
+       compared the reference with itself and passed.
+     - check
+     - The test drops the instance Xfilter and asserts that one line went.
+     - ``tests/test_bandgap_benches.py::test_the_filter_leaves_vref_alone``.
+   * - R47
+     - The first drawings of the filter and the Miller capacitor were not clean in the kit's deck. The
+       filter's ring stood M1.b from the top row's gate bars, and M1.e (0.22 µm beside a line wider than
+       0.3 µm) gave 9 errors. The Miller capacitor's TopMetal2 sheet over its four top plates broke Slt.c
+       (no TopMetal2 wider than 30 µm without slits); a mesh of lines over the vias then gave 17 TM2.b
+       errors where the lines of two units stood 1.56 µm apart.
+     - cost
+     - The filter's ring and its rows keep M1.e from a gate bar. The Miller capacitor's mesh merges lines
+       under TM2.b apart into one.
+     - The items drc:filter and drc:miller of ``signoff run``;
+       ``tests/test_cells.py::test_filter_and_miller_just_at_the_rules_pass``.
    * - L1
      - The op and startup benches read devices by name, and extraction renames them. op printed VREF and
        the supply current on the same line as the 16 Q1 units (@q.xdut.xarray.xq1_0…15) and nine atoms
@@ -554,7 +625,7 @@ cost
        ``$SIGNOFF_NETLIST`` and finds each role by its nets (``aubry/bias.py``). Q1 is the npn13G2 group
        with collector and base on A, and a 0 V source in series with its collectors reads its current.
        startup runs the same way for Q1's current. A role that is not found, or found in another count
-       than the sized record's, fails with its nets named.
+       (Q1) or width (a MOS role, R45) than the sized record's, fails with its nets named.
      - ``tests/test_renumbered.py::test_every_bench_gives_the_same_figures`` (every bench at tt and 27 °C
        on the schematic and on a flat copy with every device renamed, within 1e-4, and 0.2 µs in
        startup); ``tests/test_bias.py::test_a_device_not_found_or_found_twice_fails_with_its_nets`` and

@@ -11,6 +11,17 @@ if str(ROOT) not in sys.path:
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
+# the drawn cells that the reference's schematic places, and the two as signoff hands them to a bench
+LIBRARY = sorted(path for path in (ROOT / "cells").glob("*.spice") if path.name != "bandgap.spice")
+
+
+# a top file of a library cell's name stands in for that cell
+def schematic(top=None, cells=ROOT / "cells"):
+    top = Path(top or ROOT / "cells/bandgap.spice")
+    library = sorted(path for path in Path(cells).glob("*.spice") if path.name not in ("bandgap.spice", top.name))
+    return "".join(path.read_text() for path in library) + top.read_text()
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT
@@ -78,10 +89,10 @@ def case_module(name):
 @pytest.fixture(scope="session")
 def built(tmp_path_factory, kit, placement):
     from aubry import tile
-    from aubry.place import bias_string, quad, res_array, startup
+    from aubry.place import bias_string, filter, miller, quad, res_array, startup
     folder = tmp_path_factory.mktemp("built")
     found = {"hbt_array": tile.write(placement, kit, folder / "hbt_array.gds")}
-    for cell, module in (("res_array", res_array), ("bias_string", bias_string), ("startup", startup)):
+    for cell, module in (("res_array", res_array), ("bias_string", bias_string), ("startup", startup), ("filter", filter), ("miller", miller)):
         found[cell] = tile.write(module.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")
     for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail", "second_stage"):
         found[cell] = tile.write(quad.load(ROOT / f"designs/{cell}.toml", kit), kit, folder / f"{cell}.gds")

@@ -5,12 +5,13 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from aubry import opcheck
 from aubry.devices.spice import CORNERS, OSDI
-from conftest import ROOT
+from conftest import LIBRARY, ROOT, schematic
 
 # "mirror" holds "rror": an error is the word
 ERROR = re.compile(r"\berror\b", re.I)
@@ -36,19 +37,19 @@ def deck(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
     head = header(folder, corner, temp, vdd)
     cell = cell or ROOT / "cells/bandgap.spice"
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(f"{bench} on the schematic at {corner}, {temp} C\n.include {head}\n"
-                                   f".include {ROOT / 'cells/hbt_array.spice'}\n.include {cell}\n{body}")
+    cells = "".join(f".include {path}\n" for path in LIBRARY if path.name != Path(cell).name)
+    (folder / "run.sp").write_text(f"{bench} on the schematic at {corner}, {temp} C\n.include {head}\n{cells}.include {cell}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
 
 
 # a command bench as signoff runs it: the header, the netlist and the run folder in SIGNOFF_*
-def command(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
+def command(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None, cells=ROOT / "cells"):
     folder.mkdir(parents=True, exist_ok=True)
     head = header(folder, corner, temp, vdd)
     netlist = folder / "cells.spice"
-    netlist.write_text((ROOT / "cells/hbt_array.spice").read_text() + (cell or ROOT / "cells/bandgap.spice").read_text())
+    netlist.write_text(schematic(cell, cells))
     sections = {name: CORNERS[corner][name].split("_")[1] for name in ("hbt", "res")}
     env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(head), "SIGNOFF_DIR": str(folder),
            "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner, "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd),
@@ -122,12 +123,44 @@ def test_the_current_at_the_supply_top_against_two_op_runs(tmp_path):
 # The filter's gates sit on VREF: their tunnelling current must not move VREF by more than 0.5 mV at 125 C.
 def test_the_filter_leaves_vref_alone(tmp_path):
     bare = tmp_path / "bare.spice"
-    bare.write_text("\n".join(line for line in (ROOT / "cells/bandgap.spice").read_text().splitlines()
-                              if not line.startswith("XMCF_")) + "\n")
+    lines = (ROOT / "cells/bandgap.spice").read_text().splitlines()
+    bare.write_text("\n".join(line for line in lines if not line.startswith("Xfilter ")) + "\n")
+    assert len(bare.read_text().splitlines()) == len(lines) - 1
     (tmp_path / "with").mkdir()
     (tmp_path / "without").mkdir()
     kept = value(deck(tmp_path / "with", "op", temp=125), "vref_v")
     assert value(deck(tmp_path / "without", "op", temp=125, cell=bare), "vref_v") == pytest.approx(kept, abs=0.5e-3)
+
+
+# the sizing's flat netlist with its atoms split as the quads draw them; the drawn cells add only dummies
+@pytest.fixture(scope="module")
+def split_flat(tmp_path_factory):
+    from aubry import netlist
+    from aubry.place import bandgap, quad
+    placement = bandgap.flat(bandgap.read(ROOT / "designs/bandgap.sized.toml"))
+    for cell in ("quad_mirror", "quad_pair", "quad_load", "quad_tail", "second_stage"):
+        atoms = [unit for units in quad.read(ROOT / f"designs/{cell}.toml")["atoms"].values() for unit in units]
+        names = {unit.name.rsplit("_", 1)[0] for unit in atoms}
+        placement.units = [unit for unit in placement.units if unit.name.rsplit("_", 1)[0] not in names] + atoms
+    path = tmp_path_factory.mktemp("flat") / "flat.spice"
+    path.write_text(netlist.spice(placement, "designs/bandgap.sized.toml", "test"))
+    return path
+
+
+# The schematic of drawn cells holds the flat schematic's figures: VREF within 0.1 mV and the box TC within
+# 0.5 ppm/C. The flat netlist has no J inside res_array, so ngspice drops that one nodeset there.
+def test_the_drawn_cells_hold_the_flat_schematics_figures(tmp_path, split_flat):
+    from concurrent.futures import ThreadPoolExecutor
+    runs = [(corner, kind, cell) for corner in ("tt", "ff", "ss") for kind, cell in (("drawn", None), ("flat", split_flat))]
+    for corner, kind, _ in runs:
+        (tmp_path / f"{corner}_{kind}").mkdir()
+    with ThreadPoolExecutor(2) as pool:
+        logs = list(pool.map(lambda run: deck(tmp_path / f"{run[0]}_{run[1]}", "tc", run[0], cell=run[2]), runs))
+    for k in range(0, len(runs), 2):
+        drawn, flat = logs[k], logs[k + 1]
+        for name in ("vref_max", "vref_min", "vref_cold", "vref_hot"):
+            assert value(drawn, name) == pytest.approx(value(flat, name), abs=0.1e-3), (runs[k][0], name)
+        assert value(drawn, "tc_ppm") == pytest.approx(value(flat, "tc_ppm"), abs=0.5), runs[k][0]
 
 
 def test_op_matches_the_sized_point(op, bias):
@@ -220,8 +253,8 @@ def test_psrr_against_a_transient_sine(tmp_path):
     ac = value(deck(tmp_path / "ac", "psrr"), "psrr_db")
     head = header(tmp_path / "sine")
     body = (ROOT / "tests/cases/psrr_sine.sp").read_text().split("\n", 1)[1]
-    (tmp_path / "sine/run.sp").write_text(f"psrr by a transient\n.include {head}\n.include {ROOT / 'cells/hbt_array.spice'}\n"
-                                          f".include {ROOT / 'cells/bandgap.spice'}\n{body}")
+    cells = "".join(f".include {path}\n" for path in LIBRARY)
+    (tmp_path / "sine/run.sp").write_text(f"psrr by a transient\n.include {head}\n{cells}.include {ROOT / 'cells/bandgap.spice'}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path / "sine", capture_output=True, text=True, timeout=900)
     assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:]
     data = np.loadtxt(tmp_path / "sine/sine.txt")

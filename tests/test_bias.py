@@ -6,10 +6,10 @@ import pytest
 
 from aubry import bias, netlist
 from aubry.opcheck import BenchError
-from conftest import ROOT, renumbered
+from conftest import ROOT, renumbered, schematic
 
 RECORD = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
-SCHEMATIC = (ROOT / "cells/hbt_array.spice").read_text() + (ROOT / "cells/bandgap.spice").read_text()
+SCHEMATIC = schematic()
 NESTED = """.subckt top P Q
 X1 P Q inner
 R2 Q 0 1k
@@ -29,7 +29,7 @@ def test_flatten_expands_own_subcircuits_and_names_inner_nets():
 def test_flatten_keeps_the_schematic_s_nets():
     flat = netlist.flatten(SCHEMATIC, "bandgap").splitlines()
     assert sum(line.split()[1:6] == ["A", "A", "VSS", "VSS", "npn13G2"] for line in flat) == 16
-    assert "Xarray_XQ1_0 A A VSS VSS npn13G2 Nx=1" in flat and "XMSP_0 G C VDD VDD sg13_lv_pmos w=20u l=5u ng=1" in flat
+    assert "Xarray_XQ1_0 A A VSS VSS npn13G2 Nx=1" in flat and "Xsecond_XMSP_1 G C VDD VDD sg13_lv_pmos w=10u l=5u ng=1" in flat
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -55,7 +55,10 @@ def test_every_role_is_found_by_its_nets(text):
     cards = _cards(bias.copy(text, tuple(bias.ROLES), RECORD))
     for role in bias.ROLES.values():
         mine = [card.split() for card in cards if card.split()[0].startswith(f"X{role.name}_")]
-        assert len(mine) == bias.expected(RECORD, role)
+        if role.model == "npn13g2":
+            assert len(mine) == bias.expected(RECORD, role)
+        else:
+            assert sum(netlist.size(" ".join(fields), "w") for fields in mine) * 1e6 == pytest.approx(bias.drawn(RECORD, role)[0])
         nets = tuple(role.nets)
         if role.name == "Q1":
             nets = (bias.SENSE[1], *nets[1:])
@@ -65,10 +68,17 @@ def test_every_role_is_found_by_its_nets(text):
     assert len(cards) == len(_cards(netlist.flatten(text, "bandgap"))) + 1
 
 
+# each role's devices take the names they have in their drawn cell (Xmirror_XMI1_0 becomes XMI1_0)
+def _own(card):
+    name, rest = card.split(" ", 1)
+    inner = name.split("_", 1)[-1]
+    return f"{inner} {rest}" if any(inner.startswith(f"X{role}_") for role in bias.ROLES if role != "Q1") else card
+
+
 def test_the_copy_of_the_schematic_keeps_its_names():
     copied = _cards(bias.copy(SCHEMATIC, tuple(bias.ROLES), RECORD))
     flat = _cards(netlist.flatten(SCHEMATIC, "bandgap"))
-    assert [c for c in copied if not c.startswith(("XQ1_", "VQ1"))] == [c for c in flat if not c.startswith("Xarray_XQ1_")]
+    assert [c for c in copied if not c.startswith(("XQ1_", "VQ1"))] == [_own(c) for c in flat if not c.startswith("Xarray_XQ1_")]
 
 
 def _without_q1(text, keep=0):
@@ -82,11 +92,23 @@ def _without_q1(text, keep=0):
     return "\n".join(cards) + "\n"
 
 
+# the first card with these nets, edited
+def _one_card(text, nets, old, new):
+    lines = text.splitlines()
+    k = next(k for k, line in enumerate(lines) if nets in line)
+    lines[k] = lines[k].replace(old, new)
+    return "\n".join(lines) + "\n"
+
+
 @pytest.mark.parametrize("edit, says", [
     (lambda t: _without_q1(t), "no npn13g2 with collector A, base A in bandgap: Q1 is missing"),
     (lambda t: _without_q1(t, keep=15), r"15 devices are npn13g2 with collector A, base A in bandgap \(X\d+, .*\), not the 16 of Q1"),
     (lambda t: t.replace(".ends bandgap", "Xtwin G C VDD VDD sg13_lv_pmos w=20u l=5u\n.ends bandgap"),
-     r"2 devices are sg13_lv_pmos with drain G, gate C, source VDD in bandgap \(X\d+, Xtwin\), not the 1 of MSP"),
+     r"3 devices are sg13_lv_pmos with drain G, gate C, source VDD in bandgap \(X\d+, X\d+, Xtwin\), 40 um wide in all, not the 20 um of MSP"),
+    (lambda t: _one_card(t, " G C VDD VDD ", "w=10u", "w=9.9u"), r"19.9 um wide in all, not the 20 um of MSP"),
+    (lambda t: _one_card(t, " G C VDD VDD ", "l=5u", "l=5.1u"), r"X\d+ in bandgap: .* but not the l = 5 um of MSP"),
+    (lambda t: _one_card(t, " D1 D1 VDD VDD ", "w=5u", "w=5x"), r"X\d+: w = '5x' is no number"),
+    (lambda t: _one_card(t, " D1 D1 VDD VDD ", " w=5u", ""), r"has no w or l"),
     (lambda t: t.replace(".ends bandgap", "XMI1_0 VDD VDD VDD VDD sg13_lv_pmos w=3u l=10u\n.ends bandgap"),
      "XMI1_0 is already the name of another device in bandgap"),
     (lambda t: t.replace(".ends bandgap", "Rq Q1_SENSE VSS 1k\n.ends bandgap"), "net Q1_SENSE already exists"),

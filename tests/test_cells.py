@@ -5,18 +5,21 @@ import klayout.db as db
 import pytest
 
 from aubry import klvs, netlist
-from aubry.place import DesignError, bandgap, bias_string, quad, startup
+from aubry.place import DesignError, bandgap, bias_string, filter, miller, quad, startup
 from conftest import ROOT, draw, edited_match, touching
 
 QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
-MODULES = {"second_stage": quad, "bias_string": bias_string, "startup": startup}
-ROLES = {"second_stage": ("second_p",), "bias_string": ("second_bias",), "startup": startup.ROLES}
+MODULES = {"second_stage": quad, "bias_string": bias_string, "startup": startup, "filter": filter, "miller": miller}
+ROLES = {"second_stage": ("second_p",), "bias_string": ("second_bias",), "startup": startup.ROLES, "filter": ("filter",),
+         "miller": ("miller",)}
+# what a cell over the filter may draw
+ABOVE_METAL4 = {"Metal5.drawing", "MIM.drawing", "Vmim.drawing", "TopMetal1.drawing", "TopVia2.drawing", "TopMetal2.drawing"}
 SIZED_UNITS = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["devices"]["second_bias"]["units"]
 
 
 @pytest.fixture(scope="module")
 def reference():
-    return bandgap.place(bandgap.read(ROOT / "designs/bandgap.sized.toml"))
+    return bandgap.flat(bandgap.read(ROOT / "designs/bandgap.sized.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +39,7 @@ def _rewrite(tmp_path, cell, change):
     return path
 
 
-@pytest.mark.parametrize("cell", ["bias_string", "startup"])
+@pytest.mark.parametrize("cell", ["bias_string", "startup", "filter", "miller"])
 def test_the_devices_are_the_references(placed, reference, cell):
     own = {u.name: (u.model, u.nets, u.params) for u in placed[cell].units if u.role != "dummy"}
     assert own == {u.name: (u.model, u.nets, u.params) for u in reference.units if u.role in ROLES[cell]}
@@ -110,6 +113,37 @@ def test_the_drawing_matches_in_klayout_lvs(drawn, kit, cell):
     assert result.match, result.line
 
 
+def test_the_filter_ties_every_column_and_keeps_its_ring_apart(placed):
+    placement = placed["filter"]
+    ring = placement.design["_ring"]
+    assert ring["kind"] == "ntap" and ring["net"] == "VSS"
+    ties = [b for b in placement.wires if b.layer == "Activ.drawing"]
+    columns = sorted({u.x for u in placement.units})
+    assert len(ties) == len(columns) - 1
+    # one tie between each two columns, and none touching the ring's Activ
+    for tie, (left, right) in zip(sorted(ties, key=lambda b: b.left), zip(columns, columns[1:])):
+        assert left < tie.left < tie.right < right
+        assert ring["inner"][1] < tie.bottom and tie.top < ring["inner"][3]
+
+
+# the Miller capacitor may stand over it
+def test_the_filter_draws_nothing_above_metal2(placed, kit):
+    placement = placed["filter"]
+    drawn = {box.layer.split(".")[0] for box in placement.ring + placement.wires}
+    for unit in placement.units[:1]:
+        drawn |= {layer.split(".")[0] for layer in kit.device_shapes(unit.model, unit.params)}
+    assert not drawn & {layer.split(".")[0] for layer in ABOVE_METAL4 | {"Metal3.drawing", "Via2.drawing", "Metal4.drawing", "Via3.drawing", "Via4.drawing"}}
+
+
+def test_the_miller_capacitor_draws_nothing_below_metal5(placed, kit):
+    placement = placed["miller"]
+    drawn = {box.layer for box in placement.ring + placement.wires}
+    for unit in placement.units:
+        drawn |= set(kit.device_shapes(unit.model, unit.params))
+    assert drawn <= ABOVE_METAL4, drawn - ABOVE_METAL4
+    assert {label.text: label.layer for label in placement.labels} == {"G": "TopMetal2", "C": "Metal5"}
+
+
 def _drop_pull_up(text):
     text = re.sub(r"MMPU_7 [^\n]*\n", "", text)
     return text.replace("MMPU_8 P_9 VSS P_8 ", "MMPU_8 P_9 VSS P_7 ")
@@ -121,6 +155,10 @@ def _drop_pull_up(text):
     ("startup", lambda text: text.replace("MMKICK A K VDD", "MMKICK K K VDD")),
     ("startup", _drop_pull_up),
     ("startup", lambda text: text.replace("QQS_1 S A VSS", "QQS_1 S S VSS")),
+    ("filter", lambda text: re.sub(r"MMCF_71 [^\n]*\n", "", text)),
+    ("filter", lambda text: text.replace("MMCF_5 VSS VREF VSS", "MMCF_5 VREF VREF VSS")),
+    ("miller", lambda text: re.sub(r"CCC_3 [^\n]*\n", "", text)),
+    ("miller", lambda text: re.sub(r"^(CCC_\d) G C ", r"\1 C G ", text, flags=re.M)),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, cell, edit):
     assert not edited_match(drawn[cell], cell, edit, kit)
@@ -140,6 +178,25 @@ def test_the_startup_dialect_ties_the_nmos_to_the_substrate_and_the_pmos_to_vdd(
 def test_bad_startup_designs_fail(tmp_path, kit, change, message):
     with pytest.raises(DesignError, match=message):
         startup.place(startup.read(_rewrite(tmp_path, "startup", change)), kit)
+
+
+@pytest.mark.parametrize("module, cell, change, message", [
+    (filter, "filter", {"columns": 7}, "does not divide the 72 atoms"), (filter, "filter", {"columns": 0}, "does not divide"),
+    (filter, "filter", {"row_gap_um": 0.355}, "Gat.b or M1.e"), (filter, "filter", {"tie_width_um": 0.25}, "contact"),
+    (filter, "filter", {"ring_width_um": -0.6}, "positive"),
+    (miller, "miller", {"gap_um": 0.775}, "TM1.b"), (miller, "miller", {"columns": 3}, "does not divide the 4 units"),
+    (miller, "miller", {"vias": 0}, "vias one or more"),
+])
+def test_bad_filter_and_miller_designs_fail(tmp_path, kit, module, cell, change, message):
+    with pytest.raises(DesignError, match=message):
+        module.place(module.read(_rewrite(tmp_path, cell, change)), kit)
+
+
+@pytest.mark.parametrize("module, cell, change", [(filter, "filter", {"row_gap_um": 0.36}), (miller, "miller", {"gap_um": 0.78}),
+                                                  (filter, "filter", {"columns": 72}), (miller, "miller", {"columns": 1})])
+def test_filter_and_miller_just_at_the_rules_pass(tmp_path, kit, module, cell, change):
+    placement = module.place(module.read(_rewrite(tmp_path, cell, change)), kit)
+    assert touching(placement) == []
 
 
 @pytest.mark.parametrize("pitch", [6.51, 6.7, 7.01])
@@ -162,7 +219,8 @@ def test_a_bias_string_of_more_rows_than_units_fails(tmp_path, kit):
 
 
 @pytest.mark.parametrize("module, cell, key", [(startup, "startup", "rows = "), (bias_string, "bias_string", "rows = "),
-                                              (quad, "quad_pair", "pattern = [")])
+                                              (quad, "quad_pair", "pattern = ["), (filter, "filter", "columns = "),
+                                              (miller, "miller", "vias = ")])
 def test_a_design_of_another_kit_garbled_or_absent_fails(tmp_path, module, cell, key):
     text = (ROOT / f"designs/{cell}.toml").read_text()
     (tmp_path / "nokit.toml").write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))

@@ -51,12 +51,13 @@ def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the reference starts without its kick: the amplifier, biased from VDD, "
-                   "pulls G down at power-up, and ss at -40 C settles in 55.5 us, under the 100 us limit")
+                   "pulls G down at power-up, and ss at -40 C settles in 55.9 us with the drawn cells (55.5 on the flat "
+                   "schematic), under the 100 us limit")
 def test_startup_removed_fails_startup_at_ss_cold(tmp_path):
     from aubry import opcheck
     from test_bandgap_benches import command
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/startup_removed.patch")], cwd=tmp_path, check=True, capture_output=True)
-    assert "XMKICK" not in (tmp_path / "cells/bandgap.spice").read_text()
-    log = command(tmp_path / "run", "startup", corner="ss", temp=-40, cell=tmp_path / "cells/bandgap.spice")
+    assert "XMKICK" not in (tmp_path / "cells/startup.spice").read_text()
+    log = command(tmp_path / "run", "startup", corner="ss", temp=-40, cells=tmp_path / "cells")
     assert opcheck.printed(log, "t_settle_us") >= 100

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from aubry import loop
-from conftest import ROOT
+from aubry.netlist import flatten
+from conftest import ROOT, schematic
 from test_bandgap_benches import KIT, header
 
 CASES = ROOT / "tests/cases"
@@ -31,9 +32,14 @@ def test_a_missing_output_device_fails():
         loop.split((CASES / "loop_missing.spice").read_text())
 
 
-def test_an_output_device_found_twice_fails():
-    with pytest.raises(loop.LoopError, match=r"2 devices .* \(X6, X7\): the output device is not unique"):
-        loop.split((CASES / "loop_twice.spice").read_text())
+# the halves' width in all is held by the bias command's MSP
+def test_an_output_device_in_two_halves_takes_the_probe_after_both():
+    edited, output = loop.split((CASES / "loop_twice.spice").read_text())
+    assert output == "X6, X7"
+    cards = edited.splitlines()
+    at = cards.index("X7 G C VDD VDD sg13_lv_pmos w=10u l=5u")
+    assert cards[at + 1:at + 3] == ["Vloop G_LOOP G dc 0 ac {loop_v}", "Iloop 0 G dc 0 ac {loop_i}"]
+    assert "X6 G C VDD VDD sg13_lv_pmos w=10u l=5u" in cards
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -171,20 +177,20 @@ def test_command_against_a_probe_in_the_schematic(tmp_path, monkeypatch):
     head = header(tmp_path, "tt", 27)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     cells = tmp_path / "cells.spice"
-    cells.write_text((ROOT / "cells/hbt_array.spice").read_text() + (ROOT / "cells/bandgap.spice").read_text())
+    cells.write_text(schematic())
     found, output = loop.run(cells, head, tmp_path / "command")
-    assert output == "XMSP_0"
+    assert output == "Xsecond_XMSP_0, Xsecond_XMSP_1"
 
     lines = []
-    for line in (ROOT / "cells/bandgap.spice").read_text().splitlines():
-        name = line.split()[0] if line.split() else ""
-        if name.startswith(("XMI1_", "XMI2_", "XMI3_", "XMIB", "XMBC_")):
+    for line in flatten(schematic(), "bandgap").splitlines():
+        name = line.split()[0]
+        if name.startswith(("Xmirror_XMI1_", "Xmirror_XMI2_", "Xmirror_XMI3_", "Xmirror_XMIB")):
             line = line.replace(" G VDD VDD ", " G_LOOP VDD VDD ")
         lines.append(line)
-        if name == "XMSP_0":
+        if name == "Xsecond_XMSP_1":
             lines += ["Vloop G_LOOP G dc 0 ac 1", "Iloop 0 G dc 0 ac 0"]
     copy = tmp_path / "hand.spice"
-    copy.write_text((ROOT / "cells/hbt_array.spice").read_text() + "\n".join(lines) + "\n")
+    copy.write_text("\n".join(lines) + "\n")
     log = _ngspice(tmp_path / "hand", f"""loop by hand
 .include {head}
 .include {copy}

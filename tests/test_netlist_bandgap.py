@@ -2,13 +2,14 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from collections import Counter
 
 import pytest
 
 from aubry import netlist
 from aubry.place import DesignError, bandgap
-from conftest import ROOT
+from conftest import ROOT, schematic
 
 SIZED = ROOT / "designs/bandgap.sized.toml"
 
@@ -20,7 +21,7 @@ def record():
 
 @pytest.fixture(scope="module")
 def text(record):
-    return netlist.spice(bandgap.place(record), str(SIZED), "test")
+    return netlist.spice(bandgap.flat(record), str(SIZED), "test")
 
 
 def rows(text, prefix=""):
@@ -124,6 +125,47 @@ def test_bandgap_has_no_layout_yet(tmp_path):
     assert not (tmp_path / "b.gds").exists()
 
 
-def test_committed_netlist_is_the_generated_one(text):
+def test_committed_netlist_is_the_generated_one(record):
     committed = (ROOT / "cells/bandgap.spice").read_text()
-    assert committed.split("\n", 1)[1] == text.split("\n", 1)[1]
+    assert committed.split("\n", 1)[1] == netlist.spice(bandgap.place(record), str(SIZED), "test").split("\n", 1)[1]
+
+
+def _ports(cell):
+    return next(line.split()[2:] for line in (ROOT / f"cells/{cell}.spice").read_text().splitlines() if line.startswith(".subckt"))
+
+
+# the hbt_array's Q1 and Q2 are A and E; every other port is the net of its name
+def test_the_schematic_places_each_drawn_cell_once_on_its_ports():
+    cards = rows((ROOT / "cells/bandgap.spice").read_text())
+    library = tomllib.loads((ROOT / "signoff/reference.toml").read_text())["library"]["cells"]
+    assert sorted(card[-1] for card in cards) == sorted(library)
+    for card in cards:
+        ports = _ports(card[-1])
+        assert card[1:-1] == [{"Q1": "A", "Q2": "E"}.get(port, port) if card[-1] == "hbt_array" else port for port in ports]
+
+
+# merged as LVS merges: parallel MOS atoms add their widths, and dummies with every terminal on one net drop
+def _devices(text):
+    found = Counter()
+    for line in netlist.flatten(text, "bandgap").splitlines()[1:-1]:
+        fields = line.split()
+        nets, model = netlist.pins(fields)
+        nets = [re.sub(r"^X(array|res|mirror|pair|load|tail|second|bias|startup|filter|miller)_", "", n) for n in nets]
+        if len(set(nets)) == 1:
+            continue
+        params = dict(f.split("=") for f in fields[len(nets) + 2:])
+        width = params.pop("w", None)
+        key = (model.lower(), *nets, *sorted(params.items()))
+        found[key] += round(netlist.size(f"x w={width}", "w") * 1e9) if width else 1
+    return found
+
+
+def test_the_drawn_cells_hold_every_device_and_net_of_the_sizing(record):
+    flat = netlist.spice(bandgap.flat(record), str(SIZED), "test")
+    assert _devices(schematic()) == _devices((ROOT / "cells/hbt_array.spice").read_text() + flat)
+
+
+def test_a_gate_moved_in_a_drawn_cell_is_seen():
+    text = schematic().replace("XMPA_0 D1 A T VSS", "XMPA_0 D1 B T VSS", 1)
+    assert _devices(text) != _devices(schematic())
+

@@ -58,12 +58,12 @@ def test_each_row_ends_in_dummies_on_the_rail(placed, cell):
 
 @pytest.mark.parametrize("cell, roles", [("quad_mirror", ("mirror",)), ("quad_pair", ("pair",)), ("quad_tail", ("tail", "second_n", "second_diode"))])
 def test_the_atoms_are_the_references(placed, cell, roles):
-    reference = {u.name: (u.nets, u.params) for u in bandgap.place(bandgap.read(ROOT / "designs/bandgap.sized.toml")).units if u.role in roles}
+    reference = {u.name: (u.nets, u.params) for u in bandgap.flat(bandgap.read(ROOT / "designs/bandgap.sized.toml")).units if u.role in roles}
     assert {u.name: (u.nets, u.params) for u in placed[cell].units if u.role != "dummy"} == reference
 
 
 def test_the_load_is_the_references_width_in_halves(placed):
-    reference = [u for u in bandgap.place(bandgap.read(ROOT / "designs/bandgap.sized.toml")).units if u.role == "load"]
+    reference = [u for u in bandgap.flat(bandgap.read(ROOT / "designs/bandgap.sized.toml")).units if u.role == "load"]
     atoms = [u for u in placed["quad_load"].units if u.role != "dummy"]
     assert len(atoms) == 2 * len(reference)
     for device in ("MLD", "MLC"):

@@ -1,13 +1,12 @@
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT, renumbered
+from conftest import ROOT, renumbered, schematic as with_cells
 from test_bandgap_benches import command, deck
 
 BENCHES = tomllib.loads((ROOT / "signoff/reference.toml").read_text())["bench"]
@@ -15,8 +14,9 @@ FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)
 # The same circuit in another device order: ngspice's pivots and time steps move, its answers hardly. A
 # difference of two VREFs moves by their own error, near 0.2 uV: 0.01 ppm/C in tc and 5 uV in line are about 1 uV.
 BOUND = {"rel": 1e-4, "abs": 1e-9}
+# VREF's top is flat to 0.1 uV from 19 to 21 C at tt, so its place moves by one step of the sweep.
 SMALL = {"tc.tc_ppm": 0.01, "line.dv_signed_mv": 0.005, "line.dv_mv": 0.005, "startup.t_inside_us": 0.2,
-         "startup.t_settle_us": 0.2}
+         "startup.t_settle_us": 0.2, "tc.turning_c": 1}
 
 
 def _figures(bench, text):
@@ -41,7 +41,7 @@ def _every_bench(folder, cell):
         where.mkdir()
         found |= _figures(name, deck(where, name, cell=cell))
         if "post" in bench:
-            shutil.copy(cell, where / "cells.spice")
+            (where / "cells.spice").write_text(with_cells(cell))
             post = subprocess.run(["bash", "-c", bench["post"]], cwd=ROOT, capture_output=True, text=True, timeout=120,
                                   env={**os.environ, "SIGNOFF_DIR": str(where)})
             assert post.returncode == 0, post.stderr
@@ -54,7 +54,7 @@ def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("renumbered")
     schematic = ROOT / "cells/bandgap.spice"
     copy = folder / "copy.spice"
-    copy.write_text(renumbered((ROOT / "cells/hbt_array.spice").read_text() + schematic.read_text()))
+    copy.write_text(renumbered(with_cells(schematic)))
     (folder / "a").mkdir()
     (folder / "b").mkdir()
     with ThreadPoolExecutor(2) as pool:
@@ -65,7 +65,7 @@ def both(tmp_path_factory):
 def test_the_copy_is_renumbered(both):
     copy = both[2]
     names = [line.split()[0] for line in copy.splitlines()[1:-1]]
-    assert names == [f"X{k}" for k in range(len(names))] and len(names) == 448
+    assert names == [f"X{k}" for k in range(len(names))] and len(names) == 474
     assert "XMSP_0" not in copy and "Xarray" not in copy
 
 

@@ -41,7 +41,7 @@ def test_counts_and_rows(placed, design):
 
 def test_the_strings_are_the_references(placed):
     record = bandgap.read(ROOT / "designs/bandgap.sized.toml")
-    reference = {u.name: (u.nets, u.params) for u in bandgap.place(record).units if u.role in ("r1", "r2", "r3", "shared", "r4")}
+    reference = {u.name: (u.nets, u.params) for u in bandgap.flat(record).units if u.role in ("r1", "r2", "r3", "shared", "r4")}
     drawn = {u.name: (u.nets, u.params) for u in placed.units if u.role != "dummy"}
     assert drawn == reference
 

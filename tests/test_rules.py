@@ -64,7 +64,7 @@ def test_the_built_arrays_pass(built, kit, cell):
 @pytest.mark.parametrize("cell, damage, says, matched", [
     ("res_array", "ring", "no guard ring around the units", True), ("res_array", "dummy", "is no dummy", True),
     ("quad_mirror", "dummy", "is no dummy", True), ("bias_string", "dummy", "is no dummy", True),
-    ("startup", "ring", "no guard ring around the units", False)])
+    ("startup", "ring", "no guard ring around the units", False), ("filter", "ring", "no guard ring around the units", False)])
 def test_the_fault_scripts_break_the_built_arrays(tmp_path, built, kit, cell, damage, says, matched):
     copy = tmp_path / f"{cell}.gds"
     shutil.copy(built[cell], copy)
@@ -82,6 +82,33 @@ def test_the_unmatched_startup_passes_on_its_rings_alone(built, kit):
     findings = rules.check(built["startup"], kit).findings
     assert len([f for f in findings if "is no dummy" in f]) == 13
     assert len([f for f in findings if "centroid lies" in f]) == 18
+
+
+def test_the_unmatched_filter_passes_on_its_well_ring(built, kit):
+    report = rules.check(built["filter"], kit, matched=False)
+    assert report.ok and report.units == 72, report.lines()
+
+
+def test_the_passive_miller_capacitor_passes_on_its_metal(built, kit):
+    figures = rules.passive_measure(built["miller"], kit)
+    assert all(figure.ok for figure in figures) and "no Activ" in figures[0].text
+    assert {figure.rule for figure in figures} >= {"passive", "Metal5", "TopMetal2"}
+
+
+# a layout with Activ given as passive fails: its ring and LU.b would go unchecked
+def test_a_layout_with_activ_is_no_passive_cell(built, kit):
+    [figure] = rules.passive_measure(built["filter"], kit)
+    assert not figure.ok and "holds no device in the substrate" in figure.text
+    with pytest.raises(rules.RulesError, match="no such layout"):
+        rules.passive_measure(built["filter"].parent / "absent.gds", kit)
+
+
+def test_passive_layouts_of_the_command_are_checked_too(tmp_path, built):
+    command = [sys.executable, "-m", "aubry", "rules"]
+    run = lambda *args: subprocess.run(command + [str(a) for a in args], cwd=ROOT, capture_output=True, text=True)  # noqa: E731
+    assert run("--passive", built["miller"]).returncode == 0
+    assert run("--passive", built["filter"]).returncode == 1
+    assert run("--unmatched", built["filter"], "--passive", tmp_path / "absent.gds").returncode == 2
 
 
 def test_unmatched_layouts_of_the_command_are_checked_too(tmp_path, planted, built):

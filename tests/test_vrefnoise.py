@@ -5,7 +5,7 @@ import pytest
 
 from aubry import vrefnoise
 from aubry.opcheck import printed
-from conftest import ROOT
+from conftest import schematic
 from test_bandgap_benches import deck
 
 NETLIST = """.subckt bandgap VDD VSS VREF IBIAS
@@ -34,8 +34,58 @@ def test_white_and_flicker_integrals_against_the_closed_forms():
     ("xmpa_0", "amplifier"), ("xcc_0", "amplifier"), ("xmkick", "other"), ("xmcf_0", "other"),
 ])
 def test_devices_group_by_their_nets(instance, expected):
-    model, nets = vrefnoise.devices(NETLIST)[instance]
-    assert vrefnoise.group(model, nets) == expected
+    assert vrefnoise.group(*vrefnoise.devices(NETLIST)[instance]) == expected
+
+
+DRAWN = """.subckt bias_string VDD NS VSS
+XRS_0 VDD RS_1 VSS rppd w=1u l=64.31u b=0
+XRS_1 RS_1 NS VSS rppd w=1u l=64.31u b=0
+.ends bias_string
+.subckt startup A VDD VSS
+XQS_0 S A VSS VSS npn13G2 Nx=1
+XMKICK A K VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+.ends startup
+.subckt quad_mirror A B G IBIAS VREF VDD
+XMD_0 VDD VDD VDD VDD sg13_lv_pmos w=3u l=10u ng=1
+XMI1_0 A G VDD VDD sg13_lv_pmos w=3u l=10u ng=1
+XMIB0_0 IBIAS G VDD VDD sg13_lv_pmos w=3u l=10u ng=1
+.ends quad_mirror
+.subckt bandgap VDD VSS VREF IBIAS
+Xbias VDD NS VSS bias_string
+Xstartup A VDD VSS startup
+Xmirror A B G IBIAS VREF VDD quad_mirror
+.ends bandgap
+"""
+
+
+# a sense npn13G2 in the start-up is no core device, and the bias string biases the amplifier
+@pytest.mark.parametrize("instance, expected", [
+    ("xbias_xrs_0", "amplifier"), ("xbias_xrs_1", "amplifier"), ("xstartup_xqs_0", "other"), ("xstartup_xmkick", "other"),
+    ("xmirror_xmi1_0", "mirrors"), ("xmirror_xmib0_0", "other"),
+])
+def test_devices_of_drawn_cells_group_by_their_cell_or_nets(instance, expected):
+    assert vrefnoise.group(*vrefnoise.devices(DRAWN)[instance]) == expected
+
+
+# extraction renumbers the devices and keeps an inner net as instance_net
+@pytest.mark.parametrize("nets, model, expected", [
+    (("XSTARTUP_S", "A", "VSS", "VSS"), "npn13g2", "other"), (("XBIAS_RS_7", "XBIAS_RS_8", "VSS"), "rppd", "amplifier"),
+    (("XRES_R2_3", "XRES_R2_4", "VSS"), "rppd", "core"), (("VDD", "RS_1", "VSS"), "rppd", "amplifier"),
+    (("A", "R2_1", "VSS"), "rppd", "core"),
+])
+def test_extracted_devices_group_by_their_inner_nets(nets, model, expected):
+    assert vrefnoise.group(model, nets, vrefnoise.drawn_in("X17", nets)) == expected
+
+
+def test_a_nested_device_s_spectrum_finds_its_flattened_name():
+    names, data, _ = _spectra([("n.xdut.xmirror.xmi1_0.nsg13_lv_pmos", 200e-9), ("r.xdut.xbias.xrs_1.rr", 100e-9),
+                               ("q.xdut.xstartup.xqs_0.qnpn13g2", 50e-9)])
+    groups, _ = vrefnoise.split(names, data, vrefnoise.devices(DRAWN))
+    band = 1e5 - 10
+    assert groups["mirrors"] == pytest.approx(200e-9 * math.sqrt(band), rel=1e-6)
+    assert groups["amplifier"] == pytest.approx(100e-9 * math.sqrt(band), rel=1e-6)
+    assert groups["other"] == pytest.approx(50e-9 * math.sqrt(band), rel=1e-6)
+    assert groups["core"] == 0
 
 
 def _spectra(parts, extra=()):
@@ -131,7 +181,7 @@ def test_a_missing_netlist_fails(tmp_path):
 # ngspice's integrated total against the root sum of squares of the printed groups, at tt and 125 C
 def test_the_groups_of_the_schematic_add_to_ngspices_total(tmp_path):
     log = deck(tmp_path, "noise", temp=125)
-    (tmp_path / "cells.spice").write_text((ROOT / "cells/hbt_array.spice").read_text() + (ROOT / "cells/bandgap.spice").read_text())
+    (tmp_path / "cells.spice").write_text(schematic())
     groups, total = vrefnoise.from_files(tmp_path / "noise.raw", tmp_path / "cells.spice")
     hand = math.sqrt(sum((round(g * 1e6, 2)) ** 2 for g in groups.values()))
     assert printed(log, "vn_uvrms") == pytest.approx(hand, rel=0.005)

@@ -37,6 +37,21 @@ STRAP = "E"
 DESIGN = "designs/bandgap.sized.toml"
 DRAWN = False
 
+# the drawn cells, each instance's nets in its cell's port order
+SUBCELLS = (
+    ("Xarray", "hbt_array", ("A", "E", "VSS")),
+    ("Xres", "res_array", ("A", "B", "E", "VREF", "VSS")),
+    ("Xmirror", "quad_mirror", ("A", "B", "G", "IBIAS", "VREF", "VDD")),
+    ("Xpair", "quad_pair", ("A", "B", "C", "D1", "T", "VSS")),
+    ("Xload", "quad_load", ("C", "D1", "VDD")),
+    ("Xtail", "quad_tail", ("G", "NS", "T", "VSS")),
+    ("Xsecond", "second_stage", ("C", "G", "VDD")),
+    ("Xbias", "bias_string", ("VDD", "NS", "VSS")),
+    ("Xstartup", "startup", ("A", "VDD", "VSS")),
+    ("Xfilter", "filter", ("VREF", "VSS")),
+    ("Xmiller", "miller", ("G", "C")),
+)
+
 
 def kit_name(record: dict) -> str:
     return record["design"]["kit"]
@@ -157,7 +172,8 @@ def string_units(prefix: str, start: str, end: str, count: int) -> list[tuple[st
     return [(f"X{prefix}_{j}", nodes[j], nodes[j + 1]) for j in range(count)]
 
 
-def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
+# every device of the reference at its top, in the sizing's atoms; each drawn cell takes its own from here
+def flat(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
     design, res, dev = record["design"], record["resistors"], record["devices"]
     units: list[Unit] = []
 
@@ -218,4 +234,12 @@ def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement
 
     summary = (f"{design['q1_units']} Q1 and {design['q2_units']} Q2 units in hbt_array; R1 {res['p']} strings of {res['n1']} rppd units "
                f"strapped at {STRAP}; R2 and R3 {res['r2_own']} own units each and {res['r2_shared']} shared; R4 {res['n4']} units; one instance an atom.")
+    return Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design=dict(design), summary=summary)
+
+
+# the schematic of drawn cells: no device at its top
+def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
+    design = record["design"]
+    units = [Unit(name, "cell", cell, (), 0, 0, 0, 0, nets) for name, cell, nets in SUBCELLS]
+    summary = f"{len(units)} drawn cells, {', '.join(cell for _, cell, _ in SUBCELLS)}; no device at the top."
     return Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design=dict(design), summary=summary)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit as kits
 from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, snap, via
-from .bandgap import place as place_reference, read_input
+from .bandgap import flat as place_reference, read_input
 
 SCHEMA = {"cell": str, "kit": str, "sized": str, "devices": list, "pattern": list, "parts": int,
           "gap_um": float, "ring_width_um": float}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit as kits
 from . import Box, DesignError, Label, Placement, Unit, extent, guard_ring, nm, snap, via
-from .bandgap import place as place_reference, read_input
+from .bandgap import flat as place_reference, read_input
 from .hbt_array import terminals
 from .quad import MARGIN, PAD, TRACK, gate_contacts, kit_name, mos_atom  # noqa: F401
 

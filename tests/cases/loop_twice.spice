@@ -1,4 +1,4 @@
-* the output device split in two by extraction: two devices have its nets
+* the output device drawn in two halves: two devices have its nets
 .subckt bandgap VDD VSS VREF IBIAS
 X0 A G VDD VDD sg13_lv_pmos w=1.5u l=10u
 X1 B G VDD VDD sg13_lv_pmos w=1.5u l=10u

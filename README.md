@@ -12,10 +12,10 @@ layout.
 
 The reference (use case 1): the Banba core on `hbt_array`, a two-stage error amplifier that holds
 V(A) = V(B) by pulling the gates G of the PMOS mirrors I1, I2 and I3, and a start-up that senses Q1's
-current (thesis, section 4.8.2). `aubry.place.bandgap` reads `designs/bandgap.sized.toml` and makes the
-same device list that a placement carries, with no geometry yet; `make` writes it to
-`build/cells/bandgap.spice` and `make netlist` to `cells/bandgap.spice`. Every unit is one instance;
-no `m=` on a subcircuit of the project's own.
+current (thesis, section 4.8.2). Its schematic, `cells/bandgap.spice`, places the eleven drawn cells and
+holds no device of its own; `aubry.place.bandgap` writes it from `designs/bandgap.sized.toml` (`make`
+to `build/cells/bandgap.spice`, `make netlist` to `cells/bandgap.spice`). Every unit of every cell is one
+instance; no `m=` on a subcircuit of the project's own.
 
 | port | use |
 |---|---|
@@ -23,19 +23,20 @@ no `m=` on a subcircuit of the project's own.
 | VREF | the reference, at I3 into R4 |
 | IBIAS | one mirror unit's current, sourced from VDD |
 
-| part | devices (`designs/bandgap.sized.toml`) |
-|---|---|
-| Q1, Q2 | `hbt_array`: 16 and 128 npn13G2 units, diodes at A and at the foot E of R1 |
-| R1 | 3 strings of 4 rppd units of 1 × 64.31 µm, from B to one strap net E |
-| R2, R3 | 21 units each from A and from B to J, then 5 shared units from J to VREF |
-| R4 | 15 units from VREF to VSS |
-| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 3/10 µm a unit |
-| first stage | NMOS pair of 8 atoms of 8/5 µm a side, PMOS load 10/5 µm, tail 2 × 10/2 µm |
-| second stage | PMOS common source 20/5 µm from the first stage's output C, NMOS pull-down 2 × 10/2 µm on G |
-| amplifier bias | 49 rppd units from VDD into an NMOS diode 10/2 µm (NS), mirrored by the tail and the pull-down |
-| Miller capacitor | 4 cap_cmim of 50 × 50 µm, top plate on G, bottom plate on C |
-| filter | 72 sg13_lv_pmos of 20/20 µm, gates on VREF, n-well and diffusions on VSS (about 120 pF) |
-| start-up | 2 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A |
+| part | devices (`designs/bandgap.sized.toml`) | cell |
+|---|---|---|
+| Q1, Q2 | 16 and 128 npn13G2 units, diodes at A and at the foot E of R1 | `hbt_array` |
+| R1 | 3 strings of 4 rppd units of 1 × 64.31 µm, from B to one strap net E | `res_array` |
+| R2, R3 | 21 units each from A and from B to J, then 5 shared units from J to VREF | `res_array` |
+| R4 | 15 units from VREF to VSS | `res_array` |
+| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 3/10 µm a unit | `quad_mirror` |
+| first stage | NMOS pair of 8 atoms of 8/5 µm a side; PMOS load 10/5 µm, drawn as two halves of 5/5 µm | `quad_pair`, `quad_load` |
+| tail, pull-down, bias diode | NMOS 2 × 10/2 µm, 2 × 10/2 µm on G, 1 × 10/2 µm (NS) | `quad_tail` |
+| second stage | PMOS common source 20/5 µm from the first stage's output C, drawn as two halves of 10/5 µm | `second_stage` |
+| amplifier bias | 49 rppd units from VDD into the NMOS diode NS, mirrored by the tail and the pull-down | `bias_string` |
+| Miller capacitor | 4 cap_cmim of 50 × 50 µm, top plate on G, bottom plate on C | `miller` |
+| filter | 72 sg13_lv_pmos of 20/20 µm, gates on VREF, n-well and diffusions on VSS (about 120 pF) | `filter` |
+| start-up | 2 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A | `startup` |
 
 The amplifier takes its bias from VDD, not from G. Biased from G, the pull-down closed a positive loop
 through G, which rang, and at power-up the amplifier had no current (design review, R18). The netlists
@@ -46,50 +47,60 @@ Every bench reads the netlist as extraction writes it, where devices are renamed
 figures come from nets and sources alone. The device figures come from commands that flatten a copy of
 `$SIGNOFF_NETLIST`, find each device by its nets, give one role's atoms the schematic's names and put a
 0 V source in series with Q1's collectors. Q1, for example, is the npn13G2 group with collector and base on
-A. A device that is not found, or found in another count than the sized record's, fails with its nets named.
+A. A drawn cell may split an atom into parts, so a MOS role is held to the sized record's width in all and
+its length. A device that is not found, or found in another count or width than the sized record's, fails
+with its nets named.
 
-| role | found as | count |
+| role | found as | count, or width in all |
 |---|---|---|
 | Q1 | npn13G2, collector A, base A | 16 units |
-| MPA, MPB | nmos D1, A, T and C, B, T (drain, gate, source) | 8 atoms each |
-| MT, MSN, MSD | nmos T, NS, VSS; G, NS, VSS; NS, NS, VSS | 2, 2, 1 |
-| MI1, MI2, MI3, MIB0 | pmos A, B, VREF and IBIAS from G and VDD | 2 atoms each |
-| MLD, MLC, MSP | pmos D1, D1, VDD; C, D1, VDD; G, C, VDD | 1 each |
+| MPA, MPB | nmos D1, A, T and C, B, T (drain, gate, source) | 64 µm each (8 atoms) |
+| MT, MSN, MSD | nmos T, NS, VSS; G, NS, VSS; NS, NS, VSS | 20, 20, 10 µm |
+| MI1, MI2, MI3, MIB0 | pmos A, B, VREF and IBIAS from G and VDD | 6 µm each (2 atoms) |
+| MLD, MLC, MSP | pmos D1, D1, VDD; C, D1, VDD; G, C, VDD | 10, 10, 20 µm (two halves each) |
 
 | bench | what it runs | prints |
 |---|---|---|
 | `op` | operating point, stepped to the run's temperature | vref_v, idd_ua, ibias_ua |
 | `bias` | `python -m aubry bias` on a copy of the netlist, each role found by its nets; the operating point, stepped as in `op` | iq1_ua, q1_ratio, headroom_mv, gate_fraction, each mirror's VDD − V(drain) − VDSAT (mirror_i1_mv, mirror_i2_mv, mirror_i3_mv, mirror_ibias_mv) and mirror_margin_mv, the least of the four |
 | `tc` | VREF from 27 °C down to −40 °C and up to 125 °C | tc_ppm, vref_max, vref_min, turning_c |
-| `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's nets |
-| `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
+| `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's cell, or in a quad by its nets |
+| `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD (both halves) is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
 | `line` | op at the corner's supply, then at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_v, vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
 | `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 | `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
-`signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN), on the schematic with the 3/10 µm mirror
-atoms and the HBTs' self-heating on (the layout is not drawn, so each row also stands on `signoff/pending`):
+`signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN), on the schematic of drawn cells with the
+HBTs' self-heating on (the top cell is not drawn, so each row also stands on `signoff/pending`). signoff
+simulates the cells' own netlists under the schematic:
 
 | row | figure | limit | margin | worst at |
 |---|---|---|---|---|
-| tc, tt / ff / ss | 9.7 / 20.3 / 14.7 ppm/°C | 50 | 29.7 | ff |
-| vref, −40 / 27 / 125 °C | 0.6150 to 0.6224 V | 0.55 to 0.65 | 27.6 mV | ss, 125 °C |
+| tc, tt / ff / ss | 10.3 / 21.2 / 13.3 ppm/°C | 50 | 28.8 | ff |
+| vref, −40 / 27 / 125 °C | 0.6144 to 0.6217 V | 0.55 to 0.65 | 28.3 mV | ss, 125 °C |
 | idd, −40 / 27 / 125 °C | 13.9 to 23.2 µA | 25 | 1.8 µA | ff, 125 °C |
-| sigma_vref, 40 samples at tt | 0.874 % | 1 % | 0.126 % | tt |
-| noise, −40 / 27 / 125 °C | 48.7 to 72.5 µV | 80 | 7.5 µV | ss, 125 °C |
-| startup, −40 / 27 / 125 °C | 45.5 to 66.9 µs | 100 | 33.1 µs | ss, 125 °C |
-| pm, −40 / 27 / 125 °C | 60.3 to 68.9° | 45 | 15.3° | ff, −40 °C |
-| line (stretch), −40 / 27 / 125 °C | 0.74 to 2.57 mV | 2 | missed at 125 °C | ss, 125 °C |
-| psrr (stretch), −40 / 27 / 125 °C | 33.3 to 41.8 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
-| tc_supply (own, stretch), 1.08 / 1.32 V | 17.7 / 7.2, 31.0 / 16.8, 9.0 / 19.6 ppm/°C at tt, ff, ss | 50 | 19.0 | ff, 1.08 V |
-| mirror_margin (own, stretch), 1.08 V | 107.7 to 192.5 mV | 50 | 57.7 mV | ff, 125 °C (I3) |
-| headroom (own, stretch), 1.08 and 1.2 V | 216.3 mV | 50 | 166.3 mV | ss, 125 °C, 1.08 V |
-| q1_current (own, stretch) | 0.999 to 1.006 of the sized value | 0.95 to 1.05 | 0.044 | ff, −40 °C |
+| sigma_vref, 40 samples at tt | 0.786 % | 1 % | 0.214 % | tt |
+| noise, −40 / 27 / 125 °C | 48.9 to 72.7 µV | 80 | 7.3 µV | ss, 125 °C |
+| startup, −40 / 27 / 125 °C | 45.5 to 67.0 µs | 100 | 33.0 µs | ss, 125 °C |
+| pm, −40 / 27 / 125 °C | 60.6 to 69.1° | 45 | 15.6° | ff, −40 °C |
+| line (stretch), −40 / 27 / 125 °C | 0.81 to 2.72 mV | 2 | missed at 125 °C | ss, 125 °C |
+| psrr (stretch), −40 / 27 / 125 °C | 33.3 to 41.7 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
+| tc_supply (own, stretch), 1.08 / 1.32 V | 18.7 / 7.7, 32.2 / 17.5, 7.7 / 18.3 ppm/°C at tt, ff, ss | 50 | 17.8 | ff, 1.08 V |
+| mirror_margin (own, stretch), 1.08 V | 108.5 to 192.9 mV | 50 | 58.5 mV | ff, 125 °C (I3) |
+| headroom (own, stretch), 1.08 and 1.2 V | 216.7 mV | 50 | 166.7 mV | ss, 125 °C, 1.08 V |
+| q1_current (own, stretch) | 0.997 to 1.004 of the sized value | 0.95 to 1.05 | 0.046 | ff, −40 °C |
 | gate_current (own, stretch) | 2.3e-4 of the drain current | 1e-3 | | ff, 125 °C |
-| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.3, 54.9, 43.2 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
-| ugf (own, stretch) | 78.8 to 208.4 kHz | 8 to 15 | missed | ff, −40 °C |
-| fault emitter_ratio | tc 622.0 ppm/°C | must fail tc | caught | ff |
+| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.3, 55.2, 43.2 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
+| ugf (own, stretch) | 78.7 to 208.3 kHz | 8 to 15 | missed | ff, −40 °C |
+| fault emitter_ratio | tc 624.1 ppm/°C | must fail tc | caught | ff |
+
+Against the run of 2026-12-25 on the flat schematic, VREF fell by 0.5 to 0.7 mV and the box TC moved by
++0.6, +0.9 and −1.4 ppm/°C at tt, ff and ss. That is the drawn halves of the load and the second stage,
+not the hierarchy (design review, R42): with the same halves, the flat netlist and the schematic of drawn
+cells give VREF within 0.3 µV and the box TC within 0.003 ppm/°C at tt, ff and ss
+(`tests/test_bandgap_benches.py::test_the_drawn_cells_hold_the_flat_schematics_figures`, bounds 0.1 mV and
+0.5 ppm/°C).
 
 The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
 `signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
@@ -98,7 +109,8 @@ supply current (17.48 µA) against the sizing's sum of branch currents (16.53 µ
 
 `tests/test_renumbered.py` runs every bench of the reference at tt and 27 °C on the schematic and on a
 flat copy in which every device is renamed X0, X1, ... in a shuffled order, as extraction writes it. Every
-figure agrees within the test's bounds: 1e-4, 0.2 µs in startup, and about 1 µV of VREF in tc and line. The psrr
+figure agrees within the test's bounds: 1e-4, 0.2 µs in startup, about 1 µV of VREF in tc and line, and
+one 1 °C step in tc's turning point, where VREF's top is flat to 0.1 µV from 19 to 21 °C. The psrr
 bench's 37.38 dB at tt and 27 °C against a transient with a 10 mV sine at 10 kHz on VDD gives 37.37 dB
 (`tests/test_bandgap_benches.py::test_psrr_against_a_transient_sine`).
 
@@ -382,12 +394,79 @@ notes.
 | `bias_string` | no N+ outside NWell | no neighbour within reach of M1.e and M2.e |
 | `startup` | 4.765 µm (limit 20 µm) | +0.520 µm on Metal1 (M1.e), +0.540 µm on Metal2 (M2.e) |
 
+## VREF filter and Miller capacitor
+
+The last two groups of devices, drawn as cells in the same way (`aubry.place.filter`,
+`aubry.place.miller`).
+
+| cell | devices | ports |
+|---|---|---|
+| `filter` | 72 sg13_lv_pmos of 20/20 µm, gates on VREF, sources, drains and bulk on VSS, in 8 rows of 9 | VREF VSS |
+| `miller` | 4 cap_cmim of 50 × 50 µm in 2 rows of 2, top plate on G, bottom plate on C | G C (top plate first) |
+
+The filter's atoms stand in one NWell on VSS inside an ntap ring on VSS. The kit's deck asks every P+
+Activ in an NWell within 20 µm of an n-tie (LU.a), and an atom is 20 µm on a side, so an n-tie runs
+between each two columns, apart from the ring's Activ and joined to it on Metal1 (R44). Sources and
+drains go on Metal1 straight to the tie or the ring beside them; each gate's contact bar takes four vias
+onto a Metal2 track a row, which a Metal2 spine right of the ring joins. The filter holds no N+ Activ
+outside its NWell, so LU.b has nothing to measure, and it draws nothing above Metal2. Its atoms are
+capacitors in parallel and are not matched: no dummies, and `make rules` checks its ring alone
+(`--unmatched`).
+
+The Miller capacitor's Metal5 bottom plates merge into one sheet on C. The TopMetal1 top plates take a
+square of 5 × 5 TopVia2 each, and a TopMetal2 mesh over the vias joins them on G: a TopMetal2 sheet over
+the four units needed slits (Slt.c), and lines under TM2.b apart merge into one. The cell draws nothing
+below Metal5, so the top cell may place it over the filter: the two overlaid, the Miller capacitor at the
+filter's centre, pass the kit's DRC (a trial configuration of `signoff run --only drc`, 2026-12-26; not
+part of CI). It holds no Activ, so `make rules` measures its metal alone (`--passive`), and fails a
+passive layout that holds any Activ.
+
+| cell | bounding box (µm) | area (µm²) |
+|---|---|---|
+| `filter` | 197.13 × 170.49 | 33,608.7 |
+| `miller` | 102.00 × 102.00 | 10,404.0 |
+
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
+top cell):
+
+| item | filter | miller |
+|---|---|---|
+| drc | no violation | no violation |
+| lvs (devices; ports) | 72; 2 | 4; 2 |
+| pex, wiring, capacitance only | 2898 fF | 174.1 fF |
+| rebuilt | equal | equal |
+
+The kit's KLayout LVS (`make klvs`) matches both. An atom left out and an atom's drain moved to VREF in
+the filter, and a unit left out and the plates swapped in the Miller capacitor, each fail to match
+(`tests/test_cells.py`). `make rules`: the filter's ring is closed around 72 units, and its least Metal1
+margin is +0.000 µm (M1.e, the ring's top edge over the top row's gate bars); the Miller capacitor has no
+wide-metal neighbour within reach of M5.e, M5.f or TM2.bR. The fault filter_ring_removed (the ring and the
+n-ties taken out) is caught by `make rules`. Without the n-ties between the columns the kit's deck finds
+72 LU.a errors (a trial drawing, 2026-12-26).
+
+### Area
+
+| cells | area (µm²) |
+|---|---|
+| `hbt_array`, `res_array` | 11,512.0 + 13,459.1 |
+| `quad_mirror`, `quad_pair`, `quad_load`, `quad_tail`, `second_stage` | 1,345.0 + 1,853.7 + 481.2 + 458.5 + 454.3 |
+| `bias_string`, `startup` | 8,083.6 + 2,004.2 |
+| `filter`, with `miller` over it | 33,608.7 |
+| sum of the cells' bounding boxes | 73,260.2 |
+| channels 10 µm wide between cells: each bounding box grown by 5 µm a side | about 15,400 |
+| estimate | about 88,600 |
+
+The estimate lies about 11 % over the stretch area row (80,000 µm², the bounding box of the whole
+reference). A bounding box adds the floorplan's dead space, which the top cell will measure; the filter,
+at 46 % of the cells' area, is where the row is won or lost.
+
 ## Guard rings, dummies and measured rules
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
 open, a matched row lacks an end dummy or a MOS device's centroid is off its group's centre, naming the
-cell and the place. A cell named after `--unmatched` (`UNMATCHED` in the Makefile, the start-up) is
-checked for its rings alone. It reads the layout, not the placement. The units are the instances of the kit's
+cell and the place. A cell named after `--unmatched` (`UNMATCHED` in the Makefile, the start-up and the
+filter) is checked for its rings alone. A cell named after `--passive` (`PASSIVE`, the Miller capacitor)
+must hold no Activ, and only its metal is measured. It reads the layout, not the placement. The units are the instances of the kit's
 npn13G2, rppd, pmos and nmos cells, and the units of one kind at one height form a row. The ring of units
 outside NWell is a ptap polygon (Activ and pSD outside NWell), and that of units in NWell an ntap polygon
 (Activ in NWell, not pSD) in the units' own NWell, with a hole that holds every unit. Where it is open,
@@ -521,13 +600,13 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, netlists `bandgap` from its sizing, and runs `make rules` |
+| `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, netlists `bandgap`, the schematic of drawn cells, and runs `make rules` |
 | `make test` | runs the tests (pytest) |
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell, in `build/klvs/` |
-| `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up), and LU.b and the wide-metal space of every built layout, from its GDS |
+| `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout (the metal alone of the Miller capacitor), from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
@@ -564,8 +643,8 @@ as the command prints them.
 1.35 V), timed as a whole process over 3 runs after one warm-up on the same machine (2026-12-25, idle):
 37.9 s wall (36.8 to 42.0 s), 239 s of CPU, 464 MiB peak.
 
-`python -m aubry cell bandgap --spice FILE`, timed the same way (2026-12-25): 0.26 s wall (0.25 to
-0.27 s), 17 MiB peak.
+`python -m aubry cell bandgap --spice FILE`, the schematic of drawn cells, timed the same way
+(2026-12-26, idle): 0.20 s wall (0.19 to 0.24 s), 17 MiB peak.
 
 `python -m aubry size` with the device runs cached, timed as a whole process over 5 runs after one
 warm-up on the same machine (2026-12-25, idle, with the headroom lines at 90 crossed conditions, the
@@ -575,6 +654,11 @@ top): 19.1 s wall (17.9 to 19.6 s), 20.9 s of CPU, 781 MiB peak. Before the cros
 
 `python -m aubry cell startup` with its netlists and GDS, timed the same way (2026-12-25, idle): 0.58 s
 wall (0.54 to 0.60 s), 112 MiB peak.
+
+`python -m aubry cell filter` with its netlists and GDS, timed the same way (2026-12-26, idle): 0.63 s
+wall (0.60 to 0.65 s), 112 MiB peak. `python -m aubry rules` on all eleven cells as `make rules` gives
+them (the start-up and the filter unmatched, the Miller capacitor passive), timed the same way: 1.43 s
+wall (1.36 to 1.93 s), 2.2 s of CPU, 104 MiB peak.
 
 `python -m aubry crossings` on the figures of one `make crossings` run (1,037 figures), timed the same way
 (2026-12-25, idle machine): 0.13 s wall (0.13 to 0.13 s), 0.13 s of CPU, 17 MiB peak. The run itself
@@ -600,7 +684,7 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`, `filter.py`, `miller.py`, and `bandgap.py`, the schematic of drawn cells and the sizing's flat device list), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space; unmatched and passive cells), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
 | `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `devices/` for the characterisation |

@@ -46,7 +46,7 @@ least margin, its class and its place.
 
 ## Built cells
 
-`make rules`, 2026-12-25, on the cells of this commit:
+`make rules`, 2026-12-26, on the cells of this commit:
 
 | cell | LU.b: farthest N+ from a tie | least wide-metal margin |
 |---|---|---|
@@ -59,6 +59,8 @@ least margin, its class and its place.
 | second_stage | no N+ Activ (PMOS in NWell) | none within 1 µm |
 | bias_string | no N+ Activ | none within 1 µm |
 | startup | 4.765 µm | Metal1 +0.520 µm (M1.e) |
+| filter | no N+ Activ (PMOS in NWell) | Metal1 +0.000 µm (M1.e, the ring over the top row's gate bars) |
+| miller | no Activ (passive) | none within 1 µm (M5.e, M5.f, TM2.bR) |
 
 The hbt_array figure matches the hand value from the drawing: a collector runs from y = 0.98 to 1.28 µm,
 and its ring's hole ends at y = 3.08 µm, 2.10 µm above the collector's lower edge. With the unit rings'
