@@ -11,15 +11,15 @@ if str(ROOT) not in sys.path:
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
-# the drawn cells that the reference's schematic places, and the two as signoff hands them to a bench
-LIBRARY = sorted(path for path in (ROOT / "cells").glob("*.spice") if path.name != "bandgap.spice")
+# the drawn cells under a top netlist; a top file of a cell's name stands in for that cell
+def library(top=None, cells=ROOT / "cells"):
+    name = Path(top or "bandgap.spice").name
+    return sorted(path for path in Path(cells).glob("*.spice") if path.name not in ("bandgap.spice", name))
 
 
-# a top file of a library cell's name stands in for that cell
+# the reference's netlist as signoff hands it to a command bench
 def schematic(top=None, cells=ROOT / "cells"):
-    top = Path(top or ROOT / "cells/bandgap.spice")
-    library = sorted(path for path in Path(cells).glob("*.spice") if path.name not in ("bandgap.spice", top.name))
-    return "".join(path.read_text() for path in library) + top.read_text()
+    return "".join(path.read_text() for path in library(top, cells)) + Path(top or ROOT / "cells/bandgap.spice").read_text()
 
 
 @pytest.fixture(scope="session")

@@ -5,13 +5,12 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
 from aubry import opcheck
 from aubry.devices.spice import CORNERS, OSDI
-from conftest import LIBRARY, ROOT, schematic
+from conftest import ROOT, library, schematic
 
 # "mirror" holds "rror": an error is the word
 ERROR = re.compile(r"\berror\b", re.I)
@@ -37,7 +36,7 @@ def deck(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None):
     head = header(folder, corner, temp, vdd)
     cell = cell or ROOT / "cells/bandgap.spice"
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
-    cells = "".join(f".include {path}\n" for path in LIBRARY if path.name != Path(cell).name)
+    cells = "".join(f".include {path}\n" for path in library(cell))
     (folder / "run.sp").write_text(f"{bench} on the schematic at {corner}, {temp} C\n.include {head}\n{cells}.include {cell}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:] + done.stderr[-2000:]
@@ -253,7 +252,7 @@ def test_psrr_against_a_transient_sine(tmp_path):
     ac = value(deck(tmp_path / "ac", "psrr"), "psrr_db")
     head = header(tmp_path / "sine")
     body = (ROOT / "tests/cases/psrr_sine.sp").read_text().split("\n", 1)[1]
-    cells = "".join(f".include {path}\n" for path in LIBRARY)
+    cells = "".join(f".include {path}\n" for path in library())
     (tmp_path / "sine/run.sp").write_text(f"psrr by a transient\n.include {head}\n{cells}.include {ROOT / 'cells/bandgap.spice'}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path / "sine", capture_output=True, text=True, timeout=900)
     assert done.returncode == 0 and not ERROR.search(done.stdout + done.stderr), done.stdout[-2000:]

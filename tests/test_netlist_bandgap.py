@@ -144,13 +144,16 @@ def test_the_schematic_places_each_drawn_cell_once_on_its_ports():
         assert card[1:-1] == [{"Q1": "A", "Q2": "E"}.get(port, port) if card[-1] == "hbt_array" else port for port in ports]
 
 
+INSTANCE = "^(" + "|".join(name for name, _, _ in bandgap.SUBCELLS) + ")_"
+
+
 # merged as LVS merges: parallel MOS atoms add their widths, and dummies with every terminal on one net drop
 def _devices(text):
     found = Counter()
     for line in netlist.flatten(text, "bandgap").splitlines()[1:-1]:
         fields = line.split()
         nets, model = netlist.pins(fields)
-        nets = [re.sub(r"^X(array|res|mirror|pair|load|tail|second|bias|startup|filter|miller)_", "", n) for n in nets]
+        nets = [re.sub(INSTANCE, "", n) for n in nets]
         if len(set(nets)) == 1:
             continue
         params = dict(f.split("=") for f in fields[len(nets) + 2:])
