@@ -73,7 +73,7 @@ def test_table_interpolates_between_points():
     assert table.slope(27.0, 0.125e-6) == pytest.approx(-1.6e-3, rel=1e-9)
 
 
-@pytest.mark.parametrize("temp, current", [(-40.01, 1e-7), (125.01, 1e-7), (27, 9.99e-9), (27, 10.01e-6), (27, 0.0)])
+@pytest.mark.parametrize("temp, current", [(-40.01, 1e-7), (125.01, 1e-7), (27, 0.999e-9), (27, 10.01e-6), (27, 0.0)])
 def test_table_past_its_range_is_refused(temp, current):
     with pytest.raises(DeviceError, match="spans"):
         synthetic_table()(temp, current)

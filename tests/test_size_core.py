@@ -79,7 +79,7 @@ def test_unit_current_inverts_veb(hbt):
             assert hbt.current(temp, hbt.veb(temp, current), 1) == pytest.approx(current, rel=1e-9)
 
 
-@pytest.mark.parametrize("temp, current", [(-41.0, 1e-7), (126.0, 1e-7), (27.0, 5e-9), (27.0, 2e-5), (27.0, 0.0)])
+@pytest.mark.parametrize("temp, current", [(-41.0, 1e-7), (126.0, 1e-7), (27.0, 5e-10), (27.0, 2e-5), (27.0, 0.0)])
 def test_veb_refuses_points_off_the_table(hbt, temp, current):
     with pytest.raises(SizingError):
         hbt.veb(temp, current)

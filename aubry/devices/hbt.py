@@ -11,7 +11,7 @@ from .spice import CORNERS, DeviceError, Job, deck, libraries
 
 T_STEP = 5.0
 T_NOMINAL = 27.0
-CURRENTS = tuple(round(10e-9 * 10 ** (j / 4), 15) for j in range(13))
+CURRENTS = tuple(round(1e-9 * 10 ** (j / 4), 15) for j in range(17))
 RATIO = 8
 UNITS = (1, 9, 16, 25)
 BRANCHES = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6)
