@@ -37,19 +37,21 @@ STRAP = "E"
 DESIGN = "designs/bandgap.sized.toml"
 DRAWN = False
 
-# the drawn cells, each instance's nets in its cell's port order
+# The drawn cells, each instance's nets in its cell's port order. ngspice deals mismatch per instance in
+# netlist order, so the cells whose unit counts follow k come last: the matched groups keep their draws when
+# an HBT or a resistor unit is added.
 SUBCELLS = (
-    ("Xarray", "hbt_array", ("A", "E", "VSS")),
-    ("Xres", "res_array", ("A", "B", "E", "VREF", "VSS")),
     ("Xmirror", "quad_mirror", ("A", "B", "G", "IBIAS", "VREF", "VDD")),
     ("Xpair", "quad_pair", ("A", "B", "C", "D1", "T", "VSS")),
     ("Xload", "quad_load", ("C", "D1", "VDD")),
     ("Xtail", "quad_tail", ("G", "NS", "T", "VSS")),
     ("Xsecond", "second_stage", ("C", "G", "VDD")),
-    ("Xbias", "bias_string", ("VDD", "NS", "VSS")),
-    ("Xstartup", "startup", ("A", "VDD", "VSS")),
     ("Xfilter", "filter", ("VREF", "VSS")),
     ("Xmiller", "miller", ("G", "C")),
+    ("Xstartup", "startup", ("A", "VDD", "VSS")),
+    ("Xbias", "bias_string", ("VDD", "NS", "VSS")),
+    ("Xres", "res_array", ("A", "B", "E", "VREF", "VSS")),
+    ("Xarray", "hbt_array", ("A", "E", "VSS")),
 )
 
 

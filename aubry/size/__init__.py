@@ -140,7 +140,7 @@ def size(design: Design, inputs) -> dict:
         raise SizingError(f"sigma(VREF) of the HBTs ({hbt_part * 100:.3f} %), the mirrors ({mirror_part * 100:.3f} %) "
                           f"and the resistors ({r_part * 100:.3f} %) leaves nothing of {target * 100:g} % for the offset")
     vos_allowed = min(design.matching["sigma_vos_mv"] * 1e-3, math.sqrt(rest) * vref / abs(found_gains["vos"]))
-    loads = circuit.load_candidates(inputs, conds)
+    loads = circuit.load_candidates(inputs, conds, design)
     pair = circuit.size_pair(inputs, conds, design, hot, loads, bias["atom"], temp_noise, vos_allowed)
     pair["load_fraction"] = circuit.gate_fraction(inputs, pair["load"], conds, pair["load"].share)
     vos_part = abs(found_gains["vos"]) * pair["offset"]["sigma"] / vref

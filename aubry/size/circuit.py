@@ -165,28 +165,34 @@ def mirror_noise(inputs, atom: Atom, conds, temp, design, hot) -> float:
 MIRROR_LINES = ("mirror", "vref_mirror", "ibias_mirror")
 
 
+# every (w, l, atoms) that a group may take, or the one that the design holds
+def _choices(design, role: str, atoms, lengths, smallest=0.0):
+    if role in design.held:
+        return [design.held[role]]
+    return [(w, l, share) for share in atoms for w, l in mos.candidates(lengths, smallest)]
+
+
 def size_pmos(inputs, conds, design, gains, hot, vref, temp_noise, knees) -> dict:
     met, closest = None, None
-    for share in UNIT_ATOMS:
-        for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
-            atom = Atom("pmos", w, l, share)
-            try:
-                rows = pmos_rows(inputs, atom, conds, gains, vref, design.ibias_load)
-                fraction = gate_fraction(inputs, atom, conds, atom.share)
-                found_noise = mirror_noise(inputs, atom, conds, temp_noise, design, hot)
-            except (SizingError, ValueError):
-                continue
-            if rows["sigma_pct"] > design.matching["mirror_pct"] or fraction > design.gate_fraction:
-                continue
-            gate = gate_line(rows["gate"], knees)
-            if min([mos.least(rows[line], line)[1] for line in MIRROR_LINES] + [mos.least(gate, "gate")[1]]) < design.headroom:
-                continue
-            found = {"atom": atom, "rows": rows, "gate": gate, "fraction": fraction, "noise": found_noise}
-            if found_noise <= design.noise["mirrors_uv"] * 1e-6:
-                if met is None or (share * atom.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
-                    met = found
-            elif closest is None or found_noise < closest["noise"]:
-                closest = found
+    for w, l, share in _choices(design, "mirror", UNIT_ATOMS, LENGTHS, NOISE_AREA[0]):
+        atom = Atom("pmos", w, l, share)
+        try:
+            rows = pmos_rows(inputs, atom, conds, gains, vref, design.ibias_load)
+            fraction = gate_fraction(inputs, atom, conds, atom.share)
+            found_noise = mirror_noise(inputs, atom, conds, temp_noise, design, hot)
+        except (SizingError, ValueError):
+            continue
+        if rows["sigma_pct"] > design.matching["mirror_pct"] or fraction > design.gate_fraction:
+            continue
+        gate = gate_line(rows["gate"], knees)
+        if min([mos.least(rows[line], line)[1] for line in MIRROR_LINES] + [mos.least(gate, "gate")[1]]) < design.headroom:
+            continue
+        found = {"atom": atom, "rows": rows, "gate": gate, "fraction": fraction, "noise": found_noise}
+        if found_noise <= design.noise["mirrors_uv"] * 1e-6:
+            if met is None or (share * atom.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
+                met = found
+        elif closest is None or found_noise < closest["noise"]:
+            closest = found
     if met is not None:
         return {**met, "over": False}
     if closest is None:
@@ -257,11 +263,11 @@ def load_rows(inputs, load: Atom, conds) -> list:
             for c in conds]
 
 
-def load_candidates(inputs, conds) -> list:
+def load_candidates(inputs, conds, design) -> list:
     c = nominal(conds)
     found = []
-    for w, l in mos.candidates(LOAD_LENGTHS):
-        atom = Atom("pmos", w, l, 2)
+    for w, l, atoms in _choices(design, "load", (1,), LOAD_LENGTHS):
+        atom = Atom("pmos", w, l, 2 * atoms)
         try:
             device = mos.diode(inputs.table("pmos", "tt", 27.0), c.point.current / atom.share, w, l)
             spread = mos.pair_sigma(inputs.pelgrom["pmos"], w, l, atom.share // 2, device.gm_id)[0]
@@ -302,45 +308,58 @@ def offset(inputs, pair: Atom, load: Atom, conds) -> dict:
 
 
 def size_pair(inputs, conds, design, hot, loads, bias: Atom, temp_noise, vos_allowed) -> dict:
-    met, closest = None, None
-    for share in PAIR_ATOMS:
-        for w, l in mos.candidates(LENGTHS, NOISE_AREA[0]):
-            pair = Atom("nmos", w, l, share)
-            try:
-                alone = offset(inputs, pair, loads[0][0], conds) if loads else None
-                if alone is None or alone["pair"] > vos_allowed:
-                    continue
-                tails = tail_rows(inputs, pair, bias, conds)
-                if mos.least(tails, "tail headroom")[1] < design.headroom:
-                    continue
-                floors = pair_drains(inputs, pair, tails)
-                fraction = gate_fraction(inputs, pair, conds, 2 * share, diode=False, vsb=0.2)
-                if fraction > design.gate_fraction:
-                    continue
-                # of the loads that leave the pair its headroom, the one that adds least to the offset
-                fitting = []
-                for load, drains, gm3, load_dvgs in loads:
-                    drain = [(c, d - f) for c, d, f in zip(conds, drains, floors)]
-                    if mos.least(drain, "drain headroom")[1] >= design.headroom:
-                        fitting.append((math.hypot(alone["pair"], gm3 / alone["gm1"] * load_dvgs), load.area, load, drain))
-                if not fitting:
-                    continue
-                _, _, load, drain = min(fitting, key=lambda item: item[:2])
-                spread = offset(inputs, pair, load, conds)
-                if spread["sigma"] > vos_allowed:
-                    continue
-                found_noise = amplifier_noise(inputs, pair, load, conds, temp_noise, design, hot)
-            except (SizingError, ValueError):
+    met, closest, why = None, None, "its figures could not be computed"
+    for w, l, share in _choices(design, "pair", PAIR_ATOMS, LENGTHS, NOISE_AREA[0]):
+        pair = Atom("nmos", w, l, share)
+        try:
+            alone = offset(inputs, pair, loads[0][0], conds) if loads else None
+            if alone is None or alone["pair"] > vos_allowed:
+                why = "sigma(VOS) of the pair alone is over its share"
                 continue
-            found = {"atom": pair, "load": load, "drain": drain, "offset": spread, "tails": tails, "fraction": fraction,
-                     "noise": found_noise}
-            if found_noise["vref"] <= design.noise["amplifier_uv"] * 1e-6:
-                if met is None or (share * pair.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
-                    met = found
-            elif closest is None or found_noise["vref"] < closest["noise"]["vref"]:
-                closest = found
+            tails = tail_rows(inputs, pair, bias, conds)
+            c, margin, *_ = mos.least(tails, "tail headroom")
+            if margin < design.headroom:
+                why = f"tail headroom {margin * 1e3:.1f} mV at {c.where}"
+                continue
+            floors = pair_drains(inputs, pair, tails)
+            fraction = gate_fraction(inputs, pair, conds, 2 * share, diode=False, vsb=0.2)
+            if fraction > design.gate_fraction:
+                why = f"gate current {fraction:.3g} of its drain current"
+                continue
+            # of the loads that leave the pair its headroom, the one that adds least to the offset
+            fitting, nearest = [], None
+            for load, drains, gm3, load_dvgs in loads:
+                drain = [(c, d - f) for c, d, f in zip(conds, drains, floors)]
+                least = mos.least(drain, "drain headroom")
+                if least[1] >= design.headroom:
+                    fitting.append((math.hypot(alone["pair"], gm3 / alone["gm1"] * load_dvgs), load.area, load, drain))
+                elif nearest is None or least[1] > nearest[1]:
+                    nearest = least
+            if not fitting:
+                why = f"drain headroom {nearest[1] * 1e3:.1f} mV at {nearest[0].where}" if nearest else "no load"
+                continue
+            _, _, load, drain = min(fitting, key=lambda item: item[:2])
+            spread = offset(inputs, pair, load, conds)
+            if spread["sigma"] > vos_allowed:
+                why = f"sigma(VOS) {spread['sigma'] * 1e3:.3f} mV"
+                continue
+            found_noise = amplifier_noise(inputs, pair, load, conds, temp_noise, design, hot)
+        except (SizingError, ValueError) as error:
+            why = str(error)
+            continue
+        found = {"atom": pair, "load": load, "drain": drain, "offset": spread, "tails": tails, "fraction": fraction,
+                 "noise": found_noise}
+        if found_noise["vref"] <= design.noise["amplifier_uv"] * 1e-6:
+            if met is None or (share * pair.area, l) < (met["atom"].share * met["atom"].area, met["atom"].l):
+                met = found
+        elif closest is None or found_noise["vref"] < closest["noise"]["vref"]:
+            closest = found
     if met is not None:
         return {**met, "over": False}
+    if closest is None and "pair" in design.held:
+        w, l, share = design.held["pair"]
+        raise SizingError(f"the held input pair of {share} atoms of {w:g}/{l:g} um a side misses a line: {why}, "
+                          f"against {design.headroom * 1e3:g} mV and sigma(VOS) = {vos_allowed * 1e3:.3f} mV")
     if closest is None:
         raise SizingError(f"no nmos input pair of up to {PAIR_ATOMS[-1]} atoms a side meets sigma(VOS) = "
                           f"{vos_allowed * 1e3:.3f} mV with {design.headroom * 1e3:g} mV of headroom on its tail and "

@@ -2,12 +2,13 @@ from __future__ import annotations
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .core import SizingError
 
 CORNERS = ("tt", "ff", "ss")
+HELD = ("mirror", "load", "pair")
 MOS_CORNERS = ("tt", "ff", "ss", "sf", "fs")
 
 
@@ -36,6 +37,8 @@ class Design:
     miller: dict
     second_share: float
     filter: dict
+    # (w_um, l_um, atoms) of the swept groups, where the sizing takes them as given
+    held: dict = field(default_factory=dict)
 
 
 def _get(table: dict, key: str, where: str, kind):
@@ -86,6 +89,25 @@ def _array(path: Path) -> tuple[int, int]:
     if m < 1 or ratio < 2:
         raise SizingError(f"{path}: m = {m} and ratio = {ratio} draw no 1:N array")
     return m * m, ratio
+
+
+def _held(data: dict, where: str) -> dict:
+    if "held" not in data:
+        return {}
+    table = _section(data, "held", where)
+    unknown = [role for role in table if role not in HELD]
+    if unknown:
+        raise SizingError(f"{where} [held]: unknown role(s) {', '.join(unknown)}; the held groups are {', '.join(HELD)}")
+    found = {}
+    for role, row in table.items():
+        inner = f"{where} [held.{role}]"
+        if not isinstance(row, dict):
+            raise SizingError(f"{inner}: not a table")
+        atoms = _get(row, "atoms", inner, int)
+        if atoms < 1:
+            raise SizingError(f"{inner}: atoms = {atoms} must be one or more")
+        found[role] = (_positive(row, "w_um", inner), _positive(row, "l_um", inner), atoms)
+    return found
 
 
 def read(path, root=None) -> Design:
@@ -167,4 +189,4 @@ def read(path, root=None) -> Design:
                   corners, mos_corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
                   ibias_load,
                   resistor, match, noises, _positive(headroom, "margin_mv", where + " [headroom]") * 1e-3,
-                  currents, _positive(gate, "fraction_max", where + " [gate]"), caps, share, filters)
+                  currents, _positive(gate, "fraction_max", where + " [gate]"), caps, share, filters, _held(data, where))

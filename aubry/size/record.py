@@ -44,7 +44,7 @@ def devices(result) -> dict:
                "about": "diode, base and collector at the foot E of R1"},
         "mirror": mos_row("sg13_lv_pmos", p, p.share, 3 + design.ibias_copies, branch, "out G VDD VDD",
                           "I1 into A, I2 into B, I3 into VREF, and each IBIAS copy; one unit is atoms in parallel"),
-        "load": mos_row("sg13_lv_pmos", load, 1, 2, branch / 2, "D1 D1 VDD VDD and C D1 VDD VDD",
+        "load": mos_row("sg13_lv_pmos", load, load.share // 2, 2, branch / 2, "D1 D1 VDD VDD and C D1 VDD VDD",
                         "first-stage mirror load, diode on the side of the input at A"),
         "second_p": {**mos_row("sg13_lv_pmos", load, 1, 1, 2 * stage, "G C VDD VDD",
                             "second stage, gate at the first stage's output C"), "w_um": 2 * load.w},
