@@ -7,7 +7,7 @@ PASSIVE := miller
 SCHEMATICS := bandgap
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff crossings test clean
+.PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff crossings study test clean
 
 all: setup layout schematic rules
 
@@ -65,6 +65,12 @@ JOBS ?= 7
 crossings: schematic
 	-signoff run signoff/crossings.toml --only spec -j $(JOBS)
 	$(PYTHON) -m aubry crossings build/signoff/crossings/spec/values.csv --out doc/crossings.md
+
+# the area sweep on the schematic, outside CI: sizing, netlists and signoff sim at every point, then 200
+# samples for the best point of the two best k; about 45 minutes on 6 cores
+STUDY_JOBS ?= 6
+study: setup
+	$(PYTHON) -m aubry study --samples 40 --confirm 200 --jobs $(STUDY_JOBS) --plot doc/area_sweep.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -75,17 +75,17 @@ def _dveb(args) -> int:
     return 0
 
 
-def _bench(name: str):
+def _bench(name: str, sized):
     from . import bias
     try:
-        return getattr(bias, name)()
+        return getattr(bias, name)(sized) if sized else getattr(bias, name)()
     except bias.BenchError as error:
         print(f"aubry {name}: {error}", file=sys.stderr)
         return None
 
 
 def _bias(args) -> int:
-    found = _bench("bias")
+    found = _bench("bias", args.sized)
     if found is None:
         return 1
     for name, value in found.items():
@@ -121,7 +121,7 @@ def _noise(args) -> int:
 
 
 def _startup(args) -> int:
-    found = _bench("startup")
+    found = _bench("startup", args.sized)
     if found is None:
         return 1
     figures, why = found
@@ -140,6 +140,33 @@ def _crossings(args) -> int:
         return 1
     Path(args.out).write_text(text)
     print(f"crossings: {args.out} from {args.values}")
+    return 0
+
+
+def _study(args) -> int:
+    from . import study
+    from .study import report
+    folder = Path(args.out)
+    try:
+        if not args.report:
+            every = {point.name: point for point in study.points()}
+            names = args.points.split(",") if args.points else list(every)
+            unknown = [name for name in names if name not in every]
+            if unknown:
+                print(f"aubry study: no point {', '.join(unknown)}; the points are {', '.join(every)}", file=sys.stderr)
+                return 2
+            folder.mkdir(parents=True, exist_ok=True)
+            study.run(folder, [every[name] for name in names], args.samples, args.jobs, args.confirm)
+        data = report.load(folder)
+        Path(args.doc).write_text(report.text(data, str(folder)))
+        if args.plot:
+            report.plot(data, Path(args.plot))
+    except study.StudyError as error:
+        print(f"aubry study: {error}", file=sys.stderr)
+        return 1
+    kept = data["kept"]
+    print(f"study: {len(data['points'])} points, {args.doc}" + (f" and {args.plot}" if args.plot else ""))
+    print("study: kept " + (f"k = {kept['k']}, area factor {kept['area_factor']:g}" if kept else "no point"))
     return 0
 
 
@@ -223,15 +250,26 @@ def main(argv=None) -> int:
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")
     slope.add_argument("--ratio", type=float, default=8.0)
-    commands.add_parser("bias", help="device figures at the operating point, each device found by its nets in a copy of the netlist")
+    biased = commands.add_parser("bias", help="device figures at the operating point, each device found by its nets in a copy of the netlist")
+    biased.add_argument("--sized", help="the sized record (default designs/bandgap.sized.toml)")
     commands.add_parser("loop", help="phase margin of the reference by a Tian probe at its output device")
     noise = commands.add_parser("noise", help="VREF's output noise by source group from a .noise rawfile")
     noise.add_argument("raw")
     noise.add_argument("netlist")
-    commands.add_parser("startup", help="settling time of a start-up run, or its length if it never started, with Q1 found by its nets")
+    started = commands.add_parser("startup", help="settling time of a start-up run, or its length if it never started, with Q1 found by its nets")
+    started.add_argument("--sized", help="the sized record (default designs/bandgap.sized.toml)")
     crossed = commands.add_parser("crossings", help="the table of the crossed corners from a signoff run's figures")
     crossed.add_argument("values", nargs="?", default="build/signoff/crossings/spec/values.csv")
     crossed.add_argument("--out", default="doc/crossings.md")
+    sweep = commands.add_parser("study", help="the area sweep: sizing, netlists and signoff sim at each point, into a report")
+    sweep.add_argument("--points", help="names such as k16_a1, with commas; default every point")
+    sweep.add_argument("--samples", type=int, default=40)
+    sweep.add_argument("--confirm", type=int, default=0, help="samples for the best point of the two best k")
+    sweep.add_argument("--jobs", type=int, default=1)
+    sweep.add_argument("--out", default="build/study")
+    sweep.add_argument("--doc", default="doc/area_sweep.md")
+    sweep.add_argument("--plot", default="")
+    sweep.add_argument("--report", action="store_true", help="the report alone, from the last run's study.json")
     character = commands.add_parser("characterise", help="ngspice characterisation of the kit's devices")
     character.add_argument("--short", action="store_true")
     character.add_argument("--out")
@@ -246,7 +284,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "bias": _bias, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "bias": _bias, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size, "study": _study}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

@@ -8,9 +8,11 @@ R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
-out of the filter, the Miller capacitor and the schematic of drawn cells. L1 and
-L2 are findings of the review of the plan for the drawn reference (Aubry: review of the plan for the
-drawn reference, one reviewer, 2026-12-25). Each is a row below, with the case
+out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R51 out of the area
+sweep (``make study``, ``doc/area_sweep.md``). L1 to L5 are findings of the review of the plan for the
+drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
+S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
+the fallback extractor, 2026-12-26). Each is a row below, with the case
 that fails, its severity, the fix taken, and the test or run that covers it now. A test is named by its path and test name, a run by its make
 target or its signoff item. Where nothing covers a finding yet, the row says so and names the step of the
 order of work (Aubry: architecture, section 10) that will cover it.
@@ -648,3 +650,101 @@ cost
      - ``tests/test_netlist.py::test_signoff_dialect_devices_on_each_net`` (no selft on a unit); every
        item of ``signoff run signoff/bandgap.toml`` on the schematic without selft=0, and the 23 corners
        of ``make crossings``.
+   * - L3
+     - Wire resistance in the R1 loop moves the TC, and sign-off cannot see it. 100 Ω from E to Q2 moves
+       the box TC from 23.5, 38.3 and 10.1 to 34.9, 52.2 and 18.0 ppm/°C at tt, ff and ss, and signoff
+       gives npn13G2 wiring no resistance.
+     - check
+     - A sensed at Q1's pin and B at the R1 string heads on wires that carry no current; E drawn wide,
+       facing Q2; the loop's metal resistance computed from the drawing and bounded by an own row.
+     - Not covered yet: the top cell's wiring (step 6c) and the fallback extractor's comparison (step 11).
+   * - L4
+     - The worst case for the mirrors and the gate reach is mos fs at 1.08 V, which the crossings had not
+       run: I3's margin −9.6 mV, gate reach 25.5 mV and box TC 99.1 ppm/°C with bcs passives at 125 °C.
+     - check
+     - R33: the sizing holds both lines at all five mos corners against all nine pairs of hbt and res
+       sections, hot and cold, at 1.08 V.
+     - As R33: ``tests/test_size_kit.py::test_the_crossed_conditions`` and ``make crossings``.
+   * - L5
+     - Step 6 of the order of work held six new kinds of cell, the top cell's wiring, its DRC and LVS,
+       the VREF-short fault and the bench changes of L1 and L2, far over three hours.
+     - cost
+     - Step 6 split into 5c, 6a, 6b and 6c.
+     - No test is needed: the plan holds the split.
+   * - S1
+     - The device finders fail once a net carries wire resistance. With ``parasitics = "rc"`` a net's
+       other pieces are NET__k, and the second stage's drains moved to G__1 behind 0.5 Ω stop
+       ``python -m aubry loop`` with "no sg13_lv_pmos with drain G, gate C, source and bulk VDD". The
+       renumbered-copy test only shuffles names, so it still passes.
+     - spec
+     - The finders and probes take a net's pieces as the net, and the fallback extractor names its
+       pieces as signoff does.
+     - Not covered yet: the fallback extractor (step 11), with a copy that has 1 Ω in series with every
+       device terminal.
+   * - S2
+     - The R1 loop's resistance has no Magic figure to be compared with, since Magic gives npn13G2 wiring
+       and cells with no MOS no wire resistance (R12). A fallback that read 50 Ω for a drawn 100 Ω would
+       move the TC by 7 ppm/°C instead of 14 and pass unseen.
+     - check
+     - The loop's resistance is held within 10 % against a hand count on a planted straight bus and a
+       planted tapped bus, and against the kit's own metal-resistor extraction over a copy of the paths.
+     - Not covered yet: the fallback extractor (step 11).
+   * - S3
+     - The sweep would have picked the design after the top cell was drawn. At k = 25 hbt_array grows
+       and the top cell's floorplan, wiring and rows after extraction would be redone.
+     - cost
+     - The sweep runs before the top cell (step 6d).
+     - ``make study`` (``doc/area_sweep.md``, ``doc/area_sweep.png``); its two-point, four-sample form in
+       ``tests/test_study.py::test_every_point_gives_every_figure``.
+   * - S4
+     - The pair's gate current moves VREF by less than the solver's resolution: at ff and 125 °C a few pA
+       a side move VREF by −0.2 µV, while two default op runs that differ only in a nodeset differ by
+       0.2 µV.
+     - check
+     - ``benches/gate.sp`` prints one pair atom's gate current a side and VREF's shift for 1 nA drawn
+       from A and from B; the study takes the shift as their product and prints it over σ(VREF). The
+       sensitivity is held against R4 ∥ R2/3 by hand from the kit's rppd at the same corner: 90.5 kΩ
+       against 93.2 kΩ at ff and 125 °C at the design point.
+     - ``tests/test_study.py::test_the_sensitivity_against_the_hand_value`` (within 15 % at two points);
+       the gate-current table of ``doc/area_sweep.md``.
+   * - S5
+     - Across k the same seeds do not give the same draws: one dummy npn13G2 at the head of hbt_array,
+       then the schematic's first instance, moved VREF by −3.13, −0.64 and +4.98 mV at seeds 1 to 3.
+     - cost
+     - The cells whose unit counts follow k (start-up, bias string, res_array, hbt_array) are the
+       schematic's last instances (``aubry/place/bandgap.py``), and the study holds the swept groups at
+       the design's atoms, so the matched groups take the same draws at every point. The best point of
+       each of the two best k is run again over 200 samples before one is kept.
+     - ``tests/test_study.py::test_the_matched_groups_keep_their_draws`` (the delvto and factuo draws of
+       six matched atoms at seed 5 are unchanged with a unit added to hbt_array and res_array, and change
+       with hbt_array first); the 200-sample runs of ``make study``.
+   * - R48
+     - The sizing could not take k = 25: its Q2 units carry 8.2 nA at −40 °C, and the VEB table of
+       ``make characterise`` started at 10 nA.
+     - cost
+     - The table runs from 1 nA (``aubry/devices/hbt.py``). Every figure of the sized record stayed.
+     - ``tests/test_devices_hbt.py::test_table_past_its_range_is_refused`` (0.999 nA);
+       ``make characterise`` in CI leaves ``designs/kit_facts.toml`` unchanged.
+   * - R49
+     - At k = 25 the zero-slope B0 is 23.81, and no set of whole rppd units within the design's cap of 96
+       comes within 0.15 of it.
+     - cost
+     - The study's points take a cap of 128 units: k = 25 draws R1 as 5 strings of 8 units and R2 = R3 as
+       38 units (6 shared), 116 in all, B = 23.75. At k = 16 the cap picks the design's strings.
+     - ``tests/test_study.py::test_the_design_point_is_the_design``.
+   * - R50
+     - At k = 9 the design's input pair (8 atoms of 8/5 µm a side) leaves its drains 40.1 mV at ss,
+       −40 °C and 1.08 V, against the sizing's 50 mV: V(A) stands higher with fewer Q1 units. The sizing
+       alone picks 4 atoms of 10/5 µm there, which ``quad_pair``'s pattern cannot draw and whose draws
+       would differ from every other point's.
+     - cost
+     - None: the k = 9 points are listed as not sized, with the reason, and not run. Their HBTs alone
+       give σ(VREF)/VREF = 0.81 %, over the design's 0.75 % budget.
+     - ``tests/test_study.py::test_k_nine_refuses_the_designs_pair``.
+   * - R51
+     - ``signoff sim`` exits 1 when a row is missed, so its exit status cannot tell a run that failed.
+     - check
+     - The study fails on an exit above 1, and on any run folder without its figures or any sample
+       missing; a missed row is judged by the study itself.
+     - ``tests/test_study.py::test_a_run_without_its_figure_fails`` and
+       ``tests/test_study.py::test_a_missing_sample_fails``.

@@ -34,7 +34,7 @@ def _every_bench(folder, cell):
     for bench in BENCHES:
         name, where = bench["name"], folder / bench["name"]
         if "command" in bench:
-            assert bench["command"] == f"python3 -m aubry {name}", bench
+            assert bench["command"].split()[:4] == ["python3", "-m", "aubry", name], bench
             found |= _figures(name, command(where, name, cell=cell))
             continue
         assert bench["deck"] == f"benches/{name}.sp", bench

@@ -141,6 +141,53 @@ Every binding row holds at every crossing, with the HBTs' self-heating on, and n
 after the start-up deck took abstol = 1e-13 (R36) and reltol = 1e-5 (L2). The bias and startup commands take Q1's sized current by the corner's hbt and res
 sections (R35), so they run at any corner.
 
+### Area sweep
+
+`make study` sizes, netlists and runs the reference at growing device area (thesis, section 4.8.6):
+k = 9, 16 and 25 Q1 units, and the matched MOS groups (input pair, load, and the mirrors I1, I2, I3 with
+the IBIAS copy) with W and L both scaled by the root of an area factor from 0.5 to 8. Each point is sized
+by `aubry.size` with the design's atoms held (`[held]` in its design input), its atoms are then scaled,
+and every cell is netlisted by the same placers as the design; the point k = 16, area factor 1 gives the
+committed netlists. Its schematic runs through `signoff sim signoff/study.toml` with signoff's fixed
+seeds: σ(VREF)/VREF and the box TC over 40 samples at tt, noise and start-up at ss and 125 °C, the phase
+margin at ff and −40 °C, the supply current and the input pair's gate current at ff and 125 °C
+(`benches/gate.sp`). The cells whose unit counts follow k are the schematic's last instances, so the
+matched groups take the same draws at every point (design review, S5). The kept point has the least σ
+among the points that meet every binding row there with the TC's 90th percentile at 50 ppm/°C or less,
+after 200 samples at the best point of each of the two best k.
+
+`doc/area_sweep.md` and `doc/area_sweep.png` hold every figure. The run of 2026-12-26 (`make study`, 45
+minutes on 6 cores) gave:
+
+| k | area factor | σ (%) | σ predicted (%) | TC p90 (ppm/°C) | noise (µV) | pm (°) | rows missed |
+|---|---|---|---|---|---|---|---|
+| 16 | 0.5 | 0.869 | 0.808 | 39.7 | 95.0 | 64.3 | noise |
+| 16 | 1 | 0.799 | 0.721 | 38.6 | 72.7 | 60.6 | none |
+| 16 | 2 | 0.760 | 0.674 | 38.2 | 58.5 | 53.7 | none |
+| 16 | 4 | 0.737 | 0.649 | 37.8 | 50.2 | 41.2 | pm |
+| 16 | 8 | 0.725 | 0.636 | 37.4 | 46.2 | 21.6 | pm |
+| 25 | 0.5 | 0.686 | 0.728 | 29.1 | 95.8 | 64.1 | noise |
+| 25 | 1 | 0.593 | 0.628 | 27.9 | 73.3 | 60.5 | none |
+| 25 | 2 | 0.537 | 0.571 | 28.6 | 59.1 | 53.6 | none |
+| 25 | 4 | 0.505 | 0.541 | 28.8 | 50.7 | 41.3 | pm |
+| 25 | 8 | 0.487 | 0.525 | 29.2 | 46.8 | 21.8 | pm |
+
+Kept: k = 25 and area factor 2. Over 200 samples its σ(VREF)/VREF is 0.578 %, against 0.694 % at k = 16
+and area factor 2, the best of k = 16. Area factors of 4 and more put the phase margin at ff and −40 °C
+under 45°, and 0.5 puts the noise at ss and 125 °C over 80 µV. k = 9 is not sized with the design's input
+pair, whose drains keep 40.1 mV at ss, −40 °C and 1.08 V against the sizing's 50 mV (design review, R50).
+At k = 25 the strings take 116 rppd units, past the design's cap of 96, so the study's points allow 128
+(R49). The pair's gate current moves VREF by at most 5.9e-04 of σ at any point, so mismatch alone decides.
+The design stays at k = 16 and area factor 1 until its cells are generated again at the kept point, the
+next step of the order of work (Aubry: architecture, section 10), so the sign-off figures above are those
+of k = 16 and area factor 1.
+
+`tests/test_study.py` runs the sweep's two-point, four-sample form (k = 16 with area factor 1, k = 25
+with 2) and holds VREF's sensitivity to 1 nA against R4 ∥ R2/3 by hand within 15 % (90.5 against
+93.2 kΩ at the design point, ff and 125 °C, in the run above). It also holds the design point's sized record and every netlist
+equal to the committed ones, and six matched atoms' draws at one seed unchanged when a unit is added to
+hbt_array and res_array.
+
 ## hbt_array
 
 The 1:8 npn13G2 array of the reference's core. Q1 is a 4 × 4 block of diode-connected units (k = 16) in
@@ -609,6 +656,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout (the metal alone of the Miller capacitor), from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores |
+| `make study` | the area sweep of the reference on its schematic into `doc/area_sweep.md` and `doc/area_sweep.png`, runs in `build/study/`; outside CI, about 45 minutes on 6 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
 ## What it needs
@@ -618,7 +666,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`) | KLayout tech files, PCells, DRC rule values and ngspice models; nothing of the kit is copied here |
 | `signoff` | the project's sign-off (`signoff help`): the kit's KLayout DRC deck, Magic and Netgen for LVS and extraction, ngspice for the benches, and the planted faults |
 | ngspice 45, KLayout, GNU make, patch | benches, the kit's LVS deck, the flow, planting the faults |
-| Python 3.11 with pip | `klayout`, `numpy`; `pytest` and `docutils` for the tests, all from PyPI |
+| Python 3.11 with pip | `klayout`, `numpy`, `matplotlib` (the sweep's plot); `pytest` and `docutils` for the tests, all from PyPI |
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item stands on `signoff/pending`.
@@ -684,10 +732,10 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`, `filter.py`, `miller.py`, and `bandgap.py`, the schematic of drawn cells and the sizing's flat device list), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space; unmatched and passive cells), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`, `filter.py`, `miller.py`, and `bandgap.py`, the schematic of drawn cells and the sizing's flat device list), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `study/` (the area sweep of `make study` and its report), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space; unmatched and passive cells), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
-| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `devices/` for the characterisation |
-| `signoff/` | `bandgap.toml` (the arrays, their benches, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), the locked limits, `pending` |
+| `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `gate.sp` for the area sweep; `devices/` for the characterisation |
+| `signoff/` | `bandgap.toml` (the arrays, their benches, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), `study.toml` (the area sweep's gate bench), the locked limits, `pending` |
 | `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), and `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
-| `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `crossings.md` (generated by `make crossings`), `out-of-reach/` (attempt records) |
+| `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `crossings.md` (generated by `make crossings`), `area_sweep.md` and `area_sweep.png` (generated by `make study`), `out-of-reach/` (attempt records) |
