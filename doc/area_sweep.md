@@ -2,7 +2,7 @@
 
 # Area sweep
 
-The reference at growing device area, as in Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), section 4.8.6. The HBT units take k = 9, 16 and 25, and the matched MOS groups (input pair, load, and the mirrors I1, I2, I3 with the IBIAS copy) scale W and L together by the root of an area factor from 0.5 to 8, so that every W/L and bias point stays. Each point is sized anew with the design's atoms held, netlisted by the same code as the design and run on its schematic by `signoff sim` with signoff's fixed seeds. Every point was run on 2026-12-26 by `python -m aubry study`.
+The reference at growing device area, as in Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), section 4.8.6. The HBT units take k = 9, 16, 25, and the matched MOS groups (input pair, load, and the mirrors I1, I2, I3 with the IBIAS copy) scale W and L together by the root of an area factor from 0.5 to 8, so that every W/L and bias point stays. Each point is sized anew with the design's atoms held, netlisted by the same code as the design and run on its schematic by `signoff sim` with signoff's fixed seeds. Every point was run on 2026-12-26 by `python -m aubry study`.
 
 The cells whose unit counts follow k (the start-up's sense units, the bias string, res_array and hbt_array) are the schematic's last instances, so the matched groups take the same draws at every point. A point whose sizing refuses the design's atoms is listed with the reason and not run.
 
