@@ -69,3 +69,25 @@ def test_a_garbled_design_writes_nothing(folder, monkeypatch, capsys):
     assert cli.main(["size", "--design", "designs/bandgap.toml", "--doc", str(doc)]) == 2
     assert "bandgap.toml" in capsys.readouterr().err
     assert not sized.exists() and not doc.exists()
+
+
+def test_held_atoms_read(folder):
+    root, path, text = folder
+    path.write_text(text + "\n[held]\npair = {w_um = 8.0, l_um = 5, atoms = 8}\n")
+    assert design.read(path, root).held == {"pair": (8.0, 5.0, 8)}
+    path.write_text(text)
+    assert design.read(path, root).held == {}
+
+
+@pytest.mark.parametrize("held, message", [
+    ("tail = {w_um = 10.0, l_um = 2.0, atoms = 2}", "unknown role"),
+    ("pair = {w_um = 8.0, l_um = 5.0, atoms = 0}", "one or more"),
+    ("pair = {w_um = 8.0, atoms = 8}", "no l_um"),
+    ("pair = {w_um = -8.0, l_um = 5.0, atoms = 8}", "above zero"),
+    ('pair = "8/5"', "not a table"),
+])
+def test_garbled_held_atoms_fail(folder, held, message):
+    root, path, text = folder
+    path.write_text(text + f"\n[held]\n{held}\n")
+    with pytest.raises(SizingError, match=message):
+        design.read(path, root)
