@@ -80,7 +80,7 @@ simulates the cells' own netlists under the schematic:
 | tc, tt / ff / ss | 10.3 / 21.2 / 13.3 ppm/°C | 50 | 28.8 | ff |
 | vref, −40 / 27 / 125 °C | 0.6144 to 0.6217 V | 0.55 to 0.65 | 28.3 mV | ss, 125 °C |
 | idd, −40 / 27 / 125 °C | 13.9 to 23.2 µA | 25 | 1.8 µA | ff, 125 °C |
-| sigma_vref, 40 samples at tt | 0.786 % | 1 % | 0.214 % | tt |
+| sigma_vref, 40 samples at tt | 0.799 % | 1 % | 0.201 % | tt |
 | noise, −40 / 27 / 125 °C | 48.9 to 72.7 µV | 80 | 7.3 µV | ss, 125 °C |
 | startup, −40 / 27 / 125 °C | 45.5 to 67.0 µs | 100 | 33.0 µs | ss, 125 °C |
 | pm, −40 / 27 / 125 °C | 60.6 to 69.1° | 45 | 15.6° | ff, −40 °C |
@@ -95,7 +95,9 @@ simulates the cells' own netlists under the schematic:
 | ugf (own, stretch) | 78.7 to 208.3 kHz | 8 to 15 | missed | ff, −40 °C |
 | fault emitter_ratio | tc 624.1 ppm/°C | must fail tc | caught | ff |
 
-Against the run of 2026-12-25 on the flat schematic, VREF fell by 0.5 to 0.7 mV and the box TC moved by
+σ(VREF)/VREF was 0.786 % before the cells whose unit counts follow k (the start-up, the bias string,
+res_array and hbt_array) became the schematic's last instances, which deals the 40 draws anew (design
+review, S5); every other figure of the table stayed. Against the run of 2026-12-25 on the flat schematic, VREF fell by 0.5 to 0.7 mV and the box TC moved by
 +0.6, +0.9 and −1.4 ppm/°C at tt, ff and ss. That is the drawn halves of the load and the second stage,
 not the hierarchy (design review, R42): with the same halves, the flat netlist and the schematic of drawn
 cells give VREF within 0.3 µV and the box TC within 0.003 ppm/°C at tt, ff and ss
