@@ -719,8 +719,8 @@ cost
        six matched atoms at seed 5 are unchanged with a unit added to hbt_array and res_array, and change
        with hbt_array first); the 200-sample runs of ``make study``.
    * - R48
-     - The sizing could not take k = 25: its Q2 units carry 8.2 nA at −40 °C, and the VEB table of
-       ``make characterise`` started at 10 nA.
+     - The sizing could not take k = 25: it stopped with "VEB at 8.18e-09 A a unit: the table spans
+       1e-08...1e-05 A", since 200 Q2 units share the branch current.
      - cost
      - The table runs from 1 nA (``aubry/devices/hbt.py``). Every figure of the sized record stayed.
      - ``tests/test_devices_hbt.py::test_table_past_its_range_is_refused`` (0.999 nA);
