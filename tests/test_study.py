@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import re
@@ -202,6 +203,16 @@ def test_every_point_gives_every_figure(swept):
         assert 0.1 < found["sigma_pct"] < 3 and 15 < found["idd_ua"] < 30 and 40 < found["noise_uv"] < 120
     text = report.text(report.load(folder), str(folder))
     assert "| 25 | 2 |" in text and ("Kept: k = " in text or "No point meets" in text)
+
+
+# the study's sigma over mean from the sample logs against signoff's own statistic of the same runs
+def test_sigma_against_signoffs_statistic(swept):
+    folder, data = swept
+    for found, name in zip(data["points"], ("k16_a1", "k25_a2")):
+        with open(folder / name / "signoff/sigma/spec/values.csv", newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row["row"] == "sigma_vref"]
+        assert len(rows) == 1 and "of 4 samples" in rows[0]["where"]
+        assert found["sigma_pct"] == pytest.approx(float(rows[0]["value"]) * 100, rel=1e-9)
 
 
 # VREF's sensitivity to 1 nA drawn from A and B, by ngspice and by hand, R4 || R2/3
