@@ -11,7 +11,7 @@ import pytest
 from aubry import study
 from aubry.study import Point, report
 from conftest import ROOT
-from test_bandgap_benches import KIT, header
+from test_bandgap_benches import header
 
 SPEC = study.limits()
 # every binding row met, by a margin of 10 % or more
@@ -80,13 +80,6 @@ def test_a_scaled_atom_keeps_its_ratio():
         assert w * l == pytest.approx(40.0 * area, rel=0.01)
         assert w / l == pytest.approx(1.6, rel=0.005)
         assert round(w / 2 / 0.005, 6) == int(round(w / 2 / 0.005))
-
-
-def test_the_percentile_against_numpy():
-    import numpy
-    values = [7.8, 46.1, 12.0, 30.5, 9.9, 21.0, 58.6]
-    for share in (0.1, 0.5, 0.9):
-        assert study.percentile(values, share) == pytest.approx(float(numpy.percentile(values, share * 100)))
 
 
 def test_a_run_without_its_figure_fails(tmp_path):

@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from .. import kit as kits
 from ..devices import toml
 
@@ -238,14 +240,6 @@ def sigma_over_mean(values: list[float]) -> float:
     return statistics.stdev(values) / statistics.fmean(values)
 
 
-def percentile(values: list[float], share: float) -> float:
-    ordered = sorted(values)
-    place = share * (len(ordered) - 1)
-    low = math.floor(place)
-    high = min(low + 1, len(ordered) - 1)
-    return ordered[low] + (ordered[high] - ordered[low]) * (place - low)
-
-
 def measure(folder: Path, samples: int, area: float, spec: dict | None = None) -> dict:
     spec = spec or limits()
     signoff = folder / "signoff"
@@ -268,7 +262,7 @@ def measure(folder: Path, samples: int, area: float, spec: dict | None = None) -
         "sigma_pct": sigma * 100, "sigma_predicted_pct": record["study"]["sigma_pct"],
         "vref_low_v": min(nominal), "vref_high_v": max(nominal),
         "tc_ppm": _one(tc, "tc_ppm", "tc"), "tc_median_ppm": statistics.median(spread),
-        "tc_p90_ppm": percentile(spread, 0.9), "tc_max_ppm": max(spread),
+        "tc_p90_ppm": float(numpy.percentile(spread, 90)), "tc_max_ppm": max(spread),
         "tc_over": sum(1 for value in spread if value > spec["tc"]["max"]),
         "noise_uv": _one(figures(signoff / "noise", "noise"), "vn_uvrms", "noise"),
         "pm_deg": _one(figures(signoff / "loop", "loop"), "pm_deg", "loop"),
