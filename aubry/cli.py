@@ -149,14 +149,9 @@ def _study(args) -> int:
     folder = Path(args.out)
     try:
         if not args.report:
-            every = {point.name: point for point in study.points()}
-            names = args.points.split(",") if args.points else list(every)
-            unknown = [name for name in names if name not in every]
-            if unknown:
-                print(f"aubry study: no point {', '.join(unknown)}; the points are {', '.join(every)}", file=sys.stderr)
-                return 2
+            chosen = [study.parse(name) for name in args.points.split(",")] if args.points else study.points()
             folder.mkdir(parents=True, exist_ok=True)
-            study.run(folder, [every[name] for name in names], args.samples, args.jobs, args.confirm)
+            study.run(folder, chosen, args.samples, args.jobs, args.confirm)
         data = report.load(folder)
         Path(args.doc).write_text(report.text(data, str(folder)))
         if args.plot:

@@ -10,6 +10,8 @@ from conftest import ROOT, renumbered, schematic
 
 RECORD = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
 SCHEMATIC = schematic()
+Q1_UNITS = RECORD["design"]["q1_units"]
+LOAD_HALF = f"w={RECORD['devices']['load']['w_um'] / 2:g}u"
 NESTED = """.subckt top P Q
 X1 P Q inner
 R2 Q 0 1k
@@ -28,7 +30,7 @@ def test_flatten_expands_own_subcircuits_and_names_inner_nets():
 
 def test_flatten_keeps_the_schematic_s_nets():
     flat = netlist.flatten(SCHEMATIC, "bandgap").splitlines()
-    assert sum(line.split()[1:6] == ["A", "A", "VSS", "VSS", "npn13G2"] for line in flat) == 16
+    assert sum(line.split()[1:6] == ["A", "A", "VSS", "VSS", "npn13G2"] for line in flat) == Q1_UNITS
     assert "Xarray_XQ1_0 A A VSS VSS npn13G2 Nx=1" in flat and "Xsecond_XMSP_1 G C VDD VDD sg13_lv_pmos w=10u l=5u ng=1" in flat
 
 
@@ -102,13 +104,14 @@ def _one_card(text, nets, old, new):
 
 @pytest.mark.parametrize("edit, says", [
     (lambda t: _without_q1(t), "no npn13g2 with collector A, base A in bandgap: Q1 is missing"),
-    (lambda t: _without_q1(t, keep=15), r"15 devices are npn13g2 with collector A, base A in bandgap \(X\d+, .*\), not the 16 of Q1"),
+    (lambda t: _without_q1(t, keep=Q1_UNITS - 1),
+     rf"{Q1_UNITS - 1} devices are npn13g2 with collector A, base A in bandgap \(X\d+, .*\), not the {Q1_UNITS} of Q1"),
     (lambda t: t.replace(".ends bandgap", "Xtwin G C VDD VDD sg13_lv_pmos w=20u l=5u\n.ends bandgap"),
      r"3 devices are sg13_lv_pmos with drain G, gate C, source VDD in bandgap \(X\d+, X\d+, Xtwin\), 40 um wide in all, not the 20 um of MSP"),
     (lambda t: _one_card(t, " G C VDD VDD ", "w=10u", "w=9.9u"), r"19.9 um wide in all, not the 20 um of MSP"),
     (lambda t: _one_card(t, " G C VDD VDD ", "l=5u", "l=5.1u"), r"X\d+ in bandgap: .* but not the l = 5 um of MSP"),
-    (lambda t: _one_card(t, " D1 D1 VDD VDD ", "w=5u", "w=5x"), r"X\d+: w = '5x' is no number"),
-    (lambda t: _one_card(t, " D1 D1 VDD VDD ", " w=5u", ""), r"has no w or l"),
+    (lambda t: _one_card(t, " D1 D1 VDD VDD ", LOAD_HALF, "w=5x"), r"X\d+: w = '5x' is no number"),
+    (lambda t: _one_card(t, " D1 D1 VDD VDD ", " " + LOAD_HALF, ""), r"has no w or l"),
     (lambda t: t.replace(".ends bandgap", "XMI1_0 VDD VDD VDD VDD sg13_lv_pmos w=3u l=10u\n.ends bandgap"),
      "XMI1_0 is already the name of another device in bandgap"),
     (lambda t: t.replace(".ends bandgap", "Rq Q1_SENSE VSS 1k\n.ends bandgap"), "net Q1_SENSE already exists"),

@@ -14,7 +14,11 @@ ROLES = {"second_stage": ("second_p",), "bias_string": ("second_bias",), "startu
          "miller": ("miller",)}
 # what a cell over the filter may draw
 ABOVE_METAL4 = {"Metal5.drawing", "MIM.drawing", "Vmim.drawing", "TopMetal1.drawing", "TopVia2.drawing", "TopMetal2.drawing"}
-SIZED_UNITS = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["devices"]["second_bias"]["units"]
+DEVICES = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["devices"]
+SIZED_UNITS = DEVICES["second_bias"]["units"]
+LAST_RS = SIZED_UNITS - 1
+# the sense units, the pull-up stack, the inverter's two devices and the kick
+STARTUP_UNITS = DEVICES["sense"]["units"] + DEVICES["pull_up"]["stack"] + 3
 
 
 @pytest.fixture(scope="module")
@@ -151,7 +155,8 @@ def _drop_pull_up(text):
 
 @pytest.mark.parametrize("cell, edit", [
     ("second_stage", lambda text: text.replace("MMSP_1 G C VDD", "MMSP_1 G G VDD")),
-    ("bias_string", lambda text: re.sub(r"RRS_48 RS_48 NS sub! rppd[^\n]*\n", "", text).replace("RRS_47 RS_47 RS_48 ", "RRS_47 RS_47 NS ")),
+    ("bias_string", lambda text: re.sub(rf"RRS_{LAST_RS} RS_{LAST_RS} NS sub! rppd[^\n]*\n", "", text).replace(
+        f"RRS_{LAST_RS - 1} RS_{LAST_RS - 1} RS_{LAST_RS} ", f"RRS_{LAST_RS - 1} RS_{LAST_RS - 1} NS ")),
     ("startup", lambda text: text.replace("MMKICK A K VDD", "MMKICK K K VDD")),
     ("startup", _drop_pull_up),
     ("startup", lambda text: text.replace("QQS_1 S A VSS", "QQS_1 S S VSS")),
@@ -202,7 +207,7 @@ def test_filter_and_miller_just_at_the_rules_pass(tmp_path, kit, module, cell, c
 @pytest.mark.parametrize("pitch", [6.51, 6.7, 7.01])
 def test_startup_rules_just_at_the_limits_pass(tmp_path, kit, pitch):
     placement = startup.place(startup.read(_rewrite(tmp_path, "startup", {"gap_um": 0.21, "sense_pitch_um": pitch})), kit)
-    assert len(placement.units) == 21
+    assert len(placement.units) == STARTUP_UNITS
 
 
 @pytest.mark.parametrize("rows", [1, 16])
@@ -214,8 +219,8 @@ def test_any_fold_of_the_stack_joins_it_in_series(tmp_path, kit, rows):
 
 
 def test_a_bias_string_of_more_rows_than_units_fails(tmp_path, kit):
-    with pytest.raises(DesignError, match="more than the longest string's 49 units"):
-        bias_string.read(_rewrite(tmp_path, "bias_string", {"rows": 50}))
+    with pytest.raises(DesignError, match=f"more than the longest string's {SIZED_UNITS} units"):
+        bias_string.read(_rewrite(tmp_path, "bias_string", {"rows": SIZED_UNITS + 1}))
 
 
 @pytest.mark.parametrize("module, cell, key", [(startup, "startup", "rows = "), (bias_string, "bias_string", "rows = "),

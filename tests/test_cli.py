@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -17,14 +19,18 @@ def outputs(tmp_path):
 def test_cell_writes_netlists_and_gds(tmp_path):
     done = run("cell", "hbt_array", *outputs(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert "k = 16 Q1 units, 128 Q2 units, 52 dummies" in done.stdout
+    array = tomllib.loads((ROOT / "designs/hbt_array.toml").read_text())
+    k = array["m"] ** 2
+    assert f"k = {k} Q1 units, {array['ratio'] * k} Q2 units" in done.stdout
     assert all((tmp_path / name).stat().st_size > 0 for name in ("a.spice", "a.cdl", "a.gds"))
 
 
-@pytest.mark.parametrize("edit, message", [("m = 4", "m = 0"), ("ratio = 8", "ratio = 9"), ("kit = \"ihp-sg13g2\"", "kit = \"nokit\"")])
+@pytest.mark.parametrize("edit, message", [(r"(?m)^m = \d+", "m = 0"), ("ratio = 8", "ratio = 9"), ("kit = \"ihp-sg13g2\"", "kit = \"nokit\"")])
 def test_a_bad_input_writes_nothing(tmp_path, edit, message):
     design = tmp_path / "bad.toml"
-    design.write_text((ROOT / "designs/hbt_array.toml").read_text().replace(edit, message))
+    text = (ROOT / "designs/hbt_array.toml").read_text()
+    design.write_text(re.sub(edit, message, text, count=1))
+    assert design.read_text() != text
     done = run("cell", "hbt_array", "--design", str(design), *outputs(tmp_path))
     assert done.returncode == 2 and done.stderr.startswith("aubry: ")
     assert not [path for path in tmp_path.iterdir() if path.name != "bad.toml"]

@@ -1,6 +1,7 @@
 import math
 import os
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
@@ -142,7 +143,8 @@ def test_unit_fit_equals_the_array_bench(short, tmp_path):
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, timeout=300, check=True)
     array = dveb.from_file(tmp_path / "dveb.txt")
     data, _ = short
-    assert hbt.dveb_fits(data["veb-tt"])[(16, 2e-6)].slope == pytest.approx(array.slope, rel=1e-3)
+    k = tomllib.loads((ROOT / "designs/hbt_array.toml").read_text())["m"] ** 2
+    assert hbt.dveb_fits(data["veb-tt"])[(k, 2e-6)].slope == pytest.approx(array.slope, rel=1e-3)
 
 
 def test_facts_refuse_a_missing_result(short, kit):

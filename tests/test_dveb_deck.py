@@ -31,8 +31,8 @@ def test_slope_against_the_hand_calculation(run):
     assert 5 < result.error_pct < 10
 
 
-# design point: 0.61 V at 0.125 uA a Q1 unit
+# 0.61 V at 0.125 uA a Q1 unit (2 uA over k = 16), less Vt ln(25/16) = 11.5 mV at 0.08 uA (k = 25)
 def test_veb1_at_27c(run):
     _, log = run
     value = float(next(line for line in log.splitlines() if line.startswith("veb1_27c_v")).split("=")[1])
-    assert value == pytest.approx(0.61, abs=0.01)
+    assert value == pytest.approx(0.5985, abs=0.01)

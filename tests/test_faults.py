@@ -44,15 +44,15 @@ def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):
     assert len(before) == len(after)
     q2 = [line for line in after if line.split()[1:3] == ["Q2", "Q2"]]
     q1 = [line for line in after if line.split()[1:3] == ["Q1", "Q1"]]
-    assert len(q2) == 64 and len(q1) == 16
+    assert len(q2) == 100 and len(q1) == 25
     changed = [(old, new) for old, new in zip(before, after) if old != new]
-    assert len(changed) == 64 and all(old.split()[1] == "Q2" and new.split()[1:3] == ["VSS", "VSS"] for old, new in changed)
+    assert len(changed) == 100 and all(old.split()[1] == "Q2" and new.split()[1:3] == ["VSS", "VSS"] for old, new in changed)
     assert (tmp_path / "cells/bandgap.spice").read_text() == (ROOT / "cells/bandgap.spice").read_text()
 
 
 @pytest.mark.xfail(strict=True, reason="the reference starts without its kick: the amplifier, biased from VDD, "
-                   "pulls G down at power-up, and ss at -40 C settles in 55.9 us with the drawn cells (55.5 on the flat "
-                   "schematic), under the 100 us limit")
+                   "pulls G down at power-up, and ss at -40 C settles in 55.5 us with the drawn cells at k = 25 (signoff "
+                   "sim of the startup bench, 2026-12-26), under the 100 us limit")
 def test_startup_removed_fails_startup_at_ss_cold(tmp_path):
     from aubry import opcheck
     from test_bandgap_benches import command

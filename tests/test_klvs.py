@@ -1,7 +1,11 @@
+import tomllib
+
 import pytest
 
 from aubry import klvs
-from conftest import draw, edited_match
+from conftest import ROOT, draw, edited_match
+
+Q2_UNITS = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["design"]["q2_units"]
 
 
 @pytest.fixture(scope="module")
@@ -13,7 +17,7 @@ def test_the_drawn_array_matches(drawn, kit):
     folder, gds, cdl = drawn
     result = klvs.run("hbt_array", gds, cdl, folder / "good", kit)
     assert result.match, result.line
-    assert "ptap1" in result.extracted and "m=128" in result.extracted
+    assert "ptap1" in result.extracted and f"m={Q2_UNITS}" in result.extracted
 
 
 @pytest.mark.parametrize("name, edit", [

@@ -89,14 +89,14 @@ def _damaged(built, folder, cell, damage):
     return copy
 
 
-# Hand value with the guard ring as the only tie: its hole's left edge is at -3.15 - 0.21 = -3.36 um; the unit at
-# column 6 and row 6 sits at 45.0, 45.0 um, its collector's right end at 45.925 um and top at 46.28 um, so that
-# point is 49.285 um from the left side, 49.62 from the bottom (-3.34), 54.935 from the right (100.86) and 55.01
-# from the top (101.29).
+# Hand value with the guard ring as the only tie: its hole's left edge is at -3.15 - 0.21 = -3.36 um; the centre
+# unit, column 8 and row 8, sits at 60.0, 60.0 um with its N+ collector from 59.075 to 60.925 um and from 60.98
+# to 61.28 um, so its point 60.0, 60.98 um is 63.36 um from the left side and from the right (123.36), 64.32
+# from the bottom (-3.34) and 62.81 from the top (123.79).
 def test_hbt_array_without_its_unit_ties_fails_at_the_hand_value(built, kit, tmp_path):
     figure = _latchup(_damaged(built, tmp_path, "hbt_array", "ties"), kit)
-    assert not figure.ok and figure.value == pytest.approx(49.285, rel=0.01)
-    assert figure.text.startswith("LU.b: 64 N+ Activ part(s)")
+    assert not figure.ok and figure.value == pytest.approx(62.81, rel=0.01)
+    assert figure.text.startswith("LU.b: 121 N+ Activ part(s)")
 
 
 def test_the_command_fails_on_a_layout_beyond_lu_b(built, tmp_path):
@@ -104,7 +104,7 @@ def test_the_command_fails_on_a_layout_beyond_lu_b(built, tmp_path):
     done = subprocess.run(command + [str(built["hbt_array"])], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0 and "LU.b: every part" in done.stdout and "Metal1 wide-metal space: least margin" in done.stdout
     done = subprocess.run(command + [str(_damaged(built, tmp_path, "hbt_array", "ties"))], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 1 and "hbt_array: LU.b: 64 N+" in done.stdout
+    assert done.returncode == 1 and "hbt_array: LU.b: 121 N+" in done.stdout
 
 
 def test_the_space_fault_breaks_the_built_res_array(built, kit, tmp_path):

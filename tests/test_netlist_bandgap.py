@@ -12,6 +12,8 @@ from aubry.place import DesignError, bandgap
 from conftest import ROOT, schematic
 
 SIZED = ROOT / "designs/bandgap.sized.toml"
+RECORD = tomllib.loads(SIZED.read_text())
+N1, Q2, OWN = f"n1 = {RECORD['resistors']['n1']}\n", RECORD["design"]["q2_units"], RECORD["resistors"]["r2_own"]
 
 
 @pytest.fixture(scope="module")
@@ -88,15 +90,15 @@ def broken(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, says", [
     ("[resistors]", "[resistor]", "no [resistors] section"),
-    ("n1 = 4\n", "", "lacks n1"),
-    ("n1 = 4\n", "n1 = 4.5\n", "not an integer"),
-    ("q2_units = 128", "q2_units = 64", "disagree"),
+    (N1, "", "lacks n1"),
+    (N1, f"n1 = {RECORD['resistors']['n1']}.5\n", "not an integer"),
+    (f"q2_units = {Q2}", f"q2_units = {Q2 // 2}", "disagree"),
     ('nets = "G C"', 'nets = "C G"', "the netlister wires"),
     ("[devices.tail]", "[devices.tails]", "lacks tail"),
     ('[devices.second_bias]\nkind = "rppd"\nw_um = 1.0', '[devices.second_bias]\nkind = "rppd"\nw_um = 2.0',
      "not drawn in the core's rppd unit"),
     ("[devices.filter]", "[devices.filters]", "lacks filter"),
-    ("r2_own = 21", "r2_own = 20", "is not r2_own + 2 r2_shared"),
+    (f"r2_own = {OWN}", f"r2_own = {OWN - 1}", "is not r2_own + 2 r2_shared"),
     ("cell = \"bandgap\"", "cell = \"bandgap", "not readable as TOML"),
 ])
 def test_garbled_or_incomplete_record_fails(tmp_path, old, new, says):
@@ -105,7 +107,7 @@ def test_garbled_or_incomplete_record_fails(tmp_path, old, new, says):
 
 
 def test_cli_writes_nothing_from_a_broken_record(tmp_path):
-    path = broken(tmp_path, "n1 = 4\n", "")
+    path = broken(tmp_path, N1, "")
     out = tmp_path / "bandgap.spice"
     done = subprocess.run([sys.executable, "-m", "aubry", "cell", "bandgap", "--design", str(path), "--spice", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)

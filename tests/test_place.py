@@ -6,6 +6,7 @@ import pytest
 from aubry.place import DesignError, hbt_array
 
 DEFAULT = tomllib.loads((hbt_array.Path(__file__).resolve().parents[1] / "designs/hbt_array.toml").read_text())
+M = DEFAULT["m"]
 
 
 def placed(kit, **changes):
@@ -24,9 +25,10 @@ def test_counts(kit, m, q1, q2, dummies):
     assert {(u.col, u.row) for u in placement.units} == {(c, r) for c in range(side) for r in range(side)}
 
 
-def test_default_is_the_architectures_array(placement):
-    assert [len(placement.by_role(role)) for role in ("Q1", "Q2", "dummy")] == [16, 128, 52]
-    assert max(u.col for u in placement.units) + 1 == 14
+def test_default_is_the_designs_array(placement):
+    side = 3 * M + 2
+    assert [len(placement.by_role(role)) for role in ("Q1", "Q2", "dummy")] == [M * M, 8 * M * M, side * side - 9 * M * M]
+    assert max(u.col for u in placement.units) + 1 == side
 
 
 @pytest.mark.parametrize("m", [1, 3, 4, 5])
@@ -39,9 +41,11 @@ def test_q1_and_q2_share_their_centroid(kit, m):
 
 def test_q1_is_the_centre_block_and_dummies_the_outer_ring(placement):
     q1 = placement.by_role("Q1")
-    assert {u.col for u in q1} == {5, 6, 7, 8} and {u.row for u in q1} == {5, 6, 7, 8}
+    side = 3 * M + 2
+    centre = set(range((side - M) // 2, (side + M) // 2))
+    assert {u.col for u in q1} == centre and {u.row for u in q1} == centre
     for unit in placement.by_role("dummy"):
-        assert unit.col in (0, 13) or unit.row in (0, 13)
+        assert unit.col in (0, side - 1) or unit.row in (0, side - 1)
 
 
 def test_ring_is_closed_around_every_unit_at_act_b(kit, placement):
@@ -143,6 +147,7 @@ def test_missing_design_input_fails(tmp_path):
 
 def test_two_dummy_rings(kit):
     placement = placed(kit, dummy_rings=2)
-    assert [len(placement.by_role(role)) for role in ("Q1", "Q2", "dummy")] == [16, 128, 16 * 16 - 144]
+    side = 3 * M + 4
+    assert [len(placement.by_role(role)) for role in ("Q1", "Q2", "dummy")] == [M * M, 8 * M * M, side * side - 9 * M * M]
     for unit in placement.by_role("dummy"):
-        assert unit.col in (0, 1, 14, 15) or unit.row in (0, 1, 14, 15)
+        assert unit.col in (0, 1, side - 2, side - 1) or unit.row in (0, 1, side - 2, side - 1)

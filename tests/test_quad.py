@@ -14,6 +14,7 @@ from conftest import ROOT, draw, edited_match
 QUADS = ("quad_mirror", "quad_pair", "quad_load", "quad_tail")
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
 SIZED = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
+PAIR_W = SIZED["devices"]["pair"]["w_um"]
 
 
 @pytest.fixture(scope="module")
@@ -137,7 +138,7 @@ def test_the_drawing_matches_in_klayout_lvs(drawn, kit, cell):
 
 @pytest.mark.parametrize("cell, edit", [
     ("quad_mirror", lambda text: text.replace("MMI3_1 VREF G VDD", "MMI3_1 IBIAS G VDD")),
-    ("quad_pair", lambda text: text.replace("MMPA_0 D1 A T sub! sg13_lv_nmos w=8u", "MMPA_0 D1 A T sub! sg13_lv_nmos w=4u")),
+    ("quad_pair", lambda text: text.replace(f"MMPA_0 D1 A T sub! sg13_lv_nmos w={PAIR_W:g}u", f"MMPA_0 D1 A T sub! sg13_lv_nmos w={PAIR_W / 2:g}u")),
     ("quad_load", lambda text: text.replace("MMLC_0 C D1 VDD", "MMLC_0 C C VDD")),
     ("quad_tail", lambda text: re.sub(r"MMSD_0 NS NS VSS sub! [^\n]*\n", "", text)),
 ])

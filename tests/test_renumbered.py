@@ -65,7 +65,10 @@ def both(tmp_path_factory):
 def test_the_copy_is_renumbered(both):
     copy = both[2]
     names = [line.split()[0] for line in copy.splitlines()[1:-1]]
-    assert names == [f"X{k}" for k in range(len(names))] and len(names) == 474
+    # every device card of the eleven cells, each placed once
+    cells = [path for path in (ROOT / "cells").glob("*.spice") if path.name != "bandgap.spice"]
+    count = sum(line.startswith("X") for path in cells for line in path.read_text().splitlines())
+    assert len(cells) == 11 and names == [f"X{k}" for k in range(len(names))] and len(names) == count
     assert "XMSP_0" not in copy and "Xarray" not in copy
 
 

@@ -2,6 +2,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -11,6 +12,8 @@ from aubry.place import DesignError, bandgap, res_array
 from conftest import ROOT, draw, edited_match, patched_copy
 
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+RES = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["resistors"]
+LAST_R4, LAST_R2 = RES["n4"] - 1, RES["r2_own"] - 1
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +34,7 @@ def drawn(tmp_path_factory, placed, kit):
 def test_counts_and_rows(placed, design):
     res = design["resistors"]
     units = [u for u in placed.units if u.role != "dummy"]
-    assert len(units) == res["p"] * res["n1"] + 2 * res["r2_own"] + res["r2_shared"] + res["n4"] == 74
+    assert len(units) == res["p"] * res["n1"] + 2 * res["r2_own"] + res["r2_shared"] + res["n4"] == RES["units"]
     assert len(placed.by_role("dummy")) == 4
     for row in range(design["rows"]):
         members = sorted((u for u in placed.units if u.row == row), key=lambda u: u.col)
@@ -78,11 +81,11 @@ def test_interleave_spreads_a_group_and_takes_its_strings_in_turn():
     assert res_array.interleave([[2, 2], [2, 2], [1, 1]], 0, ["a", "a", "b"]) == [0, 1, 2, 0, 1]
 
 
-def test_the_strap_joins_the_three_r1_strings_in_one_track(placed):
+def test_the_strap_joins_the_r1_strings_in_one_track(placed):
     tracks = [b for b in placed.wires if b.layer == "Metal3.drawing" and b.net == "E"]
     assert len(tracks) == 1
     ends = [u for u in placed.units if u.nets[1] == "E"]
-    assert len(ends) == 3 and {u.row for u in ends} == {1}
+    assert len(ends) == RES["p"] and {u.row for u in ends} == {1}
     strap = tracks[0]
     assert all(strap.left < u.x + 500 < strap.right for u in ends)  # head centres
 
@@ -93,7 +96,7 @@ def test_pitch_just_past_salblock_space_fails(design, kit):
         res_array.place(design | {"pitch_um": 1.815}, kit)
 
 
-@pytest.mark.parametrize("change, message", [({"rows": 0}, "at least one row"), ({"rows": 22}, "longest string"),
+@pytest.mark.parametrize("change, message", [({"rows": 0}, "at least one row"),
                                              ({"ring_width_um": 0.25}, "contact"), ({"pitch_um": -1.0}, "positive")])
 def test_bad_designs_fail(design, kit, change, message):
     with pytest.raises(DesignError, match=message):
@@ -127,6 +130,13 @@ def test_the_committed_netlist_is_the_placements(placed):
     assert text == (ROOT / "cells/res_array.spice").read_text()
 
 
+def test_more_rows_than_the_longest_string_fails(design, kit):
+    longest = max(string[4] for string in res_array.strings(design["resistors"]))
+    assert res_array.place(design | {"rows": 2}, kit)
+    with pytest.raises(DesignError, match=f"rows = {longest + 1} is more than the longest string's {longest} units"):
+        res_array.place(design | {"rows": longest + 1}, kit)
+
+
 def test_the_drawing_matches_in_klayout_lvs(drawn, kit):
     folder, gds, cdl = drawn
     result = klvs.run("res_array", gds, cdl, folder / "good", kit)
@@ -135,9 +145,11 @@ def test_the_drawing_matches_in_klayout_lvs(drawn, kit):
 
 
 @pytest.mark.parametrize("name, edit", [
-    ("r4_one_unit_short", lambda text: re.sub(r"RR4_14 R4_14 VSS sub! rppd[^\n]*\n", "", text).replace("RR4_13 R4_13 R4_14 ", "RR4_13 R4_13 VSS ")),
-    ("r1_unit_half_long", lambda text: text.replace("RR1S0_1 R1S0_1 R1S0_2 sub! rppd w=1u l=64.31u", "RR1S0_1 R1S0_1 R1S0_2 sub! rppd w=1u l=128.62u")),
-    ("r2_end_on_vref", lambda text: text.replace("RR2_20 R2_20 J ", "RR2_20 R2_20 VREF ")),
+    ("r4_one_unit_short", lambda text: re.sub(rf"RR4_{LAST_R4} R4_{LAST_R4} VSS sub! rppd[^\n]*\n", "", text).replace(
+        f"RR4_{LAST_R4 - 1} R4_{LAST_R4 - 1} R4_{LAST_R4} ", f"RR4_{LAST_R4 - 1} R4_{LAST_R4 - 1} VSS ")),
+    ("r1_unit_half_long", lambda text: text.replace(f"RR1S0_1 R1S0_1 R1S0_2 sub! rppd w=1u l={RES['unit_l_um']:g}u",
+                                                    f"RR1S0_1 R1S0_1 R1S0_2 sub! rppd w=1u l={2 * RES['unit_l_um']:g}u")),
+    ("r2_end_on_vref", lambda text: text.replace(f"RR2_{LAST_R2} R2_{LAST_R2} J ", f"RR2_{LAST_R2} R2_{LAST_R2} VREF ")),
 ])
 def test_a_wrong_netlist_does_not_match(drawn, kit, name, edit):
     assert not edited_match(drawn, "res_array", edit, kit, name)

@@ -1,4 +1,4 @@
-import re
+import tomllib
 
 import pytest
 
@@ -21,11 +21,18 @@ def test_the_bench_against_the_sized_units(res):
 
 
 # the last unit of the string shorted at the string's end, so that no node floats
+def _short(name, end, count):
+    a, b = count - 2, count - 1
+    return lambda text: text.replace(f"X{name}_{a} {name}_{a} {name}_{b} VSS", f"X{name}_{a} {name}_{a} {end} VSS").replace(
+        f"X{name}_{b} {name}_{b} {end}", f"X{name}_{b} {end} {end}")
+
+
+SCALE = RES["p"] / RES["n1"]
+
+
 @pytest.mark.parametrize("edit, figure, expected", [
-    (lambda text: text.replace("XR4_13 R4_13 R4_14 VSS", "XR4_13 R4_13 VSS VSS").replace("XR4_14 R4_14 VSS", "XR4_14 VSS VSS"),
-     "m_units", 14 * 0.75),
-    (lambda text: text.replace("XRJ_3 RJ_3 RJ_4 VSS", "XRJ_3 RJ_3 VREF VSS").replace("XRJ_4 RJ_4 VREF", "XRJ_4 VREF VREF"),
-     "b_units", (21 + 2 * 4) * 0.75),
+    (_short("R4", "VSS", RES["n4"]), "m_units", (RES["n4"] - 1) * SCALE),
+    (_short("RJ", "VREF", RES["r2_shared"]), "b_units", (RES["r2_own"] + 2 * (RES["r2_shared"] - 1)) * SCALE),
 ])
 def test_a_string_one_unit_short_moves_its_ratio(tmp_path, edit, figure, expected):
     text = (ROOT / "cells/res_array.spice").read_text()
@@ -34,3 +41,11 @@ def test_a_string_one_unit_short_moves_its_ratio(tmp_path, edit, figure, expecte
     (tmp_path / "res_array.spice").write_text(wrong)
     log = deck(tmp_path, "res", cell=tmp_path / "res_array.spice")
     assert value(log, figure) == pytest.approx(expected, abs=0.01)
+
+
+# the own row b_units is the sizing's bound about the sized record's B0
+def test_the_b_units_row_follows_the_sized_record():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/bandgap.toml").read_text())["spec"]}
+    b0, tolerance = SIZED["core"]["b0"], RES["b_tolerance"]
+    assert rows["b_units"]["min"] == pytest.approx(b0 - tolerance, abs=1e-6)
+    assert rows["b_units"]["max"] == pytest.approx(b0 + tolerance, abs=1e-6)

@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -76,7 +77,10 @@ def test_the_fault_scripts_break_the_built_arrays(tmp_path, built, kit, cell, da
 
 def test_the_unmatched_startup_passes_on_its_rings_alone(built, kit):
     report = rules.check(built["startup"], kit, matched=False)
-    assert report.ok and report.units == 21 and not report.centroids, report.lines()
+    devices = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["devices"]
+    # the sense units, the pull-up stack, the inverter's two devices and the kick
+    units = devices["sense"]["units"] + devices["pull_up"]["stack"] + 3
+    assert report.ok and report.units == units and not report.centroids, report.lines()
     assert "unmatched" in report.lines()[0]
     # checked as matched, its rows have no dummies and its 18 devices no common centre
     findings = rules.check(built["startup"], kit).findings

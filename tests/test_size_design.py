@@ -20,7 +20,8 @@ def folder(tmp_path, root):
 def test_the_design_reads(folder):
     root, path, _ = folder
     found = design.read(path, root)
-    assert (found.units, found.ratio) == (16, 8)
+    assert (found.units, found.ratio) == (25, 8)
+    assert found.area_factor == 2.0
     assert found.window == (0.55, 0.65)
     assert found.ptat == pytest.approx(2.5e-6)
 
@@ -47,6 +48,10 @@ def test_the_design_reads(folder):
     ("supply_top_v = 1.32", "supply_top_v = 1.2", "above the upper supply"),
     ("supply_top_v = 1.32", "supply_top_x = 1.32", "no supply_top_v"),
     ("l_um = 20.0\natoms", "l_um = -20.0\natoms", "above zero"),
+    ("factor = 2.0", "factor = 0.0", r"\[area\]: factor = 0 must be above zero"),
+    ("factor = 2.0", "factor = -1.0", r"\[area\]: factor = -1 must be above zero"),
+    ("factor = 2.0", 'factor = "2"', "not a float"),
+    ("factor = 2.0", "size = 2.0", "no factor"),
 ])
 def test_a_garbled_or_incomplete_design_fails(folder, old, new, message):
     root, path, text = folder
@@ -71,12 +76,24 @@ def test_a_garbled_design_writes_nothing(folder, monkeypatch, capsys):
     assert not sized.exists() and not doc.exists()
 
 
+def _without(text, table):
+    head = text.index(f"[{table}]\n")
+    return text[:head] + text[text.index("\n[", head + 1) + 1:]
+
+
 def test_held_atoms_read(folder):
     root, path, text = folder
-    path.write_text(text + "\n[held]\npair = {w_um = 8.0, l_um = 5, atoms = 8}\n")
+    assert design.read(path, root).held["pair"] == (8.0, 5.0, 8)
+    path.write_text(_without(text, "held") + "\n[held]\npair = {w_um = 8.0, l_um = 5, atoms = 8}\n")
     assert design.read(path, root).held == {"pair": (8.0, 5.0, 8)}
-    path.write_text(text)
+    path.write_text(_without(text, "held"))
     assert design.read(path, root).held == {}
+
+
+def test_no_area_factor_is_one(folder):
+    root, path, text = folder
+    path.write_text(_without(text, "area"))
+    assert design.read(path, root).area_factor == 1.0
 
 
 @pytest.mark.parametrize("held, message", [
@@ -88,6 +105,6 @@ def test_held_atoms_read(folder):
 ])
 def test_garbled_held_atoms_fail(folder, held, message):
     root, path, text = folder
-    path.write_text(text + f"\n[held]\n{held}\n")
+    path.write_text(_without(text, "held") + f"\n[held]\n{held}\n")
     with pytest.raises(SizingError, match=message):
         design.read(path, root)

@@ -9,6 +9,7 @@ import tomllib
 import pytest
 
 from aubry import study
+from aubry.size import record
 from aubry.study import Point, report
 from conftest import ROOT
 from test_bandgap_benches import header
@@ -76,7 +77,7 @@ def test_the_confirmed_sigma_picks_between_the_two(order):
 
 def test_a_scaled_atom_keeps_its_ratio():
     for area in study.AREAS:
-        w, l = study.scaled(8.0, area, study.WIDTH_GRID), study.scaled(5.0, area, study.LENGTH_GRID)
+        w, l = record.scaled(8.0, area, record.WIDTH_GRID), record.scaled(5.0, area, record.LENGTH_GRID)
         assert w * l == pytest.approx(40.0 * area, rel=0.01)
         assert w / l == pytest.approx(1.6, rel=0.005)
         assert round(w / 2 / 0.005, 6) == int(round(w / 2 / 0.005))
@@ -115,17 +116,64 @@ def test_a_garbled_or_short_report_fails(tmp_path):
 
 # the point at the design's k and area is the design: its sized record and every netlist
 def test_the_design_point_is_the_design(tmp_path):
-    found = study.size_point(Point(4, 1.0), tmp_path)
+    found = study.size_point(Point(5, 2.0), tmp_path)
     sized = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
-    assert found["devices"] == sized["devices"]
-    # the study's cap of 128 units lets more candidates through, and picks the same strings
-    counted = ("candidates", "candidates_met")
-    assert {key: value for key, value in found["resistors"].items() if key not in counted} == \
-        {key: value for key, value in sized["resistors"].items() if key not in counted}
+    assert found["devices"] == sized["devices"] and found["resistors"] == sized["resistors"]
     assert found["study"]["sigma_pct"] == sized["sigma"]["total_pct"]
     study.cells(tmp_path)
     for cell in sorted((ROOT / "cells").glob("*.spice")):
         assert (tmp_path / "cells" / cell.name).read_text().split("\n", 1)[1] == cell.read_text().split("\n", 1)[1], cell.name
+
+
+@pytest.mark.parametrize("name, message", [
+    ("k10_a1", "k = 10 is not the square"), ("k0_a1", "k = 0 is not the square"),
+    ("k16_a0", "area factor 0 must be above zero"), ("k16_a-1", "area factor -1 must be above zero"),
+    ("k16", "names no point"), ("k16_ax", "names no point"),
+])
+def test_a_point_that_cannot_be_drawn_fails(name, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.parse(name)
+
+
+def test_a_point_is_read_from_its_name():
+    assert study.parse("k25_a2") == Point(5, 2.0) and study.parse("k9_a0.5") == Point(3, 0.5)
+    assert [study.parse(p.name) for p in study.points()] == study.points()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not readable"), ("cell = [\n", "not readable"),
+    ('cell = "bandgap"\n', "no array"),
+])
+def test_a_missing_or_garbled_design_fails(tmp_path, text, message):
+    path = tmp_path / "bandgap.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(study.StudyError, match=message):
+        study.size_point(Point(5, 2.0), tmp_path / "point", design=path)
+
+
+def test_a_design_without_held_groups_needs_a_record_at_area_factor_one(tmp_path):
+    text = (ROOT / "designs/bandgap.toml").read_text()
+    head = text.index("[held]\n")
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text[:head] + text[text.index("\n[", head + 1) + 1:])
+    with pytest.raises(study.StudyError, match="holds no \\[held\\] groups, and designs/bandgap.sized.toml is drawn at an area factor other than 1"):
+        study.size_point(Point(5, 2.0), tmp_path / "point", design=path)
+
+
+@pytest.mark.parametrize("point", [Point(5, 0.0), Point(5, -1.0), Point(0, 1.0)])
+def test_a_point_built_past_its_bounds_fails(tmp_path, point):
+    with pytest.raises(study.StudyError, match="k must be a square of one or more and the area factor above zero"):
+        study.size_point(point, tmp_path)
+
+
+def test_a_kit_that_is_not_here_fails(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    path.write_text((ROOT / "designs/bandgap.toml").read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(study.StudyError, match="nokit"):
+        study.size_point(Point(5, 2.0), tmp_path / "point", design=path)
+    with pytest.raises(study.StudyError, match="nokit"):
+        study.run(tmp_path / "run", [Point(5, 2.0)], 4, 1, design=path)
 
 
 def test_k_nine_refuses_the_designs_pair(tmp_path):
@@ -215,20 +263,31 @@ def test_the_sensitivity_against_the_hand_value(swept):
         assert 60 < found["hand_kohm"] < 140
 
 
+# signoff run of 2026-12-26 at the design point: idd at ff, 125 C; pm at ff, -40 C; noise at ss, 125 C
+IDD, PM, NOISE = 23.507, 53.648, 59.097
+
+
 # the design point's figures are the sign-off benches' at the same corners
 def test_the_design_point_matches_the_benches(swept):
-    design = swept[1]["points"][0]
-    assert design["idd_ua"] == pytest.approx(23.19, abs=0.05)
-    assert design["pm_deg"] == pytest.approx(60.6, abs=0.2)
-    assert design["noise_uv"] == pytest.approx(72.7, abs=0.2)
-    assert design["area_um2"] == pytest.approx(73260, rel=0.001)
+    design = swept[1]["points"][1]
+    assert (design["k"], design["area_factor"]) == (25, 2.0)
+    assert design["idd_ua"] == pytest.approx(IDD, abs=0.05)
+    assert design["pm_deg"] == pytest.approx(PM, abs=0.2)
+    assert design["noise_uv"] == pytest.approx(NOISE, abs=0.2)
+    assert design["area_um2"] == pytest.approx(84504, rel=0.001)
 
 
-# at twice the area the atoms grow by the root of two, and so does the prediction's MOS share fall
-def test_the_larger_point_scales(swept):
-    record = tomllib.loads((swept[0] / "k25_a2/designs/bandgap.sized.toml").read_text())
-    sigma, pair = record["sigma"], record["devices"]["pair"]
-    mos = math.hypot(sigma["mirror_pct"], sigma["offset_pct"]) / math.sqrt(2)
-    assert record["study"]["sigma_pct"] == pytest.approx(math.hypot(sigma["hbt_pct"], sigma["resistor_pct"], mos), abs=1e-4)
+# at twice the area the atoms grow by the root of two, and the prediction's MOS share falls by it
+def test_the_larger_point_scales(swept, tmp_path):
+    larger = tomllib.loads((swept[0] / "k25_a2/designs/bandgap.sized.toml").read_text())
+    base = study.size_point(Point(5, 1.0), tmp_path)
+    for key in ("mirror_pct", "offset_pct", "mirror_unit_pct"):
+        assert larger["sigma"][key] * math.sqrt(2) == pytest.approx(base["sigma"][key], rel=2e-3), key
+    assert larger["sigma"]["hbt_pct"] == base["sigma"]["hbt_pct"]
+    sigma = larger["sigma"]
+    assert sigma["total_pct"] == pytest.approx(math.hypot(sigma["hbt_pct"], sigma["resistor_pct"], sigma["mirror_pct"],
+                                                          sigma["offset_pct"]), abs=1e-4)
+    pair, held = larger["devices"]["pair"], base["devices"]["pair"]
+    assert (held["w_um"], held["l_um"], held["atoms"]) == (8.0, 5.0, 8)
     assert (pair["w_um"], pair["l_um"], pair["atoms"]) == (11.32, 7.07, 8)
     assert f"w={pair['w_um']:g}u l={pair['l_um']:g}u" in (swept[0] / "k25_a2/cells/quad_pair.spice").read_text()

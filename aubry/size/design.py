@@ -39,6 +39,8 @@ class Design:
     filter: dict
     # (w_um, l_um, atoms) of the swept groups, where the sizing takes them as given
     held: dict = field(default_factory=dict)
+    # W and L of the swept groups grow by its root once they are sized; ratios and bias points stay
+    area_factor: float = 1.0
 
 
 def _get(table: dict, key: str, where: str, kind):
@@ -108,6 +110,12 @@ def _held(data: dict, where: str) -> dict:
             raise SizingError(f"{inner}: atoms = {atoms} must be one or more")
         found[role] = (_positive(row, "w_um", inner), _positive(row, "l_um", inner), atoms)
     return found
+
+
+def _area(data: dict, where: str) -> float:
+    if "area" not in data:
+        return 1.0
+    return _positive(_section(data, "area", where), "factor", where + " [area]")
 
 
 def read(path, root=None) -> Design:
@@ -189,4 +197,5 @@ def read(path, root=None) -> Design:
                   corners, mos_corners, temps, vdd, window, _positive(branch, "ptat_ua", where + " [branch]") * 1e-6, copies,
                   ibias_load,
                   resistor, match, noises, _positive(headroom, "margin_mv", where + " [headroom]") * 1e-3,
-                  currents, _positive(gate, "fraction_max", where + " [gate]"), caps, share, filters, _held(data, where))
+                  currents, _positive(gate, "fraction_max", where + " [gate]"), caps, share, filters, _held(data, where),
+                  _area(data, where))

@@ -8,6 +8,8 @@ from aubry.devices import toml
 from . import mos
 from .core import SizingError
 
+SWEPT = ("mirror", "load", "pair")
+WIDTH_GRID, LENGTH_GRID = 0.02, 0.01  # um; the load is drawn in two halves
 THESIS = "Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current"
 
 
@@ -16,6 +18,10 @@ def r(value, digits: int = 5) -> float:
     if not math.isfinite(value):
         raise SizingError(f"the sized record would hold {value}")
     return float(f"{value:.{digits}g}")
+
+
+def scaled(value: float, area: float, grid: float) -> float:
+    return round(round(value * math.sqrt(area) / grid) * grid, 4)
 
 
 def _least(rows) -> tuple[float, str]:
@@ -38,7 +44,7 @@ def devices(result) -> dict:
     stage = next(x for c, x in second["rows"] if c.where == result["nominal_current"]["where"])
     kick = startup["kick"]
     (wn, ln), (wp, lp) = startup["inverter"]["nmos"], startup["inverter"]["pmos"]
-    return {
+    found = {
         "q1": {"kind": "npn13G2", "units": design.units, "nets": "A A VSS", "about": "diode, base and collector at A"},
         "q2": {"kind": "npn13G2", "units": design.units * design.ratio, "nets": "E E VSS",
                "about": "diode, base and collector at the foot E of R1"},
@@ -71,6 +77,25 @@ def devices(result) -> dict:
         "kick": {"kind": "sg13_lv_pmos", "w_um": kick["w"], "l_um": kick["l"], "nets": "A K VDD VDD",
                  "about": "start-up kick into A while the sense node S is high"},
     }
+    if design.area_factor != 1.0:
+        for role in SWEPT:
+            found[role]["w_um"] = scaled(found[role]["w_um"], design.area_factor, WIDTH_GRID)
+            found[role]["l_um"] = scaled(found[role]["l_um"], design.area_factor, LENGTH_GRID)
+    return found
+
+
+# Pelgrom: the swept groups' spread falls as one over the root of their area
+def sigma(result) -> dict:
+    design, pmos, pair = result["design"], result["pmos"], result["pair"]
+    root = math.sqrt(design.area_factor)
+    mirror, offset = result["mirror_part"] / root, result["vos_part"] / root
+    total = math.sqrt(result["hbt_part"] ** 2 + result["r_part"] ** 2 + mirror ** 2 + offset ** 2)
+    return {"target_pct": design.matching["sigma_vref_pct"], "area_factor": design.area_factor,
+            "total_pct": r(total * 100, 4), "hbt_pct": r(result["hbt_part"] * 100, 4), "mirror_pct": r(mirror * 100, 4),
+            "resistor_pct": r(result["r_part"] * 100, 4), "offset_pct": r(offset * 100, 4),
+            "vos_mv": r(pair["offset"]["sigma"] / root * 1e3, 4), "vos_allowed_mv": r(result["vos_allowed"] * 1e3, 4),
+            "hbt_unit_mv": r(result["hbt_sigma"] * 1e3, 4), "rppd_unit_pct": r(result["r_single"] * 100, 4),
+            "mirror_unit_pct": r(pmos["rows"]["single_pct"] / root, 4)}
 
 
 def gate(result) -> dict:
@@ -123,12 +148,7 @@ def record(result) -> dict:
         "gains": {"offset": r(gains["vos"], 4), "veb1": r(gains["veb1"], 4), "veb2": r(gains["veb2"], 4),
                   "offset_closed": r(closed["vos"], 4), "veb1_closed": r(closed["veb1"], 4),
                   "mirror_v": [r(g, 4) for g in gains["mirror"]]},
-        "sigma": {"target_pct": design.matching["sigma_vref_pct"], "total_pct": r(result["sigma_total"] * 100, 4),
-                  "hbt_pct": r(result["hbt_part"] * 100, 4), "mirror_pct": r(result["mirror_part"] * 100, 4),
-                  "resistor_pct": r(result["r_part"] * 100, 4), "offset_pct": r(result["vos_part"] * 100, 4),
-                  "vos_mv": r(pair["offset"]["sigma"] * 1e3, 4), "vos_allowed_mv": r(result["vos_allowed"] * 1e3, 4),
-                  "hbt_unit_mv": r(result["hbt_sigma"] * 1e3, 4), "rppd_unit_pct": r(result["r_single"] * 100, 4),
-                  "mirror_unit_pct": r(pmos["rows"]["single_pct"], 4)},
+        "sigma": sigma(result),
         "devices": devices(result),
         "headroom": {"least_mv": r(design.headroom * 1e3, 3),
                      **{name: {"margin_mv": r(m * 1e3, 4), "at": where} for name, (m, where) in lines.items()}},
@@ -246,6 +266,11 @@ def markdown(result, command: str) -> str:
             "another, low enough in VSG to leave the input pair its drain headroom, so that C sits at the level of D1. "
             "Sizes come from the sg13_lv tables at every corner and temperature. The Miller capacitor is a design "
             "input, not sized here.", ""]
+    if d.area_factor != 1.0:
+        out += [f"The mirrors, the load and the input pair are sized at the atoms the design holds and drawn with "
+                f"W and L each times the root of the area factor {d.area_factor:g} (the area sweep's kept point), "
+                "which keeps every W/L and bias point. The matching figures above count the larger area; the "
+                "headroom, noise and gate-current figures below are those of the held atoms.", ""]
     out += _table(["role", "device", "W/L (µm)", "atoms", "count", "µA at 27 °C, tt", "nets (d g s b)"],
                   [[name, row["kind"], f"{row.get('w_um', '')}/{row.get('l_um', '')}" if "w_um" in row else "",
                     row.get("atoms", row.get("units", row.get("stack", ""))), row.get("count", 1),

@@ -16,11 +16,11 @@ import numpy
 
 from .. import kit as kits
 from ..devices import toml
+from ..size.record import SWEPT
 
 ROOT = Path(__file__).resolve().parents[2]
 SIDES = (3, 4, 5)                     # m: k = m^2 Q1 units
 AREAS = (0.5, 1.0, 2.0, 4.0, 8.0)
-SWEPT = ("mirror", "load", "pair")
 CONFIG = "signoff/study.toml"
 LIMITS = "signoff/bandgap.limits.toml"
 COMMAND = "python -m aubry study"
@@ -28,7 +28,6 @@ COMMAND = "python -m aubry study"
 UNIT_CAP = 128
 # drawn over the filter, so it adds no area
 OVERLAID = ("miller",)
-WIDTH_GRID, LENGTH_GRID = 0.02, 0.01  # um; the load is drawn in two halves
 
 # name, bench, corner, --at, sampled
 RUNS = (
@@ -70,6 +69,19 @@ def points(sides=SIDES, areas=AREAS) -> list[Point]:
     return [Point(m, a) for m in sides for a in areas]
 
 
+def parse(name: str) -> Point:
+    match = re.fullmatch(r"k(\d+)_a(-?\d+(?:\.\d+)?)", name)
+    if not match:
+        raise StudyError(f"{name!r} names no point; a point is written k16_a2, k units in Q1 and the area factor")
+    k, area = int(match.group(1)), float(match.group(2))
+    m = math.isqrt(k)
+    if k < 1 or m * m != k:
+        raise StudyError(f"{name}: k = {k} is not the square of a whole number of units a side")
+    if not area > 0:
+        raise StudyError(f"{name}: the area factor {area:g} must be above zero")
+    return Point(m, area)
+
+
 def _named(path: Path) -> str:
     path = Path(path).resolve()
     try:
@@ -91,10 +103,6 @@ def _write(path: Path, data: dict, source: str) -> Path:
     return path
 
 
-def scaled(value: float, area: float, grid: float) -> float:
-    return round(round(value * math.sqrt(area) / grid) * grid, 4)
-
-
 def limits(path=ROOT / LIMITS) -> dict:
     rows = {row["name"]: row for row in _read(path).get("spec", [])}
     needed = ("tc", "idd", "noise", "sigma_vref", "startup", "pm", "vref", "sigma_vref_low", "noise_low", "area")
@@ -104,43 +112,48 @@ def limits(path=ROOT / LIMITS) -> dict:
     return rows
 
 
-# the point's design inputs: its array, the swept groups held at the design's atoms, the sigma target at the
-# specification's limit so that a point over the design's budget is still sized and measured
+# the point's design inputs: its array and area factor, the swept groups held at the design's atoms, the
+# sigma target at the specification's limit so that a point over the design's budget is still sized and measured
 def design_inputs(point: Point, folder: Path, design=ROOT / "designs/bandgap.toml",
                   record=ROOT / "designs/bandgap.sized.toml") -> Path:
+    if not (point.m >= 1 and point.area > 0):
+        raise StudyError(f"{point.name}: k must be a square of one or more and the area factor above zero")
     designs = folder / "designs"
-    array = _read(ROOT / "designs/hbt_array.toml") | {"m": point.m}
-    array_path = _write(designs / "hbt_array.toml", array, "designs/hbt_array.toml")
-    inputs, sized = _read(design), _read(record)
-    inputs["array"] = _named(array_path)
+    inputs = _read(design)
+    for key in ("array", "matching", "resistors"):
+        if key not in inputs:
+            raise StudyError(f"{_named(design)}: no {key}")
+    if "held" not in inputs:
+        sized = _read(record)
+        if sized.get("sigma", {}).get("area_factor", 1.0) != 1.0:
+            raise StudyError(f"{_named(design)} holds no [held] groups, and {_named(record)} is drawn at an area "
+                             "factor other than 1")
+        inputs["held"] = {role: {key: sized["devices"][role][key] for key in ("w_um", "l_um", "atoms")} for role in SWEPT}
+    array = _read(ROOT / inputs["array"]) | {"m": point.m}
+    inputs["array"] = _named(_write(designs / "hbt_array.toml", array, inputs["array"]))
     inputs["matching"]["sigma_vref_pct"] = limits()["sigma_vref"]["max"] * 100
     inputs["resistors"]["units"] = max(inputs["resistors"]["units"], UNIT_CAP)
-    inputs["held"] = {role: {key: sized["devices"][role][key] for key in ("w_um", "l_um", "atoms")} for role in SWEPT}
+    inputs["area"] = {"factor": point.area}
     return _write(designs / "bandgap.toml", inputs, _named(design))
 
 
-def size_point(point: Point, folder: Path, workers=None) -> dict:
+def size_point(point: Point, folder: Path, workers=None, design=ROOT / "designs/bandgap.toml") -> dict:
     from .. import devices, size
     from ..size import inputs as sizing, record
     from ..size.core import SizingError
-    path = design_inputs(point, folder)
-    design = size.read(path)
-    kit = kits.load(design.kit)
+    path = design_inputs(point, folder, design)
+    try:
+        design = size.read(path, ROOT)
+        kit = kits.load(design.kit)
+    except (SizingError, kits.KitError) as error:
+        raise StudyError(f"{point.name}: {error}") from None
     _, data, jobs = devices.characterise(kit, devices.FULL, ROOT / "build/devices", workers)
     try:
         result = size.size(design, sizing.load(data, jobs, design))
     except SizingError as error:
         raise Refused(f"not sized with the design's atoms: {error}") from None
     found = record.record(result)
-    sigma = found["sigma"]
-    for role in SWEPT:
-        row = found["devices"][role]
-        row["w_um"] = scaled(row["w_um"], point.area, WIDTH_GRID)
-        row["l_um"] = scaled(row["l_um"], point.area, LENGTH_GRID)
-    # Pelgrom: the swept groups' spread falls as one over the root of their area
-    mos = (sigma["mirror_pct"] ** 2 + sigma["offset_pct"] ** 2) / point.area
-    predicted = math.sqrt(sigma["hbt_pct"] ** 2 + sigma["resistor_pct"] ** 2 + mos)
-    found["study"] = {"k": point.k, "area_factor": point.area, "sigma_pct": round(predicted, 4)}
+    found["study"] = {"k": point.k, "area_factor": point.area, "sigma_pct": found["sigma"]["total_pct"]}
     _write(folder / "designs/bandgap.sized.toml", found, _named(path))
     return found
 
@@ -322,8 +335,8 @@ def best_per_k(found: list[dict], count: int = 2) -> list[dict]:
     return sorted(best.values(), key=lambda point: point["sigma_pct"])[:count]
 
 
-def run_point(point: Point, folder: Path, samples: int, jobs: int, kit=None) -> dict:
-    size_point(point, folder)
+def run_point(point: Point, folder: Path, samples: int, jobs: int, kit=None, design=ROOT / "designs/bandgap.toml") -> dict:
+    size_point(point, folder, design=design)
     area = cells(folder, kit)
     simulate(folder, samples, jobs)
     return measure(folder, samples, area)
@@ -341,13 +354,18 @@ def pick(data: dict) -> dict | None:
     return keep(data["points"])
 
 
-def run(folder: Path, selected: list[Point], samples: int, jobs: int, confirm_samples: int = 0) -> dict:
-    kit = kits.load(_read(ROOT / "designs/bandgap.toml")["kit"])
+def run(folder: Path, selected: list[Point], samples: int, jobs: int, confirm_samples: int = 0,
+        design=ROOT / "designs/bandgap.toml") -> dict:
+    name = _read(design).get("kit")
+    try:
+        kit = kits.load(name)
+    except kits.KitError as error:
+        raise StudyError(f"{_named(design)}: {error}") from None
     data = {"date": datetime.date.today().isoformat(), "samples": samples, "points": [], "confirmed": [],
             "confirm_samples": confirm_samples, "refused": []}
     for point in selected:
         try:
-            data["points"].append(run_point(point, folder / point.name, samples, jobs, kit))
+            data["points"].append(run_point(point, folder / point.name, samples, jobs, kit, design))
         except Refused as error:
             data["refused"].append({"k": point.k, "area_factor": point.area, "why": str(error)})
         (folder / "study.json").write_text(json.dumps(data, indent=1))

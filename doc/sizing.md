@@ -2,7 +2,7 @@
 
 # Sizing of the reference
 
-The reference is the Banba-type current-mode bandgap of Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), sections 3.3.5 and 4.7, with Q1 of 16 npn13G2 units, Q2 of 128 and a two-stage error amplifier. The figures below come from the kit's models through `make characterise` and were computed by `python -m aubry size`. The core's VREF over temperature and its offset gain are checked against an ngspice run of the same ideal core; the benches of the whole reference are not built yet.
+The reference is the Banba-type current-mode bandgap of Analog integrated circuit design in ultra-thin oxide CMOS technologies with significant direct tunneling-induced gate current (Bohannon, 2011), sections 3.3.5 and 4.7, with Q1 of 25 npn13G2 units, Q2 of 200 and a two-stage error amplifier. The figures below come from the kit's models through `make characterise` and were computed by `python -m aubry size`. The core's VREF over temperature and its offset gain are checked against an ngspice run of the same ideal core; the benches of the whole reference are not built yet.
 
 ## Core
 
@@ -10,26 +10,26 @@ The null temperature T0 is where VEB1 meets VREF, so that R2 and R3 carry no cur
 
 | relation | inputs | result |
 |---|---|---|
-| dVEB = VEB1 − VEB2 at T0 | T0 = 28.44 °C, 2.5 µA in R1 | 55.322 mV |
-| VEB1(T0) | 16 units | 0.61391 V |
-| slopes at T0 | local quadratic over ±15 K | dVEB1/dT = -1.4927 mV/K, d dVEB/dT = 192.69 µV/K |
-| B0 = −3 (dVEB1/dT) / (d dVEB/dT), equation 4.7 | the slopes | 23.239 |
-| M0 = VEB1 / dVEB, equation 4.9 | VREF = VEB1(T0) | 11.097 |
-| R1 = dVEB(T0) / I | I = 2.5 µA | 22.129 kΩ |
-| VREF = (B dVEB + 3 VEB1) / (B/M + 3), equation 4.6 | B = 23.25, M = 11.25 | 0.61736 V |
+| dVEB = VEB1 − VEB2 at T0 | T0 = 22.5 °C, 2.5 µA in R1 | 54.178 mV |
+| VEB1(T0) | 25 units | 0.61165 V |
+| slopes at T0 | local quadratic over ±15 K | dVEB1/dT = -1.5265 mV/K, d dVEB/dT = 192.32 µV/K |
+| B0 = −3 (dVEB1/dT) / (d dVEB/dT), equation 4.7 | the slopes | 23.812 |
+| M0 = VEB1 / dVEB, equation 4.9 | VREF = VEB1(T0) | 11.29 |
+| R1 = dVEB(T0) / I | I = 2.5 µA | 21.671 kΩ |
+| VREF = (B dVEB + 3 VEB1) / (B/M + 3), equation 4.6 | B = 23.75, M = 11.25 | 0.61076 V |
 
 ## Resistor units
 
-R1 is 3 parallel strings of 4 series rppd units under one strap; R2 and R3 are 31 units each, of which 5 series units on the VREF side are shared, so that each keeps 21 own units (thesis, section 4.8.4). The shared part counts twice, because it carries the currents of both. The own part keeps the offset gain within 2 % of that of unshared resistors (at least 340.92 kΩ). The search tried 91 (n1, p) pairs.
+R1 is 5 parallel strings of 8 series rppd units under one strap; R2 and R3 are 38 units each, of which 6 series units on the VREF side are shared, so that each keeps 26 own units (thesis, section 4.8.4). The shared part counts twice, because it carries the currents of both. The own part keeps the offset gain within 2 % of that of unshared resistors (at least 339.79 kΩ). The search tried 91 (n1, p) pairs.
 
 | quantity | value |
 |---|---|
-| unit | 1.0 × 64.31 µm, 16.592 kΩ at 27 °C |
-| B = n2 p / n1 | 23.25 (B0 23.239, error 0.0107, bound ±0.15) |
-| M = n4 p / n1 | 11.25 (M0 11.097), n4 = 15 |
-| units in all | 74 |
-| box TC at tt, B0 and M0 | 7.094 ppm/°C |
-| box TC at tt, whole units | 6.747 ppm/°C (rounding costs -0.347 ppm/°C) |
+| unit | 1.0 × 52.49 µm, 13.556 kΩ at 27 °C |
+| B = n2 p / n1 | 23.75 (B0 23.812, error -0.0617, bound ±0.15) |
+| M = n4 p / n1 | 11.25 (M0 11.29), n4 = 18 |
+| units in all | 116 |
+| box TC at tt, B0 and M0 | 7.541 ppm/°C |
+| box TC at tt, whole units | 9.768 ppm/°C (rounding costs 2.23 ppm/°C) |
 
 ## Corners
 
@@ -37,9 +37,9 @@ VREF over −40…125 °C from the core with an ideal amplifier and ideal mirror
 
 | corner | box TC (ppm/°C) | with the mirrors' drains at 1.08 / 1.2 V (ppm/°C) | VREF at 27 °C (V) | VREF at −40 / 125 °C (V) | turning point (°C) | floor (ppm/°C) |
 |---|---|---|---|---|---|---|
-| tt | 6.747 | 20.9 / 13.01 | 0.61736 | 0.6167 / 0.61676 | 30.0 | 7.094 |
-| ff | 14.04 | 32.72 / 22.33 | 0.61537 | 0.61517 / 0.61404 | 5.0 | 7.139 |
-| ss | 19.35 | 7.725 / 10.46 | 0.62059 | 0.61918 / 0.62116 | 125.0 | 7.063 |
+| tt | 9.768 | 24.75 / 16.95 | 0.61075 | 0.61038 / 0.60999 | 15.0 | 7.541 |
+| ff | 17.99 | 36.98 / 27.12 | 0.60878 | 0.60887 / 0.60726 | -10.0 | 7.767 |
+| ss | 15.34 | 10.43 / 6.986 | 0.61396 | 0.61285 / 0.6144 | 125.0 | 7.39 |
 
 ## Matching
 
@@ -47,31 +47,33 @@ Each gain is the change of VREF for a unit change of its source, from the core's
 
 | source | spread | gain | share of σ(VREF)/VREF |
 |---|---|---|---|
-| VEB of Q1 and Q2 | 2.68 mV a unit | 5.466 and -4.874 (closed form 5.181) | 0.6219 % |
-| amplifier offset | 0.3733 mV (allowed 0.4394) | -5.482 (closed form 4.589) | 0.3315 % |
-| mirrors I1, I2, I3 | 0.1858 % a unit | 0.145 V, -0.3982 V, 0.2532 V | 0.1486 % |
-| rppd units | 0.2318 % a unit | R1, R2, R3, R4 | 0.03808 % |
-| total |  |  | 0.7212 % (target 0.75 %) |
+| VEB of Q1 and Q2 | 2.68 mV a unit | 5.516 and -4.929 (closed form 5.234) | 0.5076 % |
+| amplifier offset | 0.2636 mV (allowed 0.5) | -5.529 (closed form 4.647) | 0.2386 % |
+| mirrors I1, I2, I3 | 0.1305 % a unit | 0.1438 V, -0.3957 V, 0.2519 V | 0.1049 % |
+| rppd units | 0.2566 % a unit | R1, R2, R3, R4 | 0.03064 % |
+| total |  |  | 0.5714 % (target 0.75 %) |
 
 ## Devices
 
 Every MOS is a whole number of atoms in parallel. The mirrors, the bias copy and the second stage's pull-down share one current density a kind; the first stage's load and the second stage's pmos share another, low enough in VSG to leave the input pair its drain headroom, so that C sits at the level of D1. Sizes come from the sg13_lv tables at every corner and temperature. The Miller capacitor is a design input, not sized here.
 
+The mirrors, the load and the input pair are sized at the atoms the design holds and drawn with W and L each times the root of the area factor 2 (the area sweep's kept point), which keeps every W/L and bias point. The matching figures above count the larger area; the headroom, noise and gate-current figures below are those of the held atoms.
+
 | role | device | W/L (µm) | atoms | count | µA at 27 °C, tt | nets (d g s b) |
 |---|---|---|---|---|---|---|
-| q1 | npn13G2 |  | 16 | 1 |  | A A VSS |
-| q2 | npn13G2 |  | 128 | 1 |  | E E VSS |
-| mirror | sg13_lv_pmos | 3.0/10.0 | 2 | 4 | 2.4855 | out G VDD VDD |
-| load | sg13_lv_pmos | 10.0/5.0 | 1 | 2 | 1.2428 | D1 D1 VDD VDD and C D1 VDD VDD |
-| second_p | sg13_lv_pmos | 20.0/5.0 | 1 | 1 | 2.4785 | G C VDD VDD |
-| pair | sg13_lv_nmos | 8.0/5.0 | 8 | 2 | 1.2428 | D1 A T VSS and C B T VSS |
-| tail | sg13_lv_nmos | 10.0/2.0 | 2 | 1 | 2.4785 | T NS VSS VSS |
-| second_n | sg13_lv_nmos | 10.0/2.0 | 2 | 1 | 2.4785 | G NS VSS VSS |
-| second_diode | sg13_lv_nmos | 10.0/2.0 | 1 | 1 | 1.2392 | NS NS VSS VSS |
-| second_bias | rppd | 1.0/64.31 | 49 | 1 |  | VDD NS VSS |
+| q1 | npn13G2 |  | 25 | 1 |  | A A VSS |
+| q2 | npn13G2 |  | 200 | 1 |  | E E VSS |
+| mirror | sg13_lv_pmos | 4.24/14.14 | 2 | 4 | 2.5263 | out G VDD VDD |
+| load | sg13_lv_pmos | 14.14/7.07 | 1 | 2 | 1.2631 | D1 D1 VDD VDD and C D1 VDD VDD |
+| second_p | sg13_lv_pmos | 20.0/5.0 | 1 | 1 | 2.518 | G C VDD VDD |
+| pair | sg13_lv_nmos | 11.32/7.07 | 8 | 2 | 1.2631 | D1 A T VSS and C B T VSS |
+| tail | sg13_lv_nmos | 10.0/2.0 | 2 | 1 | 2.518 | T NS VSS VSS |
+| second_n | sg13_lv_nmos | 10.0/2.0 | 2 | 1 | 2.518 | G NS VSS VSS |
+| second_diode | sg13_lv_nmos | 10.0/2.0 | 1 | 1 | 1.259 | NS NS VSS VSS |
+| second_bias | rppd | 1.0/52.49 | 59 | 1 |  | VDD NS VSS |
 | miller | cap_cmim | 50.0/50.0 | 4 | 1 |  | G C |
 | filter | sg13_lv_pmos | 20.0/20.0 | 72 | 1 |  | VSS VREF VSS VSS |
-| sense | npn13G2 |  | 2 | 1 |  | S A VSS |
+| sense | npn13G2 |  | 4 | 1 |  | S A VSS |
 | pull_up | sg13_lv_pmos | 0.5/10.0 | 16 | 1 |  | S VSS VDD VDD |
 | inverter_n | sg13_lv_nmos | 0.5/10.0 |  | 1 |  | K S VSS VSS |
 | inverter_p | sg13_lv_pmos | 2.0/1.0 |  | 1 |  | K S VDD VDD |
@@ -83,20 +85,20 @@ Each line is held at 1.08 and 1.2 V, at tt, ff and ss and at −40, 27 and 125 �
 
 | line | least margin (mV) | at | bound (mV) |
 |---|---|---|---|
-| gate | 211.4 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
-| mirror | 107.7 | mos tt, hbt wcs, res bcs, -40 C, 1.08 V | 50.0 |
-| vref_mirror | 78.74 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
-| ibias_mirror | 104.0 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
-| tail | 199.4 | tt, 125 C, 1.08 V | 50.0 |
-| drain | 51.08 | ss, -40 C, 1.08 V | 50.0 |
+| gate | 207.6 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
+| mirror | 114.0 | mos tt, hbt wcs, res bcs, -40 C, 1.08 V | 50.0 |
+| vref_mirror | 82.88 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
+| ibias_mirror | 101.3 | mos ss, hbt wcs, res bcs, 125 C, 1.08 V | 50.0 |
+| tail | 199.0 | ff, 125 C, 1.08 V | 50.0 |
+| drain | 59.23 | ss, -40 C, 1.08 V | 50.0 |
 
 ## Current
 
 | case | supply current (µA) | bound (µA) |
 |---|---|---|
-| tt, 27 C, 1.2 V | 16.53 | 18.6 |
-| ff, 125 C, 1.2 V | 21.3 | 25.0 |
-| ff, 125 C, 1.32 V | 22.09 | 25.0 |
+| tt, 27 C, 1.2 V | 16.89 | 18.6 |
+| ff, 125 C, 1.2 V | 21.79 | 25.0 |
+| ff, 125 C, 1.32 V | 22.59 | 25.0 |
 
 ## Noise
 
@@ -104,10 +106,10 @@ At 125 °C over 10 Hz to 100000 Hz. Each source reaches VREF by its closed-loop 
 
 | group | estimate (µV) | target (µV) |
 |---|---|---|
-| core (rppd and HBT) | 26.73 | 40.0 |
-| amplifier | 59.33 | 45.0 |
-| mirrors I1 to I3 | 43.9 | 30.0 |
-| sum | 78.5 | 70.0 |
+| core (rppd and HBT) | 26.65 | 40.0 |
+| amplifier | 59.42 | 45.0 |
+| mirrors I1 to I3 | 43.77 | 30.0 |
+| sum | 78.47 | 70.0 |
 
 ## Gate current
 
@@ -117,16 +119,16 @@ The gate current of each device over the branch current, the largest of 27 and 1
 |---|---|
 | mirror | 0.000105 |
 | load | 1.27e-05 |
-| second_p | 2.54e-05 |
-| pair | 1.43e-06 |
-| tail | 2.79e-07 |
-| second_n | 2.79e-07 |
-| second_diode | 1.4e-07 |
-| kick_off | 9.07e-05 |
+| second_p | 2.53e-05 |
+| pair | 1.36e-06 |
+| tail | 2.61e-07 |
+| second_n | 2.61e-07 |
+| second_diode | 1.3e-07 |
+| kick_off | 8.92e-05 |
 
 ## Flags
 
-- amplifier noise of 59.3 uV at 125 C is over its target of 45 uV
-- mirror noise of 43.9 uV at 125 C is over its target of 30 uV
+- amplifier noise of 59.4 uV at 125 C is over its target of 45 uV
+- mirror noise of 43.8 uV at 125 C is over its target of 30 uV
 - summed noise of 78.5 uV at 125 C is over its target of 70 uV
-- the amplifier draws 6.20 uA at 27 C, tt, outside its 4 to 6 uA
+- the amplifier draws 6.30 uA at 27 C, tt, outside its 4 to 6 uA
