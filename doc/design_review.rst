@@ -8,8 +8,8 @@ R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
-out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R51 out of the area
-sweep (``make study``, ``doc/area_sweep.md``). L1 to L5 are findings of the review of the plan for the
+out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R53 out of the area
+sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point. L1 to L5 are findings of the review of the plan for the
 drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
 S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
 the fallback extractor, 2026-12-26). Each is a row below, with the case
@@ -86,8 +86,9 @@ cost
        by hand) and by ``tests/test_bandgap_benches.py::test_a_reference_that_never_started_gives_the_run_length``
        (a stand-in held at 0.21 V, and one whose Q1 starves). Not covered: the start-up fault. Since R18
        the amplifier draws its bias from VDD and pulls G down at power-up, so the reference starts
-       without its kick (45.9 to 66.9 µs at the nine points with self-heating on, hand runs of the patched
-       netlist through ``python -m aubry startup``, 2026-12-25), and the false
+       without its kick (45.9 to 66.9 µs at the nine points with self-heating on at k = 16, hand runs of
+       the patched netlist through ``python -m aubry startup``, 2026-12-25; 45.9 to 66.1 µs at k = 25 and
+       area factor 2, ``signoff sim`` of the startup bench on a patched copy of the cells, 2026-12-26), and the false
        state was not found (an operating point from V(A) = 0.35 V lands on the right one at tt, 27 °C and
        ss, −40 °C). ``tests/faults/startup_removed.patch`` is not a [[fault]] therefore, and
        ``tests/test_faults.py::test_startup_removed_fails_startup_at_ss_cold`` is a listed miss.
@@ -693,7 +694,8 @@ cost
      - The sweep would have picked the design after the top cell was drawn. At k = 25 hbt_array grows
        and the top cell's floorplan, wiring and rows after extraction would be redone.
      - cost
-     - The sweep runs before the top cell (step 6d).
+     - The sweep runs before the top cell (step 6d), and the design took its kept point (k = 25, area
+       factor 2) before the top cell is drawn.
      - ``make study`` (``doc/area_sweep.md``, ``doc/area_sweep.png``); its two-point, four-sample form in
        ``tests/test_study.py::test_every_point_gives_every_figure``.
    * - S4
@@ -729,9 +731,10 @@ cost
      - At k = 25 the zero-slope B0 is 23.81, and no set of whole rppd units within the design's cap of 96
        comes within 0.15 of it.
      - cost
-     - The study's points take a cap of 128 units: k = 25 draws R1 as 5 strings of 8 units and R2 = R3 as
-       38 units (6 shared), 116 in all, B = 23.75. At k = 16 the cap picks the design's strings.
-     - ``tests/test_study.py::test_the_design_point_is_the_design``.
+     - The design and the study's points take a cap of 128 units (``designs/bandgap.toml``): k = 25 draws
+       R1 as 5 strings of 8 units and R2 = R3 as 38 units (6 shared), 116 in all, B = 23.75.
+     - ``tests/test_study.py::test_the_design_point_is_the_design``; ``signoff run`` item spec b_units
+       (23.753 to 23.754 at tt, ff and ss, 2026-12-26).
    * - R50
      - At k = 9 the design's input pair (8 atoms of 8/5 µm a side) leaves its drains 40.1 mV at ss,
        −40 °C and 1.08 V, against the sizing's 50 mV: V(A) stands higher with fewer Q1 units. The sizing
@@ -748,3 +751,27 @@ cost
        missing; a missed row is judged by the study itself.
      - ``tests/test_study.py::test_a_run_without_its_figure_fails`` and
        ``tests/test_study.py::test_a_missing_sample_fails``.
+   * - R52
+     - Three items of the configuration held figures of the k = 16 drawing as typed values. At the kept
+       point ``signoff run`` failed the own row b_units (23.754 against 23.089 to 23.389, the bound about
+       the former B0 = 23.239) and the fault hbt_unit_ties_removed, whose expected text named 64 N+ parts
+       where the larger array has 121. The emitter_ratio patch no longer applied to the new netlist.
+     - cost
+     - The b_units bound is B0 ± 0.15 about the new B0 = 23.812, the fault expects "LU.b: 121 N+", and the
+       emitter_ratio patch was written again from the new ``cells/hbt_array.spice`` (100 of 200 Q2 units
+       tied off). A test holds the b_units bound to the sized record, so the next move of B0 fails in CI
+       rather than in sign-off.
+     - ``tests/test_res_bench.py::test_the_b_units_row_follows_the_sized_record``;
+       ``tests/test_faults.py::test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone``; ``signoff run``
+       items faults emitter_ratio and hbt_unit_ties_removed (2026-12-26).
+   * - R53
+     - The area factor scales the swept groups after the sizing, so the sized record's headroom, noise and
+       gate-current figures are those of the held atoms. Its noise at 125 °C (78.5 µV summed) is not that
+       of the drawn devices.
+     - cost
+     - None in the sizing: the held atoms meet every bound of the sizing, and scaling W and L together
+       keeps every W/L and bias point. The sized record's σ counts the drawn area, ``doc/sizing.md`` says
+       which figures are of the held atoms, and the benches measure the drawn devices (noise 59.1 µV at
+       ss and 125 °C, headroom 209.0 mV at ss, 125 °C and 1.08 V).
+     - ``tests/test_study.py::test_the_larger_point_scales``; ``signoff run`` items spec noise and
+       headroom (2026-12-26).
