@@ -39,9 +39,10 @@ cost
      - σ(VREF)/VREF over 1 % at k = 9. At tt and 27 °C, 40 samples of HBT mismatch alone give
        0.79 to 0.82 %, and with σ(VOS) = 1 mV the total is 1.10 %.
      - spec
-     - k = 16 by default (HBT share 0.58 %), σ(VOS) at most 0.5 mV, and a design target of 0.75 %.
-     - ``designs/hbt_array.toml`` draws m = 4 (k = 16), held by
-       ``tests/test_place.py::test_default_is_the_architectures_array``. The HBT Monte Carlo of
+     - k = 16 by default (HBT share 0.58 %), σ(VOS) at most 0.5 mV, and a design target of 0.75 %. The
+       area sweep then took k = 25 (HBT share 0.51 %, R48 to R53).
+     - ``designs/hbt_array.toml`` draws m = 5 (k = 25), held by
+       ``tests/test_place.py::test_default_is_the_designs_array``. The HBT Monte Carlo of
        ``make characterise`` (``benches/devices/hbt_mismatch.sp``, 400 samples): σ(VEB) 2.68 mV for one
        unit and 0.92 mV for 8 in parallel, checked by
        ``tests/test_devices_hbt.py::test_hbt_spread_against_the_hand_calculation`` and
