@@ -8,7 +8,7 @@ R21 and R22 out of its noise and loop benches, R23 to R25 out of ``res_array`` a
 clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the LU.b measure, and R33 to
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
-out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R53 out of the area
+out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R54 out of the area
 sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point. L1 to L5 are findings of the review of the plan for the
 drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
 S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
@@ -776,3 +776,16 @@ cost
        ss and 125 °C, headroom 209.0 mV at ss, 125 °C and 1.08 V).
      - ``tests/test_study.py::test_the_larger_point_scales``; ``signoff run`` items spec noise and
        headroom (2026-12-26).
+   * - R54
+     - At k = 25 the noise and psrr decks and the loop command, which solve the operating point straight at
+       the run's temperature, did not finish within signoff's time-out in ``make crossings``: noise and
+       psrr at fs, 125 °C and at tt, 1.08 V, 125 °C, the loop at fs, 125 °C and at fs, 1.08 V, 125 °C.
+       ngspice left dynamic gmin stepping for true gmin stepping with a singular matrix at a node of R1.
+       signoff then gives noise, pm and psrr no figure at any crossing. At tt, ff and ss all three finish.
+     - spec
+     - None yet. The op, tc, line and bias benches already step from 27 °C by 1 °C (R19), and the same
+       stepping or a nodeset from a stepped operating point is the fix to take. Until then the rows stay
+       open in ``doc/crossings.md`` and ``signoff/pending``, with the worst over the 67 runs of each bench
+       that finished: 59.7 µV, 52.6° and 29.5 dB.
+     - Not covered: ``make crossings`` (2026-12-26) shows the three runs; no test holds a bench at those
+       points yet.

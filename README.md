@@ -25,18 +25,18 @@ instance; no `m=` on a subcircuit of the project's own.
 
 | part | devices (`designs/bandgap.sized.toml`) | cell |
 |---|---|---|
-| Q1, Q2 | 16 and 128 npn13G2 units, diodes at A and at the foot E of R1 | `hbt_array` |
-| R1 | 3 strings of 4 rppd units of 1 × 64.31 µm, from B to one strap net E | `res_array` |
-| R2, R3 | 21 units each from A and from B to J, then 5 shared units from J to VREF | `res_array` |
-| R4 | 15 units from VREF to VSS | `res_array` |
-| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 3/10 µm a unit | `quad_mirror` |
-| first stage | NMOS pair of 8 atoms of 8/5 µm a side; PMOS load 10/5 µm, drawn as two halves of 5/5 µm | `quad_pair`, `quad_load` |
+| Q1, Q2 | 25 and 200 npn13G2 units, diodes at A and at the foot E of R1 | `hbt_array` |
+| R1 | 5 strings of 8 rppd units of 1 × 52.49 µm, from B to one strap net E | `res_array` |
+| R2, R3 | 26 units each from A and from B to J, then 6 shared units from J to VREF | `res_array` |
+| R4 | 18 units from VREF to VSS | `res_array` |
+| I1, I2, I3, IBIAS copy | sg13_lv_pmos, 2 atoms of 4.24/14.14 µm a unit | `quad_mirror` |
+| first stage | NMOS pair of 8 atoms of 11.32/7.07 µm a side; PMOS load 14.14/7.07 µm, drawn as two halves of 7.07/7.07 µm | `quad_pair`, `quad_load` |
 | tail, pull-down, bias diode | NMOS 2 × 10/2 µm, 2 × 10/2 µm on G, 1 × 10/2 µm (NS) | `quad_tail` |
 | second stage | PMOS common source 20/5 µm from the first stage's output C, drawn as two halves of 10/5 µm | `second_stage` |
-| amplifier bias | 49 rppd units from VDD into the NMOS diode NS, mirrored by the tail and the pull-down | `bias_string` |
+| amplifier bias | 59 rppd units from VDD into the NMOS diode NS, mirrored by the tail and the pull-down | `bias_string` |
 | Miller capacitor | 4 cap_cmim of 50 × 50 µm, top plate on G, bottom plate on C | `miller` |
 | filter | 72 sg13_lv_pmos of 20/20 µm, gates on VREF, n-well and diffusions on VSS (about 120 pF) | `filter` |
-| start-up | 2 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A | `startup` |
+| start-up | 4 sense npn13G2 units with their base on A, 16 series 0.5/10 µm PMOS pull-ups, an inverter and a 0.5/1 µm kick into A | `startup` |
 
 The amplifier takes its bias from VDD, not from G. Biased from G, the pull-down closed a positive loop
 through G, which rang, and at power-up the amplifier had no current (design review, R18). The netlists
@@ -53,11 +53,11 @@ with its nets named.
 
 | role | found as | count, or width in all |
 |---|---|---|
-| Q1 | npn13G2, collector A, base A | 16 units |
-| MPA, MPB | nmos D1, A, T and C, B, T (drain, gate, source) | 64 µm each (8 atoms) |
+| Q1 | npn13G2, collector A, base A | 25 units |
+| MPA, MPB | nmos D1, A, T and C, B, T (drain, gate, source) | 90.56 µm each (8 atoms) |
 | MT, MSN, MSD | nmos T, NS, VSS; G, NS, VSS; NS, NS, VSS | 20, 20, 10 µm |
-| MI1, MI2, MI3, MIB0 | pmos A, B, VREF and IBIAS from G and VDD | 6 µm each (2 atoms) |
-| MLD, MLC, MSP | pmos D1, D1, VDD; C, D1, VDD; G, C, VDD | 10, 10, 20 µm (two halves each) |
+| MI1, MI2, MI3, MIB0 | pmos A, B, VREF and IBIAS from G and VDD | 8.48 µm each (2 atoms) |
+| MLD, MLC, MSP | pmos D1, D1, VDD; C, D1, VDD; G, C, VDD | 14.14, 14.14, 20 µm (two halves each) |
 
 | bench | what it runs | prints |
 |---|---|---|
@@ -71,43 +71,51 @@ with its nets named.
 | `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 | `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
-`signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN), on the schematic of drawn cells with the
-HBTs' self-heating on (the top cell is not drawn, so each row also stands on `signoff/pending`). signoff
-simulates the cells' own netlists under the schematic:
+`signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN), on the schematic of drawn cells at the
+area sweep's kept point (k = 25, area factor 2) with the HBTs' self-heating on. The top cell is not
+drawn, so each row also stands on `signoff/pending`. signoff simulates the cells' own netlists under the
+schematic:
 
 | row | figure | limit | margin | worst at |
 |---|---|---|---|---|
-| tc, tt / ff / ss | 10.3 / 21.2 / 13.3 ppm/°C | 50 | 28.8 | ff |
-| vref, −40 / 27 / 125 °C | 0.6144 to 0.6217 V | 0.55 to 0.65 | 28.3 mV | ss, 125 °C |
-| idd, −40 / 27 / 125 °C | 13.9 to 23.2 µA | 25 | 1.8 µA | ff, 125 °C |
-| sigma_vref, 40 samples at tt | 0.799 % | 1 % | 0.201 % | tt |
-| noise, −40 / 27 / 125 °C | 48.9 to 72.7 µV | 80 | 7.3 µV | ss, 125 °C |
-| startup, −40 / 27 / 125 °C | 45.5 to 67.0 µs | 100 | 33.0 µs | ss, 125 °C |
-| pm, −40 / 27 / 125 °C | 60.6 to 69.1° | 45 | 15.6° | ff, −40 °C |
-| line (stretch), −40 / 27 / 125 °C | 0.81 to 2.72 mV | 2 | missed at 125 °C | ss, 125 °C |
-| psrr (stretch), −40 / 27 / 125 °C | 33.3 to 41.7 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
-| tc_supply (own, stretch), 1.08 / 1.32 V | 18.7 / 7.7, 32.2 / 17.5, 7.7 / 18.3 ppm/°C at tt, ff, ss | 50 | 17.8 | ff, 1.08 V |
-| mirror_margin (own, stretch), 1.08 V | 108.5 to 192.9 mV | 50 | 58.5 mV | ff, 125 °C (I3) |
-| headroom (own, stretch), 1.08 and 1.2 V | 216.7 mV | 50 | 166.7 mV | ss, 125 °C, 1.08 V |
-| q1_current (own, stretch) | 0.997 to 1.004 of the sized value | 0.95 to 1.05 | 0.046 | ff, −40 °C |
-| gate_current (own, stretch) | 2.3e-4 of the drain current | 1e-3 | | ff, 125 °C |
-| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.3, 55.2, 43.2 µV | 40, 45, 30 | amplifier and mirrors missed | ss |
-| ugf (own, stretch) | 78.7 to 208.3 kHz | 8 to 15 | missed | ff, −40 °C |
-| fault emitter_ratio | tc 624.1 ppm/°C | must fail tc | caught | ff |
+| tc, tt / ff / ss | 14.8 / 26.7 / 8.5 ppm/°C | 50 | 23.3 | ff |
+| vref, −40 / 27 / 125 °C | 0.6071 to 0.6145 V | 0.55 to 0.65 | 35.5 mV | ss, 27 °C |
+| idd, −40 / 27 / 125 °C | 14.1 to 23.5 µA | 25 | 1.5 µA | ff, 125 °C |
+| sigma_vref, 40 samples at tt | 0.537 % | 1 % | 0.463 % | tt |
+| noise, −40 / 27 / 125 °C | 40.5 to 59.1 µV | 80 | 20.9 µV | ss, 125 °C |
+| startup, −40 / 27 / 125 °C | 44.9 to 66.1 µs | 100 | 33.9 µs | ss, 125 °C |
+| pm, −40 / 27 / 125 °C | 53.6 to 65.4° | 45 | 8.6° | ff, −40 °C |
+| line (stretch), −40 / 27 / 125 °C | 0.80 to 2.51 mV | 2 | missed at 125 °C | ss, 125 °C |
+| psrr (stretch), −40 / 27 / 125 °C | 33.6 to 42.1 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
+| sigma_vref_low (stretch) | 0.537 % | 0.5 % | missed | tt |
+| noise_low (stretch) | 40.5 to 59.1 µV | 30 | missed | ss, 125 °C |
+| tc_supply (own, stretch), 1.08 / 1.32 V | 23.1 / 12.1, 37.4 / 23.1, 9.8 / 11.8 ppm/°C at tt, ff, ss | 50 | 12.6 | ff, 1.08 V |
+| mirror_margin (own, stretch), 1.08 V | 110.4 to 197.1 mV | 50 | 60.4 mV | ff, 125 °C (I3) |
+| headroom (own, stretch), 1.08 and 1.2 V | 209.0 mV | 50 | 159.0 mV | ss, 125 °C, 1.08 V |
+| q1_current (own, stretch) | 0.994 to 1.002 of the sized value | 0.95 to 1.05 | 0.044 | ss, 125 °C |
+| gate_current (own, stretch) | 4.6e-4 of the drain current | 1e-3 | | ff, 125 °C |
+| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.6, 44.8, 33.2 µV | 40, 45, 30 | mirrors missed | ss |
+| ugf (own, stretch) | 78.6 to 206.5 kHz | 8 to 15 | missed | ff, −40 °C |
+| b_units (own) | 23.753 to 23.754 | 23.662 to 23.962 | 0.091 | tt, ff, ss |
+| fault emitter_ratio | tc 650.7 ppm/°C | must fail tc | caught | ff |
 
-σ(VREF)/VREF was 0.786 % before the cells whose unit counts follow k (the start-up, the bias string,
-res_array and hbt_array) became the schematic's last instances, which deals the 40 draws anew (design
-review, S5); every other figure of the table stayed. Against the run of 2026-12-25 on the flat schematic, VREF fell by 0.5 to 0.7 mV and the box TC moved by
-+0.6, +0.9 and −1.4 ppm/°C at tt, ff and ss. That is the drawn halves of the load and the second stage,
-not the hierarchy (design review, R42): with the same halves, the flat netlist and the schematic of drawn
-cells give VREF within 0.3 µV and the box TC within 0.003 ppm/°C at tt, ff and ss
-(`tests/test_bandgap_benches.py::test_the_drawn_cells_hold_the_flat_schematics_figures`, bounds 0.1 mV and
-0.5 ppm/°C).
+Against the design it replaced (k = 16, area factor 1; the run of 2026-12-26 before the move), σ(VREF)/VREF
+fell from 0.799 to 0.537 % and the noise at ss and 125 °C from 72.7 to 59.1 µV, while the box TC rose
+from 10.3 / 21.2 / 13.3 to 14.8 / 26.7 / 8.5 ppm/°C at tt / ff / ss, the phase margin at ff and −40 °C
+fell from 60.6 to 53.6° and the supply current at ff and 125 °C rose from 23.2 to 23.5 µA. The 40 draws
+of the σ row are those of the area sweep's point k = 25, area factor 2, which gave the same 0.537 %.
+
+The drawn halves of the load and the second stage, not the hierarchy, moved VREF and the box TC when the
+schematic of drawn cells replaced the flat one (design review, R42).
+`tests/test_bandgap_benches.py::test_the_drawn_cells_hold_the_flat_schematics_figures` holds the flat
+netlist and the schematic of drawn cells with the same halves within 0.1 mV of VREF and 0.5 ppm/°C of
+box TC at tt, ff and ss.
 
 The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
 `signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
 and 27 °C, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
-supply current (17.48 µA) against the sizing's sum of branch currents (16.53 µA).
+supply current (17.72 µA at tt, 27 °C and 1.2 V in the sign-off run) against the sizing's sum of branch
+currents (16.89 µA).
 
 `tests/test_renumbered.py` runs every bench of the reference at tt and 27 °C on the schematic and on a
 flat copy in which every device is renamed X0, X1, ... in a shuffled order, as extraction writes it. Every
@@ -123,35 +131,43 @@ bench's 37.38 dB at tt and 27 °C against a transient with a 10 mV sine at 10 kH
 hbt bcs against res wcs and the other way round; 1.08 and 1.32 V at all five mos corners, each with its
 own passives; and the worst cases of the plan review (L4) and of the sizing at 1.08 V (fs with bcs
 passives; ff, sf and ss with hbt wcs and res bcs). Each row holds at −40, 27 and 125 °C as it asks.
-`doc/crossings.md` holds every figure; the run of 2026-12-25 (25 minutes on 5 cores, beside a sign-off run) gave:
+`doc/crossings.md` holds every figure signoff returned. The run of 2026-12-26 at k = 25 and area factor 2
+(190 minutes on 4 cores, beside other runs) gave:
 
 | row | worst over the crossings | limit | at |
 |---|---|---|---|
-| tc | 31.1 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.2 V (ff, 1.08 V: 31.0; fs with bcs passives, 1.08 V: 30.4) |
-| tc_supply (own, stretch), 1.08 and 1.32 V | 40.0 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.08 V |
-| idd | 24.34 µA | 25 | ff, 1.32 V, 125 °C (R38) |
-| noise | 72.9 µV | 80 | ss, 1.08 V, 125 °C |
-| startup | 67.2 µs | 100 | ss, 1.08 V, 125 °C |
-| pm | 59.6° | 45 | ff, 1.32 V, −40 °C |
-| vref | 0.6262 V | 0.55 to 0.65 | tt, hbt wcs, res bcs, 125 °C |
-| mirror_margin (own, stretch), 1.08 V | 86.7 mV | 50 | ss, hbt wcs, res bcs, 125 °C |
-| headroom (own, stretch) | 171.5 mV | 50 | ss, hbt wcs, res bcs, 125 °C, 1.08 V |
-| line (stretch) | 3.34 mV, missed at 22 of 23 corners | 2 | ss, hbt wcs, res bcs, 125 °C (R37) |
-| psrr (stretch) | 29.2 dB, missed at 14 of 23 corners | 35 | ss, hbt wcs, res bcs, 125 °C, 1.08 V (R39) |
+| tc | 38.5 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.2 V |
+| tc_supply (own, stretch), 1.08 and 1.32 V | 46.7 ppm/°C | 50 | tt, hbt bcs, res wcs, 1.08 V |
+| idd | 24.66 µA | 25 | ff, 1.32 V, 125 °C (R38) |
+| startup | 66.4 µs | 100 | ss, 1.08 V, 125 °C |
+| vref | 0.6181 V | 0.55 to 0.65 | tt, hbt wcs, res bcs, 125 °C |
+| mirror_margin (own, stretch), 1.08 V | 89.7 mV | 50 | ss, hbt wcs, res bcs, 125 °C |
+| headroom (own, stretch) | 163.6 mV | 50 | ss, hbt wcs, res bcs, 125 °C, 1.08 V |
+| line (stretch) | 3.23 mV, missed at 22 of 23 corners | 2 | ss, hbt wcs, res bcs, 125 °C (R37) |
+| noise | not measured by signoff; 59.7 µV over the 67 runs that finished | 80 | ss, 1.08 V, 125 °C (R54) |
+| pm | not measured by signoff; 52.6° over the 67 runs that finished | 45 | ff, 1.32 V, −40 °C (R54) |
+| psrr (stretch) | not measured by signoff; 29.5 dB over the 67 runs that finished | 35 | ss, hbt wcs, res bcs, 1.08 V, 125 °C (R39, R54) |
 
-Every binding row holds at every crossing, with the HBTs' self-heating on, and no bench lost its figure
-after the start-up deck took abstol = 1e-13 (R36) and reltol = 1e-5 (L2). The bias and startup commands take Q1's sized current by the corner's hbt and res
-sections (R35), so they run at any corner.
+At three points the noise, psrr and loop benches did not finish within signoff's time-out: noise and psrr
+at fs, 125 °C and at tt, 1.08 V, 125 °C, and the loop at fs, 125 °C and at fs, 1.08 V, 125 °C. These
+benches solve the operating point straight at the run's temperature, and at k = 25 ngspice falls into true
+gmin stepping there (design review, R54). signoff then gives those rows no figure at any crossing, so the
+noise, pm and psrr figures above were read from the logs of the 67 runs of each bench that finished. Every
+binding row that signoff measured holds at every crossing with the HBTs' self-heating on. The supply
+current keeps 0.34 µA to its limit at ff, 1.32 V and 125 °C, against 0.66 µA at k = 16. The bias and
+startup commands take Q1's sized current by the corner's hbt and res sections (R35), so they run at any
+corner. The run of 2026-12-25 at k = 16 had every bench finish at every crossing, with tc at most
+31.1 ppm/°C.
 
 ### Area sweep
 
 `make study` sizes, netlists and runs the reference at growing device area (thesis, section 4.8.6):
 k = 9, 16 and 25 Q1 units, and the matched MOS groups (input pair, load, and the mirrors I1, I2, I3 with
 the IBIAS copy) with W and L both scaled by the root of an area factor from 0.5 to 8. Each point is sized
-by `aubry.size` with the design's atoms held (`[held]` in its design input), its atoms are then scaled,
-and every cell is netlisted by the same placers as the design; the point k = 16, area factor 1 gives the
-committed netlists. Its schematic runs through `signoff sim signoff/study.toml` with signoff's fixed
-seeds: σ(VREF)/VREF and the box TC over 40 samples at tt, noise and start-up at ss and 125 °C, the phase
+by `aubry.size` with the design's atoms held (`[held]` in its design input) and its area factor (`[area]`),
+which scales the held atoms once they are sized, and every cell is netlisted by the same placers as the
+design. The point k = 25, area factor 2 gives the committed netlists. Its schematic runs through
+`signoff sim signoff/study.toml` with signoff's fixed seeds: σ(VREF)/VREF and the box TC over 40 samples at tt, noise and start-up at ss and 125 °C, the phase
 margin at ff and −40 °C, the supply current and the input pair's gate current at ff and 125 °C
 (`benches/gate.sp`). The cells whose unit counts follow k are the schematic's last instances, so the
 matched groups take the same draws at every point (design review, S5). The kept point has the least σ
@@ -178,22 +194,27 @@ Kept: k = 25 and area factor 2. Over 200 samples its σ(VREF)/VREF is 0.578 %, a
 and area factor 2, the best of k = 16. Area factors of 4 and more put the phase margin at ff and −40 °C
 under 45°, and 0.5 puts the noise at ss and 125 °C over 80 µV. k = 9 is not sized with the design's input
 pair, whose drains keep 40.1 mV at ss, −40 °C and 1.08 V against the sizing's 50 mV (design review, R50).
-At k = 25 the strings take 116 rppd units, past the design's cap of 96, so the study's points allow 128
-(R49). The pair's gate current moves VREF by at most 5.9e-04 of σ at any point, so mismatch alone decides.
-The design stays at k = 16 and area factor 1 until its cells are generated again at the kept point, the
-next step of the order of work (Aubry: architecture, section 10), so the sign-off figures above are those
-of k = 16 and area factor 1.
+At k = 25 the strings take 116 rppd units, past the former cap of 96, so the design and the study's points
+allow 128 (R49). The pair's gate current moves VREF by at most 5.9e-04 of σ at any point, so mismatch
+alone decides.
+
+The design takes the kept point. `designs/hbt_array.toml` sets m = 5, and `designs/bandgap.toml` holds
+the mirrors, the load and the input pair at the atoms the sizing chose at k = 16 (`[held]`) with an area
+factor of 2 (`[area]`). `make size` and `make netlist` generated the sized record and every cell again
+from them, and the sign-off figures above are those of the kept point. The swept sizes are 4.24/14.14 µm
+for a mirror atom, 11.32/7.07 µm for a pair atom and 14.14/7.07 µm for a load atom, the held sizes times
+the root of 2 on a grid of 0.02 µm in W and 0.01 µm in L.
 
 `tests/test_study.py` runs the sweep's two-point, four-sample form (k = 16 with area factor 1, k = 25
-with 2) and holds VREF's sensitivity to 1 nA against R4 ∥ R2/3 by hand within 15 % (90.5 against
-93.2 kΩ at the design point, ff and 125 °C, in the run above). It also holds the design point's sized record and every netlist
-equal to the committed ones, and six matched atoms' draws at one seed unchanged when a unit is added to
+with 2) and holds VREF's sensitivity to 1 nA against R4 ∥ R2/3 by hand within 15 % (92.1 against
+92.6 kΩ at the design point, ff and 125 °C, in the run above). It also holds the design point's sized
+record and every netlist equal to the committed ones, and six matched atoms' draws at one seed unchanged when a unit is added to
 hbt_array and res_array.
 
 ## hbt_array
 
-The 1:8 npn13G2 array of the reference's core. Q1 is a 4 × 4 block of diode-connected units (k = 16) in
-the centre of a 12 × 12 core, and the other 128 core units are Q2. A ring of 52 dummies, with every
+The 1:8 npn13G2 array of the reference's core. Q1 is a 5 × 5 block of diode-connected units (k = 25) in
+the centre of a 15 × 15 core, and the other 200 core units are Q2. A ring of 64 dummies, with every
 terminal on VSS, and a ptap guard ring surround the core. Each unit is one npn13G2 PCell with Nx = 1 and
 one netlist instance, so that each unit takes its own mismatch draw. The PCell's own pSD Activ ring round
 each unit carries no contact; the array contacts it on all four sides, straps it on Metal1 and takes it to
@@ -202,66 +223,69 @@ R31).
 
 | port | net |
 |---|---|
-| Q1 | collector and base of the 16 Q1 units |
-| Q2 | collector and base of the 128 Q2 units |
+| Q1 | collector and base of the 25 Q1 units |
+| Q2 | collector and base of the 200 Q2 units |
 | VSS | every emitter, the dummies, the units' rings and the guard ring |
 
 | parameter | value |
 |---|---|
-| unit pitch | 7.5 µm on both axes, 14 × 14 units |
-| guard ring | 0.6 µm of Activ at Act.b (0.21 µm) from the dummies' Activ; outer edge 105.42 µm × 105.83 µm |
-| bounding box with the Q1 and Q2 buses | 105.78 µm × 108.83 µm, 11,512 µm² |
+| unit pitch | 7.5 µm on both axes, 17 × 17 units |
+| guard ring | 0.6 µm of Activ at Act.b (0.21 µm) from the dummies' Activ; outer edge 127.92 µm × 128.33 µm |
+| bounding box with the Q1 and Q2 buses | 128.28 µm × 131.33 µm, 16,847 µm² |
 | inputs | `designs/hbt_array.toml` |
 
-Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN):
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
+reference):
 
 | item | result |
 |---|---|
 | drc hbt_array | no violation |
-| lvs hbt_array | 196 devices and 3 ports match |
-| pex hbt_array | 252.3 fF of wiring, capacitance only |
+| lvs hbt_array | 289 devices and 3 ports match |
+| pex hbt_array | 388.4 fF of wiring, capacitance only |
 | rebuilt | `cells/hbt_array.spice` equals the one just built |
 | fault ring_spacing | caught by drc:hbt_array/Act.b |
-| fault hbt_unit_ties_removed | caught by `make rules`: LU.b, 64 N+ Activ parts beyond 20 µm of a contacted tie |
-| spec dveb_slope, tt / ff / ss | 8.2449 / 8.2372 / 8.2574 % (limit 5 %), open |
+| fault hbt_unit_ties_removed | caught by `make rules`: LU.b, 121 N+ Activ parts beyond 20 µm of a contacted tie |
+| spec dveb_slope, tt / ff / ss | 8.3773 / 8.3683 / 8.3914 % (limit 5 %), open |
 
-The slope of dVEB is 193.97 µV/K at tt against k/q ln 8 = 179.19 µV/K. The model's NF and TNF alone
-account for 6.9 %, so the row is expected to stay out of reach. The analysis and the first of three
-attempts are in `doc/out-of-reach/dveb_slope-1.md`.
+The slope of dVEB is 194.20 µV/K at tt against k/q ln 8 = 179.19 µV/K. The model's NF and TNF alone
+account for 6.9 %, so the row is expected to stay out of reach. The analysis and the first two of three
+attempts are in `doc/out-of-reach/dveb_slope-1.md` and `doc/out-of-reach/dveb_slope-2.md`.
 
-The kit's KLayout LVS (`make klvs`, 2026-12-25) matches hbt_array. It extracts 196 npn13G2
-(le = 0.9 µm, we = 0.07 µm), the guard ring as one ptap1 (252.06 µm², 840.2 µm) and each unit's ring
-as one more (12.01 µm², 48.04 µm). The rings carry the kit's Substrate.drawing marker and a `sub!` text,
-as the kit's ptap1 PCell draws them, so the substrate is a net of its own in that dialect.
+The kit's KLayout LVS (`make klvs`, 2026-12-26) matches hbt_array. It extracts 289 npn13G2
+(le = 0.9 µm, we = 0.07 µm) and one ptap1 of 3776.95 µm² and 14,903.76 µm. That is the netlist's guard
+ring (306.06 µm², 1020.2 µm) and its 289 unit rings (12.01 µm², 48.04 µm each) taken together. The
+rings carry the kit's Substrate.drawing marker and a `sub!` text, as the kit's ptap1 PCell draws them, so
+the substrate is a net of its own in that dialect.
 
-The kit's DRC deck (`run_drc.py`, default rule set without density) was run once on 2026-12-25 on the
-array drawn at m = 1, 3 and 5 (k = 1, 9 and 25) and found no violation. These sizes are not in CI.
+The kit's DRC deck (`run_drc.py`, default rule set without density) was run once on 2026-12-25, while the
+design stood at k = 16, on the array drawn at m = 1, 3 and 5 (k = 1, 9 and 25) and found no violation.
+These sizes are not in CI. The design's array is now the one of m = 5, which signoff's drc checks.
 
 ## res_array
 
-The rppd strings of the reference's core. All 74 units are rppd of 1 × 64.31 µm, upright, in two rows of
-37 with an end dummy at each end of each row. The string list is the one the reference's netlist uses
+The rppd strings of the reference's core. All 116 units are rppd of 1 × 52.49 µm, upright, in two rows of
+58 with an end dummy at each end of each row. The string list is the one the reference's netlist uses
 (`aubry.place.bandgap.strings`, thesis, section 4.8.4 for the shared units).
 
 | resistor | units | from | to |
 |---|---|---|---|
-| R1 | 3 strings of 4, joined at E by one strap | B | E |
-| R2 | 21 | A | J |
-| R3 | 21 | B | J |
-| shared | 5 | J | VREF |
-| R4 | 15 | VREF | VSS |
+| R1 | 5 strings of 8, joined at E by one strap | B | E |
+| R2 | 26 | A | J |
+| R3 | 26 | B | J |
+| shared | 6 | J | VREF |
+| R4 | 18 | VREF | VSS |
 
 Each resistor is spread evenly along each row with its strings in turn, and the second row is mirrored.
 A string runs along the first row and back along the second, and its units alternate between their
 bottom and top heads. Each head is taken up or down on a Metal2 stub to a Metal3 track of its net in the
 channel beside the row. Nets that leave a channel, and the ports, run on Metal2 columns to the right of
 the ring. The dummies are strapped to the ring on Metal1. The R1 strap is the one Metal3 track of E,
-which the three strings reach in the channel under the second row. In the rows below, 1 to 4 are R1 to
+which the five strings reach in the channel under the second row. In the rows below, 1 to 4 are R1 to
 R4, J the shared units and d a dummy.
 
 ```
-row 1  d324132J43214321432J32413243214J321432d
-row 0  d2341234231J2342312341234231J234231423d
+row 1  d132413214J132132141321432114J32113241321413213214J13214321d
+row 0  d12341231J41231231412314231123J411234123141231231J412314231d
 ```
 
 | port | net |
@@ -274,55 +298,57 @@ row 0  d2341234231J2342312341234231J234231423d
 
 | parameter | value |
 |---|---|
-| unit | rppd, 1 × 64.31 µm, b = 0 (`designs/bandgap.sized.toml`, [resistors]) |
-| rows | 2 rows of 39, 2.0 µm pitch (Sal.b: at least 1.82 µm) |
-| guard ring | 0.6 µm of Activ; its pSD at EXTB.c (0.31 µm) from the units' EXTBlock; outer edge 79.58 × 143.08 µm |
-| bounding box with the columns | 86.99 × 154.72 µm, 13,459 µm² |
-| routing | 35 Metal3 tracks in four channels, 13 Metal2 columns |
+| unit | rppd, 1 × 52.49 µm, b = 0 (`designs/bandgap.sized.toml`, [resistors]) |
+| rows | 2 rows of 60, 2.0 µm pitch (Sal.b: at least 1.82 µm) |
+| guard ring | 0.6 µm of Activ; its pSD at EXTB.c (0.31 µm) from the units' EXTBlock; outer edge 121.58 × 119.98 µm |
+| bounding box with the columns | 130.07 × 134.32 µm, 17,471 µm² |
+| routing | 41 Metal3 tracks in four channels, 15 Metal2 columns |
 | inputs | `designs/res_array.toml` |
 
 Centroid of each resistor from the centre of the units, in µm (x along the rows, y across):
 
 | resistor | units | row 0 / row 1 | x | y |
 |---|---|---|---|---|
-| R1 | 12 | 6 / 6 | +0.17 | 0.00 |
-| R2 | 21 | 11 / 10 | −0.19 | −1.79 |
-| R3 | 21 | 11 / 10 | −0.10 | −1.79 |
-| shared | 5 | 2 / 3 | +0.40 | +7.54 |
-| R4 | 15 | 7 / 8 | +0.13 | +2.51 |
+| R1 | 40 | 20 / 20 | 0.00 | 0.00 |
+| R2 | 26 | 13 / 13 | 0.00 | 0.00 |
+| R3 | 26 | 13 / 13 | 0.00 | 0.00 |
+| shared | 6 | 3 / 3 | 0.00 | 0.00 |
+| R4 | 18 | 9 / 9 | 0.00 | 0.00 |
 
-R2 and R3 take the same rows so that a gradient across the rows moves them alike; the odd counts leave
-the shared units and R4 off the centre across the rows.
+Every count is even, so each resistor takes half its units in each row, and the mirrored second row puts
+every centroid on the centre of the units.
 
 The bench `res` (`benches/res.sp`) feeds four copies of the extracted array apart and prints R1 from B to
 E, and B = R2/R1 and M = R4/R1, with R2 counted as (R2 + R3)/2 plus twice the shared units. Sign-off,
-`signoff run signoff/bandgap.toml` on 2026-12-25:
+`signoff run signoff/bandgap.toml` on 2026-12-26:
 
 | item | result |
 |---|---|
 | drc res_array | no violation |
-| lvs res_array | 78 devices and 5 ports match |
-| pex res_array | 1273.5 fF of wiring, capacitance only |
+| lvs res_array | 120 devices and 5 ports match |
+| pex res_array | 1766.3 fF of wiring, capacitance only |
 | rebuilt | `cells/res_array.spice` equals the one just built |
-| res, tt / ff / ss | R1 22.123 / 19.920 / 24.325 kΩ; B 23.253 / 23.253 / 23.254; M 11.250 |
-| b_units (own row) | 23.253 to 23.254 against 23.089 to 23.389 (\|B − B0\| ≤ 0.15, B0 = 23.239) |
-| fault r1_strap_open | caught by lvs:res_array: the three string ends are nets of one rppd end each, and port E lacks its rppd end |
+| res, tt / ff / ss | R1 21.688 / 19.531 / 23.846 kΩ; B 23.753 / 23.753 / 23.754; M 11.250 |
+| b_units (own row) | 23.753 to 23.754 against 23.662 to 23.962 (\|B − B0\| ≤ 0.15, B0 = 23.812) |
+| fault r1_strap_open | caught by lvs:res_array: 11 nets in the layout against 6, the open string ends among them as nets of one rppd end each, and port E lacks its rppd end |
 | fault guard_ring_removed | caught by `make rules`: no guard ring around the units |
 | fault end_dummy_removed | caught by `make rules`: the left end unit of row 0 is no dummy |
 | fault wide_metal_space | caught by `make rules`: a Metal1 line 0.215 µm beside the ring, margin −0.005 µm (M1.e) |
 
-R1 by hand from the kit's sheet resistance (260 Ω/□ at res_typ) and the unit counts is 4/3 × 260 ×
-64.31 = 22.294 kΩ. The extracted array gives 22.123 kΩ at tt and 27 °C in signoff's run (Magic), and
-22.053 kΩ from the kit's KLayout LVS extraction simulated in ngspice
+R1 by hand from the kit's sheet resistance (260 Ω/□ at res_typ) and the unit counts is 8/5 × 260 ×
+52.49 = 21.836 kΩ. The extracted array gives 21.688 kΩ at tt and 27 °C in signoff's run (Magic), and
+21.590 kΩ from the kit's KLayout LVS extraction simulated in ngspice
 (`tests/test_res_array.py::test_r1_of_the_drawing_against_the_hand_value`, within 3 %), which merges
 each string into one device and so counts its heads once. The bench on the schematic gives R1 within
 0.2 % of n1/p of the sized unit and B and M within 0.01 of the sizing's whole-unit ratios, and a string
-one unit short moves M to 10.5 or B to 21.75 (`tests/test_res_bench.py`).
+one unit short moves M to 10.625 or B to 22.5 (`tests/test_res_bench.py`).
 
-The kit's KLayout LVS (`make klvs`) matches res_array: 4 dummies, R1 as one device of 4 units with
-m = 3, the guard ring as one ptap1; a string one unit short, a unit twice as long or R2's end moved to
-VREF does not match. Drawn with 1 and 3 rows (2026-12-25, outside CI), `make rules`, KLayout LVS and the
-kit's DRC deck (`run_drc.py`, without density) pass; those sizes are not in CI.
+The kit's KLayout LVS (`make klvs`, 2026-12-26) matches res_array. It extracts the 4 dummies, R1 as one
+device of 8 units with m = 5 and the guard ring as one ptap1. R4's string one unit short, a unit twice as
+long or R2's end moved to VREF does not match (`tests/test_res_array.py`). Drawn with 1 and 3 rows on
+2026-12-25 (outside CI), at the former design point of 74 units of 1 × 64.31 µm, `make rules`, KLayout
+LVS and the kit's DRC deck (`run_drc.py`, without density) passed. Those sizes are not in CI and were not
+drawn again at the new design.
 
 ## Mirror quads
 
@@ -337,15 +363,15 @@ group sits inside a ptap ring on VSS whose pSD stands at pSD.d (0.18 µm) from t
 
 | cell | devices (atoms) | atom W/L (µm) | pattern | ports |
 |---|---|---|---|---|
-| `quad_mirror` | I1 (A), I2 (B), I3 (VREF), IBIAS copy (2 each) | pmos 3/10 | ABCD / DCBA | A B G IBIAS VREF VDD |
-| `quad_pair` | input pair, gates A and B, drains D1 and C, source T (8 each) | nmos 8/5 | ABBAABBA / BAABBAAB | A B C D1 T VSS |
-| `quad_load` | load diode on D1, load on C (2 halves each) | pmos 5/5 | ABBA | C D1 VDD |
+| `quad_mirror` | I1 (A), I2 (B), I3 (VREF), IBIAS copy (2 each) | pmos 4.24/14.14 | ABCD / DCBA | A B G IBIAS VREF VDD |
+| `quad_pair` | input pair, gates A and B, drains D1 and C, source T (8 each) | nmos 11.32/7.07 | ABBAABBA / BAABBAAB | A B C D1 T VSS |
+| `quad_load` | load diode on D1, load on C (2 halves each) | pmos 7.07/7.07 | ABBA | C D1 VDD |
 | `quad_tail` | tail on T (2), pull-down on G (2), bias diode NS (1) | nmos 10/2 | ABCBA | G NS T VSS |
 
-The load has one 10/5 µm atom a side in the sizing, and one atom a side has no common centroid, so
-`quad_load` draws each atom as two halves of 5/5 µm (`parts = 2`). The reference's netlist still writes
-one atom a side (design review, R29). The tail, the second stage's pull-down and their bias diode share
-the atom and the gate NS, so they form one group.
+The load has one 14.14/7.07 µm atom a side in the sizing, and one atom a side has no common centroid, so
+`quad_load` draws each atom as two halves of 7.07/7.07 µm (`parts = 2`). The reference's netlist still
+writes one atom a side (design review, R29). The tail, the second stage's pull-down and their bias diode
+share the atom and the gate NS, so they form one group.
 
 Gates are contacted on GatPoly above the channel. Each terminal drops on Metal1 to a Metal2 track of its
 net in the channel beside its row (sources and drains below, gates above), and the tracks leave the ring
@@ -355,36 +381,37 @@ atoms' own pSD shapes would stand 0.24 µm apart, under pSD.b (R30).
 
 | cell | row pitch × rows | ring, outer edge (µm) | bounding box (µm) | area (µm²) |
 |---|---|---|---|---|
-| `quad_mirror` | 11.28 µm × 2 | 68.70 × 16.98 | 71.85 × 18.72 | 1345.0 |
-| `quad_pair` | 6.28 µm × 2 | 64.12 × 25.90 | 67.21 × 27.58 | 1853.7 |
-| `quad_load` | 6.28 µm × 1 | 38.70 × 10.22 | 40.23 × 11.96 | 481.2 |
+| `quad_mirror` | 15.42 µm × 2 | 93.54 × 19.46 | 96.69 × 21.20 | 2049.8 |
+| `quad_pair` | 8.35 µm × 2 | 84.82 × 32.54 | 87.91 × 34.22 | 3008.3 |
+| `quad_load` | 8.35 µm × 1 | 51.12 × 12.29 | 52.65 × 14.03 | 738.7 |
 | `quad_tail` | 3.28 µm × 1 | 24.28 × 15.76 | 26.29 × 17.44 | 458.5 |
 
-Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN, for the rows of the undrawn
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
 reference):
 
 | item | quad_mirror | quad_pair | quad_load | quad_tail |
 |---|---|---|---|---|
 | drc | no violation | no violation | no violation | no violation |
 | lvs (devices, with the dummies; ports) | 12; 6 | 20; 6 | 6; 3 | 7; 4 |
-| pex, wiring, capacitance only | 114.5 fF | 195.5 fF | 33.5 fF | 37.0 fF |
+| pex, wiring, capacitance only | 164.8 fF | 295.4 fF | 50.1 fF | 37.0 fF |
 | rebuilt | equal | equal | equal | equal |
 
-The fault quad_end_dummy_removed (the left end dummy of quad_mirror's lower row taken out of the built
-GDS) is caught by `make rules`, which prints "is no dummy". No bench measures the quads yet, which
-signoff notes. The kit's KLayout LVS
-(`make klvs`) matches each quad, and a drain moved to another output, a width halved, a gate moved to the
-drain or the bias diode left out does not match (`tests/test_quad.py`).
+The fault quad_end_dummy_removed (the left end dummy of quad_mirror's lower row taken out of the built GDS)
+is caught by `make rules`, which prints "is no dummy". No bench measures the quads yet, which signoff
+notes. The kit's KLayout LVS (`make klvs`, 2026-12-26) matches each quad, and a drain moved to another
+output, a width halved, a gate moved to the drain or the bias diode left out does not match
+(`tests/test_quad.py`).
 
 The spread of the mirrors was simulated a second time: 40 copies of `cells/quad_mirror.spice` in one
 ngspice run with the kit's mismatch models (mos_tt_mismatch, seed 1501), their gates on one diode at the
-sized 2.49 µA, every drain at 0.6 V. With the 3/10 µm atom the current of each mirror against I1 spreads
-by 0.274, 0.281 and 0.260 % (mean 0.272 %), against 0.263 % from the sizing's Pelgrom figure for two atoms
-a unit (`tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure` holds the ratio within
-0.7 to 1.4, and `tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing` within 10 %). The
-kit draws each device's width with σ = 4 nm whatever its area, 0.13 % of a 3 µm atom; the Pelgrom fit on
-square devices takes that term as area-scaled, which cost 0.08 % at the former 1.5 µm atom (0.355 %
-against 0.276 %; design review, R27).
+sized 2.53 µA, every drain at 0.6 V. With the 4.24/14.14 µm atom (2026-12-26) the current of each mirror
+against I1 spreads by 0.193, 0.198 and 0.183 % (mean 0.191 %), against 0.185 % from the sizing's Pelgrom
+figure for two atoms a unit (`tests/test_quad.py::test_mirror_spread_against_the_sizings_pelgrom_figure`
+holds the ratio within 0.7 to 1.4, and
+`tests/test_quad.py::test_mirror_spread_within_a_tenth_of_the_sizing` within 10 %). The kit draws each
+device's width with σ = 4 nm whatever its area, 0.09 % of a 4.24 µm atom; the Pelgrom fit on square devices
+takes that term as area-scaled, which cost 0.08 % at the former 1.5 µm atom (0.355 % against 0.276 %;
+design review, R27).
 
 ## Second stage, bias string and start-up
 
@@ -396,12 +423,12 @@ device is one instance.
 | cell | placer | devices | ports |
 |---|---|---|---|
 | `second_stage` | `aubry.place.quad` | the second stage's pmos, 20/5 µm, drawn as two halves of 10/5 µm (`parts = 2`), and 2 dummies | C G VDD |
-| `bias_string` | `aubry.place.bias_string` (the `res_array` placer) | 49 rppd units of 1 × 64.31 µm in series from VDD to the bias diode NS, and 5 dummies | VDD NS VSS |
-| `startup` | `aubry.place.startup` | 2 sense npn13G2 (collector S, base A), 16 pull-ups of 0.5/10 µm in series from VDD to S with their gates on VSS, the inverter (nmos 0.5/10 µm and pmos 2/1 µm, S to K) and the kick (pmos 0.5/1 µm, K to A) | A VDD VSS |
+| `bias_string` | `aubry.place.bias_string` (the `res_array` placer) | 59 rppd units of 1 × 52.49 µm in series from VDD to the bias diode NS, and 5 dummies | VDD NS VSS |
+| `startup` | `aubry.place.startup` | 4 sense npn13G2 (collector S, base A), 16 pull-ups of 0.5/10 µm in series from VDD to S with their gates on VSS, the inverter (nmos 0.5/10 µm and pmos 2/1 µm, S to K) and the kick (pmos 0.5/1 µm, K to A) | A VDD VSS |
 
 The second stage's pull-down and the bias diode are in `quad_tail`, beside the tail, so `second_stage`
 holds the PMOS device alone. It is drawn as a quad with the pattern AA in an ntap ring on VDD.
-`bias_string` runs along its first row and back along the second (25 and 24 units) with a dummy at each
+`bias_string` runs along its first row and back along the second (30 and 29 units) with a dummy at each
 end of each row and a ptap ring on VSS, as in `res_array`.
 
 In `startup` the sense units and the inverter's nmos sit in a ptap ring on VSS, and the pmos devices in
@@ -417,31 +444,30 @@ rings but asks no end dummies or centroids of it (`--unmatched`, R41).
 | cell | bounding box (µm) | area (µm²) |
 |---|---|---|
 | `second_stage` | 27.67 × 16.42 | 454.3 |
-| `bias_string` | 58.13 × 139.06 | 8083.6 |
+| `bias_string` | 68.13 × 115.42 | 7863.6 |
 | `startup` | 49.67 × 40.35 | 2004.2 |
 
-Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-25 (verdict OPEN, for the rows of the undrawn
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
 reference):
 
 | item | second_stage | bias_string | startup |
 |---|---|---|---|
 | drc | no violation | no violation | no violation |
-| lvs (devices, with the dummies; ports) | 4; 3 | 54; 3 | 21; 3 |
-| pex, wiring, capacitance only | 21.35 fF | 635.9 fF | 119.3 fF |
+| lvs (devices, with the dummies; ports) | 4; 3 | 64; 3 | 23; 3 |
+| pex, wiring, capacitance only | 21.35 fF | 636.7 fF | 123.9 fF |
 | rebuilt | equal | equal | equal |
 
-The kit's KLayout LVS (`make klvs`) matches each cell. A gate moved to the drain, a unit left out of the
-string, the kick's drain moved to K, a pull-up left out of the stack and a sense unit's base moved to S
-each fail to match (`tests/test_cells.py`). `make rules` passes on all three. The faults
+The kit's KLayout LVS (`make klvs`, 2026-12-26) matches each cell. A gate moved to the drain, a unit left
+out of the string, the kick's drain moved to K, a pull-up left out of the stack and a sense unit's base
+moved to S each fail to match (`tests/test_cells.py`). `make rules` passes on all three. The faults
 bias_string_end_dummy_removed (the left end dummy of the first row taken out) and startup_ring_removed
-(both rings taken out) are caught by `make rules`. No bench measures these cells yet, which signoff
-notes.
+(both rings taken out) are caught by `make rules`. No bench measures these cells yet, which signoff notes.
 
 | cell | LU.b, farthest N+ from a contacted tie | least wide-metal margin |
 |---|---|---|
 | `second_stage` | no N+ outside NWell | no neighbour within reach of M1.e, no line wide enough on Metal2 and Metal3 |
 | `bias_string` | no N+ outside NWell | no neighbour within reach of M1.e and M2.e |
-| `startup` | 4.765 µm (limit 20 µm) | +0.520 µm on Metal1 (M1.e), +0.540 µm on Metal2 (M2.e) |
+| `startup` | 5.100 µm (limit 20 µm) | +0.520 µm on Metal1 (M1.e), +0.540 µm on Metal2 (M2.e) |
 
 ## VREF filter and Miller capacitor
 
@@ -476,7 +502,7 @@ passive layout that holds any Activ.
 | `miller` | 102.00 × 102.00 | 10,404.0 |
 
 Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
-top cell):
+reference):
 
 | item | filter | miller |
 |---|---|---|
@@ -485,29 +511,31 @@ top cell):
 | pex, wiring, capacitance only | 2898 fF | 174.1 fF |
 | rebuilt | equal | equal |
 
-The kit's KLayout LVS (`make klvs`) matches both. An atom left out and an atom's drain moved to VREF in
-the filter, and a unit left out and the plates swapped in the Miller capacitor, each fail to match
+The kit's KLayout LVS (`make klvs`, 2026-12-26) matches both. An atom left out and an atom's drain moved to
+VREF in the filter, and a unit left out and the plates swapped in the Miller capacitor, each fail to match
 (`tests/test_cells.py`). `make rules`: the filter's ring is closed around 72 units, and its least Metal1
 margin is +0.000 µm (M1.e, the ring's top edge over the top row's gate bars); the Miller capacitor has no
 wide-metal neighbour within reach of M5.e, M5.f or TM2.bR. The fault filter_ring_removed (the ring and the
-n-ties taken out) is caught by `make rules`. Without the n-ties between the columns the kit's deck finds
-72 LU.a errors (a trial drawing, 2026-12-26).
+n-ties taken out) is caught by `make rules`. Without the n-ties between the columns the kit's deck finds 72
+LU.a errors (a trial drawing, 2026-12-26).
 
 ### Area
 
 | cells | area (µm²) |
 |---|---|
-| `hbt_array`, `res_array` | 11,512.0 + 13,459.1 |
-| `quad_mirror`, `quad_pair`, `quad_load`, `quad_tail`, `second_stage` | 1,345.0 + 1,853.7 + 481.2 + 458.5 + 454.3 |
-| `bias_string`, `startup` | 8,083.6 + 2,004.2 |
+| `hbt_array`, `res_array` | 16,847.0 + 17,471.0 |
+| `quad_mirror`, `quad_pair`, `quad_load`, `quad_tail`, `second_stage` | 2,049.8 + 3,008.3 + 738.7 + 458.5 + 454.3 |
+| `bias_string`, `startup` | 7,863.6 + 2,004.2 |
 | `filter`, with `miller` over it | 33,608.7 |
-| sum of the cells' bounding boxes | 73,260.2 |
-| channels 10 µm wide between cells: each bounding box grown by 5 µm a side | about 15,400 |
-| estimate | about 88,600 |
+| sum of the cells' bounding boxes | 84,504.1 |
+| channels 10 µm wide between cells: each bounding box grown by 5 µm a side | about 16,600 |
+| estimate | about 101,100 |
 
-The estimate lies about 11 % over the stretch area row (80,000 µm², the bounding box of the whole
-reference). A bounding box adds the floorplan's dead space, which the top cell will measure; the filter,
-at 46 % of the cells' area, is where the row is won or lost.
+The sum is the area sweep's figure for its kept point (84,504 µm², `doc/area_sweep.md`) and that of the
+cells' area_um2 in the sign-off run of 2026-12-26. The cells alone lie about 6 % over the stretch area
+row (80,000 µm², the bounding box of the whole reference), and the estimate about 26 % over it. A bounding
+box adds the floorplan's dead space, which the top cell will measure. The filter, at 40 % of the cells'
+area, is the largest part.
 
 ## Guard rings, dummies and measured rules
 
@@ -618,29 +646,41 @@ mirror's knee where its current falls to 98.5 % of its saturated line, 10 to 17 
 that is missed is listed as a flag. The box TC is given twice: with ideal mirrors, and with I2 and I3 at
 their own drain voltages (B and VREF) while I1 at A sets the gate, which is what the schematic does (R20).
 
-`make size` on 2026-12-25, 2.5 µA in R1 at T0 (`designs/bandgap.sized.toml`):
+Two tables of `designs/bandgap.toml` are optional:
+
+| key | value |
+|---|---|
+| `[held]` `mirror`, `load`, `pair` | `{ w_um, l_um, atoms }`; the group is taken as given and not chosen, and a held pair that misses a line stops the sizing with the line named |
+| `[area]` `factor` | above zero, 1 when absent; W and L of the mirrors, the load and the input pair each times its root once they are sized, on a 0.02 µm grid in W and 0.01 µm in L |
+
+`make size` on 2026-12-26, 2.5 µA in R1 at T0, k = 25 and area factor 2 (`designs/bandgap.sized.toml`):
 
 | figure | value | bound or target |
 |---|---|---|
-| T0, VREF = VEB1(T0) | 28.4 °C, 0.6139 V | VREF in 0.55 to 0.65 V |
-| B0, M0 | 23.239, 11.097 | |
-| R1; R2 = R3; R4 | 3 strings of 4 units; 31 units, 5 of them shared; 15 units of 1 × 64.31 µm | |
-| B, M, VREF | 23.25, 11.25, 0.6174 V | \|B − B0\| ≤ 0.15 |
-| box TC of the core, tt / ff / ss | 6.7 / 14.0 / 19.4 ppm/°C | 50 ppm/°C |
-| box TC with the mirrors' drains, tt / ff / ss at 1.08 and 1.2 V | 20.9 and 13.0 / 32.7 and 22.3 / 7.7 and 10.5 ppm/°C | 50 ppm/°C |
-| mirror atom | 3/10 µm, two a unit | |
-| σ(VREF)/VREF: HBT, offset, mirrors, rppd, total | 0.622, 0.332, 0.149, 0.038, 0.721 % | 0.75 % |
-| least headroom: gate drive; I1 and I2, I3, IBIAS copy; tail; first-stage drain | 211; 108, 79, 104; 199; 51 mV | 50 mV |
-| supply current at 27 °C, tt; at 125 °C, ff, 1.2 and 1.32 V | 16.5 µA; 21.3 and 22.1 µA | 18.6 µA; 25 µA |
-| noise at 125 °C: core, amplifier, mirrors, sum | 26.7, 59.3, 43.9, 78.5 µV | 40, 45, 30, 70 µV |
+| T0, VREF = VEB1(T0) | 22.5 °C, 0.6117 V | VREF in 0.55 to 0.65 V |
+| B0, M0 | 23.812, 11.290 | |
+| R1; R2 = R3; R4 | 5 strings of 8 units; 38 units, 6 of them shared; 18 units of 1 × 52.49 µm | 128 units |
+| B, M, VREF | 23.75, 11.25, 0.6108 V | \|B − B0\| ≤ 0.15 |
+| box TC of the core, tt / ff / ss | 9.8 / 18.0 / 15.3 ppm/°C | 50 ppm/°C |
+| box TC with the mirrors' drains, tt / ff / ss at 1.08 and 1.2 V | 24.8 and 17.0 / 37.0 and 27.1 / 10.4 and 7.0 ppm/°C | 50 ppm/°C |
+| mirror atom | 3/10 µm held, drawn 4.24/14.14 µm, two a unit | |
+| σ(VREF)/VREF at the drawn area: HBT, offset, mirrors, rppd, total | 0.508, 0.239, 0.105, 0.031, 0.571 % | 0.75 % |
+| least headroom: gate drive; I1 and I2, I3, IBIAS copy; tail; first-stage drain | 208; 114, 83, 101; 199; 59 mV | 50 mV |
+| supply current at 27 °C, tt; at 125 °C, ff, 1.2 and 1.32 V | 16.9 µA; 21.8 and 22.6 µA | 18.6 µA; 25 µA |
+| noise at 125 °C, held atoms: core, amplifier, mirrors, sum | 26.7, 59.4, 43.8, 78.5 µV | 40, 45, 30, 70 µV |
 
-The amplifier's, the mirrors' and the summed noise are flagged over their targets; the amplifier's load
-is 10/5 µm so that the first stage's drains keep their headroom (design review, R17). The mirror atom is
-the one of least noise that keeps I3 saturated at every crossed corner: its least margin, 78.7 mV, is at
-mos ss with hbt wcs and res bcs, 125 °C and 1.08 V, where the schematic gives 86.7 mV. The 1.5/10 µm atom
-before it left I3 −19 mV there. The offset reaches VREF with a gain of 5.48 in the solved
-core against 4.59 from the closed form B/(B/M + 3), because the offset moves the PTAT current and so VEB1;
-the budget uses the solved gain. The tests hold the relations against the thesis's worked example
+The held atoms are those the sizing chose alone at k = 16. The mirrors, the load and the input pair are
+sized and checked at those atoms, and then drawn with W and L each times the root of the area factor. The
+σ figures count the drawn area (each MOS share over the root of 2). The headroom, noise and gate-current
+figures are those of the held atoms, and the schematic gives the drawn ones (59.1 µV at ss and 125 °C in
+the sign-off run against the sizing's 78.5 µV at tt). The amplifier's, the mirrors' and the summed noise
+are flagged over their targets, and the amplifier's current at 27 °C, tt (6.30 µA) over its 4 to 6 µA.
+The amplifier's load keeps the first stage's drains their headroom (design review, R17). The mirror atom
+is the one of least noise that kept I3 saturated at every crossed corner at k = 16. At k = 25 its least
+margin, 82.9 mV, is at mos ss with hbt wcs and res bcs, 125 °C and 1.08 V. The 1.5/10 µm atom before it
+left I3 −19 mV there at k = 16. The offset reaches VREF with a gain of 5.53 in the solved core against
+4.65 from the closed form B/(B/M + 3), because the offset moves the PTAT current and so VEB1; the budget
+uses the solved gain. The tests hold the relations against the thesis's worked example
 (section 5.6.1), the offset gain against a hand linearisation, the architecture's design point at k = 16,
 and the core's VREF over temperature, its offset, VEB and mirror gains and its white noise at 125 °C
 against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
@@ -657,7 +697,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell, in `build/klvs/` |
 | `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout (the metal alone of the Miller capacitor), from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
-| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores |
+| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores at k = 16, 190 minutes on 4 cores at k = 25 with three runs of each of three benches held to signoff's time-out (R54) |
 | `make study` | the area sweep of the reference on its schematic into `doc/area_sweep.md` and `doc/area_sweep.png`, runs in `build/study/`; outside CI, about 45 minutes on 6 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 

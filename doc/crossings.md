@@ -2,454 +2,501 @@
 
 # The reference at the crossed corners
 
-Every bench of the reference at each corner of `signoff/crossings.toml` and of the specification, on the schematic: `make crossings` (`signoff run signoff/crossings.toml --only spec`), run of 2026-12-25. A row's worst figure at a corner is taken over the temperatures and supplies the row asks; the margin is the distance to the nearer limit, negative where the row is missed.
+Every bench of the reference at each corner of `signoff/crossings.toml` and of the specification, on the schematic: `make crossings` (`signoff run signoff/crossings.toml --only spec`), run of 2026-12-26. A row's worst figure at a corner is taken over the temperatures and supplies the row asks; the margin is the distance to the nearer limit, negative where the row is missed.
 
 ## By row
 
 | row | kind | limit | worst | margin | at | corners missed | not measured |
 |---|---|---|---|---|---|---|---|
-| tc | binding | at most 50 | 31.056 ppm/C | 18.94 | tt_hbcs_rwcs | 0 of 23 | 0 of 23 |
-| idd | binding | at most 25 | 24.34 uA | 0.6604 | ff_1.32 temp=125 | 0 of 23 | 0 of 23 |
-| noise | binding | at most 80 | 72.921 uV | 7.079 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
-| sigma_vref | binding | at most 0.01 | 0.0087423 | 0.001258 | tt, sigma/mean of 40 samples | 0 of 1 | 0 of 1 |
-| startup | binding | at most 100 | 67.186 us | 32.81 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
-| pm | binding | at least 45 | 59.643 deg | 14.64 | ff_1.32 temp=-40 | 0 of 23 | 0 of 23 |
-| vref | binding | 0.55 to 0.65 | 0.62622 V | 0.02378 | tt_hwcs_rbcs temp=125 | 0 of 23 | 0 of 23 |
-| line | stretch | at most 2 | 3.337 mV | -1.337 | ss_hwcs_rbcs_1.08 temp=125 | 22 of 23 | 0 of 23 |
-| psrr | stretch | at least 35 | 29.187 dB | -5.813 | ss_hwcs_rbcs_1.08 temp=125 | 14 of 23 | 0 of 23 |
-| noise_low | stretch | at most 30 | 72.921 uV | -42.92 | ss_1.08 temp=125 | 23 of 23 | 0 of 23 |
-| sigma_vref_low | stretch | at most 0.005 | 0.0087423 | -0.003742 | tt, sigma/mean of 40 samples | 1 of 1 | 0 of 1 |
-| headroom | stretch | at least 50 | 171.53 mV | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
-| mirror_margin | stretch | at least 50 | 86.659 mV | 36.66 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
-| tc_supply | stretch | at most 50 | 40.006 ppm/C | 9.994 | tt_hbcs_rwcs vdd=1.08 | 0 of 23 | 0 of 23 |
-| q1_current | stretch | 0.95 to 1.05 | 1.0082 | 0.04182 | sf_1.32 temp=-40 | 0 of 23 | 0 of 23 |
-| gate_current | stretch | at most 0.001 | 0.000227 | 0.000773 | ff_hwcs_rbcs_1.08 temp=125 | 0 of 23 | 0 of 23 |
-| noise_core | stretch | at most 40 | 19.43 uV | 20.57 | tt_hbcs_rwcs temp=125 | 0 of 23 | 0 of 23 |
-| noise_amplifier | stretch | at most 45 | 55.99 uV | -10.99 | ss_1.08 temp=125 | 23 of 23 | 0 of 23 |
-| noise_mirrors | stretch | at most 30 | 43.35 uV | -13.35 | ss_1.32 temp=125 | 23 of 23 | 0 of 23 |
-| ugf | stretch | 8 to 15 | 232.2 kHz | -217.2 | ff_1.32 temp=-40 | 23 of 23 | 0 of 23 |
+| tc | binding | at most 50 | 38.514 ppm/C | 11.49 | tt_hbcs_rwcs | 0 of 23 | 0 of 23 |
+| idd | binding | at most 25 | 24.656 uA | 0.3438 | ff_1.32 temp=125 | 0 of 23 | 0 of 23 |
+| noise | binding | at most 80 | | | | | 23 of 23 |
+| sigma_vref | binding | at most 0.01 | 0.0053738 | 0.004626 | tt, sigma/mean of 40 samples | 0 of 1 | 0 of 1 |
+| startup | binding | at most 100 | 66.398 us | 33.6 | ss_1.08 temp=125 | 0 of 23 | 0 of 23 |
+| pm | binding | at least 45 | | | | | 23 of 23 |
+| vref | binding | 0.55 to 0.65 | 0.6181 V | 0.0319 | tt_hwcs_rbcs temp=125 | 0 of 23 | 0 of 23 |
+| line | stretch | at most 2 | 3.2295 mV | -1.229 | ss_hwcs_rbcs_1.08 temp=125 | 22 of 23 | 0 of 23 |
+| psrr | stretch | at least 35 | | | | | 23 of 23 |
+| noise_low | stretch | at most 30 | | | | | 23 of 23 |
+| sigma_vref_low | stretch | at most 0.005 | 0.0053738 | -0.0003738 | tt, sigma/mean of 40 samples | 1 of 1 | 0 of 1 |
+| headroom | stretch | at least 50 | 163.62 mV | 113.6 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
+| mirror_margin | stretch | at least 50 | 89.671 mV | 39.67 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | 0 of 23 | 0 of 23 |
+| tc_supply | stretch | at most 50 | 46.689 ppm/C | 3.311 | tt_hbcs_rwcs vdd=1.08 | 0 of 23 | 0 of 23 |
+| q1_current | stretch | 0.95 to 1.05 | 0.98978 | 0.03978 | ss_hwcs_rbcs_1.08 temp=125 | 0 of 23 | 0 of 23 |
+| gate_current | stretch | at most 0.001 | 0.0004666 | 0.0005334 | ff_hwcs_rbcs_1.08 temp=125 | 0 of 23 | 0 of 23 |
+| noise_core | stretch | at most 40 | | | | | 23 of 23 |
+| noise_amplifier | stretch | at most 45 | | | | | 23 of 23 |
+| noise_mirrors | stretch | at most 30 | | | | | 23 of 23 |
+| ugf | stretch | 8 to 15 | | | | | 23 of 23 |
 
 ## Binding rows missed or not measured
 
-None.
+| crossing | row | worst | limit | margin | status |
+|---|---|---|---|---|---|
+| tt | noise |  | at most 80 |  | not measured |
+| tt | pm |  | at least 45 |  | not measured |
+| ff | noise |  | at most 80 |  | not measured |
+| ff | pm |  | at least 45 |  | not measured |
+| ss | noise |  | at most 80 |  | not measured |
+| ss | pm |  | at least 45 |  | not measured |
+| sf | noise |  | at most 80 |  | not measured |
+| sf | pm |  | at least 45 |  | not measured |
+| fs | noise |  | at most 80 |  | not measured |
+| fs | pm |  | at least 45 |  | not measured |
+| ss_bcs | noise |  | at most 80 |  | not measured |
+| ss_bcs | pm |  | at least 45 |  | not measured |
+| ff_wcs | noise |  | at most 80 |  | not measured |
+| ff_wcs | pm |  | at least 45 |  | not measured |
+| tt_hbcs_rwcs | noise |  | at most 80 |  | not measured |
+| tt_hbcs_rwcs | pm |  | at least 45 |  | not measured |
+| tt_hwcs_rbcs | noise |  | at most 80 |  | not measured |
+| tt_hwcs_rbcs | pm |  | at least 45 |  | not measured |
+| tt_1.08 | noise |  | at most 80 |  | not measured |
+| tt_1.08 | pm |  | at least 45 |  | not measured |
+| tt_1.32 | noise |  | at most 80 |  | not measured |
+| tt_1.32 | pm |  | at least 45 |  | not measured |
+| ff_1.08 | noise |  | at most 80 |  | not measured |
+| ff_1.08 | pm |  | at least 45 |  | not measured |
+| ff_1.32 | noise |  | at most 80 |  | not measured |
+| ff_1.32 | pm |  | at least 45 |  | not measured |
+| ss_1.08 | noise |  | at most 80 |  | not measured |
+| ss_1.08 | pm |  | at least 45 |  | not measured |
+| ss_1.32 | noise |  | at most 80 |  | not measured |
+| ss_1.32 | pm |  | at least 45 |  | not measured |
+| sf_1.08 | noise |  | at most 80 |  | not measured |
+| sf_1.08 | pm |  | at least 45 |  | not measured |
+| sf_1.32 | noise |  | at most 80 |  | not measured |
+| sf_1.32 | pm |  | at least 45 |  | not measured |
+| fs_1.08 | noise |  | at most 80 |  | not measured |
+| fs_1.08 | pm |  | at least 45 |  | not measured |
+| fs_1.32 | noise |  | at most 80 |  | not measured |
+| fs_1.32 | pm |  | at least 45 |  | not measured |
+| fs_bcs_1.08 | noise |  | at most 80 |  | not measured |
+| fs_bcs_1.08 | pm |  | at least 45 |  | not measured |
+| ff_hwcs_rbcs_1.08 | noise |  | at most 80 |  | not measured |
+| ff_hwcs_rbcs_1.08 | pm |  | at least 45 |  | not measured |
+| sf_hwcs_rbcs_1.08 | noise |  | at most 80 |  | not measured |
+| sf_hwcs_rbcs_1.08 | pm |  | at least 45 |  | not measured |
+| ss_hwcs_rbcs_1.08 | noise |  | at most 80 |  | not measured |
+| ss_hwcs_rbcs_1.08 | pm |  | at least 45 |  | not measured |
 
 ## Every figure
 
 | crossing | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|---|
-| tt | tc | 9.739 ppm/C | at most 50 | 40.26 | tt | met |
-| tt | idd | 20.166 uA | at most 25 | 4.834 | tt temp=125 | met |
-| tt | noise | 69.889 uV | at most 80 | 10.11 | tt temp=125 | met |
-| tt | sigma_vref | 0.0087423 | at most 0.01 | 0.001258 | tt, sigma/mean of 40 samples | met |
-| tt | startup | 60.92 us | at most 100 | 39.08 | tt temp=125 | met |
-| tt | pm | 61.434 deg | at least 45 | 16.43 | tt temp=-40 | met |
-| tt | vref | 0.61898 V | 0.55 to 0.65 | 0.03102 | tt temp=27 | met |
-| tt | line | 2.4518 mV | at most 2 | -0.4518 | tt temp=125 | missed (stretch) |
-| tt | psrr | 35.171 dB | at least 35 | 0.1705 | tt temp=125 | met (stretch) |
-| tt | noise_low | 69.889 uV | at most 30 | -39.89 | tt temp=125 | missed (stretch) |
-| tt | sigma_vref_low | 0.0087423 | at most 0.005 | -0.003742 | tt, sigma/mean of 40 samples | missed (stretch) |
-| tt | headroom | 248.37 mV | at least 50 | 198.4 | tt temp=125 vdd=1.08 | met (stretch) |
-| tt | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt temp=125 vdd=1.08 | met (stretch) |
-| tt | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt vdd=1.08 | met (stretch) |
-| tt | q1_current | 1.0053 | 0.95 to 1.05 | 0.0447 | tt temp=-40 | met (stretch) |
-| tt | gate_current | 9.824e-05 | at most 0.001 | 0.0009018 | tt temp=125 | met (stretch) |
-| tt | noise_core | 19.23 uV | at most 40 | 20.77 | tt temp=125 | met (stretch) |
-| tt | noise_amplifier | 52.48 uV | at most 45 | -7.48 | tt temp=125 | missed (stretch) |
-| tt | noise_mirrors | 41.96 uV | at most 30 | -11.96 | tt temp=125 | missed (stretch) |
-| tt | ugf | 168.4 kHz | 8 to 15 | -153.4 | tt temp=-40 | missed (stretch) |
-| ff | tc | 20.34 ppm/C | at most 50 | 29.66 | ff | met |
-| ff | idd | 23.206 uA | at most 25 | 1.794 | ff temp=125 | met |
-| ff | noise | 67.057 uV | at most 80 | 12.94 | ff temp=125 | met |
-| ff | startup | 54.836 us | at most 100 | 45.16 | ff temp=125 | met |
-| ff | pm | 60.343 deg | at least 45 | 15.34 | ff temp=-40 | met |
-| ff | vref | 0.61687 V | 0.55 to 0.65 | 0.03313 | ff temp=27 | met |
-| ff | line | 2.4069 mV | at most 2 | -0.4069 | ff temp=125 | missed (stretch) |
-| ff | psrr | 37.156 dB | at least 35 | 2.156 | ff temp=125 | met (stretch) |
-| ff | noise_low | 67.057 uV | at most 30 | -37.06 | ff temp=125 | missed (stretch) |
-| ff | headroom | 279.72 mV | at least 50 | 229.7 | ff temp=125 vdd=1.08 | met (stretch) |
-| ff | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff temp=125 vdd=1.08 | met (stretch) |
-| ff | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff vdd=1.08 | met (stretch) |
-| ff | q1_current | 1.006 | 0.95 to 1.05 | 0.044 | ff temp=-40 | met (stretch) |
-| ff | gate_current | 0.00022535 | at most 0.001 | 0.0007747 | ff temp=125 | met (stretch) |
-| ff | noise_core | 19.11 uV | at most 40 | 20.89 | ff temp=125 | met (stretch) |
-| ff | noise_amplifier | 49.77 uV | at most 45 | -4.77 | ff temp=125 | missed (stretch) |
-| ff | noise_mirrors | 40.67 uV | at most 30 | -10.67 | ff temp=125 | missed (stretch) |
-| ff | ugf | 208.4 kHz | 8 to 15 | -193.4 | ff temp=-40 | missed (stretch) |
-| ss | tc | 14.688 ppm/C | at most 50 | 35.31 | ss | met |
-| ss | idd | 17.859 uA | at most 25 | 7.141 | ss temp=125 | met |
-| ss | noise | 72.48 uV | at most 80 | 7.52 | ss temp=125 | met |
-| ss | startup | 66.902 us | at most 100 | 33.1 | ss temp=125 | met |
-| ss | pm | 62.307 deg | at least 45 | 17.31 | ss temp=-40 | met |
-| ss | vref | 0.62244 V | 0.55 to 0.65 | 0.02756 | ss temp=125 | met |
-| ss | line | 2.5743 mV | at most 2 | -0.5743 | ss temp=125 | missed (stretch) |
-| ss | psrr | 33.337 dB | at least 35 | -1.663 | ss temp=125 | missed (stretch) |
-| ss | noise_low | 72.48 uV | at most 30 | -42.48 | ss temp=125 | missed (stretch) |
-| ss | headroom | 216.28 mV | at least 50 | 166.3 | ss temp=125 vdd=1.08 | met (stretch) |
-| ss | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss temp=125 vdd=1.08 | met (stretch) |
-| ss | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss vdd=1.32 | met (stretch) |
-| ss | q1_current | 1.0042 | 0.95 to 1.05 | 0.0458 | ss temp=-40 | met (stretch) |
-| ss | gate_current | 4.1405e-05 | at most 0.001 | 0.0009586 | ss temp=125 | met (stretch) |
-| ss | noise_core | 19.29 uV | at most 40 | 20.71 | ss temp=125 | met (stretch) |
-| ss | noise_amplifier | 54.91 uV | at most 45 | -9.91 | ss temp=125 | missed (stretch) |
-| ss | noise_mirrors | 43.2 uV | at most 30 | -13.2 | ss temp=125 | missed (stretch) |
-| ss | ugf | 137.5 kHz | 8 to 15 | -122.5 | ss temp=-40 | missed (stretch) |
-| sf | tc | 10.144 ppm/C | at most 50 | 39.86 | sf | met |
-| sf | idd | 19.917 uA | at most 25 | 5.083 | sf temp=125 | met |
-| sf | noise | 70.008 uV | at most 80 | 9.992 | sf temp=125 | met |
-| sf | startup | 61.267 us | at most 100 | 38.73 | sf temp=125 | met |
-| sf | pm | 62.123 deg | at least 45 | 17.12 | sf temp=-40 | met |
-| sf | vref | 0.61914 V | 0.55 to 0.65 | 0.03086 | sf temp=27 | met |
-| sf | line | 2.2815 mV | at most 2 | -0.2815 | sf temp=125 | missed (stretch) |
-| sf | psrr | 34.928 dB | at least 35 | -0.07221 | sf temp=125 | missed (stretch) |
-| sf | noise_low | 70.008 uV | at most 30 | -40.01 | sf temp=125 | missed (stretch) |
-| sf | headroom | 276.62 mV | at least 50 | 226.6 | sf temp=125 vdd=1.08 | met (stretch) |
-| sf | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf temp=125 vdd=1.08 | met (stretch) |
-| sf | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf vdd=1.08 | met (stretch) |
-| sf | q1_current | 1.0062 | 0.95 to 1.05 | 0.04382 | sf temp=-40 | met (stretch) |
-| sf | gate_current | 0.0001473 | at most 0.001 | 0.0008527 | sf temp=125 | met (stretch) |
-| sf | noise_core | 19.17 uV | at most 40 | 20.83 | sf temp=125 | met (stretch) |
-| sf | noise_amplifier | 52.86 uV | at most 45 | -7.86 | sf temp=125 | missed (stretch) |
-| sf | noise_mirrors | 41.71 uV | at most 30 | -11.71 | sf temp=125 | missed (stretch) |
-| sf | ugf | 162.4 kHz | 8 to 15 | -147.4 | sf temp=-40 | missed (stretch) |
-| fs | tc | 9.6048 ppm/C | at most 50 | 40.4 | fs | met |
-| fs | idd | 20.474 uA | at most 25 | 4.526 | fs temp=125 | met |
-| fs | noise | 69.676 uV | at most 80 | 10.32 | fs temp=125 | met |
-| fs | startup | 60.507 us | at most 100 | 39.49 | fs temp=125 | met |
-| fs | pm | 60.683 deg | at least 45 | 15.68 | fs temp=-40 | met |
-| fs | vref | 0.61878 V | 0.55 to 0.65 | 0.03122 | fs temp=27 | met |
-| fs | line | 2.6309 mV | at most 2 | -0.6309 | fs temp=125 | missed (stretch) |
-| fs | psrr | 35.444 dB | at least 35 | 0.4445 | fs temp=125 | met (stretch) |
-| fs | noise_low | 69.676 uV | at most 30 | -39.68 | fs temp=125 | missed (stretch) |
-| fs | headroom | 221.43 mV | at least 50 | 171.4 | fs temp=125 vdd=1.08 | met (stretch) |
-| fs | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs temp=125 vdd=1.08 | met (stretch) |
-| fs | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs vdd=1.08 | met (stretch) |
-| fs | q1_current | 1.0044 | 0.95 to 1.05 | 0.04564 | fs temp=-40 | met (stretch) |
-| fs | gate_current | 6.4392e-05 | at most 0.001 | 0.0009356 | fs temp=125 | met (stretch) |
-| fs | noise_core | 19.3 uV | at most 40 | 20.7 | fs temp=125 | met (stretch) |
-| fs | noise_amplifier | 51.98 uV | at most 45 | -6.98 | fs temp=125 | missed (stretch) |
-| fs | noise_mirrors | 42.2 uV | at most 30 | -12.2 | fs temp=125 | missed (stretch) |
-| fs | ugf | 175 kHz | 8 to 15 | -160 | fs temp=-40 | missed (stretch) |
-| ss_bcs | tc | 17.678 ppm/C | at most 50 | 32.32 | ss_bcs | met |
-| ss_bcs | idd | 21.451 uA | at most 25 | 3.549 | ss_bcs temp=125 | met |
-| ss_bcs | noise | 71.462 uV | at most 80 | 8.538 | ss_bcs temp=125 | met |
-| ss_bcs | startup | 55.486 us | at most 100 | 44.51 | ss_bcs temp=125 | met |
-| ss_bcs | pm | 62.355 deg | at least 45 | 17.35 | ss_bcs temp=-40 | met |
-| ss_bcs | vref | 0.61696 V | 0.55 to 0.65 | 0.03304 | ss_bcs temp=27 | met |
-| ss_bcs | line | 3.0802 mV | at most 2 | -1.08 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | psrr | 34.288 dB | at least 35 | -0.7117 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | noise_low | 71.462 uV | at most 30 | -41.46 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | headroom | 172.57 mV | at least 50 | 122.6 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
-| ss_bcs | mirror_margin | 98.065 mV | at least 50 | 48.07 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
-| ss_bcs | tc_supply | 30.445 ppm/C | at most 50 | 19.56 | ss_bcs vdd=1.08 | met (stretch) |
-| ss_bcs | q1_current | 1.0054 | 0.95 to 1.05 | 0.04458 | ss_bcs temp=-40 | met (stretch) |
-| ss_bcs | gate_current | 4.2837e-05 | at most 0.001 | 0.0009572 | ss_bcs temp=125 | met (stretch) |
-| ss_bcs | noise_core | 19.26 uV | at most 40 | 20.74 | ss_bcs temp=125 | met (stretch) |
-| ss_bcs | noise_amplifier | 54.82 uV | at most 45 | -9.82 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | noise_mirrors | 41.6 uV | at most 30 | -11.6 | ss_bcs temp=125 | missed (stretch) |
-| ss_bcs | ugf | 176 kHz | 8 to 15 | -161 | ss_bcs temp=-40 | missed (stretch) |
-| ff_wcs | tc | 12.234 ppm/C | at most 50 | 37.77 | ff_wcs | met |
-| ff_wcs | idd | 19.486 uA | at most 25 | 5.514 | ff_wcs temp=125 | met |
-| ff_wcs | noise | 67.779 uV | at most 80 | 12.22 | ff_wcs temp=125 | met |
-| ff_wcs | startup | 66.211 us | at most 100 | 33.79 | ff_wcs temp=125 | met |
-| ff_wcs | pm | 60.336 deg | at least 45 | 15.34 | ff_wcs temp=-40 | met |
-| ff_wcs | vref | 0.62202 V | 0.55 to 0.65 | 0.02798 | ff_wcs temp=27 | met |
-| ff_wcs | line | 1.9924 mV | at most 2 | 0.007565 | ff_wcs temp=125 | met (stretch) |
-| ff_wcs | psrr | 36.523 dB | at least 35 | 1.523 | ff_wcs temp=125 | met (stretch) |
-| ff_wcs | noise_low | 67.779 uV | at most 30 | -37.78 | ff_wcs temp=125 | missed (stretch) |
-| ff_wcs | headroom | 322.68 mV | at least 50 | 272.7 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
-| ff_wcs | mirror_margin | 127.28 mV | at least 50 | 77.28 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
-| ff_wcs | tc_supply | 14.616 ppm/C | at most 50 | 35.38 | ff_wcs vdd=1.32 | met (stretch) |
-| ff_wcs | q1_current | 1.0047 | 0.95 to 1.05 | 0.04533 | ff_wcs temp=-40 | met (stretch) |
-| ff_wcs | gate_current | 0.0002161 | at most 0.001 | 0.0007839 | ff_wcs temp=125 | met (stretch) |
-| ff_wcs | noise_core | 19.15 uV | at most 40 | 20.85 | ff_wcs temp=125 | met (stretch) |
-| ff_wcs | noise_amplifier | 49.51 uV | at most 45 | -4.51 | ff_wcs temp=125 | missed (stretch) |
-| ff_wcs | noise_mirrors | 42.14 uV | at most 30 | -12.14 | ff_wcs temp=125 | missed (stretch) |
-| ff_wcs | ugf | 163.7 kHz | 8 to 15 | -148.7 | ff_wcs temp=-40 | missed (stretch) |
-| tt_hbcs_rwcs | tc | 31.056 ppm/C | at most 50 | 18.94 | tt_hbcs_rwcs | met |
-| tt_hbcs_rwcs | idd | 18.44 uA | at most 25 | 6.56 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | noise | 70.631 uV | at most 80 | 9.369 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | startup | 65.683 us | at most 100 | 34.32 | tt_hbcs_rwcs temp=125 | met |
-| tt_hbcs_rwcs | pm | 60.981 deg | at least 45 | 15.98 | tt_hbcs_rwcs temp=-40 | met |
-| tt_hbcs_rwcs | vref | 0.61456 V | 0.55 to 0.65 | 0.03544 | tt_hbcs_rwcs temp=-40 | met |
-| tt_hbcs_rwcs | line | 2.1159 mV | at most 2 | -0.1159 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | psrr | 35.382 dB | at least 35 | 0.3818 | tt_hbcs_rwcs temp=125 | met (stretch) |
-| tt_hbcs_rwcs | noise_low | 70.631 uV | at most 30 | -40.63 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | headroom | 269.3 mV | at least 50 | 219.3 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | mirror_margin | 133.8 mV | at least 50 | 83.8 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | tc_supply | 40.006 ppm/C | at most 50 | 9.994 | tt_hbcs_rwcs vdd=1.08 | met (stretch) |
-| tt_hbcs_rwcs | q1_current | 1.0061 | 0.95 to 1.05 | 0.04392 | tt_hbcs_rwcs temp=-40 | met (stretch) |
-| tt_hbcs_rwcs | gate_current | 9.6422e-05 | at most 0.001 | 0.0009036 | tt_hbcs_rwcs temp=125 | met (stretch) |
-| tt_hbcs_rwcs | noise_core | 19.43 uV | at most 40 | 20.57 | tt_hbcs_rwcs temp=125 | met (stretch) |
-| tt_hbcs_rwcs | noise_amplifier | 52.78 uV | at most 45 | -7.78 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | noise_mirrors | 42.72 uV | at most 30 | -12.72 | tt_hbcs_rwcs temp=125 | missed (stretch) |
-| tt_hbcs_rwcs | ugf | 163.5 kHz | 8 to 15 | -148.5 | tt_hbcs_rwcs temp=-40 | missed (stretch) |
-| tt_hwcs_rbcs | tc | 28.543 ppm/C | at most 50 | 21.46 | tt_hwcs_rbcs | met |
-| tt_hwcs_rbcs | idd | 22.273 uA | at most 25 | 2.727 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | noise | 69.047 uV | at most 80 | 10.95 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | startup | 56.065 us | at most 100 | 43.94 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | pm | 61.922 deg | at least 45 | 16.92 | tt_hwcs_rbcs temp=-40 | met |
-| tt_hwcs_rbcs | vref | 0.62622 V | 0.55 to 0.65 | 0.02378 | tt_hwcs_rbcs temp=125 | met |
-| tt_hwcs_rbcs | line | 2.9712 mV | at most 2 | -0.9712 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | psrr | 34.861 dB | at least 35 | -0.1392 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | noise_low | 69.047 uV | at most 30 | -39.05 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | headroom | 223.92 mV | at least 50 | 173.9 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hwcs_rbcs | mirror_margin | 91.118 mV | at least 50 | 41.12 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
-| tt_hwcs_rbcs | tc_supply | 34.009 ppm/C | at most 50 | 15.99 | tt_hwcs_rbcs vdd=1.32 | met (stretch) |
-| tt_hwcs_rbcs | q1_current | 1.004 | 0.95 to 1.05 | 0.046 | tt_hwcs_rbcs temp=-40 | met (stretch) |
-| tt_hwcs_rbcs | gate_current | 0.00010056 | at most 0.001 | 0.0008994 | tt_hwcs_rbcs temp=125 | met (stretch) |
-| tt_hwcs_rbcs | noise_core | 18.99 uV | at most 40 | 21.01 | tt_hwcs_rbcs temp=125 | met (stretch) |
-| tt_hwcs_rbcs | noise_amplifier | 52.11 uV | at most 45 | -7.11 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | noise_mirrors | 41.13 uV | at most 30 | -11.13 | tt_hwcs_rbcs temp=125 | missed (stretch) |
-| tt_hwcs_rbcs | ugf | 173.8 kHz | 8 to 15 | -158.8 | tt_hwcs_rbcs temp=-40 | missed (stretch) |
-| tt_1.08 | tc | 17.665 ppm/C | at most 50 | 32.33 | tt_1.08 | met |
-| tt_1.08 | idd | 19.145 uA | at most 25 | 5.855 | tt_1.08 temp=125 | met |
-| tt_1.08 | noise | 70.089 uV | at most 80 | 9.911 | tt_1.08 temp=125 | met |
-| tt_1.08 | startup | 60.974 us | at most 100 | 39.03 | tt_1.08 temp=125 | met |
-| tt_1.08 | pm | 61.825 deg | at least 45 | 16.83 | tt_1.08 temp=-40 | met |
-| tt_1.08 | vref | 0.61814 V | 0.55 to 0.65 | 0.03186 | tt_1.08 temp=27 | met |
-| tt_1.08 | line | 2.4518 mV | at most 2 | -0.4518 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | psrr | 32.068 dB | at least 35 | -2.932 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | noise_low | 70.089 uV | at most 30 | -40.09 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | headroom | 248.37 mV | at least 50 | 198.4 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.08 | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.08 | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt_1.08 vdd=1.08 | met (stretch) |
-| tt_1.08 | q1_current | 1.0019 | 0.95 to 1.05 | 0.04812 | tt_1.08 temp=-40 | met (stretch) |
-| tt_1.08 | gate_current | 9.861e-05 | at most 0.001 | 0.0009014 | tt_1.08 temp=125 | met (stretch) |
-| tt_1.08 | noise_core | 19.03 uV | at most 40 | 20.97 | tt_1.08 temp=125 | met (stretch) |
-| tt_1.08 | noise_amplifier | 53.29 uV | at most 45 | -8.29 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | noise_mirrors | 41.35 uV | at most 30 | -11.35 | tt_1.08 temp=125 | missed (stretch) |
-| tt_1.08 | ugf | 148.7 kHz | 8 to 15 | -133.7 | tt_1.08 temp=-40 | missed (stretch) |
-| tt_1.32 | tc | 7.1728 ppm/C | at most 50 | 42.83 | tt_1.32 | met |
-| tt_1.32 | idd | 21.191 uA | at most 25 | 3.809 | tt_1.32 temp=125 | met |
-| tt_1.32 | noise | 69.118 uV | at most 80 | 10.88 | tt_1.32 temp=125 | met |
-| tt_1.32 | startup | 60.547 us | at most 100 | 39.45 | tt_1.32 temp=125 | met |
-| tt_1.32 | pm | 60.891 deg | at least 45 | 15.89 | tt_1.32 temp=-40 | met |
-| tt_1.32 | vref | 0.61954 V | 0.55 to 0.65 | 0.03046 | tt_1.32 temp=27 | met |
-| tt_1.32 | line | 2.4518 mV | at most 2 | -0.4518 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | psrr | 36.872 dB | at least 35 | 1.872 | tt_1.32 temp=125 | met (stretch) |
-| tt_1.32 | noise_low | 69.118 uV | at most 30 | -39.12 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | headroom | 248.37 mV | at least 50 | 198.4 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.32 | mirror_margin | 114.34 mV | at least 50 | 64.34 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
-| tt_1.32 | tc_supply | 17.665 ppm/C | at most 50 | 32.33 | tt_1.32 vdd=1.08 | met (stretch) |
-| tt_1.32 | q1_current | 1.0075 | 0.95 to 1.05 | 0.04245 | tt_1.32 temp=-40 | met (stretch) |
-| tt_1.32 | gate_current | 9.7985e-05 | at most 0.001 | 0.000902 | tt_1.32 temp=125 | met (stretch) |
-| tt_1.32 | noise_core | 19.28 uV | at most 40 | 20.72 | tt_1.32 temp=125 | met (stretch) |
-| tt_1.32 | noise_amplifier | 51.31 uV | at most 45 | -6.31 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | noise_mirrors | 42.1 uV | at most 30 | -12.1 | tt_1.32 temp=125 | missed (stretch) |
-| tt_1.32 | ugf | 188.3 kHz | 8 to 15 | -173.3 | tt_1.32 temp=-40 | missed (stretch) |
-| ff_1.08 | tc | 31.017 ppm/C | at most 50 | 18.98 | ff_1.08 | met |
-| ff_1.08 | idd | 22.072 uA | at most 25 | 2.928 | ff_1.08 temp=125 | met |
-| ff_1.08 | noise | 66.939 uV | at most 80 | 13.06 | ff_1.08 temp=125 | met |
-| ff_1.08 | startup | 54.913 us | at most 100 | 45.09 | ff_1.08 temp=125 | met |
-| ff_1.08 | pm | 60.952 deg | at least 45 | 15.95 | ff_1.08 temp=-40 | met |
-| ff_1.08 | vref | 0.61646 V | 0.55 to 0.65 | 0.03354 | ff_1.08 temp=-40 | met |
-| ff_1.08 | line | 2.4069 mV | at most 2 | -0.4069 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | psrr | 33.028 dB | at least 35 | -1.972 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | noise_low | 66.939 uV | at most 30 | -36.94 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | headroom | 279.72 mV | at least 50 | 229.7 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.08 | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.08 | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff_1.08 vdd=1.08 | met (stretch) |
-| ff_1.08 | q1_current | 1.0029 | 0.95 to 1.05 | 0.04714 | ff_1.08 temp=-40 | met (stretch) |
-| ff_1.08 | gate_current | 0.00022652 | at most 0.001 | 0.0007735 | ff_1.08 temp=125 | met (stretch) |
-| ff_1.08 | noise_core | 18.88 uV | at most 40 | 21.12 | ff_1.08 temp=125 | met (stretch) |
-| ff_1.08 | noise_amplifier | 50.24 uV | at most 45 | -5.24 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | noise_mirrors | 39.99 uV | at most 30 | -9.99 | ff_1.08 temp=125 | missed (stretch) |
-| ff_1.08 | ugf | 184.6 kHz | 8 to 15 | -169.6 | ff_1.08 temp=-40 | missed (stretch) |
-| ff_1.32 | tc | 16.811 ppm/C | at most 50 | 33.19 | ff_1.32 | met |
-| ff_1.32 | idd | 24.34 uA | at most 25 | 0.6604 | ff_1.32 temp=125 | met |
-| ff_1.32 | noise | 66.47 uV | at most 80 | 13.53 | ff_1.32 temp=125 | met |
-| ff_1.32 | startup | 54.604 us | at most 100 | 45.4 | ff_1.32 temp=125 | met |
-| ff_1.32 | pm | 59.643 deg | at least 45 | 14.64 | ff_1.32 temp=-40 | met |
-| ff_1.32 | vref | 0.61738 V | 0.55 to 0.65 | 0.03262 | ff_1.32 temp=27 | met |
-| ff_1.32 | line | 2.4069 mV | at most 2 | -0.4069 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | psrr | 39.019 dB | at least 35 | 4.019 | ff_1.32 temp=125 | met (stretch) |
-| ff_1.32 | noise_low | 66.47 uV | at most 30 | -36.47 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | headroom | 279.72 mV | at least 50 | 229.7 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.32 | mirror_margin | 107.66 mV | at least 50 | 57.66 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ff_1.32 | tc_supply | 31.017 ppm/C | at most 50 | 18.98 | ff_1.32 vdd=1.08 | met (stretch) |
-| ff_1.32 | q1_current | 1.0081 | 0.95 to 1.05 | 0.04193 | ff_1.32 temp=-40 | met (stretch) |
-| ff_1.32 | gate_current | 0.00022467 | at most 0.001 | 0.0007753 | ff_1.32 temp=125 | met (stretch) |
-| ff_1.32 | noise_core | 19.16 uV | at most 40 | 20.84 | ff_1.32 temp=125 | met (stretch) |
-| ff_1.32 | noise_amplifier | 48.83 uV | at most 45 | -3.83 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | noise_mirrors | 40.82 uV | at most 30 | -10.82 | ff_1.32 temp=125 | missed (stretch) |
-| ff_1.32 | ugf | 232.2 kHz | 8 to 15 | -217.2 | ff_1.32 temp=-40 | missed (stretch) |
-| ss_1.08 | tc | 9.0201 ppm/C | at most 50 | 40.98 | ss_1.08 | met |
-| ss_1.08 | idd | 16.931 uA | at most 25 | 8.069 | ss_1.08 temp=125 | met |
-| ss_1.08 | noise | 72.921 uV | at most 80 | 7.079 | ss_1.08 temp=125 | met |
-| ss_1.08 | startup | 67.186 us | at most 100 | 32.81 | ss_1.08 temp=125 | met |
-| ss_1.08 | pm | 62.489 deg | at least 45 | 17.49 | ss_1.08 temp=-40 | met |
-| ss_1.08 | vref | 0.62129 V | 0.55 to 0.65 | 0.02871 | ss_1.08 temp=27 | met |
-| ss_1.08 | line | 2.5743 mV | at most 2 | -0.5743 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | psrr | 30.745 dB | at least 35 | -4.255 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | noise_low | 72.921 uV | at most 30 | -42.92 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | headroom | 216.28 mV | at least 50 | 166.3 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.08 | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.08 | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss_1.08 vdd=1.32 | met (stretch) |
-| ss_1.08 | q1_current | 0.99563 | 0.95 to 1.05 | 0.04563 | ss_1.08 temp=125 | met (stretch) |
-| ss_1.08 | gate_current | 4.1525e-05 | at most 0.001 | 0.0009585 | ss_1.08 temp=125 | met (stretch) |
-| ss_1.08 | noise_core | 19.1 uV | at most 40 | 20.9 | ss_1.08 temp=125 | met (stretch) |
-| ss_1.08 | noise_amplifier | 55.99 uV | at most 45 | -10.99 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | noise_mirrors | 42.64 uV | at most 30 | -12.64 | ss_1.08 temp=125 | missed (stretch) |
-| ss_1.08 | ugf | 121 kHz | 8 to 15 | -106 | ss_1.08 temp=-40 | missed (stretch) |
-| ss_1.32 | tc | 19.623 ppm/C | at most 50 | 30.38 | ss_1.32 | met |
-| ss_1.32 | idd | 18.793 uA | at most 25 | 6.207 | ss_1.32 temp=125 | met |
-| ss_1.32 | noise | 71.557 uV | at most 80 | 8.443 | ss_1.32 temp=125 | met |
-| ss_1.32 | startup | 66.538 us | at most 100 | 33.46 | ss_1.32 temp=125 | met |
-| ss_1.32 | pm | 61.913 deg | at least 45 | 16.91 | ss_1.32 temp=-40 | met |
-| ss_1.32 | vref | 0.62335 V | 0.55 to 0.65 | 0.02665 | ss_1.32 temp=125 | met |
-| ss_1.32 | line | 2.5743 mV | at most 2 | -0.5743 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | psrr | 34.999 dB | at least 35 | -0.001206 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | noise_low | 71.557 uV | at most 30 | -41.56 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | headroom | 216.28 mV | at least 50 | 166.3 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.32 | mirror_margin | 118.05 mV | at least 50 | 68.05 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
-| ss_1.32 | tc_supply | 19.623 ppm/C | at most 50 | 30.38 | ss_1.32 vdd=1.32 | met (stretch) |
-| ss_1.32 | q1_current | 1.0066 | 0.95 to 1.05 | 0.04336 | ss_1.32 temp=-40 | met (stretch) |
-| ss_1.32 | gate_current | 4.1311e-05 | at most 0.001 | 0.0009587 | ss_1.32 temp=125 | met (stretch) |
-| ss_1.32 | noise_core | 19.33 uV | at most 40 | 20.67 | ss_1.32 temp=125 | met (stretch) |
-| ss_1.32 | noise_amplifier | 53.55 uV | at most 45 | -8.55 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | noise_mirrors | 43.35 uV | at most 30 | -13.35 | ss_1.32 temp=125 | missed (stretch) |
-| ss_1.32 | ugf | 154.4 kHz | 8 to 15 | -139.4 | ss_1.32 temp=-40 | missed (stretch) |
-| sf_1.08 | tc | 17.915 ppm/C | at most 50 | 32.09 | sf_1.08 | met |
-| sf_1.08 | idd | 18.904 uA | at most 25 | 6.096 | sf_1.08 temp=125 | met |
-| sf_1.08 | noise | 70.311 uV | at most 80 | 9.689 | sf_1.08 temp=125 | met |
-| sf_1.08 | startup | 61.499 us | at most 100 | 38.5 | sf_1.08 temp=125 | met |
-| sf_1.08 | pm | 62.598 deg | at least 45 | 17.6 | sf_1.08 temp=-40 | met |
-| sf_1.08 | vref | 0.61839 V | 0.55 to 0.65 | 0.03161 | sf_1.08 temp=27 | met |
-| sf_1.08 | line | 2.2815 mV | at most 2 | -0.2815 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | psrr | 32.004 dB | at least 35 | -2.996 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | noise_low | 70.311 uV | at most 30 | -40.31 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | headroom | 276.62 mV | at least 50 | 226.6 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.08 | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.08 | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf_1.08 vdd=1.08 | met (stretch) |
-| sf_1.08 | q1_current | 1.0031 | 0.95 to 1.05 | 0.04685 | sf_1.08 temp=-40 | met (stretch) |
-| sf_1.08 | gate_current | 0.00014797 | at most 0.001 | 0.000852 | sf_1.08 temp=125 | met (stretch) |
-| sf_1.08 | noise_core | 18.97 uV | at most 40 | 21.03 | sf_1.08 temp=125 | met (stretch) |
-| sf_1.08 | noise_amplifier | 53.78 uV | at most 45 | -8.78 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | noise_mirrors | 41.13 uV | at most 30 | -11.13 | sf_1.08 temp=125 | missed (stretch) |
-| sf_1.08 | ugf | 142.8 kHz | 8 to 15 | -127.8 | sf_1.08 temp=-40 | missed (stretch) |
-| sf_1.32 | tc | 7.6099 ppm/C | at most 50 | 42.39 | sf_1.32 | met |
-| sf_1.32 | idd | 20.937 uA | at most 25 | 4.063 | sf_1.32 temp=125 | met |
-| sf_1.32 | noise | 69.175 uV | at most 80 | 10.83 | sf_1.32 temp=125 | met |
-| sf_1.32 | startup | 60.99 us | at most 100 | 39.01 | sf_1.32 temp=125 | met |
-| sf_1.32 | pm | 61.574 deg | at least 45 | 16.57 | sf_1.32 temp=-40 | met |
-| sf_1.32 | vref | 0.61965 V | 0.55 to 0.65 | 0.03035 | sf_1.32 temp=27 | met |
-| sf_1.32 | line | 2.2815 mV | at most 2 | -0.2815 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | psrr | 36.589 dB | at least 35 | 1.589 | sf_1.32 temp=125 | met (stretch) |
-| sf_1.32 | noise_low | 69.175 uV | at most 30 | -39.17 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | headroom | 276.62 mV | at least 50 | 226.6 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.32 | mirror_margin | 116.45 mV | at least 50 | 66.45 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
-| sf_1.32 | tc_supply | 17.915 ppm/C | at most 50 | 32.09 | sf_1.32 vdd=1.08 | met (stretch) |
-| sf_1.32 | q1_current | 1.0082 | 0.95 to 1.05 | 0.04182 | sf_1.32 temp=-40 | met (stretch) |
-| sf_1.32 | gate_current | 0.00014689 | at most 0.001 | 0.0008531 | sf_1.32 temp=125 | met (stretch) |
-| sf_1.32 | noise_core | 19.21 uV | at most 40 | 20.79 | sf_1.32 temp=125 | met (stretch) |
-| sf_1.32 | noise_amplifier | 51.62 uV | at most 45 | -6.62 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | noise_mirrors | 41.85 uV | at most 30 | -11.85 | sf_1.32 temp=125 | missed (stretch) |
-| sf_1.32 | ugf | 181.9 kHz | 8 to 15 | -166.9 | sf_1.32 temp=-40 | missed (stretch) |
-| fs_1.08 | tc | 18.074 ppm/C | at most 50 | 31.93 | fs_1.08 | met |
-| fs_1.08 | idd | 19.444 uA | at most 25 | 5.556 | fs_1.08 temp=125 | met |
-| fs_1.08 | noise | 69.772 uV | at most 80 | 10.23 | fs_1.08 temp=125 | met |
-| fs_1.08 | startup | 60.61 us | at most 100 | 39.39 | fs_1.08 temp=125 | met |
-| fs_1.08 | pm | 61.151 deg | at least 45 | 16.15 | fs_1.08 temp=-40 | met |
-| fs_1.08 | vref | 0.61786 V | 0.55 to 0.65 | 0.03214 | fs_1.08 temp=27 | met |
-| fs_1.08 | line | 2.6309 mV | at most 2 | -0.6309 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | psrr | 32.145 dB | at least 35 | -2.855 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | noise_low | 69.772 uV | at most 30 | -39.77 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | headroom | 221.43 mV | at least 50 | 171.4 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.08 | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.08 | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs_1.08 vdd=1.08 | met (stretch) |
-| fs_1.08 | q1_current | 0.99777 | 0.95 to 1.05 | 0.04777 | fs_1.08 temp=125 | met (stretch) |
-| fs_1.08 | gate_current | 6.4598e-05 | at most 0.001 | 0.0009354 | fs_1.08 temp=125 | met (stretch) |
-| fs_1.08 | noise_core | 19.1 uV | at most 40 | 20.9 | fs_1.08 temp=125 | met (stretch) |
-| fs_1.08 | noise_amplifier | 52.68 uV | at most 45 | -7.68 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | noise_mirrors | 41.57 uV | at most 30 | -11.57 | fs_1.08 temp=125 | missed (stretch) |
-| fs_1.08 | ugf | 154.3 kHz | 8 to 15 | -139.3 | fs_1.08 temp=-40 | missed (stretch) |
-| fs_1.32 | tc | 7.064 ppm/C | at most 50 | 42.94 | fs_1.32 | met |
-| fs_1.32 | idd | 21.506 uA | at most 25 | 3.494 | fs_1.32 temp=125 | met |
-| fs_1.32 | noise | 68.975 uV | at most 80 | 11.03 | fs_1.32 temp=125 | met |
-| fs_1.32 | startup | 60.143 us | at most 100 | 39.86 | fs_1.32 temp=125 | met |
-| fs_1.32 | pm | 60.153 deg | at least 45 | 15.15 | fs_1.32 temp=-40 | met |
-| fs_1.32 | vref | 0.61941 V | 0.55 to 0.65 | 0.03059 | fs_1.32 temp=27 | met |
-| fs_1.32 | line | 2.6309 mV | at most 2 | -0.6309 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | psrr | 37.205 dB | at least 35 | 2.205 | fs_1.32 temp=125 | met (stretch) |
-| fs_1.32 | noise_low | 68.975 uV | at most 30 | -38.97 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | headroom | 221.43 mV | at least 50 | 171.4 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.32 | mirror_margin | 112.43 mV | at least 50 | 62.43 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
-| fs_1.32 | tc_supply | 18.074 ppm/C | at most 50 | 31.93 | fs_1.32 vdd=1.08 | met (stretch) |
-| fs_1.32 | q1_current | 1.0069 | 0.95 to 1.05 | 0.04311 | fs_1.32 temp=-40 | met (stretch) |
-| fs_1.32 | gate_current | 6.4237e-05 | at most 0.001 | 0.0009358 | fs_1.32 temp=125 | met (stretch) |
-| fs_1.32 | noise_core | 19.34 uV | at most 40 | 20.66 | fs_1.32 temp=125 | met (stretch) |
-| fs_1.32 | noise_amplifier | 50.89 uV | at most 45 | -5.89 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | noise_mirrors | 42.35 uV | at most 30 | -12.35 | fs_1.32 temp=125 | missed (stretch) |
-| fs_1.32 | ugf | 195.3 kHz | 8 to 15 | -180.3 | fs_1.32 temp=-40 | missed (stretch) |
-| fs_bcs_1.08 | tc | 30.362 ppm/C | at most 50 | 19.64 | fs_bcs_1.08 | met |
-| fs_bcs_1.08 | idd | 21.363 uA | at most 25 | 3.637 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | noise | 69.023 uV | at most 80 | 10.98 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | startup | 54.987 us | at most 100 | 45.01 | fs_bcs_1.08 temp=125 | met |
-| fs_bcs_1.08 | pm | 61.234 deg | at least 45 | 16.23 | fs_bcs_1.08 temp=-40 | met |
-| fs_bcs_1.08 | vref | 0.6162 V | 0.55 to 0.65 | 0.0338 | fs_bcs_1.08 temp=-40 | met |
-| fs_bcs_1.08 | line | 2.9234 mV | at most 2 | -0.9234 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | psrr | 31.614 dB | at least 35 | -3.386 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | noise_low | 69.023 uV | at most 30 | -39.02 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | headroom | 197.95 mV | at least 50 | 148 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | mirror_margin | 100.61 mV | at least 50 | 50.61 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | tc_supply | 30.362 ppm/C | at most 50 | 19.64 | fs_bcs_1.08 vdd=1.08 | met (stretch) |
-| fs_bcs_1.08 | q1_current | 1.001 | 0.95 to 1.05 | 0.04895 | fs_bcs_1.08 temp=-40 | met (stretch) |
-| fs_bcs_1.08 | gate_current | 6.5933e-05 | at most 0.001 | 0.0009341 | fs_bcs_1.08 temp=125 | met (stretch) |
-| fs_bcs_1.08 | noise_core | 19 uV | at most 40 | 21 | fs_bcs_1.08 temp=125 | met (stretch) |
-| fs_bcs_1.08 | noise_amplifier | 52.48 uV | at most 45 | -7.48 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | noise_mirrors | 40.61 uV | at most 30 | -10.61 | fs_bcs_1.08 temp=125 | missed (stretch) |
-| fs_bcs_1.08 | ugf | 175.1 kHz | 8 to 15 | -160.1 | fs_bcs_1.08 temp=-40 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | tc | 16.123 ppm/C | at most 50 | 33.88 | ff_hwcs_rbcs_1.08 | met |
-| ff_hwcs_rbcs_1.08 | idd | 22.161 uA | at most 25 | 2.839 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | noise | 66.4 uV | at most 80 | 13.6 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | startup | 55.591 us | at most 100 | 44.41 | ff_hwcs_rbcs_1.08 temp=125 | met |
-| ff_hwcs_rbcs_1.08 | pm | 60.761 deg | at least 45 | 15.76 | ff_hwcs_rbcs_1.08 temp=-40 | met |
-| ff_hwcs_rbcs_1.08 | vref | 0.62432 V | 0.55 to 0.65 | 0.02568 | ff_hwcs_rbcs_1.08 temp=27 | met |
-| ff_hwcs_rbcs_1.08 | line | 2.6206 mV | at most 2 | -0.6206 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | psrr | 32.431 dB | at least 35 | -2.569 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | noise_low | 66.4 uV | at most 30 | -36.4 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | headroom | 278.67 mV | at least 50 | 228.7 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | mirror_margin | 96.209 mV | at least 50 | 46.21 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | tc_supply | 30.662 ppm/C | at most 50 | 19.34 | ff_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | q1_current | 0.99635 | 0.95 to 1.05 | 0.04635 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | gate_current | 0.000227 | at most 0.001 | 0.000773 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | noise_core | 18.65 uV | at most 40 | 21.35 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ff_hwcs_rbcs_1.08 | noise_amplifier | 49.74 uV | at most 45 | -4.74 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | noise_mirrors | 39.83 uV | at most 30 | -9.83 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ff_hwcs_rbcs_1.08 | ugf | 185.8 kHz | 8 to 15 | -170.8 | ff_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | tc | 17.149 ppm/C | at most 50 | 32.85 | sf_hwcs_rbcs_1.08 | met |
-| sf_hwcs_rbcs_1.08 | idd | 20.899 uA | at most 25 | 4.101 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | noise | 68.969 uV | at most 80 | 11.03 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | startup | 56.5 us | at most 100 | 43.5 | sf_hwcs_rbcs_1.08 temp=125 | met |
-| sf_hwcs_rbcs_1.08 | pm | 63.064 deg | at least 45 | 18.06 | sf_hwcs_rbcs_1.08 temp=-40 | met |
-| sf_hwcs_rbcs_1.08 | vref | 0.62458 V | 0.55 to 0.65 | 0.02542 | sf_hwcs_rbcs_1.08 temp=27 | met |
-| sf_hwcs_rbcs_1.08 | line | 2.7676 mV | at most 2 | -0.7676 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | psrr | 30.809 dB | at least 35 | -4.191 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_low | 68.969 uV | at most 30 | -38.97 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | headroom | 252.26 mV | at least 50 | 202.3 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | mirror_margin | 93.25 mV | at least 50 | 43.25 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | tc_supply | 33.698 ppm/C | at most 50 | 16.3 | sf_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | q1_current | 0.99649 | 0.95 to 1.05 | 0.04649 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | gate_current | 0.00015164 | at most 0.001 | 0.0008484 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_core | 18.62 uV | at most 40 | 21.38 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_amplifier | 52.98 uV | at most 45 | -7.98 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | noise_mirrors | 40.04 uV | at most 30 | -10.04 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| sf_hwcs_rbcs_1.08 | ugf | 147.3 kHz | 8 to 15 | -132.3 | sf_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | tc | 16.097 ppm/C | at most 50 | 33.9 | ss_hwcs_rbcs_1.08 | met |
-| ss_hwcs_rbcs_1.08 | idd | 20.426 uA | at most 25 | 4.574 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | noise | 70.794 uV | at most 80 | 9.206 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | startup | 56.568 us | at most 100 | 43.43 | ss_hwcs_rbcs_1.08 temp=125 | met |
-| ss_hwcs_rbcs_1.08 | pm | 63.462 deg | at least 45 | 18.46 | ss_hwcs_rbcs_1.08 temp=-40 | met |
-| ss_hwcs_rbcs_1.08 | vref | 0.62414 V | 0.55 to 0.65 | 0.02586 | ss_hwcs_rbcs_1.08 temp=27 | met |
-| ss_hwcs_rbcs_1.08 | line | 3.337 mV | at most 2 | -1.337 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | psrr | 29.187 dB | at least 35 | -5.813 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | noise_low | 70.794 uV | at most 30 | -40.79 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | headroom | 171.53 mV | at least 50 | 121.5 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | mirror_margin | 86.659 mV | at least 50 | 36.66 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | tc_supply | 34.841 ppm/C | at most 50 | 15.16 | ss_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | q1_current | 0.99449 | 0.95 to 1.05 | 0.04449 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | gate_current | 4.3032e-05 | at most 0.001 | 0.000957 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | noise_core | 18.68 uV | at most 40 | 21.32 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
-| ss_hwcs_rbcs_1.08 | noise_amplifier | 54.9 uV | at most 45 | -9.9 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | noise_mirrors | 40.6 uV | at most 30 | -10.6 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
-| ss_hwcs_rbcs_1.08 | ugf | 127.9 kHz | 8 to 15 | -112.9 | ss_hwcs_rbcs_1.08 temp=-40 | missed (stretch) |
+| tt | tc | 14.823 ppm/C | at most 50 | 35.18 | tt | met |
+| tt | idd | 20.442 uA | at most 25 | 4.558 | tt temp=125 | met |
+| tt | noise | | at most 80 | | | not measured |
+| tt | sigma_vref | 0.0053738 | at most 0.01 | 0.004626 | tt, sigma/mean of 40 samples | met |
+| tt | startup | 60.224 us | at most 100 | 39.78 | tt temp=125 | met |
+| tt | pm | | at least 45 | | | not measured |
+| tt | vref | 0.61133 V | 0.55 to 0.65 | 0.03867 | tt temp=27 | met |
+| tt | line | 2.3839 mV | at most 2 | -0.3839 | tt temp=125 | missed (stretch) |
+| tt | psrr | | at least 35 | | | not measured |
+| tt | noise_low | | at most 30 | | | not measured |
+| tt | sigma_vref_low | 0.0053738 | at most 0.005 | -0.0003738 | tt, sigma/mean of 40 samples | missed (stretch) |
+| tt | headroom | 240.51 mV | at least 50 | 190.5 | tt temp=125 vdd=1.08 | met (stretch) |
+| tt | mirror_margin | 117.41 mV | at least 50 | 67.41 | tt temp=125 vdd=1.08 | met (stretch) |
+| tt | tc_supply | 23.052 ppm/C | at most 50 | 26.95 | tt vdd=1.08 | met (stretch) |
+| tt | q1_current | 0.99706 | 0.95 to 1.05 | 0.04706 | tt temp=125 | met (stretch) |
+| tt | gate_current | 0.00020128 | at most 0.001 | 0.0007987 | tt temp=125 | met (stretch) |
+| tt | noise_core | | at most 40 | | | not measured |
+| tt | noise_amplifier | | at most 45 | | | not measured |
+| tt | noise_mirrors | | at most 30 | | | not measured |
+| tt | ugf | | 8 to 15 | | | not measured |
+| ff | tc | 26.72 ppm/C | at most 50 | 23.28 | ff | met |
+| ff | idd | 23.507 uA | at most 25 | 1.493 | ff temp=125 | met |
+| ff | noise | | at most 80 | | | not measured |
+| ff | startup | 54.212 us | at most 100 | 45.79 | ff temp=125 | met |
+| ff | pm | | at least 45 | | | not measured |
+| ff | vref | 0.60967 V | 0.55 to 0.65 | 0.04033 | ff temp=-40 | met |
+| ff | line | 2.3455 mV | at most 2 | -0.3455 | ff temp=125 | missed (stretch) |
+| ff | psrr | | at least 35 | | | not measured |
+| ff | noise_low | | at most 30 | | | not measured |
+| ff | headroom | 271.07 mV | at least 50 | 221.1 | ff temp=125 vdd=1.08 | met (stretch) |
+| ff | mirror_margin | 110.39 mV | at least 50 | 60.39 | ff temp=125 vdd=1.08 | met (stretch) |
+| ff | tc_supply | 37.418 ppm/C | at most 50 | 12.58 | ff vdd=1.08 | met (stretch) |
+| ff | q1_current | 1.0019 | 0.95 to 1.05 | 0.04812 | ff temp=-40 | met (stretch) |
+| ff | gate_current | 0.00046402 | at most 0.001 | 0.000536 | ff temp=125 | met (stretch) |
+| ff | noise_core | | at most 40 | | | not measured |
+| ff | noise_amplifier | | at most 45 | | | not measured |
+| ff | noise_mirrors | | at most 30 | | | not measured |
+| ff | ugf | | 8 to 15 | | | not measured |
+| ss | tc | 8.5482 ppm/C | at most 50 | 41.45 | ss | met |
+| ss | idd | 18.11 uA | at most 25 | 6.89 | ss temp=125 | met |
+| ss | noise | | at most 80 | | | not measured |
+| ss | startup | 66.069 us | at most 100 | 33.93 | ss temp=125 | met |
+| ss | pm | | at least 45 | | | not measured |
+| ss | vref | 0.61447 V | 0.55 to 0.65 | 0.03553 | ss temp=27 | met |
+| ss | line | 2.5124 mV | at most 2 | -0.5124 | ss temp=125 | missed (stretch) |
+| ss | psrr | | at least 35 | | | not measured |
+| ss | noise_low | | at most 30 | | | not measured |
+| ss | headroom | 209.03 mV | at least 50 | 159 | ss temp=125 vdd=1.08 | met (stretch) |
+| ss | mirror_margin | 121.5 mV | at least 50 | 71.5 | ss temp=125 vdd=1.08 | met (stretch) |
+| ss | tc_supply | 11.815 ppm/C | at most 50 | 38.18 | ss vdd=1.32 | met (stretch) |
+| ss | q1_current | 0.99366 | 0.95 to 1.05 | 0.04366 | ss temp=125 | met (stretch) |
+| ss | gate_current | 8.4532e-05 | at most 0.001 | 0.0009155 | ss temp=125 | met (stretch) |
+| ss | noise_core | | at most 40 | | | not measured |
+| ss | noise_amplifier | | at most 45 | | | not measured |
+| ss | noise_mirrors | | at most 30 | | | not measured |
+| ss | ugf | | 8 to 15 | | | not measured |
+| sf | tc | 15.224 ppm/C | at most 50 | 34.78 | sf | met |
+| sf | idd | 20.193 uA | at most 25 | 4.807 | sf temp=125 | met |
+| sf | noise | | at most 80 | | | not measured |
+| sf | startup | 60.625 us | at most 100 | 39.38 | sf temp=125 | met |
+| sf | pm | | at least 45 | | | not measured |
+| sf | vref | 0.61149 V | 0.55 to 0.65 | 0.03851 | sf temp=27 | met |
+| sf | line | 2.2324 mV | at most 2 | -0.2324 | sf temp=125 | missed (stretch) |
+| sf | psrr | | at least 35 | | | not measured |
+| sf | noise_low | | at most 30 | | | not measured |
+| sf | headroom | 268.56 mV | at least 50 | 218.6 | sf temp=125 vdd=1.08 | met (stretch) |
+| sf | mirror_margin | 119.54 mV | at least 50 | 69.54 | sf temp=125 vdd=1.08 | met (stretch) |
+| sf | tc_supply | 23.064 ppm/C | at most 50 | 26.94 | sf vdd=1.08 | met (stretch) |
+| sf | q1_current | 0.99783 | 0.95 to 1.05 | 0.04783 | sf temp=125 | met (stretch) |
+| sf | gate_current | 0.00030243 | at most 0.001 | 0.0006976 | sf temp=125 | met (stretch) |
+| sf | noise_core | | at most 40 | | | not measured |
+| sf | noise_amplifier | | at most 45 | | | not measured |
+| sf | noise_mirrors | | at most 30 | | | not measured |
+| sf | ugf | | 8 to 15 | | | not measured |
+| fs | tc | 14.9 ppm/C | at most 50 | 35.1 | fs | met |
+| fs | idd | 20.749 uA | at most 25 | 4.251 | fs temp=125 | met |
+| fs | noise | | at most 80 | | | not measured |
+| fs | startup | 59.717 us | at most 100 | 40.28 | fs temp=125 | met |
+| fs | pm | | at least 45 | | | not measured |
+| fs | vref | 0.61113 V | 0.55 to 0.65 | 0.03887 | fs temp=27 | met |
+| fs | line | 2.5523 mV | at most 2 | -0.5523 | fs temp=125 | missed (stretch) |
+| fs | psrr | | at least 35 | | | not measured |
+| fs | noise_low | | at most 30 | | | not measured |
+| fs | headroom | 213.69 mV | at least 50 | 163.7 | fs temp=125 vdd=1.08 | met (stretch) |
+| fs | mirror_margin | 115.49 mV | at least 50 | 65.49 | fs temp=125 vdd=1.08 | met (stretch) |
+| fs | tc_supply | 23.743 ppm/C | at most 50 | 26.26 | fs vdd=1.08 | met (stretch) |
+| fs | q1_current | 0.99632 | 0.95 to 1.05 | 0.04632 | fs temp=125 | met (stretch) |
+| fs | gate_current | 0.00013175 | at most 0.001 | 0.0008682 | fs temp=125 | met (stretch) |
+| fs | noise_core | | at most 40 | | | not measured |
+| fs | noise_amplifier | | at most 45 | | | not measured |
+| fs | noise_mirrors | | at most 30 | | | not measured |
+| fs | ugf | | 8 to 15 | | | not measured |
+| ss_bcs | tc | 23.873 ppm/C | at most 50 | 26.13 | ss_bcs | met |
+| ss_bcs | idd | 21.75 uA | at most 25 | 3.25 | ss_bcs temp=125 | met |
+| ss_bcs | noise | | at most 80 | | | not measured |
+| ss_bcs | startup | 54.913 us | at most 100 | 45.09 | ss_bcs temp=125 | met |
+| ss_bcs | pm | | at least 45 | | | not measured |
+| ss_bcs | vref | 0.6096 V | 0.55 to 0.65 | 0.0404 | ss_bcs temp=-40 | met |
+| ss_bcs | line | 2.9864 mV | at most 2 | -0.9864 | ss_bcs temp=125 | missed (stretch) |
+| ss_bcs | psrr | | at least 35 | | | not measured |
+| ss_bcs | noise_low | | at most 30 | | | not measured |
+| ss_bcs | headroom | 164.62 mV | at least 50 | 114.6 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
+| ss_bcs | mirror_margin | 100.88 mV | at least 50 | 50.88 | ss_bcs temp=125 vdd=1.08 | met (stretch) |
+| ss_bcs | tc_supply | 36.909 ppm/C | at most 50 | 13.09 | ss_bcs vdd=1.08 | met (stretch) |
+| ss_bcs | q1_current | 0.99829 | 0.95 to 1.05 | 0.04829 | ss_bcs temp=125 | met (stretch) |
+| ss_bcs | gate_current | 8.7595e-05 | at most 0.001 | 0.0009124 | ss_bcs temp=125 | met (stretch) |
+| ss_bcs | noise_core | | at most 40 | | | not measured |
+| ss_bcs | noise_amplifier | | at most 45 | | | not measured |
+| ss_bcs | noise_mirrors | | at most 30 | | | not measured |
+| ss_bcs | ugf | | 8 to 15 | | | not measured |
+| ff_wcs | tc | 7.2911 ppm/C | at most 50 | 42.71 | ff_wcs | met |
+| ff_wcs | idd | 19.739 uA | at most 25 | 5.261 | ff_wcs temp=125 | met |
+| ff_wcs | noise | | at most 80 | | | not measured |
+| ff_wcs | startup | 65.43 us | at most 100 | 34.57 | ff_wcs temp=125 | met |
+| ff_wcs | pm | | at least 45 | | | not measured |
+| ff_wcs | vref | 0.61436 V | 0.55 to 0.65 | 0.03564 | ff_wcs temp=27 | met |
+| ff_wcs | line | 1.9635 mV | at most 2 | 0.03649 | ff_wcs temp=125 | met (stretch) |
+| ff_wcs | psrr | | at least 35 | | | not measured |
+| ff_wcs | noise_low | | at most 30 | | | not measured |
+| ff_wcs | headroom | 314.76 mV | at least 50 | 264.8 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
+| ff_wcs | mirror_margin | 130.67 mV | at least 50 | 80.67 | ff_wcs temp=125 vdd=1.08 | met (stretch) |
+| ff_wcs | tc_supply | 11.642 ppm/C | at most 50 | 38.36 | ff_wcs vdd=1.08 | met (stretch) |
+| ff_wcs | q1_current | 0.9946 | 0.95 to 1.05 | 0.0446 | ff_wcs temp=125 | met (stretch) |
+| ff_wcs | gate_current | 0.00044414 | at most 0.001 | 0.0005559 | ff_wcs temp=125 | met (stretch) |
+| ff_wcs | noise_core | | at most 40 | | | not measured |
+| ff_wcs | noise_amplifier | | at most 45 | | | not measured |
+| ff_wcs | noise_mirrors | | at most 30 | | | not measured |
+| ff_wcs | ugf | | 8 to 15 | | | not measured |
+| tt_hbcs_rwcs | tc | 38.514 ppm/C | at most 50 | 11.49 | tt_hbcs_rwcs | met |
+| tt_hbcs_rwcs | idd | 18.695 uA | at most 25 | 6.305 | tt_hbcs_rwcs temp=125 | met |
+| tt_hbcs_rwcs | noise | | at most 80 | | | not measured |
+| tt_hbcs_rwcs | startup | 64.983 us | at most 100 | 35.02 | tt_hbcs_rwcs temp=125 | met |
+| tt_hbcs_rwcs | pm | | at least 45 | | | not measured |
+| tt_hbcs_rwcs | vref | 0.60737 V | 0.55 to 0.65 | 0.04263 | tt_hbcs_rwcs temp=-40 | met |
+| tt_hbcs_rwcs | line | 2.0746 mV | at most 2 | -0.07461 | tt_hbcs_rwcs temp=125 | missed (stretch) |
+| tt_hbcs_rwcs | psrr | | at least 35 | | | not measured |
+| tt_hbcs_rwcs | noise_low | | at most 30 | | | not measured |
+| tt_hbcs_rwcs | headroom | 261.74 mV | at least 50 | 211.7 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | mirror_margin | 136.99 mV | at least 50 | 86.99 | tt_hbcs_rwcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | tc_supply | 46.689 ppm/C | at most 50 | 3.311 | tt_hbcs_rwcs vdd=1.08 | met (stretch) |
+| tt_hbcs_rwcs | q1_current | 1.0019 | 0.95 to 1.05 | 0.04814 | tt_hbcs_rwcs temp=-40 | met (stretch) |
+| tt_hbcs_rwcs | gate_current | 0.00019743 | at most 0.001 | 0.0008026 | tt_hbcs_rwcs temp=125 | met (stretch) |
+| tt_hbcs_rwcs | noise_core | | at most 40 | | | not measured |
+| tt_hbcs_rwcs | noise_amplifier | | at most 45 | | | not measured |
+| tt_hbcs_rwcs | noise_mirrors | | at most 30 | | | not measured |
+| tt_hbcs_rwcs | ugf | | 8 to 15 | | | not measured |
+| tt_hwcs_rbcs | tc | 20.969 ppm/C | at most 50 | 29.03 | tt_hwcs_rbcs | met |
+| tt_hwcs_rbcs | idd | 22.573 uA | at most 25 | 2.427 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | noise | | at most 80 | | | not measured |
+| tt_hwcs_rbcs | startup | 55.423 us | at most 100 | 44.58 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | pm | | at least 45 | | | not measured |
+| tt_hwcs_rbcs | vref | 0.6181 V | 0.55 to 0.65 | 0.0319 | tt_hwcs_rbcs temp=125 | met |
+| tt_hwcs_rbcs | line | 2.879 mV | at most 2 | -0.879 | tt_hwcs_rbcs temp=125 | missed (stretch) |
+| tt_hwcs_rbcs | psrr | | at least 35 | | | not measured |
+| tt_hwcs_rbcs | noise_low | | at most 30 | | | not measured |
+| tt_hwcs_rbcs | headroom | 215.71 mV | at least 50 | 165.7 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hwcs_rbcs | mirror_margin | 94.05 mV | at least 50 | 44.05 | tt_hwcs_rbcs temp=125 vdd=1.08 | met (stretch) |
+| tt_hwcs_rbcs | tc_supply | 25.976 ppm/C | at most 50 | 24.02 | tt_hwcs_rbcs vdd=1.32 | met (stretch) |
+| tt_hwcs_rbcs | q1_current | 0.99359 | 0.95 to 1.05 | 0.04359 | tt_hwcs_rbcs temp=125 | met (stretch) |
+| tt_hwcs_rbcs | gate_current | 0.00020618 | at most 0.001 | 0.0007938 | tt_hwcs_rbcs temp=125 | met (stretch) |
+| tt_hwcs_rbcs | noise_core | | at most 40 | | | not measured |
+| tt_hwcs_rbcs | noise_amplifier | | at most 45 | | | not measured |
+| tt_hwcs_rbcs | noise_mirrors | | at most 30 | | | not measured |
+| tt_hwcs_rbcs | ugf | | 8 to 15 | | | not measured |
+| tt_1.08 | tc | 23.052 ppm/C | at most 50 | 26.95 | tt_1.08 | met |
+| tt_1.08 | idd | 19.407 uA | at most 25 | 5.593 | tt_1.08 temp=125 | met |
+| tt_1.08 | noise | | at most 80 | | | not measured |
+| tt_1.08 | startup | 60.37 us | at most 100 | 39.63 | tt_1.08 temp=125 | met |
+| tt_1.08 | pm | | at least 45 | | | not measured |
+| tt_1.08 | vref | 0.61072 V | 0.55 to 0.65 | 0.03928 | tt_1.08 temp=-40 | met |
+| tt_1.08 | line | 2.3839 mV | at most 2 | -0.3839 | tt_1.08 temp=125 | missed (stretch) |
+| tt_1.08 | psrr | | at least 35 | | | not measured |
+| tt_1.08 | noise_low | | at most 30 | | | not measured |
+| tt_1.08 | headroom | 240.51 mV | at least 50 | 190.5 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.08 | mirror_margin | 117.41 mV | at least 50 | 67.41 | tt_1.08 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.08 | tc_supply | 23.052 ppm/C | at most 50 | 26.95 | tt_1.08 vdd=1.08 | met (stretch) |
+| tt_1.08 | q1_current | 0.99446 | 0.95 to 1.05 | 0.04446 | tt_1.08 temp=125 | met (stretch) |
+| tt_1.08 | gate_current | 0.00020183 | at most 0.001 | 0.0007982 | tt_1.08 temp=125 | met (stretch) |
+| tt_1.08 | noise_core | | at most 40 | | | not measured |
+| tt_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| tt_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| tt_1.08 | ugf | | 8 to 15 | | | not measured |
+| tt_1.32 | tc | 12.053 ppm/C | at most 50 | 37.95 | tt_1.32 | met |
+| tt_1.32 | idd | 21.481 uA | at most 25 | 3.519 | tt_1.32 temp=125 | met |
+| tt_1.32 | noise | | at most 80 | | | not measured |
+| tt_1.32 | startup | 59.829 us | at most 100 | 40.17 | tt_1.32 temp=125 | met |
+| tt_1.32 | pm | | at least 45 | | | not measured |
+| tt_1.32 | vref | 0.61192 V | 0.55 to 0.65 | 0.03808 | tt_1.32 temp=27 | met |
+| tt_1.32 | line | 2.3839 mV | at most 2 | -0.3839 | tt_1.32 temp=125 | missed (stretch) |
+| tt_1.32 | psrr | | at least 35 | | | not measured |
+| tt_1.32 | noise_low | | at most 30 | | | not measured |
+| tt_1.32 | headroom | 240.51 mV | at least 50 | 190.5 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.32 | mirror_margin | 117.41 mV | at least 50 | 67.41 | tt_1.32 temp=125 vdd=1.08 | met (stretch) |
+| tt_1.32 | tc_supply | 23.052 ppm/C | at most 50 | 26.95 | tt_1.32 vdd=1.08 | met (stretch) |
+| tt_1.32 | q1_current | 1.0033 | 0.95 to 1.05 | 0.04669 | tt_1.32 temp=-40 | met (stretch) |
+| tt_1.32 | gate_current | 0.00020092 | at most 0.001 | 0.0007991 | tt_1.32 temp=125 | met (stretch) |
+| tt_1.32 | noise_core | | at most 40 | | | not measured |
+| tt_1.32 | noise_amplifier | | at most 45 | | | not measured |
+| tt_1.32 | noise_mirrors | | at most 30 | | | not measured |
+| tt_1.32 | ugf | | 8 to 15 | | | not measured |
+| ff_1.08 | tc | 37.418 ppm/C | at most 50 | 12.58 | ff_1.08 | met |
+| ff_1.08 | idd | 22.358 uA | at most 25 | 2.642 | ff_1.08 temp=125 | met |
+| ff_1.08 | noise | | at most 80 | | | not measured |
+| ff_1.08 | startup | 54.283 us | at most 100 | 45.72 | ff_1.08 temp=125 | met |
+| ff_1.08 | pm | | at least 45 | | | not measured |
+| ff_1.08 | vref | 0.60924 V | 0.55 to 0.65 | 0.04076 | ff_1.08 temp=-40 | met |
+| ff_1.08 | line | 2.3455 mV | at most 2 | -0.3455 | ff_1.08 temp=125 | missed (stretch) |
+| ff_1.08 | psrr | | at least 35 | | | not measured |
+| ff_1.08 | noise_low | | at most 30 | | | not measured |
+| ff_1.08 | headroom | 271.07 mV | at least 50 | 221.1 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.08 | mirror_margin | 110.39 mV | at least 50 | 60.39 | ff_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.08 | tc_supply | 37.418 ppm/C | at most 50 | 12.58 | ff_1.08 vdd=1.08 | met (stretch) |
+| ff_1.08 | q1_current | 0.99691 | 0.95 to 1.05 | 0.04691 | ff_1.08 temp=125 | met (stretch) |
+| ff_1.08 | gate_current | 0.00046574 | at most 0.001 | 0.0005343 | ff_1.08 temp=125 | met (stretch) |
+| ff_1.08 | noise_core | | at most 40 | | | not measured |
+| ff_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| ff_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| ff_1.08 | ugf | | 8 to 15 | | | not measured |
+| ff_1.32 | tc | 23.109 ppm/C | at most 50 | 26.89 | ff_1.32 | met |
+| ff_1.32 | idd | 24.656 uA | at most 25 | 0.3438 | ff_1.32 temp=125 | met |
+| ff_1.32 | noise | | at most 80 | | | not measured |
+| ff_1.32 | startup | 53.922 us | at most 100 | 46.08 | ff_1.32 temp=125 | met |
+| ff_1.32 | pm | | at least 45 | | | not measured |
+| ff_1.32 | vref | 0.61005 V | 0.55 to 0.65 | 0.03995 | ff_1.32 temp=-40 | met |
+| ff_1.32 | line | 2.3455 mV | at most 2 | -0.3455 | ff_1.32 temp=125 | missed (stretch) |
+| ff_1.32 | psrr | | at least 35 | | | not measured |
+| ff_1.32 | noise_low | | at most 30 | | | not measured |
+| ff_1.32 | headroom | 271.07 mV | at least 50 | 221.1 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.32 | mirror_margin | 110.39 mV | at least 50 | 60.39 | ff_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ff_1.32 | tc_supply | 37.418 ppm/C | at most 50 | 12.58 | ff_1.32 vdd=1.08 | met (stretch) |
+| ff_1.32 | q1_current | 1.004 | 0.95 to 1.05 | 0.04597 | ff_1.32 temp=-40 | met (stretch) |
+| ff_1.32 | gate_current | 0.00046306 | at most 0.001 | 0.0005369 | ff_1.32 temp=125 | met (stretch) |
+| ff_1.32 | noise_core | | at most 40 | | | not measured |
+| ff_1.32 | noise_amplifier | | at most 45 | | | not measured |
+| ff_1.32 | noise_mirrors | | at most 30 | | | not measured |
+| ff_1.32 | ugf | | 8 to 15 | | | not measured |
+| ss_1.08 | tc | 9.7943 ppm/C | at most 50 | 40.21 | ss_1.08 | met |
+| ss_1.08 | idd | 17.17 uA | at most 25 | 7.83 | ss_1.08 temp=125 | met |
+| ss_1.08 | noise | | at most 80 | | | not measured |
+| ss_1.08 | startup | 66.398 us | at most 100 | 33.6 | ss_1.08 temp=125 | met |
+| ss_1.08 | pm | | at least 45 | | | not measured |
+| ss_1.08 | vref | 0.61356 V | 0.55 to 0.65 | 0.03644 | ss_1.08 temp=27 | met |
+| ss_1.08 | line | 2.5124 mV | at most 2 | -0.5124 | ss_1.08 temp=125 | missed (stretch) |
+| ss_1.08 | psrr | | at least 35 | | | not measured |
+| ss_1.08 | noise_low | | at most 30 | | | not measured |
+| ss_1.08 | headroom | 209.03 mV | at least 50 | 159 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.08 | mirror_margin | 121.5 mV | at least 50 | 71.5 | ss_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.08 | tc_supply | 11.815 ppm/C | at most 50 | 38.18 | ss_1.08 vdd=1.32 | met (stretch) |
+| ss_1.08 | q1_current | 0.99075 | 0.95 to 1.05 | 0.04075 | ss_1.08 temp=125 | met (stretch) |
+| ss_1.08 | gate_current | 8.4711e-05 | at most 0.001 | 0.0009153 | ss_1.08 temp=125 | met (stretch) |
+| ss_1.08 | noise_core | | at most 40 | | | not measured |
+| ss_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| ss_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| ss_1.08 | ugf | | 8 to 15 | | | not measured |
+| ss_1.32 | tc | 11.815 ppm/C | at most 50 | 38.18 | ss_1.32 | met |
+| ss_1.32 | idd | 19.058 uA | at most 25 | 5.942 | ss_1.32 temp=125 | met |
+| ss_1.32 | noise | | at most 80 | | | not measured |
+| ss_1.32 | startup | 65.678 us | at most 100 | 34.32 | ss_1.32 temp=125 | met |
+| ss_1.32 | pm | | at least 45 | | | not measured |
+| ss_1.32 | vref | 0.61527 V | 0.55 to 0.65 | 0.03473 | ss_1.32 temp=125 | met |
+| ss_1.32 | line | 2.5124 mV | at most 2 | -0.5124 | ss_1.32 temp=125 | missed (stretch) |
+| ss_1.32 | psrr | | at least 35 | | | not measured |
+| ss_1.32 | noise_low | | at most 30 | | | not measured |
+| ss_1.32 | headroom | 209.03 mV | at least 50 | 159 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.32 | mirror_margin | 121.5 mV | at least 50 | 71.5 | ss_1.32 temp=125 vdd=1.08 | met (stretch) |
+| ss_1.32 | tc_supply | 11.815 ppm/C | at most 50 | 38.18 | ss_1.32 vdd=1.32 | met (stretch) |
+| ss_1.32 | q1_current | 0.99575 | 0.95 to 1.05 | 0.04575 | ss_1.32 temp=125 | met (stretch) |
+| ss_1.32 | gate_current | 8.4399e-05 | at most 0.001 | 0.0009156 | ss_1.32 temp=125 | met (stretch) |
+| ss_1.32 | noise_core | | at most 40 | | | not measured |
+| ss_1.32 | noise_amplifier | | at most 45 | | | not measured |
+| ss_1.32 | noise_mirrors | | at most 30 | | | not measured |
+| ss_1.32 | ugf | | 8 to 15 | | | not measured |
+| sf_1.08 | tc | 23.064 ppm/C | at most 50 | 26.94 | sf_1.08 | met |
+| sf_1.08 | idd | 19.166 uA | at most 25 | 5.834 | sf_1.08 temp=125 | met |
+| sf_1.08 | noise | | at most 80 | | | not measured |
+| sf_1.08 | startup | 60.842 us | at most 100 | 39.16 | sf_1.08 temp=125 | met |
+| sf_1.08 | pm | | at least 45 | | | not measured |
+| sf_1.08 | vref | 0.61091 V | 0.55 to 0.65 | 0.03909 | sf_1.08 temp=-40 | met |
+| sf_1.08 | line | 2.2324 mV | at most 2 | -0.2324 | sf_1.08 temp=125 | missed (stretch) |
+| sf_1.08 | psrr | | at least 35 | | | not measured |
+| sf_1.08 | noise_low | | at most 30 | | | not measured |
+| sf_1.08 | headroom | 268.56 mV | at least 50 | 218.6 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.08 | mirror_margin | 119.54 mV | at least 50 | 69.54 | sf_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.08 | tc_supply | 23.064 ppm/C | at most 50 | 26.94 | sf_1.08 vdd=1.08 | met (stretch) |
+| sf_1.08 | q1_current | 0.99544 | 0.95 to 1.05 | 0.04544 | sf_1.08 temp=125 | met (stretch) |
+| sf_1.08 | gate_current | 0.00030341 | at most 0.001 | 0.0006966 | sf_1.08 temp=125 | met (stretch) |
+| sf_1.08 | noise_core | | at most 40 | | | not measured |
+| sf_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| sf_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| sf_1.08 | ugf | | 8 to 15 | | | not measured |
+| sf_1.32 | tc | 12.508 ppm/C | at most 50 | 37.49 | sf_1.32 | met |
+| sf_1.32 | idd | 21.227 uA | at most 25 | 3.773 | sf_1.32 temp=125 | met |
+| sf_1.32 | noise | | at most 80 | | | not measured |
+| sf_1.32 | startup | 60.287 us | at most 100 | 39.71 | sf_1.32 temp=125 | met |
+| sf_1.32 | pm | | at least 45 | | | not measured |
+| sf_1.32 | vref | 0.61203 V | 0.55 to 0.65 | 0.03797 | sf_1.32 temp=27 | met |
+| sf_1.32 | line | 2.2324 mV | at most 2 | -0.2324 | sf_1.32 temp=125 | missed (stretch) |
+| sf_1.32 | psrr | | at least 35 | | | not measured |
+| sf_1.32 | noise_low | | at most 30 | | | not measured |
+| sf_1.32 | headroom | 268.56 mV | at least 50 | 218.6 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.32 | mirror_margin | 119.54 mV | at least 50 | 69.54 | sf_1.32 temp=125 vdd=1.08 | met (stretch) |
+| sf_1.32 | tc_supply | 23.064 ppm/C | at most 50 | 26.94 | sf_1.32 vdd=1.08 | met (stretch) |
+| sf_1.32 | q1_current | 1.004 | 0.95 to 1.05 | 0.04603 | sf_1.32 temp=-40 | met (stretch) |
+| sf_1.32 | gate_current | 0.00030185 | at most 0.001 | 0.0006981 | sf_1.32 temp=125 | met (stretch) |
+| sf_1.32 | noise_core | | at most 40 | | | not measured |
+| sf_1.32 | noise_amplifier | | at most 45 | | | not measured |
+| sf_1.32 | noise_mirrors | | at most 30 | | | not measured |
+| sf_1.32 | ugf | | 8 to 15 | | | not measured |
+| fs_1.08 | tc | 23.743 ppm/C | at most 50 | 26.26 | fs_1.08 | met |
+| fs_1.08 | idd | 19.705 uA | at most 25 | 5.295 | fs_1.08 temp=125 | met |
+| fs_1.08 | noise | | at most 80 | | | not measured |
+| fs_1.08 | startup | 59.913 us | at most 100 | 40.09 | fs_1.08 temp=125 | met |
+| fs_1.08 | pm | | at least 45 | | | not measured |
+| fs_1.08 | vref | 0.61051 V | 0.55 to 0.65 | 0.03949 | fs_1.08 temp=-40 | met |
+| fs_1.08 | line | 2.5523 mV | at most 2 | -0.5523 | fs_1.08 temp=125 | missed (stretch) |
+| fs_1.08 | psrr | | at least 35 | | | not measured |
+| fs_1.08 | noise_low | | at most 30 | | | not measured |
+| fs_1.08 | headroom | 213.69 mV | at least 50 | 163.7 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.08 | mirror_margin | 115.49 mV | at least 50 | 65.49 | fs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.08 | tc_supply | 23.743 ppm/C | at most 50 | 26.26 | fs_1.08 vdd=1.08 | met (stretch) |
+| fs_1.08 | q1_current | 0.99349 | 0.95 to 1.05 | 0.04349 | fs_1.08 temp=125 | met (stretch) |
+| fs_1.08 | gate_current | 0.00013206 | at most 0.001 | 0.0008679 | fs_1.08 temp=125 | met (stretch) |
+| fs_1.08 | noise_core | | at most 40 | | | not measured |
+| fs_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| fs_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| fs_1.08 | ugf | | 8 to 15 | | | not measured |
+| fs_1.32 | tc | 12.015 ppm/C | at most 50 | 37.98 | fs_1.32 | met |
+| fs_1.32 | idd | 21.795 uA | at most 25 | 3.205 | fs_1.32 temp=125 | met |
+| fs_1.32 | noise | | at most 80 | | | not measured |
+| fs_1.32 | startup | 59.478 us | at most 100 | 40.52 | fs_1.32 temp=125 | met |
+| fs_1.32 | pm | | at least 45 | | | not measured |
+| fs_1.32 | vref | 0.61178 V | 0.55 to 0.65 | 0.03822 | fs_1.32 temp=27 | met |
+| fs_1.32 | line | 2.5523 mV | at most 2 | -0.5523 | fs_1.32 temp=125 | missed (stretch) |
+| fs_1.32 | psrr | | at least 35 | | | not measured |
+| fs_1.32 | noise_low | | at most 30 | | | not measured |
+| fs_1.32 | headroom | 213.69 mV | at least 50 | 163.7 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.32 | mirror_margin | 115.49 mV | at least 50 | 65.49 | fs_1.32 temp=125 vdd=1.08 | met (stretch) |
+| fs_1.32 | tc_supply | 23.743 ppm/C | at most 50 | 26.26 | fs_1.32 vdd=1.08 | met (stretch) |
+| fs_1.32 | q1_current | 1.0026 | 0.95 to 1.05 | 0.04738 | fs_1.32 temp=-40 | met (stretch) |
+| fs_1.32 | gate_current | 0.00013154 | at most 0.001 | 0.0008685 | fs_1.32 temp=125 | met (stretch) |
+| fs_1.32 | noise_core | | at most 40 | | | not measured |
+| fs_1.32 | noise_amplifier | | at most 45 | | | not measured |
+| fs_1.32 | noise_mirrors | | at most 30 | | | not measured |
+| fs_1.32 | ugf | | 8 to 15 | | | not measured |
+| fs_bcs_1.08 | tc | 36.517 ppm/C | at most 50 | 13.48 | fs_bcs_1.08 | met |
+| fs_bcs_1.08 | idd | 21.649 uA | at most 25 | 3.351 | fs_bcs_1.08 temp=125 | met |
+| fs_bcs_1.08 | noise | | at most 80 | | | not measured |
+| fs_bcs_1.08 | startup | 54.415 us | at most 100 | 45.59 | fs_bcs_1.08 temp=125 | met |
+| fs_bcs_1.08 | pm | | at least 45 | | | not measured |
+| fs_bcs_1.08 | vref | 0.60893 V | 0.55 to 0.65 | 0.04107 | fs_bcs_1.08 temp=-40 | met |
+| fs_bcs_1.08 | line | 2.8239 mV | at most 2 | -0.8239 | fs_bcs_1.08 temp=125 | missed (stretch) |
+| fs_bcs_1.08 | psrr | | at least 35 | | | not measured |
+| fs_bcs_1.08 | noise_low | | at most 30 | | | not measured |
+| fs_bcs_1.08 | headroom | 189.84 mV | at least 50 | 139.8 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | mirror_margin | 103.34 mV | at least 50 | 53.34 | fs_bcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | tc_supply | 36.517 ppm/C | at most 50 | 13.48 | fs_bcs_1.08 vdd=1.08 | met (stretch) |
+| fs_bcs_1.08 | q1_current | 0.99498 | 0.95 to 1.05 | 0.04498 | fs_bcs_1.08 temp=125 | met (stretch) |
+| fs_bcs_1.08 | gate_current | 0.00013491 | at most 0.001 | 0.0008651 | fs_bcs_1.08 temp=125 | met (stretch) |
+| fs_bcs_1.08 | noise_core | | at most 40 | | | not measured |
+| fs_bcs_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| fs_bcs_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| fs_bcs_1.08 | ugf | | 8 to 15 | | | not measured |
+| ff_hwcs_rbcs_1.08 | tc | 10.854 ppm/C | at most 50 | 39.15 | ff_hwcs_rbcs_1.08 | met |
+| ff_hwcs_rbcs_1.08 | idd | 22.445 uA | at most 25 | 2.555 | ff_hwcs_rbcs_1.08 temp=125 | met |
+| ff_hwcs_rbcs_1.08 | noise | | at most 80 | | | not measured |
+| ff_hwcs_rbcs_1.08 | startup | 54.912 us | at most 100 | 45.09 | ff_hwcs_rbcs_1.08 temp=125 | met |
+| ff_hwcs_rbcs_1.08 | pm | | at least 45 | | | not measured |
+| ff_hwcs_rbcs_1.08 | vref | 0.61662 V | 0.55 to 0.65 | 0.03338 | ff_hwcs_rbcs_1.08 temp=27 | met |
+| ff_hwcs_rbcs_1.08 | line | 2.5491 mV | at most 2 | -0.5491 | ff_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ff_hwcs_rbcs_1.08 | psrr | | at least 35 | | | not measured |
+| ff_hwcs_rbcs_1.08 | noise_low | | at most 30 | | | not measured |
+| ff_hwcs_rbcs_1.08 | headroom | 270.07 mV | at least 50 | 220.1 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | mirror_margin | 99.134 mV | at least 50 | 49.13 | ff_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | tc_supply | 22.553 ppm/C | at most 50 | 27.45 | ff_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | q1_current | 0.9917 | 0.95 to 1.05 | 0.0417 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | gate_current | 0.0004666 | at most 0.001 | 0.0005334 | ff_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ff_hwcs_rbcs_1.08 | noise_core | | at most 40 | | | not measured |
+| ff_hwcs_rbcs_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| ff_hwcs_rbcs_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| ff_hwcs_rbcs_1.08 | ugf | | 8 to 15 | | | not measured |
+| sf_hwcs_rbcs_1.08 | tc | 11.736 ppm/C | at most 50 | 38.26 | sf_hwcs_rbcs_1.08 | met |
+| sf_hwcs_rbcs_1.08 | idd | 21.183 uA | at most 25 | 3.817 | sf_hwcs_rbcs_1.08 temp=125 | met |
+| sf_hwcs_rbcs_1.08 | noise | | at most 80 | | | not measured |
+| sf_hwcs_rbcs_1.08 | startup | 55.996 us | at most 100 | 44 | sf_hwcs_rbcs_1.08 temp=125 | met |
+| sf_hwcs_rbcs_1.08 | pm | | at least 45 | | | not measured |
+| sf_hwcs_rbcs_1.08 | vref | 0.61682 V | 0.55 to 0.65 | 0.03318 | sf_hwcs_rbcs_1.08 temp=27 | met |
+| sf_hwcs_rbcs_1.08 | line | 2.6988 mV | at most 2 | -0.6988 | sf_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| sf_hwcs_rbcs_1.08 | psrr | | at least 35 | | | not measured |
+| sf_hwcs_rbcs_1.08 | noise_low | | at most 30 | | | not measured |
+| sf_hwcs_rbcs_1.08 | headroom | 243.87 mV | at least 50 | 193.9 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | mirror_margin | 96.216 mV | at least 50 | 46.22 | sf_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | tc_supply | 25.566 ppm/C | at most 50 | 24.43 | sf_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | q1_current | 0.99178 | 0.95 to 1.05 | 0.04178 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | gate_current | 0.00031118 | at most 0.001 | 0.0006888 | sf_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| sf_hwcs_rbcs_1.08 | noise_core | | at most 40 | | | not measured |
+| sf_hwcs_rbcs_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| sf_hwcs_rbcs_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| sf_hwcs_rbcs_1.08 | ugf | | 8 to 15 | | | not measured |
+| ss_hwcs_rbcs_1.08 | tc | 10.56 ppm/C | at most 50 | 39.44 | ss_hwcs_rbcs_1.08 | met |
+| ss_hwcs_rbcs_1.08 | idd | 20.708 uA | at most 25 | 4.292 | ss_hwcs_rbcs_1.08 temp=125 | met |
+| ss_hwcs_rbcs_1.08 | noise | | at most 80 | | | not measured |
+| ss_hwcs_rbcs_1.08 | startup | 55.998 us | at most 100 | 44 | ss_hwcs_rbcs_1.08 temp=125 | met |
+| ss_hwcs_rbcs_1.08 | pm | | at least 45 | | | not measured |
+| ss_hwcs_rbcs_1.08 | vref | 0.61638 V | 0.55 to 0.65 | 0.03362 | ss_hwcs_rbcs_1.08 temp=27 | met |
+| ss_hwcs_rbcs_1.08 | line | 3.2295 mV | at most 2 | -1.229 | ss_hwcs_rbcs_1.08 temp=125 | missed (stretch) |
+| ss_hwcs_rbcs_1.08 | psrr | | at least 35 | | | not measured |
+| ss_hwcs_rbcs_1.08 | noise_low | | at most 30 | | | not measured |
+| ss_hwcs_rbcs_1.08 | headroom | 163.62 mV | at least 50 | 113.6 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | mirror_margin | 89.671 mV | at least 50 | 39.67 | ss_hwcs_rbcs_1.08 temp=125 vdd=1.08 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | tc_supply | 26.681 ppm/C | at most 50 | 23.32 | ss_hwcs_rbcs_1.08 vdd=1.32 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | q1_current | 0.98978 | 0.95 to 1.05 | 0.03978 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | gate_current | 8.7911e-05 | at most 0.001 | 0.0009121 | ss_hwcs_rbcs_1.08 temp=125 | met (stretch) |
+| ss_hwcs_rbcs_1.08 | noise_core | | at most 40 | | | not measured |
+| ss_hwcs_rbcs_1.08 | noise_amplifier | | at most 45 | | | not measured |
+| ss_hwcs_rbcs_1.08 | noise_mirrors | | at most 30 | | | not measured |
+| ss_hwcs_rbcs_1.08 | ugf | | 8 to 15 | | | not measured |
