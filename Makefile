@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# two workers: CI's two cores
+TEST_WORKERS ?= 2
 CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail second_stage bias_string startup filter miller
 # no matched devices: rings, LU.b and wide-metal space only
 UNMATCHED := startup filter
@@ -73,7 +75,7 @@ study: setup
 	$(PYTHON) -m aubry study --samples 40 --confirm 200 --jobs $(STUDY_JOBS) --plot doc/area_sweep.png
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadgroup tests
 
 clean:
 	rm -rf build

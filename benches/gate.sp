@@ -1,4 +1,4 @@
-gate: the input pair's gate current, and VREF's shift for 1 nA drawn from A and from B
+gate: the supply current, the input pair's gate current, and VREF's shift for 1 nA drawn from A and from B
 * One atom of each side is probed on the schematic (Xpair's XMPA_0 and XMPB_0); the study counts the atoms.
 * The pair's few pA move VREF by less than the solver's tolerance, so VREF's sensitivity is taken at 1 nA.
 Xdut vdd 0 vref ibias bandgap
@@ -24,6 +24,7 @@ if n <> abs(target - 27) + 1
   quit 1
 end
 let vref_v = v(vref)[n]
+let idd_ua = -i(vdd)[n] * 1e6
 let atom_a_pa = @n.xdut.xpair.xmpa_0.nsg13_lv_nmos[ige][n] * 1e12
 let atom_b_pa = @n.xdut.xpair.xmpb_0.nsg13_lv_nmos[ige][n] * 1e12
 let atom_fraction = abs(@n.xdut.xpair.xmpa_0.nsg13_lv_nmos[ige][n] / @n.xdut.xpair.xmpa_0.nsg13_lv_nmos[ids][n])
@@ -43,9 +44,10 @@ let drawn_v = v(vref)[m]
 let sensitivity_kohm = (drawn_v - dc1.vref_v) / 1e-9 / 1e3
 * the first sweep's figures, taken into this plot so that they print under their own names
 let vref_v = dc1.vref_v
+let idd_ua = dc1.idd_ua
 let atom_a_pa = dc1.atom_a_pa
 let atom_b_pa = dc1.atom_b_pa
 let atom_fraction = dc1.atom_fraction
-print vref_v atom_a_pa atom_b_pa atom_fraction sensitivity_kohm
+print vref_v idd_ua atom_a_pa atom_b_pa atom_fraction sensitivity_kohm
 .endc
 .end

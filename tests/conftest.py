@@ -1,6 +1,9 @@
 import math
 import os
+import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -20,6 +23,64 @@ def library(top=None, cells=ROOT / "cells"):
 # the reference's netlist as signoff hands it to a command bench
 def schematic(top=None, cells=ROOT / "cells"):
     return "".join(path.read_text() for path in library(top, cells)) + Path(top or ROOT / "cells/bandgap.spice").read_text()
+
+
+# heaviest groups first; the modules that read the schematic's runs share a worker
+FIRST = ("test_study", "test_bandgap_benches", "test_renumbered")
+SHARED = {"test_bandgap_benches": "schematic", "test_renumbered": "schematic"}
+
+
+def pytest_collection_modifyitems(config, items):
+    for item in items:
+        name = item.module.__name__
+        if not item.get_closest_marker("xdist_group"):
+            item.add_marker(pytest.mark.xdist_group(SHARED.get(name, name)))
+    rank = {name: k for k, name in enumerate(FIRST)}
+    items.sort(key=lambda item: rank.get(item.module.__name__, len(FIRST)))
+
+
+FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)
+BENCHES = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff/reference.toml").read_text())["bench"]}
+
+
+def figures(bench, text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[f"{bench}.{match.group(1)}"] = float(match.group(2))
+    return found
+
+
+# one bench of signoff/reference.toml as signoff runs it, at tt and 27 C: a deck with its post, or a command
+def run_bench(folder, name, cell):
+    from test_bandgap_benches import command, deck
+    bench = BENCHES[name]
+    if "command" in bench:
+        assert bench["command"].split()[:4] == ["python3", "-m", "aubry", name], bench
+        return command(folder, name, cell=cell)
+    assert bench["deck"] == f"benches/{name}.sp", bench
+    folder.mkdir(parents=True, exist_ok=True)
+    log = deck(folder, name, cell=cell)
+    if "post" in bench:
+        (folder / "cells.spice").write_text(schematic(cell))
+        post = subprocess.run(["bash", "-c", bench["post"]], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                              env={**os.environ, "SIGNOFF_DIR": str(folder)})
+        assert post.returncode == 0, post.stderr
+        log += "\n" + post.stdout
+    return log
+
+
+# each bench's log on the schematic of drawn cells at tt and 27 C, run once for the tests that read it
+@pytest.fixture(scope="session")
+def on_schematic(tmp_path_factory):
+    logs = {}
+
+    def log(name):
+        if name not in logs:
+            logs[name] = run_bench(tmp_path_factory.mktemp(f"schematic_{name}"), name, ROOT / "cells/bandgap.spice")
+        return logs[name]
+    return log
 
 
 @pytest.fixture(scope="session")

@@ -59,18 +59,18 @@ def command(folder, bench, corner="tt", temp=27, vdd=1.2, cell=None, cells=ROOT 
 
 
 @pytest.fixture(scope="module")
-def bias(tmp_path_factory):
-    return command(tmp_path_factory.mktemp("bias"), "bias")
+def bias(on_schematic):
+    return on_schematic("bias")
 
 
 @pytest.fixture(scope="module")
-def op(tmp_path_factory):
-    return deck(tmp_path_factory.mktemp("op"), "op")
+def op(on_schematic):
+    return on_schematic("op")
 
 
 @pytest.fixture(scope="module")
-def tc(tmp_path_factory):
-    return deck(tmp_path_factory.mktemp("tc"), "tc")
+def tc(on_schematic):
+    return on_schematic("tc")
 
 
 def value(log, name):
@@ -148,13 +148,13 @@ def split_flat(tmp_path_factory):
 
 # The schematic of drawn cells holds the flat schematic's figures: VREF within 0.1 mV and the box TC within
 # 0.5 ppm/C. The flat netlist has no J inside res_array, so ngspice drops that one nodeset there.
-def test_the_drawn_cells_hold_the_flat_schematics_figures(tmp_path, split_flat):
+def test_the_drawn_cells_hold_the_flat_schematics_figures(tmp_path, split_flat, tc):
     from concurrent.futures import ThreadPoolExecutor
     runs = [(corner, kind, cell) for corner in ("tt", "ff", "ss") for kind, cell in (("drawn", None), ("flat", split_flat))]
-    for corner, kind, _ in runs:
+    for corner, kind, _ in runs[1:]:
         (tmp_path / f"{corner}_{kind}").mkdir()
     with ThreadPoolExecutor(2) as pool:
-        logs = list(pool.map(lambda run: deck(tmp_path / f"{run[0]}_{run[1]}", "tc", run[0], cell=run[2]), runs))
+        logs = [tc] + list(pool.map(lambda run: deck(tmp_path / f"{run[0]}_{run[1]}", "tc", run[0], cell=run[2]), runs[1:]))
     for k in range(0, len(runs), 2):
         drawn, flat = logs[k], logs[k + 1]
         for name in ("vref_max", "vref_min", "vref_cold", "vref_hot"):
@@ -216,8 +216,8 @@ def test_a_reference_that_never_started_gives_the_run_length(tmp_path, gain, fee
     assert value(log, "t_settle_us") == 1000
 
 
-def test_the_schematic_starts(tmp_path):
-    log = command(tmp_path, "startup")
+def test_the_schematic_starts(on_schematic):
+    log = on_schematic("startup")
     assert value(log, "vref_end_v") == pytest.approx(SIZED["corners"]["tt"]["vref_27c_v"], abs=2e-3)
     assert value(log, "iq1_end_ua") == pytest.approx(SIZED["corners"]["tt"]["q1_ua_low_27c_high"][1], rel=0.02)
     assert value(log, "t_settle_us") < 100
@@ -232,10 +232,10 @@ def test_mirror_margin_against_the_hand_value(tmp_path):
 
 
 # the line deck's two supplies against two op runs at tt and 27 C
-def test_line_against_two_op_runs(tmp_path):
-    for name in ("line", "low", "high"):
+def test_line_against_two_op_runs(tmp_path, on_schematic):
+    for name in ("low", "high"):
         (tmp_path / name).mkdir()
-    line = deck(tmp_path / "line", "line")
+    line = on_schematic("line")
     low = value(deck(tmp_path / "low", "op", vdd=1.08), "vref_v")
     high = value(deck(tmp_path / "high", "op", vdd=1.32), "vref_v")
     assert value(line, "vref_low_v") == pytest.approx(low, abs=20e-6)
@@ -245,11 +245,10 @@ def test_line_against_two_op_runs(tmp_path):
 
 # The ac rejection at 10 kHz against a transient with a 10 mV sine on VDD, each wave's 10 kHz part taken
 # over the last three periods. 0.5 dB catches a factor of 2 (6 dB) and a dB of the wrong sign.
-def test_psrr_against_a_transient_sine(tmp_path):
+def test_psrr_against_a_transient_sine(tmp_path, on_schematic):
     import numpy as np
-    (tmp_path / "ac").mkdir()
     (tmp_path / "sine").mkdir()
-    ac = value(deck(tmp_path / "ac", "psrr"), "psrr_db")
+    ac = value(on_schematic("psrr"), "psrr_db")
     head = header(tmp_path / "sine")
     body = (ROOT / "tests/cases/psrr_sine.sp").read_text().split("\n", 1)[1]
     cells = "".join(f".include {path}\n" for path in library())

@@ -36,7 +36,6 @@ RUNS = (
     ("noise", "noise", "ss", "temp=125", False),
     ("loop", "loop", "ff", "temp=-40", False),
     ("startup", "startup", "ss", "temp=125", False),
-    ("idd", "op", "ff", "temp=125", False),
     ("gate", "gate", "ff", "temp=125", False),
 )
 FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I)
@@ -280,7 +279,7 @@ def measure(folder: Path, samples: int, area: float, spec: dict | None = None) -
         "noise_uv": _one(figures(signoff / "noise", "noise"), "vn_uvrms", "noise"),
         "pm_deg": _one(figures(signoff / "loop", "loop"), "pm_deg", "loop"),
         "startup_us": _one(figures(signoff / "startup", "startup"), "t_settle_us", "startup"),
-        "idd_ua": _one(figures(signoff / "idd", "op"), "idd_ua", "idd"),
+        "idd_ua": _one(gate, "idd_ua", "gate"),
         "gate_fraction": _one(gate, "atom_fraction", "gate"), "pair_gate_pa": side,
         "sensitivity_kohm": sensitivity, "hand_kohm": hand_sensitivity(record, "ff", 125.0),
         "shift_uv": shift_uv, "shift_over_sigma": abs(shift_uv * 1e-6) / (sigma * statistics.fmean(vref)),

@@ -67,7 +67,7 @@ with its nets named.
 | `noise` | `.noise` of VREF from 10 Hz to 100 kHz, one summary a point | vn_uvrms; core_uv, amplifier_uv, mirrors_uv, other_uv by `python -m aubry noise`, grouped by each device's cell, or in a quad by its nets |
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD (both halves) is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
-| `line` | op at the corner's supply, then at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_v, vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
+| `line` | op at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
 | `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 | `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
@@ -169,7 +169,7 @@ which scales the held atoms once they are sized, and every cell is netlisted by 
 design. The point k = 25, area factor 2 gives the committed netlists. Its schematic runs through
 `signoff sim signoff/study.toml` with signoff's fixed seeds: σ(VREF)/VREF and the box TC over 40 samples at tt, noise and start-up at ss and 125 °C, the phase
 margin at ff and −40 °C, the supply current and the input pair's gate current at ff and 125 °C
-(`benches/gate.sp`). The cells whose unit counts follow k are the schematic's last instances, so the
+(both from `benches/gate.sp`, whose first sweep is `op`'s circuit). The cells whose unit counts follow k are the schematic's last instances, so the
 matched groups take the same draws at every point (design review, S5). The kept point has the least σ
 among the points that meet every binding row there with the TC's 90th percentile at 50 ppm/°C or less,
 after 200 samples at the best point of each of the two best k.
@@ -690,7 +690,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages of `pyproject.toml` by pip, then places, netlists and tiles every cell into `build/`, netlists `bandgap`, the schematic of drawn cells, and runs `make rules` |
-| `make test` | runs the tests (pytest) |
+| `make test` | runs the tests with pytest on two workers (pytest-xdist; `TEST_WORKERS=N` for more); each test module stays on one worker, the benches' module and the renumbered copy's share one for the schematic's runs at tt, and the heaviest go first |
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
@@ -708,7 +708,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`) | KLayout tech files, PCells, DRC rule values and ngspice models; nothing of the kit is copied here |
 | `signoff` | the project's sign-off (`signoff help`): the kit's KLayout DRC deck, Magic and Netgen for LVS and extraction, ngspice for the benches, and the planted faults |
 | ngspice 45, KLayout, GNU make, patch | benches, the kit's LVS deck, the flow, planting the faults |
-| Python 3.11 with pip | `klayout`, `numpy`, `matplotlib` (the sweep's plot); `pytest` and `docutils` for the tests, all from PyPI |
+| Python 3.11 with pip | `klayout`, `numpy`, `matplotlib` (the sweep's plot); `pytest`, `pytest-xdist` and `docutils` for the tests, all from PyPI |
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item stands on `signoff/pending`.
