@@ -6,7 +6,7 @@ CELLS := hbt_array res_array quad_mirror quad_pair quad_load quad_tail second_st
 UNMATCHED := startup filter
 # metal and MIM alone: wide-metal space only
 PASSIVE := miller
-SCHEMATICS := bandgap
+TOP := bandgap
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup layout schematic netlist klvs rules characterise characterise-short size signoff crossings study test clean
@@ -21,26 +21,25 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 	@touch $@
 
-# spice, klayout cdl and gds from one placement
+# spice, klayout cdl and gds from one placement; the top cell places and wires the others
 layout: setup
 	@for cell in $(CELLS); do \
 	  $(PYTHON) -m aubry cell $$cell --spice build/cells/$$cell.spice --cdl build/klvs/$$cell.cdl --gds build/gds/$$cell.gds || exit 1; \
 	done
+	$(PYTHON) -m aubry cell $(TOP) --spice build/cells/$(TOP).spice --cdl build/klvs/$(TOP).cdl --gds build/gds/$(TOP).gds
 
-# netlisted from designs/*.sized.toml until drawn
+# the top cell's netlist alone, for the benches on the schematic
 schematic: setup
-	@for cell in $(SCHEMATICS); do \
-	  $(PYTHON) -m aubry cell $$cell --spice build/cells/$$cell.spice || exit 1; \
-	done
+	$(PYTHON) -m aubry cell $(TOP) --spice build/cells/$(TOP).spice
 
 # The committed cells/*.spice change only here. CI never runs this target, so that signoff's [[rebuilt]]
 # compares the committed netlists with the ones just built.
 netlist: layout schematic
-	@for cell in $(CELLS) $(SCHEMATICS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+	@for cell in $(CELLS) $(TOP); do cp build/cells/$$cell.spice cells/$$cell.spice; done
 
 # kit's run_lvs.py, deep mode
 klvs: layout
-	@for cell in $(CELLS); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
+	@for cell in $(CELLS) $(TOP); do $(PYTHON) -m aubry klvs $$cell || exit 1; done
 
 # rings, dummies, LU.b and wide-metal space, read from the built GDS; no rebuild, so that a damaged copy stays damaged
 rules:
@@ -64,7 +63,7 @@ signoff: layout schematic
 # every bench at the crossed corners, on the schematic; outside CI, about 20 minutes on 7 cores. A crossing
 # that misses a row is a finding of doc/crossings.md, so signoff's verdict does not stop the table.
 JOBS ?= 7
-crossings: schematic
+crossings: layout
 	-signoff run signoff/crossings.toml --only spec -j $(JOBS)
 	$(PYTHON) -m aubry crossings build/signoff/crossings/spec/values.csv --out doc/crossings.md
 

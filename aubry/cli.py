@@ -44,6 +44,13 @@ def _cell(args) -> int:
     return 0
 
 
+def _wiring(args) -> int:
+    from . import wiring
+    for name, value in wiring.figures(args.sized or wiring.bandgap.DESIGN).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def _klvs(args) -> int:
     from . import klvs
     gds, cdl = args.gds or f"build/gds/{args.cell}.gds", args.cdl or f"build/klvs/{args.cell}.cdl"
@@ -248,6 +255,8 @@ def main(argv=None) -> int:
     biased = commands.add_parser("bias", help="device figures at the operating point, each device found by its nets in a copy of the netlist")
     biased.add_argument("--sized", help="the sized record (default designs/bandgap.sized.toml)")
     commands.add_parser("loop", help="phase margin of the reference by a Tian probe at its output device")
+    wired = commands.add_parser("wiring", help="the metal resistance of the core loop's wires in the top cell's drawing, and B with it counted")
+    wired.add_argument("--sized", help="the sized record (default designs/bandgap.sized.toml)")
     noise = commands.add_parser("noise", help="VREF's output noise by source group from a .noise rawfile")
     noise.add_argument("raw")
     noise.add_argument("netlist")
@@ -279,7 +288,7 @@ def main(argv=None) -> int:
     sizing.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
     try:
-        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "bias": _bias, "loop": _loop, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size, "study": _study}[args.command](args)
+        return {"cell": _cell, "klvs": _klvs, "rules": _rules, "dveb": _dveb, "bias": _bias, "loop": _loop, "wiring": _wiring, "noise": _noise, "startup": _startup, "characterise": _characterise, "crossings": _crossings, "size": _size, "study": _study}[args.command](args)
     except (DesignError, kits.KitError, KlvsError, ValueError, OSError) as error:
         print(f"aubry: {error}", file=sys.stderr)
         return 2

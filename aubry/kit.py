@@ -15,7 +15,8 @@ KITS = {"ihp-sg13g2": {"lyp": "libs.tech/klayout/tech/sg13g2.lyp",
                        "python": ["libs.tech/klayout/python", "libs.tech/klayout/python/pycell4klayout-api/source/python"],
                        "technology": "sg13g2", "pcells": "SG13_dev", "pcell_module": "sg13g2_pycell_lib",
                        "models": "libs.tech/ngspice/models", "osdi": "libs.tech/ngspice/osdi",
-                       "drawn_by": {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}}}
+                       "drawn_by": {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"},
+                       "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"}}
 
 
 class KitError(RuntimeError):
@@ -81,6 +82,31 @@ class Kit:
             return self.rules[name]
         except KeyError:
             raise KitError(f"kit {self.name!r} has no rule value {name!r}") from None
+
+    # ohm a square of each routing layer and ohm a cut of each via, from the kit's tech LEF
+    @functools.cached_property
+    def resistance(self) -> dict[str, float]:
+        path = self.path("lef")
+        try:
+            text = path.read_text()
+        except OSError:
+            raise KitError(f"the kit's tech LEF {path} can't be read") from None
+        found = {}
+        for name, body in re.findall(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\b", text, re.M | re.S):
+            kind = re.search(r"^\s*TYPE\s+(\w+)", body, re.M)
+            # a commented-out value stays out: only lines that start with RESISTANCE count
+            values = re.findall(r"^\s*RESISTANCE\s+(RPERSQ\s+)?([-\d.eE+]+)\s*;", body, re.M)
+            if kind and kind.group(1) in ("ROUTING", "CUT") and values:
+                found[name] = float(values[-1][1])
+        if not found:
+            raise KitError(f"the kit's tech LEF {path}: no layer resistance could be read")
+        return found
+
+    def ohm(self, layer: str) -> float:
+        try:
+            return self.resistance[layer]
+        except KeyError:
+            raise KitError(f"kit {self.name!r}: its tech LEF gives {layer} no resistance") from None
 
     def pcells(self):
         return _pcell_library(str(self.root), tuple(self.spec["python"]), self.spec["pcell_module"], self.spec["pcells"])

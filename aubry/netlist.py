@@ -138,6 +138,8 @@ def spice(placement: Placement, source: str, command: str) -> str:
 # npn13G2 ring a ptap1 device from VSS to the substrate, which is the inner net sub!. A well ring has no 'well'
 # text, so it is a plain tie there.
 def klayout_cdl(placement: Placement, source: str, command: str) -> str:
+    if placement.units and all(unit.role == "cell" for unit in placement.units):
+        return _klayout_top(placement, source, command)
     lines = header(placement, source, command)
     rings = placement.design.get("_rings", [])
     ptap = [ring for ring in rings if ring["kind"] == "ptap"]
@@ -177,6 +179,29 @@ def _ptap1(name, net, outer, inner) -> str:
     area = ((outer[2] - outer[0]) * (outer[3] - outer[1]) - (inner[2] - inner[0]) * (inner[3] - inner[1])) * 1e-6
     perimeter = 2 * ((outer[2] - outer[0]) + (outer[3] - outer[1]) + (inner[2] - inner[0]) + (inner[3] - inner[1])) * 1e-3
     return f"{name} {net} {SUBSTRATE} ptap1 A={area * 1e-12:.6e} P={perimeter * 1e-6:.6e}"
+
+
+# A top cell in the kit's KLayout dialect: each drawn cell's own netlist under it, with the substrate as the
+# last port of each cell that has one, so that one substrate runs through the hierarchy as in the layout.
+def _klayout_top(placement: Placement, source: str, command: str) -> str:
+    from .place import DesignError
+    cells = placement.design.get("_cells")
+    if not cells:
+        raise DesignError(f"{placement.cell}: its cells are not placed, so it has no KLayout netlist")
+    lines, grounded = header(placement, source, command), set()
+    lines.append(f"* The kit's KLayout LVS dialect: each cell's own, with the substrate {SUBSTRATE} as the last port where it has one.")
+    for cell, sub in cells.items():
+        text = klayout_cdl(sub, source, command)
+        if re.search(rf"(?<![\w!]){re.escape(SUBSTRATE)}", text):
+            grounded.add(cell)
+            text = re.sub(rf"^(\.subckt {re.escape(cell)} .*)$", rf"\1 {SUBSTRATE}", text, count=1, flags=re.M)
+        lines += [line for line in text.splitlines() if not line.startswith("*")]
+    lines.append(f".subckt {placement.cell} {' '.join(placement.ports)}")
+    for unit in placement.units:
+        nets = [*unit.nets, SUBSTRATE] if unit.model in grounded else list(unit.nets)
+        lines.append(" ".join([unit.name, *nets, unit.model]))
+    lines.append(f".ends {placement.cell}")
+    return "\n".join(lines) + "\n"
 
 
 def write(placement: Placement, spice_path: str | Path, cdl_path: str | Path | None, source: str, command: str) -> None:

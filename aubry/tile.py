@@ -6,14 +6,18 @@ from . import kit as kits
 from .place import Placement
 
 
-def layout(placement: Placement, kit: kits.Kit):
+def layout(placement: Placement, kit: kits.Kit, ly=None):
     import klayout.db as db
     kit.pcells()
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.technology_name = kit.spec["technology"]
+    if ly is None:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        ly.technology_name = kit.spec["technology"]
     top = ly.create_cell(placement.cell)
     variants = {}
+    # a drawn cell's instances, each cell drawn once into the same layout
+    for cell, sub in placement.design.get("_cells", {}).items():
+        variants[(cell, ())] = layout(sub, kit, ly)[1].cell_index()
     for unit in placement.units:
         key = (unit.model, unit.params)
         if key not in variants:

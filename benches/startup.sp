@@ -1,4 +1,5 @@
 startup: VREF after a 10 us supply ramp from a zero state
+* 300 us, three times the row's limit: a reference that settles later fails the row either way
 * python -m aubry startup writes the copy, with VQ1 in series with Q1's collectors
 * IBIAS into 240 kOhm, near the 0.6 V of a diode load at the mirror current
 Xdut vdd 0 vref ibias bandgap
@@ -10,10 +11,10 @@ Rbias ibias 0 240k
 .option method=gear reltol=1e-5 abstol=1e-13
 .control
 save v(vref) v(vdd) v.xdut.vq1#branch
-tran 0.1u 1000u 0 0.1u uic
+tran 0.1u 300u 0 0.1u uic
 let n = length(v(vref)) - 1
 let run_us = time[n] * 1e6
-if run_us < 999.9
+if run_us < 299.9
   echo "startup: the transient stopped at $&run_us us"
   quit 1
 end

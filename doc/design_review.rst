@@ -9,7 +9,8 @@ clean-clone CI run, R27 to R30 out of the mirror quads, R31 and R32 out of the L
 R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and the plan review's L4, R39
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
 out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R54 out of the area
-sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point. L1 to L5 are findings of the review of the plan for the
+sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point, R55 out of a
+clean-clone CI run, and R56 out of the drawn top cell. L1 to L5 are findings of the review of the plan for the
 drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
 S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
 the fallback extractor, 2026-12-26). Each is a row below, with the case
@@ -79,7 +80,7 @@ cost
        −40 °C, VREF stays near 0 V or in the false state (V(A) ≈ 0.35 V) and is settled within 20 µs.
      - check
      - ``startup`` prints t_settle_us only when the final VREF lies in 0.55…0.65 V and Q1 carries at
-       least half its sized current; otherwise it prints the run's length, 1000 µs.
+       least half its sized current; otherwise it prints the run's length, 300 µs (1000 µs until R55).
      - ``benches/startup.sp`` with ``python -m aubry startup``: the item startup/schematic of ``signoff
        run`` gives 45.9 to 68.5 µs over tt, ff, ss and −40, 27, 125 °C. The arithmetic is held by
        ``tests/test_opcheck.py::test_settling_counts_only_a_started_reference`` (each bound from both
@@ -657,9 +658,17 @@ cost
        the box TC from 23.5, 38.3 and 10.1 to 34.9, 52.2 and 18.0 ppm/°C at tt, ff and ss, and signoff
        gives npn13G2 wiring no resistance.
      - check
-     - A sensed at Q1's pin and B at the R1 string heads on wires that carry no current; E drawn wide,
-       facing Q2; the loop's metal resistance computed from the drawing and bounded by an own row.
-     - Not covered yet: the top cell's wiring (step 6c) and the fallback extractor's comparison (step 11).
+     - hbt_array sits over res_array, and E runs to the end of the Q2 bus as an L of Metal2 1 µm wide with
+       no via: 1.57 Ω from the kit's LEF values. The pair senses A on its own wire from a stack on Q1's bus
+       and B from an extension of res_array's B pin, and R2's wire leaves from Q1's bus too, so that its
+       262.1 Ω add to R2 alone. ``python -m aubry wiring`` computes both from the drawing and counts them in
+       B (23.760 against 23.750); the own rows loop_metal (at most 10 Ω) and b_wired (b_units' bound) hold
+       them. tc on the extracted netlist with the two wires added as resistors of 3.5e-3/K: 14.71, 25.91 and
+       8.48 ppm/°C at tt, ff and ss, against 14.54, 25.66 and 8.57 as extracted.
+     - ``tests/test_route.py::test_e_runs_between_the_arrays_on_metal2`` and
+       ``::test_the_pair_senses_a_at_q1s_pin``; ``tests/test_wiring.py`` (the figures against hand counts);
+       ``signoff run`` items spec loop_metal and b_wired; ``python3 tests/cases/loop_tc.py`` (outside CI,
+       2026-12-26). The fallback extractor's comparison (step 11) is still to come.
    * - L4
      - The worst case for the mirrors and the gate reach is mos fs at 1.08 V, which the crossings had not
        run: I3's margin −9.6 mV, gate reach 25.5 mV and box TC 99.1 ppm/°C with bcs passives at 125 °C.
@@ -789,3 +798,31 @@ cost
        that finished: 59.7 µV, 52.6° and 29.5 dB.
      - Not covered: ``make crossings`` (2026-12-26) shows the three runs; no test holds a bench at those
        points yet.
+   * - R55
+     - The clean-clone CI on two cores took 3,841 s where it landed (stop 39), over its 60 minutes, and
+       93.8 minutes on this machine's two cores (Intel Xeon at 2.0 GHz, 2026-12-26): the tests 47.3 minutes
+       in one process beside an idle core, signoff's spec 35 minutes.
+     - cost
+     - The tests run on two workers (pytest-xdist), each module on one and the heaviest first; the benches'
+       module and the renumbered copy read one session's runs of each bench on the schematic at tt and
+       27 °C, six runs fewer. The line deck dropped its first sweep, whose VREF no row reads (a third of its
+       runs; its figures equal to seven digits at tt and 125 °C), and the study takes the supply current
+       from the gate deck's first sweep, which is op's circuit (one run a point fewer). The startup bench runs
+       300 µs, three times the row's limit, instead of 1000 µs: a reference that settles later than 100 µs
+       fails the row either way, and each run costs under a third.
+     - ``tests/test_study.py::test_the_design_point_matches_the_benches`` (the gate deck's idd against
+       signoff's op); the clean-clone CI run of the README.
+   * - R56
+     - Until the top cell was drawn, signoff ran every bench on the schematic of drawn cells: no binding row
+       had a figure after extraction, and a short between VREF and A in the top cell's wiring had nothing
+       to fail.
+     - spec
+     - The top cell places the eleven cells on a fixed floorplan and wires them by a track assignment over
+       the cells (Metal4 trunks, Metal5 risers); drc, lvs and pex of signoff pass on it, and every bench
+       runs on its extracted netlist. The fault vref_short joins VREF's trunk to A's with one Metal4 shape.
+       ``make klvs`` runs the kit's KLayout LVS on it with each cell's own netlist under it and the
+       substrate as a port of each cell that has one (left local to each cell, it does not match). The top
+       cell is not yet in ``make rules``: the own rules read a cell's units at its top, so LU.b and the
+       wide-metal space of the whole are still to build.
+     - ``tests/test_floor.py`` (the floorplan and the kit's KLayout LVS of the whole, right and wrong);
+       ``tests/test_route.py``; ``signoff run`` items drc, lvs and pex bandgap and the fault vref_short.

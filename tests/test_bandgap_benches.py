@@ -213,7 +213,7 @@ def test_settling_of_a_known_curve(tmp_path):
 def test_a_reference_that_never_started_gives_the_run_length(tmp_path, gain, feed):
     log = command(tmp_path, "startup", cell=_stand_in(tmp_path, gain, feed))
     assert value(log, "t_inside_us") < 100
-    assert value(log, "t_settle_us") == 1000
+    assert value(log, "t_settle_us") == 300
 
 
 def test_the_schematic_starts(on_schematic):

@@ -37,17 +37,18 @@ def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
 
 
 def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):
-    shutil.copytree(ROOT / "cells", tmp_path / "cells")
-    before = (tmp_path / "cells/hbt_array.spice").read_text().splitlines()
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/emitter_ratio.patch")], cwd=tmp_path, check=True, capture_output=True)
-    after = (tmp_path / "cells/hbt_array.spice").read_text().splitlines()
-    assert len(before) == len(after)
-    q2 = [line for line in after if line.split()[1:3] == ["Q2", "Q2"]]
-    q1 = [line for line in after if line.split()[1:3] == ["Q1", "Q1"]]
-    assert len(q2) == 100 and len(q1) == 25
-    changed = [(old, new) for old, new in zip(before, after) if old != new]
-    assert len(changed) == 100 and all(old.split()[1] == "Q2" and new.split()[1:3] == ["VSS", "VSS"] for old, new in changed)
-    assert (tmp_path / "cells/bandgap.spice").read_text() == (ROOT / "cells/bandgap.spice").read_text()
+    probe = ("from collections import Counter\nfrom aubry import kit\nfrom aubry.place import hbt_array\n"
+             "p = hbt_array.load('designs/hbt_array.toml', kit.load('ihp-sg13g2'))\n"
+             "print(*[Counter(u.role for u in p.units)[r] for r in ('Q1', 'Q2', 'dummy')], "
+             "*sorted((u.col, u.row) for u in p.units if u.role == 'Q1')[0])\n")
+    found = {}
+    for name, folder in (("before", ROOT), ("after", patched_copy(tmp_path, "emitter_ratio.patch"))):
+        done = subprocess.run([sys.executable, "-c", probe], cwd=folder, capture_output=True, text=True, timeout=120)
+        assert done.returncode == 0, done.stderr
+        found[name] = list(map(int, done.stdout.split()))
+    q1, q2, dummies, *corner = found["before"]
+    assert found["after"] == [q1, q2 // 2, dummies + q2 // 2, *corner]
+    assert (q1, q2) == (25, 200)
 
 
 @pytest.mark.xfail(strict=True, reason="the reference starts without its kick: the amplifier, biased from VDD, "

@@ -120,11 +120,17 @@ def test_missing_record_fails(tmp_path):
         bandgap.read(tmp_path / "none.toml")
 
 
-def test_bandgap_has_no_layout_yet(tmp_path):
+# the top cell's layout holds the eleven drawn cells and no device of its own
+def test_the_command_draws_the_top_cell(tmp_path):
+    import klayout.db as db
     done = subprocess.run([sys.executable, "-m", "aubry", "cell", "bandgap", "--gds", str(tmp_path / "b.gds")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert done.returncode != 0 and "no layout yet" in done.stderr
-    assert not (tmp_path / "b.gds").exists()
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "b.gds"))
+    top = layout.top_cell()
+    assert top.name == "bandgap"
+    assert sorted(inst.cell.name for inst in top.each_inst()) == sorted(cell for _, cell, _ in bandgap.SUBCELLS)
 
 
 def test_committed_netlist_is_the_generated_one(record):

@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from conftest import BENCHES, ROOT, figures, renumbered, run_bench, schematic as with_cells
@@ -17,9 +19,12 @@ def both(tmp_path_factory, on_schematic):
     copy = folder / "copy.spice"
     copy.write_text(renumbered(with_cells(ROOT / "cells/bandgap.spice")))
     schematic, renamed = {}, {}
-    for name in BENCHES:
-        schematic |= figures(name, on_schematic(name))
-        renamed |= figures(name, run_bench(folder / name, name, copy))
+    with ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(run_bench, folder / name, name, copy) for name in BENCHES}
+        for name in BENCHES:
+            schematic |= figures(name, on_schematic(name))
+        for name, run in runs.items():
+            renamed |= figures(name, run.result())
     return schematic, renamed, copy.read_text()
 
 

@@ -4,7 +4,8 @@ import tomllib
 from pathlib import Path
 
 from .. import kit as kits
-from . import DesignError, Placement, Unit, read_design
+from . import DesignError, Placement, Unit, nm, read_design, snap
+from . import route
 from .hbt_array import SCHEMA as ARRAY_SCHEMA, check as check_array
 
 PORTS = ("VDD", "VSS", "VREF", "IBIAS")
@@ -35,7 +36,7 @@ ROLES = {
 RESISTORS = ("device", "unit_w_um", "unit_l_um", "n1", "p", "n2", "r2_own", "r2_shared", "n4")
 STRAP = "E"
 DESIGN = "designs/bandgap.sized.toml"
-DRAWN = False
+DRAWN = True
 
 # The drawn cells, each instance's nets in its cell's port order. ngspice deals mismatch per instance in
 # netlist order, so the cells whose unit counts follow k come last: the matched groups keep their draws when
@@ -53,6 +54,17 @@ SUBCELLS = (
     ("Xres", "res_array", ("A", "B", "E", "VREF", "VSS")),
     ("Xarray", "hbt_array", ("A", "E", "VSS")),
 )
+
+
+# The floorplan: columns left to right, each a stack of rows from the bottom, each row's cells left to
+# right. hbt_array sits over res_array so that Q2, on its bottom edge, faces E on res_array's top edge.
+# The Miller capacitor (Metal5 and the top metals) lies over the filter, which is wired on Metal1 to Metal4.
+FLOOR = ((("Xres",), ("Xarray",)),
+         (("Xfilter",), ("Xpair", "Xmirror"), ("Xtail", "Xsecond", "Xload")),
+         (("Xbias",), ("Xstartup",)))
+OVER = {"Xmiller": "Xfilter"}
+# Metal2 and Metal3 tracks across each channel
+TRACKS = 16
 
 
 def kit_name(record: dict) -> str:
@@ -239,9 +251,66 @@ def flat(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
     return Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design=dict(design), summary=summary)
 
 
-# the schematic of drawn cells: no device at its top
-def place(record: dict, kit: kits.Kit | None = None, path="design") -> Placement:
+# the channel between two cells: TRACKS at the kit's Metal2 pitch, and a space on each side
+def channel(kit: kits.Kit) -> int:
+    width, space = nm(kit.rule("Mn_a")), nm(kit.rule("Mn_b"))
+    return snap(TRACKS * (width + space) + space, nm(kit.rule("grid")) * 2)
+
+
+# each drawn cell placed by its own placer from the design input beside the sized record
+def subcells(kit: kits.Kit, path) -> dict:
+    import importlib
+    from ..cli import CELLS
+    folder = Path(path).parent
+    found = {}
+    for _, cell, _ in SUBCELLS:
+        module = importlib.import_module(CELLS[cell])
+        source = folder / f"{cell}.toml"
+        found[cell] = module.place(module.read(source), kit, str(source))
+    return found
+
+
+# lower-left corner of each instance, nm, from the cells' drawn extents
+def floorplan(extents: dict[str, tuple[int, int, int, int]], gap: int) -> dict[str, tuple[int, int]]:
+    cells = {name: cell for name, cell, _ in SUBCELLS}
+    placed = [name for column in FLOOR for row in column for name in row]
+    missing = sorted(set(cells) - set(placed) - set(OVER))
+    if missing or len(placed) != len(set(placed)):
+        raise DesignError(f"the floorplan places {', '.join(missing) or 'an instance twice'} wrongly")
+    size = {name: (extents[cells[name]][2] - extents[cells[name]][0], extents[cells[name]][3] - extents[cells[name]][1]) for name in cells}
+    corner, x = {}, 0
+    for column in FLOOR:
+        y = 0
+        for row in column:
+            left = x
+            for name in row:
+                corner[name] = (left - extents[cells[name]][0], y - extents[cells[name]][1])
+                left += size[name][0] + gap
+            y += max(size[name][1] for name in row) + gap
+        x += max(sum(size[name][0] for name in row) + gap * (len(row) - 1) for row in column) + gap
+    for name, under in OVER.items():
+        left, bottom = corner[under][0] + extents[cells[under]][0], corner[under][1] + extents[cells[under]][1]
+        corner[name] = (left + (size[under][0] - size[name][0]) // 2 - extents[cells[name]][0],
+                        bottom + (size[under][1] - size[name][1]) // 2 - extents[cells[name]][1])
+    return corner
+
+
+# the schematic of drawn cells: no device at its top. With the kit, each instance takes its place on the floorplan.
+def place(record: dict, kit: kits.Kit | None = None, path="design", floor: bool = DRAWN) -> Placement:
     design = record["design"]
-    units = [Unit(name, "cell", cell, (), 0, 0, 0, 0, nets) for name, cell, nets in SUBCELLS]
+    corner, cells = {}, {}
+    if kit is not None and floor:
+        from .. import tile
+        cells = subcells(kit, path)
+        extents = {}
+        for cell, placement in cells.items():
+            _, top = tile.layout(placement, kit)
+            box = top.bbox()
+            extents[cell] = (box.left, box.bottom, box.right, box.top)
+        corner = floorplan(extents, channel(kit))
+    units = [Unit(name, "cell", cell, (), 0, 0, *corner.get(name, (0, 0)), nets) for name, cell, nets in SUBCELLS]
     summary = f"{len(units)} drawn cells, {', '.join(cell for _, cell, _ in SUBCELLS)}; no device at the top."
-    return Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design=dict(design), summary=summary)
+    placement = Placement(design["cell"], design["kit"], PORTS, units, [], [], [], design={**design, "_cells": cells}, summary=summary)
+    if cells:
+        route.wire(placement, kit)
+    return placement

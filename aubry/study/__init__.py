@@ -174,9 +174,10 @@ def cells(folder: Path, kit=None) -> float:
             if "sized" in inputs:
                 inputs["sized"] = sized
             path = _write(designs / f"{cell}.toml", inputs, f"designs/{cell}.toml")
-        placement = module.place(module.read(path), kit, _named(path))
+        # the top cell's netlist alone: its floorplan would read the cells' inputs, some not written yet
+        placement = module.place(module.read(path), kit, _named(path), **({"floor": False} if cell == "bandgap" else {}))
         netlist.write(placement, folder / f"cells/{cell}.spice", None, _named(path), COMMAND)
-        if module.DRAWN and cell not in OVERLAID:
+        if module.DRAWN and cell not in OVERLAID and cell != "bandgap":
             layout, top = tile.layout(placement, kit)
             area += top.bbox().width() * top.bbox().height() * layout.dbu ** 2
     return area

@@ -68,7 +68,7 @@ with its nets named.
 | `loop` | `python -m aubry loop` on a copy of the netlist: the pmos with drain G, gate C and source VDD (both halves) is found by its nets, the gates on G move to a new net, a Tian probe joins the two, two ac runs | pm_deg, ugf_khz, loop_gain_db |
 | `res` | four copies of res_array, each fed apart by 1 µA, op | r1_kohm, b_units, m_units |
 | `line` | op at 1.08 and at 1.32 V, each stepped to the run's temperature | vref_low_v, vref_high_v, dv_signed_mv, dv_mv (its magnitude) |
-| `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 1000 µs | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
+| `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 300 µs, three times the row's limit | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 | `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
 `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN), on the schematic of drawn cells at the
@@ -537,6 +537,59 @@ row (80,000 µm², the bounding box of the whole reference), and the estimate ab
 box adds the floorplan's dead space, which the top cell will measure. The filter, at 40 % of the cells'
 area, is the largest part.
 
+## The top cell
+
+`bandgap` places the eleven drawn cells and wires them; it holds no device of its own. `aubry.place.bandgap`
+writes its netlist and its GDS from one placement (`make layout`): each cell is placed by its own placer from
+its design input, and the top cell's floorplan and wires are drawn from the cells' extents and pins.
+
+| column (left to right) | rows from the bottom |
+|---|---|
+| 1 | `res_array`; `hbt_array` over it, so that Q2 on its bottom edge faces E on `res_array`'s top |
+| 2 | `filter`, with `miller` centred over it; `quad_pair`, `quad_mirror`; `quad_tail`, `second_stage`, `quad_load` |
+| 3 | `bias_string`; `startup` |
+
+The channel between cells is 16 Metal2 tracks at the kit's width and space (0.2 + 0.21 µm) and a space,
+6.77 µm. The bounding box is 408.87 × 272.85 µm, 111,558 µm² (signoff's bandgap.area_um2), 39 % over the
+stretch area row of 80,000 µm²; the cells' own boxes add to 84,504 µm².
+
+No drawn cell holds Metal4, and only the Miller capacitor holds Metal5, its bottom plate on C. Each net of
+the top cell runs on a Metal4 trunk of its own over the cells, at the free track nearest the middle of its
+pins (0.45 µm pitch), and each pin rises to its trunk on Metal5 from a via stack at the free place on the
+pin nearest its middle. The Miller capacitor's G runs out on TopMetal2 to a drop 5 µm past the cell
+(TM2.bR). A stack or a track is free when no shape of another net lies within the metal's space, no shape
+of its own net leaves a notch, and no other cut lies within the cuts' space. A net that finds no track
+within 400 tracks, or a pin with no free place, fails with its name.
+
+`make klvs` runs the kit's KLayout LVS on the top cell too, with each cell's own netlist under it and
+the substrate sub! as the last port of each cell that has one: left local to each cell, as in the
+cells' own netlists, it does not match the one substrate of the layout. `make rules` does not read the
+top cell yet; the own rules read a cell's units at its top (design review, R56).
+
+The core loop is wired as review L3 asks:
+
+| wire | drawn as | metal from the kit's LEF |
+|---|---|---|
+| E, `res_array` to the end of `hbt_array`'s Q2 bus | an L of Metal2, 1 µm wide, no via | 1.57 Ω, in series with R1 (21.7 kΩ) |
+| A.sense, the pair's A | its own stack on Q1's bus; carries no current | |
+| A.r2, R2's top | its own stack on Q1's bus | 262.1 Ω, in series with R2 (515 kΩ) |
+| A, the mirror I1 and the start-up | a third stack on Q1's bus | |
+| B.sense, the pair's B | from `res_array`'s B pin, grown by 0.72 µm above the stack of the mirror's wire; carries no current | |
+
+`python -m aubry wiring` computes the two from the placement with the kit's sheet and cut values (0.103 Ω
+a square of Metal2 to Metal5, 20 Ω a cut of Via2 to Via4) and counts them in B: 23.750 becomes 23.760
+(+436 ppm), inside the b_units bound. The own rows loop_metal (E's metal, at most 10 Ω) and b_wired (B
+with the metal, 23.662 to 23.962) hold them. signoff gives npn13G2 wiring no resistance, so its
+extracted TC cannot show this metal. The tc deck on the extracted netlist of signoff's run of 2026-12-26,
+once as extracted and once with the two wires added as resistors of that value and 3.5e-3/K (the metal TC
+of review L3), gave (`python3 tests/cases/loop_tc.py`, outside CI, 2026-12-26):
+
+| corner | box TC as extracted | with the loop's metal | signoff's tc |
+|---|---|---|---|
+| tt | 14.54 ppm/°C | 14.71 ppm/°C | 14.54 |
+| ff | 25.66 ppm/°C | 25.91 ppm/°C | 25.66 |
+| ss | 8.57 ppm/°C | 8.48 ppm/°C | 8.57 |
+
 ## Guard rings, dummies and measured rules
 
 `make rules` runs `python -m aubry rules` on the GDS of every array and fails when an array's ring is
@@ -694,10 +747,10 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make characterise` | the full device characterisation into `build/devices/` and `designs/kit_facts.toml` |
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
-| `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell, in `build/klvs/` |
+| `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell and of the top cell, in `build/klvs/` |
 | `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout (the metal alone of the Miller capacitor), from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
-| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml`, on the schematic, into `doc/crossings.md`; outside CI, about 20 minutes on 7 cores at k = 16, 190 minutes on 4 cores at k = 25 with three runs of each of three benches held to signoff's time-out (R54) |
+| `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml` into `doc/crossings.md`, on the extracted netlist now that the top cell is drawn (the committed table is the schematic's run of 2026-12-26); outside CI, about 20 minutes on 7 cores at k = 16, 190 minutes on 4 cores at k = 25 with three runs of each of three benches held to signoff's time-out (R54) |
 | `make study` | the area sweep of the reference on its schematic into `doc/area_sweep.md` and `doc/area_sweep.png`, runs in `build/study/`; outside CI, about 45 minutes on 6 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
@@ -719,8 +772,8 @@ that every failing item stands on `signoff/pending`.
 unchanged from the project's lock. `signoff/bandgap.toml` includes the first and names what is built;
 `signoff/crossings.toml` includes it too, with the reference's benches and the crossed corners.
 `signoff/pending` lists every row, cell, fault and view not yet met or built, and `.ci/run` prints it.
-The reference is netlisted but not drawn as a whole. hbt_array, res_array, the four mirror quads, the
-second stage, the bias string and the start-up are drawn, and the bias distributor is not built yet. Their rows stay on that list.
+The reference is drawn whole, as the top cell `bandgap`, and signoff runs its benches on the extracted
+netlist; the bias distributor is not built yet, and its rows stay on that list.
 
 ## Benchmark
 
@@ -774,10 +827,10 @@ With LU.b and the wide-metal space added, the same command on the same six layou
 
 | path | contents |
 |---|---|
-| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`, `filter.py`, `miller.py`, and `bandgap.py`, the schematic of drawn cells and the sizing's flat device list), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `study/` (the area sweep of `make study` and its report), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space; unmatched and passive cells), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
+| `aubry/` | `kit.py` (layers, rules and PCells from `$PDK_ROOT`), `place/` (placements; `quad.py` for every mirror quad and the second stage, `bias_string.py` on the `res_array` placer, `startup.py`, `filter.py`, `miller.py`, `bandgap.py`, the top cell's floorplan and the sizing's flat device list, and `route.py`, the top cell's wires and their resistance), `wiring.py` (the wiring command: the core loop's metal), `netlist.py`, `tile.py`, `dveb.py` (the dVEB slope), `bias.py` (the bias and startup commands: devices found by their nets in a copy of the netlist), `opcheck.py` (Q1's current, the mirrors' least margin and the settling time), `crossings.py` (the table of `make crossings`), `study/` (the area sweep of `make study` and its report), `vrefnoise.py` (the noise bench's groups), `loop.py` (the loop bench), `rules.py` (guard rings, dummies, MOS centroids, LU.b and wide-metal space; unmatched and passive cells), `devices/` (characterisation), `size/` (sizing), `klvs.py`, `cli.py` |
 | `designs/` | design inputs (TOML); `kit_facts.toml`, generated by `make characterise`; `bandgap.sized.toml`, generated by `make size` |
 | `cells/` | SPICE of every cell, generated by `make netlist` |
 | `benches/` | ngspice decks: `dveb.sp`, `res.sp`, `op.sp`, `tc.sp`, `noise.sp`, `line.sp`, `psrr.sp`; `loop.sp`, `bias.sp` and `startup.sp` for the commands of the same names; `gate.sp` for the area sweep; `devices/` for the characterisation |
-| `signoff/` | `bandgap.toml` (the arrays, their benches, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), `study.toml` (the area sweep's gate bench), the locked limits, `pending` |
-| `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), and `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
+| `signoff/` | `bandgap.toml` (the arrays, their benches, the wiring bench and its rows, rebuilt views and faults), `reference.toml` (the cells, the reference's benches and own rows, included by both configurations), `crossings.toml` (the crossed corners), `study.toml` (the area sweep's gate bench), the locked limits, `pending` |
+| `tests/` | pytest; `tests/faults/` with the patches and `damage_layout.py` of the faults (each begins 'deliberate test bug'); `tests/cases/` for inputs that the project writes, with `planted_rules.py` and `planted_measures.py`, which write the planted layouts of `make rules` at test time (no GDS is committed), `kit_deck.py`, which runs the kit's DRC deck on the breaking ones (outside CI), and `loop_tc.py`, the box TC with the core loop's metal added to the extracted netlist (outside CI); `tests/fixtures/` for files from elsewhere (none yet) |
 | `doc/` | `design_review.rst` (the review table), `rules.md` (the measured layout rules and their planted cases), `sizing.md` (generated by `make size`), `crossings.md` (generated by `make crossings`), `area_sweep.md` and `area_sweep.png` (generated by `make study`), `out-of-reach/` (attempt records) |
