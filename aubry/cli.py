@@ -45,8 +45,14 @@ def _cell(args) -> int:
 
 
 def _wiring(args) -> int:
+    import os
     from . import wiring
-    for name, value in wiring.figures(args.sized or wiring.bandgap.DESIGN).items():
+    sized = args.sized or wiring.bandgap.DESIGN
+    path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise DesignError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+    found = wiring.loop_devices(Path(path).read_text(), wiring.bandgap.read(sized)) | wiring.figures(sized)
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -257,6 +263,7 @@ def main(argv=None) -> int:
     commands.add_parser("loop", help="phase margin of the reference by a Tian probe at its output device")
     wired = commands.add_parser("wiring", help="the metal resistance of the core loop's wires in the top cell's drawing, and B with it counted")
     wired.add_argument("--sized", help="the sized record (default designs/bandgap.sized.toml)")
+    wired.add_argument("--netlist", help="the reference's netlist (default $SIGNOFF_NETLIST)")
     noise = commands.add_parser("noise", help="VREF's output noise by source group from a .noise rawfile")
     noise.add_argument("raw")
     noise.add_argument("netlist")

@@ -809,7 +809,13 @@ cost
        runs; its figures equal to seven digits at tt and 125 °C), and the study takes the supply current
        from the gate deck's first sweep, which is op's circuit (one run a point fewer). The startup bench runs
        300 µs, three times the row's limit, instead of 1000 µs: a reference that settles later than 100 µs
-       fails the row either way, and each run costs under a third.
+       fails the row either way, and each run costs under a third. Once the top cell was drawn, its
+       extracted netlist's 2,153 coupling capacitors made ngspice's default solver five to nine times slower
+       than on the schematic (op at tt and 27 °C: 29.7 s against 4.9 s without them); ``signoff/bandgap.toml``
+       sets KLU, which gave 6.2 s and the same VREF to 0.3 µV, the same pm, t_settle and psrr to the printed
+       digits, and a box TC 0.006 ppm/°C lower at ff. The noise deck keeps the default solver (ngspice 45
+       has no .noise with KLU), and the schematic's configurations keep it too: there KLU refuses the
+       benches' nodesets.
      - ``tests/test_study.py::test_the_design_point_matches_the_benches`` (the gate deck's idd against
        signoff's op); the clean-clone CI run of the README.
    * - R56

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tomllib
@@ -6,7 +7,7 @@ import pytest
 
 from aubry import kit as kits, wiring
 from aubry.place import Box, DesignError, route
-from conftest import ROOT
+from conftest import ROOT, renumbered, schematic
 
 VALUES = {"Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0}
 
@@ -85,7 +86,28 @@ def test_b_wired_keeps_the_b_units_bound():
     assert (rows["b_wired"]["min"], rows["b_wired"]["max"]) == (rows["b_units"]["min"], rows["b_units"]["max"])
 
 
-def test_the_command_prints_every_figure():
-    done = subprocess.run([sys.executable, "-m", "aubry", "wiring"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+def test_the_command_prints_every_figure(tmp_path):
+    (tmp_path / "cells.spice").write_text(schematic())
+    done = subprocess.run([sys.executable, "-m", "aubry", "wiring", "--netlist", str(tmp_path / "cells.spice")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
-    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["e_ohm", "r2_wire_ohm", "b_wired", "b_shift_ppm"]
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["q2_units", "r1_strings", "e_ohm", "r2_wire_ohm",
+                                                                            "b_wired", "b_shift_ppm"]
+
+
+def test_the_command_without_a_netlist_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    done = subprocess.run([sys.executable, "-m", "aubry", "wiring"], cwd=ROOT, capture_output=True, text=True, timeout=300, env=env)
+    assert done.returncode != 0 and "no netlist" in done.stderr
+
+
+# the extracted netlist's Q2 units and R1 strings on E, found by their nets; one Q2 unit moved off E fails
+def test_the_loop_devices_are_found_by_their_nets(tmp_path):
+    record = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())
+    text = renumbered(schematic())
+    assert wiring.loop_devices(text, record) == {"q2_units": 200, "r1_strings": 5}
+    card = next(line for line in text.splitlines() if " E E VSS VSS npn13g2" in line)
+    with pytest.raises(DesignError, match="E joins 199 Q2 units and 5 R1 strings"):
+        wiring.loop_devices(text.replace(card, card.replace(" E E ", " VSS VSS ")), record)
+    with pytest.raises(DesignError, match="can't be read"):
+        wiring.loop_devices("* nothing\n", record)

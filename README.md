@@ -14,7 +14,8 @@ The reference (use case 1): the Banba core on `hbt_array`, a two-stage error amp
 V(A) = V(B) by pulling the gates G of the PMOS mirrors I1, I2 and I3, and a start-up that senses Q1's
 current (thesis, section 4.8.2). Its schematic, `cells/bandgap.spice`, places the eleven drawn cells and
 holds no device of its own; `aubry.place.bandgap` writes it from `designs/bandgap.sized.toml` (`make`
-to `build/cells/bandgap.spice`, `make netlist` to `cells/bandgap.spice`). Every unit of every cell is one
+to `build/cells/bandgap.spice`, `make netlist` to `cells/bandgap.spice`), and the top cell's layout from
+the same placement (the top cell, below). Every unit of every cell is one
 instance; no `m=` on a subcircuit of the project's own.
 
 | port | use |
@@ -71,33 +72,39 @@ with its nets named.
 | `startup` | `python -m aubry startup` on a copy of the netlist with Q1 found by its nets: VDD ramps from 0 in 10 µs from a zero state (uic), 300 µs, three times the row's limit | t_inside_us, iq1_end_ua, and t_settle_us, the run's length when VREF ends outside 0.55 to 0.65 V or Q1 under half its sized current |
 | `psrr` | ac from VDD to VREF at 10 kHz | gain_db, psrr_db (its negative) |
 
-`signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN), on the schematic of drawn cells at the
-area sweep's kept point (k = 25, area factor 2) with the HBTs' self-heating on. The top cell is not
-drawn, so each row also stands on `signoff/pending`. signoff simulates the cells' own netlists under the
-schematic:
+`signoff run signoff/bandgap.toml` on 2026-12-26, on the extracted netlist of the top cell (Magic, wire
+capacitance only) at the area sweep's kept point (k = 25, area factor 2) with the HBTs' self-heating on,
+beside the same run on the schematic of drawn cells earlier that day, before the top cell was drawn:
 
-| row | figure | limit | margin | worst at |
-|---|---|---|---|---|
-| tc, tt / ff / ss | 14.8 / 26.7 / 8.5 ppm/°C | 50 | 23.3 | ff |
-| vref, −40 / 27 / 125 °C | 0.6071 to 0.6145 V | 0.55 to 0.65 | 35.5 mV | ss, 27 °C |
-| idd, −40 / 27 / 125 °C | 14.1 to 23.5 µA | 25 | 1.5 µA | ff, 125 °C |
-| sigma_vref, 40 samples at tt | 0.537 % | 1 % | 0.463 % | tt |
-| noise, −40 / 27 / 125 °C | 40.5 to 59.1 µV | 80 | 20.9 µV | ss, 125 °C |
-| startup, −40 / 27 / 125 °C | 44.9 to 66.1 µs | 100 | 33.9 µs | ss, 125 °C |
-| pm, −40 / 27 / 125 °C | 53.6 to 65.4° | 45 | 8.6° | ff, −40 °C |
-| line (stretch), −40 / 27 / 125 °C | 0.80 to 2.51 mV | 2 | missed at 125 °C | ss, 125 °C |
-| psrr (stretch), −40 / 27 / 125 °C | 33.6 to 42.1 dB | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
-| sigma_vref_low (stretch) | 0.537 % | 0.5 % | missed | tt |
-| noise_low (stretch) | 40.5 to 59.1 µV | 30 | missed | ss, 125 °C |
-| tc_supply (own, stretch), 1.08 / 1.32 V | 23.1 / 12.1, 37.4 / 23.1, 9.8 / 11.8 ppm/°C at tt, ff, ss | 50 | 12.6 | ff, 1.08 V |
-| mirror_margin (own, stretch), 1.08 V | 110.4 to 197.1 mV | 50 | 60.4 mV | ff, 125 °C (I3) |
-| headroom (own, stretch), 1.08 and 1.2 V | 209.0 mV | 50 | 159.0 mV | ss, 125 °C, 1.08 V |
-| q1_current (own, stretch) | 0.994 to 1.002 of the sized value | 0.95 to 1.05 | 0.044 | ss, 125 °C |
-| gate_current (own, stretch) | 4.6e-4 of the drain current | 1e-3 | | ff, 125 °C |
-| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.6, 44.8, 33.2 µV | 40, 45, 30 | mirrors missed | ss |
-| ugf (own, stretch) | 78.6 to 206.5 kHz | 8 to 15 | missed | ff, −40 °C |
-| b_units (own) | 23.753 to 23.754 | 23.662 to 23.962 | 0.091 | tt, ff, ss |
-| fault emitter_ratio | tc 650.7 ppm/°C | must fail tc | caught | ff |
+| row | after extraction | on the schematic | limit | margin | worst at |
+|---|---|---|---|---|---|
+| tc, tt / ff / ss | 14.58 / 25.66 / 8.62 ppm/°C | 14.8 / 26.7 / 8.5 | 50 | 24.3 | ff |
+| vref, −40 / 27 / 125 °C | 0.6072 to 0.6145 V | 0.6071 to 0.6145 | 0.55 to 0.65 | 35.5 mV | ss, 27 °C |
+| idd, −40 / 27 / 125 °C | 14.1 to 23.51 µA | 14.1 to 23.5 | 25 | 1.49 µA | ff, 125 °C |
+| sigma_vref, 40 samples at tt | 0.598 % | 0.537 % | 1 % | 0.402 % | tt |
+| noise, −40 / 27 / 125 °C | 40.2 to 58.8 µV | 40.5 to 59.1 | 80 | 21.2 µV | ss, 125 °C |
+| startup, −40 / 27 / 125 °C | 46.0 to 67.4 µs | 44.9 to 66.1 | 100 | 32.6 µs | ss, 125 °C |
+| pm, −40 / 27 / 125 °C | 51.8 to 64.4° | 53.6 to 65.4 | 45 | 6.8° | ff, −40 °C |
+| dveb_slope | 8.37 to 8.39 % | 8.37 to 8.39 | 5 | missed (out of reach) | ss |
+| line (stretch), −40 / 27 / 125 °C | 0.80 to 2.51 mV | 0.80 to 2.51 | 2 | missed at 125 °C | ss, 125 °C |
+| psrr (stretch), −40 / 27 / 125 °C | 33.8 to 42.1 dB | 33.6 to 42.1 | 35 | missed at ss, 125 °C (R39) | ss, 125 °C |
+| sigma_vref_low (stretch) | 0.598 % | 0.537 % | 0.5 % | missed | tt |
+| noise_low (stretch) | 40.2 to 58.8 µV | 40.5 to 59.1 | 30 | missed | ss, 125 °C |
+| area (stretch) | 111,558 µm² | | 80,000 | missed | |
+| tc_supply (own, stretch), 1.08 / 1.32 V | 9.7 to 36.3 ppm/°C | 9.8 to 37.4 | 50 | 13.7 | ff, 1.08 V |
+| mirror_margin (own, stretch), 1.08 V | 110.2 to 197.1 mV | 110.4 to 197.1 | 50 | 60.2 mV | ff, 125 °C (I3) |
+| headroom (own, stretch), 1.08 and 1.2 V | 209.0 mV | 209.0 | 50 | 159.0 mV | ss, 125 °C, 1.08 V |
+| q1_current (own, stretch) | 0.994 to 1.002 of the sized value | 0.994 to 1.002 | 0.95 to 1.05 | 0.044 | ss, 125 °C |
+| gate_current (own, stretch) | 4.6e-4 of the drain current | 4.6e-4 | 1e-3 | | ff, 125 °C |
+| noise at 125 °C (own, stretch): core, amplifier, mirrors | 19.4, 44.6, 33.1 µV | 19.6, 44.8, 33.2 | 40, 45, 30 | mirrors missed | ss |
+| ugf (own, stretch) | 78.4 to 205.3 kHz | 78.6 to 206.5 | 8 to 15 | missed | ff, −40 °C |
+| b_units (own) | 23.753 to 23.754 | 23.753 to 23.754 | 23.662 to 23.962 | 0.091 | tt, ff, ss |
+| loop_metal (own) | 1.57 Ω | | 10 | 8.43 Ω | |
+| b_wired (own) | 23.760 | | 23.662 to 23.962 | 0.098 | |
+
+The σ row moved from 0.537 to 0.598 % because ngspice deals mismatch per instance in netlist order, and the
+extracted netlist orders its devices otherwise, so its 40 draws are others. The binding rows hold after
+extraction and have left `signoff/pending`. The faults that act on the top cell are listed in its section.
 
 Against the design it replaced (k = 16, area factor 1; the run of 2026-12-26 before the move), σ(VREF)/VREF
 fell from 0.799 to 0.537 % and the noise at ss and 125 °C from 72.7 to 59.1 µV, while the box TC rose
@@ -111,9 +118,9 @@ schematic of drawn cells replaced the flat one (design review, R42).
 netlist and the schematic of drawn cells with the same halves within 0.1 mV of VREF and 0.5 ppm/°C of
 box TC at tt, ff and ss.
 
-The own rows are stretch rows until the reference is drawn: a row of an undrawn cell fails, and
+The own rows of `signoff/reference.toml` are stretch rows: noise_mirrors and ugf miss, and
 `signoff/pending` takes no new rows but 'tool:' ones. `tests/test_bandgap_benches.py` holds them at tt
-and 27 °C, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
+and 27 °C on the schematic, with the box TC against a hand calculation from the deck's printed VREF and the op bench's
 supply current (17.72 µA at tt, 27 °C and 1.2 V in the sign-off run) against the sizing's sum of branch
 currents (16.89 µA).
 
@@ -560,6 +567,12 @@ pin nearest its middle. The Miller capacitor's G runs out on TopMetal2 to a drop
 (TM2.bR). A stack or a track is free when no shape of another net lies within the metal's space, no shape
 of its own net leaves a notch, and no other cut lies within the cuts' space. A net that finds no track
 within 400 tracks, or a pin with no free place, fails with its name.
+
+| fault (`signoff/bandgap.toml`) | patch | must fail |
+|---|---|---|
+| vref_short | one Metal4 shape joins VREF's trunk to A's in the channel left of the filter | lvs of bandgap |
+| r1_strap_open_tc | the strap of the R1 strings left out of `res_array`'s drawing (the patch of r1_strap_open, which fails lvs of res_array) | tc on the extracted reference |
+| emitter_ratio | the Q2 units on one colour of a checkerboard drawn as dummies on VSS: 100 of 200 remain, a ratio of 4 | tc on the extracted reference |
 
 `make klvs` runs the kit's KLayout LVS on the top cell too, with each cell's own netlist under it and
 the substrate sub! as the last port of each cell that has one: left local to each cell, as in the
