@@ -813,7 +813,8 @@ cost
        extracted netlist's 2,153 coupling capacitors made ngspice's default solver five to nine times slower
        than on the schematic (op at tt and 27 °C: 29.7 s against 4.9 s without them); ``signoff/bandgap.toml``
        sets KLU, which gave 6.2 s and the same VREF to 0.3 µV, the same pm, t_settle and psrr to the printed
-       digits, and a box TC 0.006 ppm/°C lower at ff. The noise deck keeps the default solver (ngspice 45
+       digits, and a box TC within 0.05 ppm/°C (14.58, 25.66 and 8.62 against 14.54, 25.66 and 8.57 at tt,
+       ff and ss). The noise deck keeps the default solver (ngspice 45
        has no .noise with KLU), and the schematic's configurations keep it too: there KLU refuses the
        benches' nodesets.
      - ``tests/test_study.py::test_the_design_point_matches_the_benches`` (the gate deck's idd against

@@ -597,11 +597,14 @@ extracted TC cannot show this metal. The tc deck on the extracted netlist of sig
 once as extracted and once with the two wires added as resistors of that value and 3.5e-3/K (the metal TC
 of review L3), gave (`python3 tests/cases/loop_tc.py`, outside CI, 2026-12-26):
 
-| corner | box TC as extracted | with the loop's metal | signoff's tc |
+| corner | box TC as extracted | with the loop's metal | signoff's tc, with KLU |
 |---|---|---|---|
-| tt | 14.54 ppm/°C | 14.71 ppm/°C | 14.54 |
+| tt | 14.54 ppm/°C | 14.71 ppm/°C | 14.58 |
 | ff | 25.66 ppm/°C | 25.91 ppm/°C | 25.66 |
-| ss | 8.57 ppm/°C | 8.48 ppm/°C | 8.57 |
+| ss | 8.57 ppm/°C | 8.48 ppm/°C | 8.62 |
+
+The script runs the tc deck with ngspice's default solver; signoff's run sets KLU (design review, R55), which
+moves the box TC by up to 0.05 ppm/°C.
 
 ## Guard rings, dummies and measured rules
 
@@ -766,6 +769,11 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml` into `doc/crossings.md`, on the extracted netlist now that the top cell is drawn (the committed table is the schematic's run of 2026-12-26); outside CI, about 20 minutes on 7 cores at k = 16, 190 minutes on 4 cores at k = 25 with three runs of each of three benches held to signoff's time-out (R54) |
 | `make study` | the area sweep of the reference on its schematic into `doc/area_sweep.md` and `doc/area_sweep.png`, runs in `build/study/`; outside CI, about 45 minutes on 6 cores |
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
+
+`.ci/run` on a clean clone with an empty HOME, on two cores of this machine (taskset -c 0,1, Intel Xeon at
+2.0 GHz, 2026-12-26, commit 61b5bd5): 68.6 minutes, the tests 24.2 of them and the stages of `signoff run`
+41.4 (drc 97 s, lvs and pex 165 s, spec 1,713 s, faults 507 s) with the top cell drawn and extracted. Before design review R55 the same run took 93.8 minutes (tests 47.3), and
+3,841 s where it landed; 68.6 minutes is still over CI's 60 on this machine.
 
 ## What it needs
 
