@@ -31,6 +31,7 @@ class Pin:
 def pins(placement: Placement) -> list[Pin]:
     found = []
     cells = placement.design["_cells"]
+    names = {unit.name for unit in placement.units}
     for unit in placement.units:
         sub = cells[unit.model]
         ports = dict(zip(sub.ports, unit.nets))
@@ -38,11 +39,9 @@ def pins(placement: Placement) -> list[Pin]:
             if label.text not in ports:
                 raise DesignError(f"{unit.model}: label {label.text} is no port of the cell ({', '.join(sub.ports)})")
             net = ports[label.text]
-            if (unit.name, net) in SPLIT and SPLIT[(unit.name, net)][1] in {other.name for other in placement.units}:
-                net = SPLIT[(unit.name, net)][0]
-            found.append(Pin(net, label.layer, label.box.moved(unit.x, unit.y), f"{unit.name}.{label.text}"))
+            wire, start = SPLIT.get((unit.name, net), (net, unit.name))
+            found.append(Pin(wire if start in names else net, label.layer, label.box.moved(unit.x, unit.y), f"{unit.name}.{label.text}"))
     # each split wire's second end, on the pin of the instance it starts from
-    names = {unit.name for unit in placement.units}
     for (name, net), (wire, start) in SPLIT.items():
         if not {name, start} <= names:
             continue
@@ -63,12 +62,11 @@ class Router:
         self.grid = rule("grid")
         self.width, self.space = rule("Mn_a"), rule("Mn_b")
         self.cut, self.cut_space = rule("Vn_a"), rule("Vn_b")
-        self.side, self.end = rule("Vn_c"), rule("Vn_c1")
+        self.end = rule("Vn_c1")
         self.area = int(kit.rule("Mn_d") * 1e6)
         self.pitch = snap(self.width + self.space + self.grid * 8, self.grid * 2)
         self.rule = rule
         self.columns: dict[str, list[int]] = {}
-        self.placement = placement
         # the shapes drawn so far and those of the drawn cells, by layer
         self.drawn: dict[str, list[Box]] = {}
         for unit in placement.units:
