@@ -10,7 +10,8 @@ R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and th
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
 out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R54 out of the area
 sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point, R55 out of a
-clean-clone CI run, and R56 out of the drawn top cell. L1 to L5 are findings of the review of the plan for the
+clean-clone CI run, R56 out of the drawn top cell, and R57 out of a reading of the documents against
+the requirements. L1 to L5 are findings of the review of the plan for the
 drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
 S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
 the fallback extractor, 2026-12-26). Each is a row below, with the case
@@ -833,3 +834,9 @@ cost
        wide-metal space of the whole are still to build.
      - ``tests/test_floor.py`` (the floorplan and the kit's KLayout LVS of the whole, right and wrong);
        ``tests/test_route.py``; ``signoff run`` items drc, lvs and pex bandgap and the fault vref_short.
+   * - R57
+     - VREF's load was stated nowhere, and 500 kΩ to VSS takes it below 0.55 V. ``signoff/pending`` lacked R
+       and C extraction.
+     - check
+     - The port table states VREF's load, and ``signoff/pending`` carries aubry:extract:magic_rc until step 10b.
+     - Not covered: documents alone.
