@@ -21,7 +21,7 @@ instance; no `m=` on a subcircuit of the project's own.
 | port | use |
 |---|---|
 | VDD, VSS | supply, 1.08 to 1.32 V |
-| VREF | the reference, at I3 into R4, unbuffered. With the loop holding A and B its DC output resistance is R4 ∥ R2/3 by hand, as is its sensitivity to current drawn from A and B. The gate bench measures that sensitivity as 92.1 kΩ at ff and 125 °C (`make study` of 2026-12-26, 92.6 kΩ by hand). The rows hold with gate loads alone, as every bench runs it. A resistive load fails, because 500 kΩ to VSS takes VREF below 0.55 V (about 0.52 V by hand from 0.61 V and 92.1 kΩ). |
+| VREF | the reference, at I3 into R4, unbuffered. Its DC output resistance, R4 ∥ R2/3 while the loop holds A and B, is by hand the same as its sensitivity to current drawn from A and B, 92.1 kΩ at ff and 125 °C in `make study` of 2026-12-26. The rows hold with gate loads alone, as every bench runs it. A resistive load fails, because 500 kΩ to VSS takes VREF below 0.55 V (about 0.52 V by hand). |
 | IBIAS | one mirror unit's current, sourced from VDD |
 
 | part | devices (`designs/bandgap.sized.toml`) | cell |
