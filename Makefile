@@ -44,7 +44,8 @@ klvs: layout
 # rings, dummies, LU.b and wide-metal space, read from the built GDS; no rebuild, so that a damaged copy stays damaged
 rules:
 	$(PYTHON) -m aubry rules $(foreach cell,$(filter-out $(UNMATCHED) $(PASSIVE),$(CELLS)),build/gds/$(cell).gds) \
-	  --unmatched $(foreach cell,$(UNMATCHED),build/gds/$(cell).gds) --passive $(foreach cell,$(PASSIVE),build/gds/$(cell).gds)
+	  --unmatched $(foreach cell,$(UNMATCHED),build/gds/$(cell).gds) --passive $(foreach cell,$(PASSIVE),build/gds/$(cell).gds) \
+	  --top build/gds/$(TOP).gds
 
 # full run: every corner and temperature, cached in build/devices, summary in designs/kit_facts.toml
 characterise: setup

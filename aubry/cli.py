@@ -67,11 +67,11 @@ def _klvs(args) -> int:
 
 def _rules(args) -> int:
     from . import rules
-    if not args.gds and not args.unmatched and not args.passive:
+    if not args.gds and not args.unmatched and not args.passive and not args.top:
         print("aubry rules: no layout given", file=sys.stderr)
         return 2
     try:
-        ok, lines = rules.run(args.gds, kits.load(args.kit), args.unmatched, args.passive)
+        ok, lines = rules.run(args.gds, kits.load(args.kit), args.unmatched, args.passive, args.top)
     except rules.RulesError as error:
         print(f"aubry rules: {error}", file=sys.stderr)
         return 2
@@ -254,6 +254,7 @@ def main(argv=None) -> int:
     guard.add_argument("gds", nargs="*")
     guard.add_argument("--unmatched", nargs="+", default=[], metavar="GDS", help="layouts whose devices are not matched: no end dummies or centroids")
     guard.add_argument("--passive", nargs="+", default=[], metavar="GDS", help="layouts of metal and MIM alone: wide-metal space only")
+    guard.add_argument("--top", nargs="+", default=[], metavar="GDS", help="layouts that place and wire the others: LU.b and wide-metal space only")
     guard.add_argument("--kit", default="ihp-sg13g2")
     slope = commands.add_parser("dveb", help="the dVEB slope error from a table of T and dVEB")
     slope.add_argument("file")

@@ -283,12 +283,17 @@ def _no_ring(tie, field_box, well, db) -> str:
     return f"the guard ring is open at {_um(gap.left)}, {_um(gap.bottom)} to {_um(gap.right)}, {_um(gap.top)} um" + (" (well ring)" if well else "")
 
 
-def run(paths: list, kit: kits.Kit, unmatched: list = (), passive: list = ()) -> tuple[bool, list[str]]:
+def run(paths: list, kit: kits.Kit, unmatched: list = (), passive: list = (), top: list = ()) -> tuple[bool, list[str]]:
     lines, ok = [], True
-    for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched]:
-        report = check(path, kit, matched)
-        ok &= report.ok
-        lines += report.lines()
+    for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched] + [(path, None) for path in top]:
+        if matched is None:
+            layout, cell = _read(Path(path))
+            report = Report(cell.name)
+            lines.append(f"{report.cell}: a top cell, so its rings and dummies are its cells', each checked on its own")
+        else:
+            report = check(path, kit, matched)
+            ok &= report.ok
+            lines += report.lines()
         # a measure that can't be taken fails here, after the findings above are printed
         try:
             figures = measure(path, kit)
@@ -485,9 +490,15 @@ def metal_space(layout, top, kit, gds=Path("layout")) -> list[Figure]:
             if wide.is_empty():
                 continue
             seen.append(name)
-            pairs = metal.separation_check(wide, round(space * 1000) + 1000, whole_edges=False, metrics=db.Metrics.Projection,
-                                           min_projection=round(run * 1000) + 1)
+            # The layer's own space check, kept where a wide line's edge faces the other over the run. A check of the
+            # metal against its wide lines alone, as the kit's deck makes, finds the wide line's own metal edge
+            # between the two and so misses two wide lines side by side.
+            length = round(run * 1000)
+            pairs = metal.space_check(round(space * 1000) + 1000, whole_edges=False, metrics=db.Metrics.Projection,
+                                      min_projection=length + 1)
             for pair in pairs.each():
+                if not any(piece.length() > length for edge in (pair.first, pair.second) for piece in (db.Edges([edge]) & wide).each()):
+                    continue
                 margin = pair.distance() / 1000 - space
                 if least is None or margin < least[0]:
                     box = pair.bbox()

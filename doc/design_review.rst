@@ -10,8 +10,8 @@ R38 out of the crossings study (``make crossings``, ``doc/crossings.md``) and th
 out of the psrr bench, R40 and R41 out of the second stage, bias string and start-up cells, and R42 to R47
 out of the filter, the Miller capacitor and the schematic of drawn cells, and R48 to R54 out of the area
 sweep (``make study``, ``doc/area_sweep.md``) and the move of the design to its kept point, R55 out of a
-clean-clone CI run, R56 out of the drawn top cell, and R57 out of a reading of the documents against
-the requirements. L1 to L5 are findings of the review of the plan for the
+clean-clone CI run, R56 out of the drawn top cell, R57 out of a reading of the documents against
+the requirements, and R58 out of a report of the kit's M1.e rule on the drawn arrays. L1 to L5 are findings of the review of the plan for the
 drawn reference (Aubry: review of the plan for the drawn reference, one reviewer, 2026-12-25), and S1 to
 S5 of the review of the area sweep and the fallback extractor (Aubry: architecture, the area sweep and
 the fallback extractor, 2026-12-26). Each is a row below, with the case
@@ -829,9 +829,8 @@ cost
        the cells (Metal4 trunks, Metal5 risers); drc, lvs and pex of signoff pass on it, and every bench
        runs on its extracted netlist. The fault vref_short joins VREF's trunk to A's with one Metal4 shape.
        ``make klvs`` runs the kit's KLayout LVS on it with each cell's own netlist under it and the
-       substrate as a port of each cell that has one (left local to each cell, it does not match). The top
-       cell is not yet in ``make rules``: the own rules read a cell's units at its top, so LU.b and the
-       wide-metal space of the whole are still to build.
+       substrate as a port of each cell that has one (left local to each cell, it does not match).
+       ``make rules`` measures LU.b and the wide-metal space of the top cell (``--top``, R58).
      - ``tests/test_floor.py`` (the floorplan and the kit's KLayout LVS of the whole, right and wrong);
        ``tests/test_route.py``; ``signoff run`` items drc, lvs and pex bandgap and the fault vref_short.
    * - R57
@@ -840,3 +839,21 @@ cost
      - check
      - The port table states VREF's load, and ``signoff/pending`` carries aubry:extract:magic_rc until step 10b.
      - Not covered: documents alone.
+   * - R58
+     - The kit's M1.e check measures the metal against its wide lines alone, where the wide line's own metal
+       edge hides the pair, so two wide lines side by side pass at any space; the same holds for M1.f,
+       Mn.e, Mn.f and TM2.bR. ``make rules`` measured the same way. ``hbt_array``'s guard ring stood at
+       Act.b (0.21 µm) from the outer units, its Metal1 0.21 µm from their Metal1 frames, both wider than
+       0.3 µm: 68 M1.e errors in ``hbt_array`` and the same 68 in the top cell, which signoff's drc and
+       ``make rules`` passed. The top cell was not in ``make rules``.
+     - spec
+     - ``make rules`` takes each layer's own space check and keeps a pair where a wide line's edge faces
+       the other over the run. The guard ring stands at the wider of Act.b and M1.e (0.22 µm), and the
+       pitch check asks M1.e between the units' frames. ``make rules`` measures the top cell's LU.b and
+       wide-metal space (``--top``). ``hbt_array`` and the top cell measure +0.000 µm on M1.e.
+     - The ``_both_wide`` cases of ``tests/test_measures.py::test_wide_metal_space_cases``;
+       ``tests/test_measures.py::test_hbt_array_ring_stands_at_m1e_from_the_units``;
+       ``tests/test_measures.py::test_the_top_cell_passes_both_measures``;
+       ``tests/test_place.py::test_pitch_just_at_and_past_the_rules``; the fault hbt_ring_metal_space of
+       ``signoff/bandgap.toml`` (bandgap:faults:hbt_ring_metal_space) and
+       ``tests/test_faults.py::test_hbt_ring_at_act_b_breaks_m1e_and_only_that``.

@@ -170,6 +170,16 @@ def patched_copy(folder, patch):
     return folder
 
 
+# what a probe prints, run in such a copy
+def patched_probe(folder, patch, probe, timeout=120):
+    import subprocess
+    import sys
+    patched_copy(folder, patch)
+    done = subprocess.run([sys.executable, "-c", probe], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path):
     def make(script):

@@ -25,7 +25,7 @@ def test_one_table_holds_every_finding(tree):
     header, *body = rows(tables[0])
     assert header == COLUMNS
     assert [row[0] for row in body] == ([f"R{n}" for n in range(1, 48)] + [f"L{n}" for n in range(1, 6)]
-                                        + [f"S{n}" for n in range(1, 6)] + [f"R{n}" for n in range(48, 58)])
+                                        + [f"S{n}" for n in range(1, 6)] + [f"R{n}" for n in range(48, 59)])
     assert all(len(row) == len(COLUMNS) and all(cell.strip() for cell in row) for row in body)
 
 

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, patched_copy
+from conftest import ROOT, patched_copy, patched_probe
 
 FAULTS = sorted((ROOT / "tests/faults").glob("*.patch"))
 
@@ -19,7 +19,6 @@ def test_each_fault_says_it_is_deliberate_and_applies(tmp_path, patch):
 
 
 def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
-    patched_copy(tmp_path, "ring_spacing.patch")
     probe = ("import klayout.db as db\n"
              "from aubry import kit\nfrom aubry.place import hbt_array\n"
              "k = kit.load('ihp-sg13g2'); p = hbt_array.load('designs/hbt_array.toml', k)\n"
@@ -28,12 +27,21 @@ def test_ring_spacing_cuts_the_gap_below_act_b_without_a_merge(tmp_path):
              "u.y + round(box[3] * 1000)) for u in p.units])\n"
              "ring = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in p.ring if b.layer == 'Activ.drawing']).merged()\n"
              "print(p.design['_ring']['gap'], round(k.rule('Act_b') * 1000), (ring & units.sized(1)).count(), ring.separation_check(units, 210).count())\n")
-    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    gap, rule, touching, violations = map(int, done.stdout.split())
+    gap, rule, touching, violations = map(int, patched_probe(tmp_path, "ring_spacing.patch", probe).split())
     assert 0 < gap < rule
     assert touching == 0  # the ring touches no unit's own ring: no merge
     assert violations > 0
+
+
+# the kit's metal1 table passes this layout; the own measure finds the ring's Metal1 0.21 um from the frames
+def test_hbt_ring_at_act_b_breaks_m1e_and_only_that(tmp_path):
+    probe = ("from pathlib import Path\nfrom aubry import kit, rules, tile\nfrom aubry.place import hbt_array\n"
+             "k = kit.load('ihp-sg13g2'); p = hbt_array.load('designs/hbt_array.toml', k)\n"
+             "path = tile.write(p, k, Path('hbt_array.gds'))\n"
+             "print(p.design['_ring']['gap'], *[f'{f.rule}={f.value:.3f}' for f in rules.measure(path, k) if f.value is not None])\n")
+    gap, *figures = patched_probe(tmp_path, "hbt_ring_at_act_b.patch", probe, timeout=300).split()
+    assert int(gap) == 210
+    assert figures == ["LU.b=2.100", "Metal1=-0.010"]
 
 
 def test_emitter_ratio_leaves_half_of_q2_and_the_rest_alone(tmp_path):

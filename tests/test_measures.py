@@ -54,6 +54,8 @@ def test_wide_metal_space_cases(planted, kit, layer, rule, tag):
     assert clear.ok and clear.value == pytest.approx(0.005, abs=1e-6) and rule in clear.text
     past = _space(planted[f"{tag}_edges_past"], kit, layer)
     assert not past.ok and rule in past.text
+    both = _space(planted[f"{tag}_both_wide"], kit, layer)
+    assert not both.ok and both.value == pytest.approx(-0.005, abs=1e-6) and rule in both.text
     # a line exactly at the width, or a run exactly at the length, is not subject to this class
     for edge in ("width_at", "run_at"):
         figure = _space(planted[f"{tag}_{edge}"], kit, layer)
@@ -74,6 +76,28 @@ def test_the_built_layouts_pass_both_measures(built, kit, cell):
     assert figures[0].rule == "LU.b" and any(figure.rule == "Metal1" for figure in figures)
 
 
+# Hand value from the drawing: the guard ring's hole starts at -3.15 - 0.22 = -3.37 um and the left dummies'
+# Metal1 frames at -3.15 um, 0.22 um apart, both wider than 0.3 um over 6.71 um
+def test_hbt_array_ring_stands_at_m1e_from_the_units(built, kit):
+    figure = _space(built["hbt_array"], kit, "Metal1")
+    assert figure.ok and figure.value == pytest.approx(0.0, abs=1e-6) and "(M1.e:" in figure.text
+
+
+@pytest.fixture(scope="module")
+def top(kit, tmp_path_factory):
+    from aubry import tile
+    from aubry.place import bandgap
+    sized = ROOT / "designs/bandgap.sized.toml"
+    return tile.write(bandgap.place(bandgap.read(sized), kit, str(sized)), kit, tmp_path_factory.mktemp("top") / "bandgap.gds")
+
+
+def test_the_top_cell_passes_both_measures(top, kit):
+    done = subprocess.run([sys.executable, "-m", "aubry", "rules", "--top", str(top)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "bandgap: a top cell" in done.stdout and "bandgap: LU.b: every part" in done.stdout
+    assert "bandgap: Metal1 wide-metal space: least margin +0.000 um (M1.e" in done.stdout
+
+
 # Hand value from the drawing: a unit's collector N+ runs from y = 0.98 to 1.28 um and x = -0.925 to 0.925 um,
 # and its contacted ring's hole spans x = -2.65 to 2.65 and y = -2.63 to 3.08 um; the point (0, 0.98) is
 # 3.08 - 0.98 = 2.10 um from the top side and 2.65 um from either side.
@@ -89,13 +113,13 @@ def _damaged(built, folder, cell, damage):
     return copy
 
 
-# Hand value with the guard ring as the only tie: its hole's left edge is at -3.15 - 0.21 = -3.36 um; the centre
+# Hand value with the guard ring as the only tie: its hole's left edge is at -3.15 - 0.22 = -3.37 um; the centre
 # unit, column 8 and row 8, sits at 60.0, 60.0 um with its N+ collector from 59.075 to 60.925 um and from 60.98
-# to 61.28 um, so its point 60.0, 60.98 um is 63.36 um from the left side and from the right (123.36), 64.32
-# from the bottom (-3.34) and 62.81 from the top (123.79).
+# to 61.28 um, so its point 60.0, 60.98 um is 63.37 um from the left side and from the right (123.37), 64.33
+# from the bottom (-3.35) and 62.82 from the top (123.80).
 def test_hbt_array_without_its_unit_ties_fails_at_the_hand_value(built, kit, tmp_path):
     figure = _latchup(_damaged(built, tmp_path, "hbt_array", "ties"), kit)
-    assert not figure.ok and figure.value == pytest.approx(62.81, rel=0.01)
+    assert not figure.ok and figure.value == pytest.approx(62.82, abs=0.001)
     assert figure.text.startswith("LU.b: 121 N+ Activ part(s)")
 
 
@@ -126,8 +150,9 @@ def test_a_measure_that_cannot_be_taken_fails_after_the_ring_findings(built, tmp
     assert done.returncode == 1 and "no guard ring around the units" in done.stdout and "has no Activ" in done.stdout
 
 
-def test_the_command_fails_on_a_missing_layout(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "aubry", "rules", str(tmp_path / "absent.gds")], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("option", [[], ["--top"]])
+def test_the_command_fails_on_a_missing_layout(tmp_path, option):
+    done = subprocess.run([sys.executable, "-m", "aubry", "rules", *option, str(tmp_path / "absent.gds")], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2 and "no such layout" in done.stderr
 
 

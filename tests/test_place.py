@@ -48,7 +48,7 @@ def test_q1_is_the_centre_block_and_dummies_the_outer_ring(placement):
         assert unit.col in (0, side - 1) or unit.row in (0, side - 1)
 
 
-def test_ring_is_closed_around_every_unit_at_act_b(kit, placement):
+def test_ring_is_closed_around_every_unit_at_m1e(kit, placement):
     active = db.Region([db.Box(b.left, b.bottom, b.right, b.top) for b in placement.ring if b.layer == "Activ.drawing"]).merged()
     assert active.count() == 1
     ring = next(active.each())
@@ -59,8 +59,9 @@ def test_ring_is_closed_around_every_unit_at_act_b(kit, placement):
                        for u in placement.units])
     assert (units - hole).is_empty()
     gap = placement.design["_ring"]["gap"]
-    assert gap == round(kit.rule("Act_b") * 1000)
-    assert not active.separation_check(units, gap).count()  # no Activ pair nearer than Act.b
+    # both Metal1 frames lie over their Activ, so the wider of Act.b and M1.e sets the gap
+    assert round(kit.rule("Act_b") * 1000) < gap == round(kit.rule("M1_e") * 1000)
+    assert not active.separation_check(units, gap).count()
     assert active.separation_check(units, gap + 5).count()  # and the ring sits at the rule, not beyond it
 
 
@@ -104,11 +105,14 @@ def test_bad_inputs_fail(kit, changes, message):
 
 
 def test_pitch_just_at_and_past_the_rules(kit):
-    # A unit's Activ is 6.71 um tall and its pSD 6.7 um wide. 6.915 um leaves 0.205 um of Activ, under Act.b
-    # (0.21 um). 6.92 um meets Act.b but leaves 0.22 um of pSD, under pSD.b (0.31 um), as does 7.005 um.
+    # A unit's Activ and its Metal1 frame are 6.71 um tall and its pSD 6.7 um wide. 6.915 um leaves 0.205 um of
+    # Activ, under Act.b (0.21 um); 6.925 um meets Act.b but leaves 0.215 um between the frames, under M1.e
+    # (0.22 um). 6.93 um meets both but leaves 0.23 um of pSD, under pSD.b (0.31 um), as does 7.005 um.
     with pytest.raises(DesignError, match="Act.b"):
         placed(kit, pitch_um=6.915)
-    for pitch in (6.92, 7.005):
+    with pytest.raises(DesignError, match=r"0\.215 um .* M1\.e"):
+        placed(kit, pitch_um=6.925)
+    for pitch in (6.93, 7.005):
         with pytest.raises(DesignError, match="pSD.b"):
             placed(kit, pitch_um=pitch)
     assert placed(kit, pitch_um=7.01).units

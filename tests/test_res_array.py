@@ -1,7 +1,6 @@
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 
 import klayout.db as db
@@ -9,7 +8,7 @@ import pytest
 
 from aubry import klvs, netlist
 from aubry.place import DesignError, bandgap, res_array
-from conftest import ROOT, draw, edited_match, patched_copy
+from conftest import ROOT, draw, edited_match, patched_probe
 
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
 RES = tomllib.loads((ROOT / "designs/bandgap.sized.toml").read_text())["resistors"]
@@ -203,14 +202,11 @@ def test_spans_a_space_apart_share_a_lane(spans):
 
 
 def test_the_strap_patch_opens_only_the_drawing(tmp_path, kit):
-    patched_copy(tmp_path, "r1_strap_open.patch")
     probe = ("from aubry import kit, netlist\nfrom aubry.place import res_array\n"
              "p = res_array.load('designs/res_array.toml', kit.load('ihp-sg13g2'))\n"
              "print(sum(1 for b in p.wires if b.net == 'E' and b.layer == 'Metal3.drawing'))\n"
              "print(netlist.spice(p, 'designs/res_array.toml', 'python -m aubry cell res_array'), end='')\n")
-    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    count, text = done.stdout.split("\n", 1)
+    count, text = patched_probe(tmp_path, "r1_strap_open.patch", probe).split("\n", 1)
     assert count == "0"
     assert text == (ROOT / "cells/res_array.spice").read_text()
 

@@ -45,11 +45,12 @@ def place(design: dict, kit: kits.Kit, path="design") -> Placement:
     active = extent(shapes, "Activ.drawing", "npn13G2")
     implant = extent(shapes, "pSD.drawing", "npn13G2")
 
-    # pitch against act.b and psd.b
+    # pitch against act.b, m1.e for the units' Metal1 frames over their Activ, and psd.b
     for axis, (low, high) in enumerate(((active[0], active[2]), (active[1], active[3]))):
-        if pitch - (high - low) < rule("Act_b"):
+        if pitch - (high - low) < max(rule("Act_b"), rule("M1_e")):
             raise DesignError(f"{path}: pitch_um = {design['pitch_um']} leaves {(pitch - high + low) / NM:g} um of space between "
-                              f"the units' Activ {'xy'[axis]}-wise, under Act.b ({kit.rule('Act_b'):g} um)")
+                              f"the units' Activ {'xy'[axis]}-wise, under Act.b ({kit.rule('Act_b'):g} um) or, between their "
+                              f"Metal1 frames, M1.e ({kit.rule('M1_e'):g} um)")
     for axis, (low, high) in enumerate(((implant[0], implant[2]), (implant[1], implant[3]))):
         if 0 < pitch - (high - low) < rule("pSD_b"):
             raise DesignError(f"{path}: pitch_um = {design['pitch_um']} leaves a pSD gap under pSD.b ({kit.rule('pSD_b'):g} um)")
@@ -143,8 +144,9 @@ def _wire_units(placement, pins, rule):
 
 
 def _ring(placement, active, pitch, side, width, rule):
-    # ptap ring at act.b from the outer units
-    gap = rule("Act_b")
+    # ptap ring at act.b from the outer units, or at m1.e where that is wider: the ring's and the units' Metal1
+    # frames both lie over their Activ and are wider than M1_e_w
+    gap = max(rule("Act_b"), rule("M1_e"))
     inner = (active[0] - gap, active[1] - gap, (side - 1) * pitch + active[2] + gap, (side - 1) * pitch + active[3] + gap)
     guard_ring(placement, inner, width, gap, rule)
 

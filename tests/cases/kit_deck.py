@@ -47,7 +47,7 @@ def run(path: Path, folder: Path) -> set:
 def main(folder):
     folder = Path(folder)
     cases = planted_measures.main(folder / "gds")
-    chosen = [name for name in cases if name in ASKED or name.endswith(("_break", "_edges_past"))]
+    chosen = [name for name in cases if name in ASKED or name.endswith(("_break", "_edges_past", "_both_wide"))]
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(chosen, pool.map(lambda name: run(cases[name], folder / name), chosen)))
     for name in chosen:

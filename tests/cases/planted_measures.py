@@ -56,7 +56,7 @@ def lu(folder, name, boxes, kit, ring=False):
     return _write(layout, folder, name)
 
 
-# a wide line and a narrow neighbour above it, facing over the run
+# a wide line and a neighbour above it, narrow or as wide, facing over the run
 def space(folder, name, kit, layer_name, wide, neighbour, run, gap):
     layout, top, layer = _layout(kit, name)
     length = run + 4000
@@ -100,6 +100,7 @@ def main(folder):
         cases[f"{tag}_break"] = space(folder, f"{tag}_break", kit, layer_name, wide, neighbour, run, value - GRID)
         cases[f"{tag}_clear"] = space(folder, f"{tag}_clear", kit, layer_name, wide, neighbour, run, value + GRID)
         cases[f"{tag}_edges_past"] = space(folder, f"{tag}_edges_past", kit, layer_name, width + GRID, neighbour, cross + GRID, value - GRID)
+        cases[f"{tag}_both_wide"] = space(folder, f"{tag}_both_wide", kit, layer_name, wide, wide, run, value - GRID)
         cases[f"{tag}_width_at"] = space(folder, f"{tag}_width_at", kit, layer_name, width, neighbour, run, value - GRID)
         cases[f"{tag}_run_at"] = space(folder, f"{tag}_run_at", kit, layer_name, wide, neighbour, cross, value - GRID)
     return cases

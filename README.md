@@ -226,7 +226,9 @@ terminal on VSS, and a ptap guard ring surround the core. Each unit is one npn13
 one netlist instance, so that each unit takes its own mismatch draw. The PCell's own pSD Activ ring round
 each unit carries no contact; the array contacts it on all four sides, straps it on Metal1 and takes it to
 the row's emitter rail by Via1, so that every collector lies within 2.1 µm of a tie (LU.b, design review
-R31).
+R31). The units' Metal1 frames and the guard ring's Metal1, each wider than 0.3 µm, lie over their Activ,
+so the ring stands at M1.e (0.22 µm) from the outer units rather than at Act.b (0.21 µm), and the pitch
+keeps M1.e between the frames (R58).
 
 | port | net |
 |---|---|
@@ -237,12 +239,12 @@ R31).
 | parameter | value |
 |---|---|
 | unit pitch | 7.5 µm on both axes, 17 × 17 units |
-| guard ring | 0.6 µm of Activ at Act.b (0.21 µm) from the dummies' Activ; outer edge 127.92 µm × 128.33 µm |
-| bounding box with the Q1 and Q2 buses | 128.28 µm × 131.33 µm, 16,847 µm² |
+| guard ring | 0.6 µm of Activ at M1.e (0.22 µm) from the dummies' Activ; outer edge 127.94 µm × 128.35 µm |
+| bounding box with the Q1 and Q2 buses | 128.30 µm × 131.35 µm, 16,852 µm² |
 | inputs | `designs/hbt_array.toml` |
 
-Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-26 (verdict OPEN, for the rows of the undrawn
-reference):
+Sign-off, `signoff run signoff/bandgap.toml` on 2026-12-27 (verdict OPEN, for the out-of-reach row
+dveb_slope):
 
 | item | result |
 |---|---|
@@ -250,17 +252,18 @@ reference):
 | lvs hbt_array | 289 devices and 3 ports match |
 | pex hbt_array | 388.4 fF of wiring, capacitance only |
 | rebuilt | `cells/hbt_array.spice` equals the one just built |
-| fault ring_spacing | caught by drc:hbt_array/Act.b |
+| fault ring_spacing | caught by drc:bandgap/Act.b, 187 errors where the array sits in the top cell |
 | fault hbt_unit_ties_removed | caught by `make rules`: LU.b, 121 N+ Activ parts beyond 20 µm of a contacted tie |
+| fault hbt_ring_metal_space | caught by `make rules`: the guard ring at Act.b, Metal1 margin −0.010 µm (M1.e), which the kit's deck passes |
 | spec dveb_slope, tt / ff / ss | 8.3773 / 8.3683 / 8.3914 % (limit 5 %), open |
 
 The slope of dVEB is 194.20 µV/K at tt against k/q ln 8 = 179.19 µV/K. The model's NF and TNF alone
 account for 6.9 %, so the row is expected to stay out of reach. The analysis and the first two of three
 attempts are in `doc/out-of-reach/dveb_slope-1.md` and `doc/out-of-reach/dveb_slope-2.md`.
 
-The kit's KLayout LVS (`make klvs`, 2026-12-26) matches hbt_array. It extracts 289 npn13G2
-(le = 0.9 µm, we = 0.07 µm) and one ptap1 of 3776.95 µm² and 14,903.76 µm. That is the netlist's guard
-ring (306.06 µm², 1020.2 µm) and its 289 unit rings (12.01 µm², 48.04 µm each) taken together. The
+The kit's KLayout LVS (`make klvs`, 2026-12-27) matches hbt_array. It extracts 289 npn13G2
+(le = 0.9 µm, we = 0.07 µm) and one ptap1 of 3777.00 µm² and 14,903.92 µm. That is the netlist's guard
+ring (306.11 µm², 1020.36 µm) and its 289 unit rings (12.01 µm², 48.04 µm each) taken together. The
 rings carry the kit's Substrate.drawing marker and a `sub!` text, as the kit's ptap1 PCell draws them, so
 the substrate is a net of its own in that dialect.
 
@@ -469,11 +472,12 @@ out of the string, the kick's drain moved to K, a pull-up left out of the stack 
 moved to S each fail to match (`tests/test_cells.py`). `make rules` passes on all three. The faults
 bias_string_end_dummy_removed (the left end dummy of the first row taken out) and startup_ring_removed
 (both rings taken out) are caught by `make rules`. No bench measures these cells yet, which signoff notes.
+`make rules` of 2026-12-27 gives:
 
 | cell | LU.b, farthest N+ from a contacted tie | least wide-metal margin |
 |---|---|---|
-| `second_stage` | no N+ outside NWell | no neighbour within reach of M1.e, no line wide enough on Metal2 and Metal3 |
-| `bias_string` | no N+ outside NWell | no neighbour within reach of M1.e and M2.e |
+| `second_stage` | no N+ outside NWell | +0.060 µm on Metal1 (M1.e), no line wide enough on Metal2 and Metal3 |
+| `bias_string` | no N+ outside NWell | +0.450 µm on Metal1 (M1.e), no neighbour within reach of M2.e |
 | `startup` | 5.100 µm (limit 20 µm) | +0.520 µm on Metal1 (M1.e), +0.540 µm on Metal2 (M2.e) |
 
 ## VREF filter and Miller capacitor
@@ -530,16 +534,17 @@ LU.a errors (a trial drawing, 2026-12-26).
 
 | cells | area (µm²) |
 |---|---|
-| `hbt_array`, `res_array` | 16,847.0 + 17,471.0 |
+| `hbt_array`, `res_array` | 16,852.2 + 17,471.0 |
 | `quad_mirror`, `quad_pair`, `quad_load`, `quad_tail`, `second_stage` | 2,049.8 + 3,008.3 + 738.7 + 458.5 + 454.3 |
 | `bias_string`, `startup` | 7,863.6 + 2,004.2 |
 | `filter`, with `miller` over it | 33,608.7 |
-| sum of the cells' bounding boxes | 84,504.1 |
+| sum of the cells' bounding boxes | 84,509.3 |
 | channels 10 µm wide between cells: each bounding box grown by 5 µm a side | about 16,600 |
 | estimate | about 101,100 |
 
-The sum is the area sweep's figure for its kept point (84,504 µm², `doc/area_sweep.md`) and that of the
-cells' area_um2 in the sign-off run of 2026-12-26. The cells alone lie about 6 % over the stretch area
+The sum is that of the cells' area_um2 in the sign-off run of 2026-12-27. The area sweep's figure for its
+kept point, 84,504 µm² (`doc/area_sweep.md`, `make study` of 2026-12-26), is 5.2 µm² less, as that run
+drew hbt_array's guard ring at Act.b from the units. The cells alone lie about 6 % over the stretch area
 row (80,000 µm², the bounding box of the whole reference), and the estimate about 26 % over it. A bounding
 box adds the floorplan's dead space, which the top cell will measure. The filter, at 40 % of the cells'
 area, is the largest part.
@@ -576,8 +581,8 @@ within 400 tracks, or a pin with no free place, fails with its name.
 
 `make klvs` runs the kit's KLayout LVS on the top cell too, with each cell's own netlist under it and
 the substrate sub! as the last port of each cell that has one: left local to each cell, as in the
-cells' own netlists, it does not match the one substrate of the layout. `make rules` does not read the
-top cell yet; the own rules read a cell's units at its top (design review, R56).
+cells' own netlists, it does not match the one substrate of the layout. `make rules` measures LU.b and the
+wide-metal space of the top cell (`--top`); its rings and dummies are its cells', each checked on its own.
 
 The core loop is wired as review L3 asks:
 
@@ -612,7 +617,8 @@ moves the box TC by up to 0.05 ppm/°C.
 open, a matched row lacks an end dummy or a MOS device's centroid is off its group's centre, naming the
 cell and the place. A cell named after `--unmatched` (`UNMATCHED` in the Makefile, the start-up and the
 filter) is checked for its rings alone. A cell named after `--passive` (`PASSIVE`, the Miller capacitor)
-must hold no Activ, and only its metal is measured. It reads the layout, not the placement. The units are the instances of the kit's
+must hold no Activ, and only its metal is measured. The cell named after `--top` (`TOP`, the bandgap)
+has its LU.b and wide-metal space measured, not its rings. It reads the layout, not the placement. The units are the instances of the kit's
 npn13G2, rppd, pmos and nmos cells, and the units of one kind at one height form a row. The ring of units
 outside NWell is a ptap polygon (Activ and pSD outside NWell), and that of units in NWell an ntap polygon
 (Activ in NWell, not pSD) in the units' own NWell, with a hole that holds every unit. Where it is open,
@@ -628,7 +634,8 @@ It also measures two of the kit's rules on every layout, as `doc/rules.md` sets 
 distance of every point of the N+ Activ outside NWell to the nearest contacted tie, and the space beside
 wide Metal1 to Metal5 and TopMetal2 lines. It prints each cell's farthest N+ and each layer's least
 margin, and fails past either rule. The kit's deck checks both, but passes an N+ shape that has any part
-in reach and counts an uncontacted pSD Activ as a tie (design review, R32).
+in reach, counts an uncontacted pSD Activ as a tie (design review, R32), and passes two wide lines side by
+side at any space (R58). signoff's drc runs that deck, so `make rules` alone holds these three.
 
 The kit's DRC deck has no rule for the rings, dummies or centroids. res_array with its ring taken out, and res_array without
 the left end dummy of row 0, were each clean in one run of `run_drc.py` (2026-12-25, outside CI).
@@ -764,7 +771,7 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make characterise-short` | one corner, one temperature and 100 samples into `build/devices-short/` |
 | `make size` | the sizing into `designs/bandgap.sized.toml` and `doc/sizing.md`, running the device decks that `build/devices/` lacks |
 | `make klvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) of every drawn cell and of the top cell, in `build/klvs/` |
-| `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout (the metal alone of the Miller capacitor), from its GDS |
+| `make rules` | guard rings, end dummies and MOS centroids of every built array (the rings alone of the start-up and the filter), and LU.b and the wide-metal space of every built layout and of the top cell (the metal alone of the Miller capacitor), from its GDS |
 | `make signoff` | `signoff run signoff/bandgap.toml` |
 | `make crossings` | every bench of the reference at the crossed corners of `signoff/crossings.toml` into `doc/crossings.md`, on the extracted netlist now that the top cell is drawn (the committed table is the schematic's run of 2026-12-26); outside CI, about 20 minutes on 7 cores at k = 16, 190 minutes on 4 cores at k = 25 with three runs of each of three benches held to signoff's time-out (R54) |
 | `make study` | the area sweep of the reference on its schematic into `doc/area_sweep.md` and `doc/area_sweep.png`, runs in `build/study/`; outside CI, about 45 minutes on 6 cores |
@@ -820,9 +827,10 @@ top): 19.1 s wall (17.9 to 19.6 s), 20.9 s of CPU, 781 MiB peak. Before the cros
 wall (0.54 to 0.60 s), 112 MiB peak.
 
 `python -m aubry cell filter` with its netlists and GDS, timed the same way (2026-12-26, idle): 0.63 s
-wall (0.60 to 0.65 s), 112 MiB peak. `python -m aubry rules` on all eleven cells as `make rules` gives
-them (the start-up and the filter unmatched, the Miller capacitor passive), timed the same way: 1.43 s
-wall (1.36 to 1.93 s), 2.2 s of CPU, 104 MiB peak.
+wall (0.60 to 0.65 s), 112 MiB peak. `python -m aubry rules` on all eleven cells and the top cell as
+`make rules` gives them (the start-up and the filter unmatched, the Miller capacitor passive, the top cell
+for LU.b and metal alone), timed the same way (2026-12-27, idle): 7.80 s wall (7.27 to 9.02 s), 8.7 s of
+CPU, 118 MiB peak; without the top cell, 5.42 s wall (4.83 to 5.74 s), 6.4 s of CPU, 107 MiB peak.
 
 `python -m aubry crossings` on the figures of one `make crossings` run (1,037 figures), timed the same way
 (2026-12-25, idle machine): 0.13 s wall (0.13 to 0.13 s), 0.13 s of CPU, 17 MiB peak. The run itself
@@ -834,15 +842,16 @@ run).
 
 `python -m aubry cell res_array` writing its SPICE, KLayout netlist and GDS, timed as a whole process over
 5 runs after one warm-up (2026-12-25, while a sign-off run and the tests shared the machine): 1.02 s wall
-(0.58 to 1.64 s), 0.58 s of CPU, 104 MiB peak. `python -m aubry rules` on hbt_array and res_array, timed
-the same way: 0.98 s wall (0.78 to 1.21 s), 0.57 s of CPU, 83 MiB peak.
+(0.58 to 1.64 s), 0.58 s of CPU, 104 MiB peak. `python -m aubry rules` on hbt_array and res_array, with
+LU.b and the wide-metal space, timed the same way on an idle machine (2026-12-27): 4.42 s wall (3.53 to
+4.68 s), 5.3 s of CPU, 107 MiB peak.
 
 `python -m aubry cell quad_pair` writing its SPICE, KLayout netlist and GDS, timed as a whole process over
 5 runs after one warm-up on an idle machine (2026-12-25): 0.47 s wall (0.46 to 0.53 s), 0.47 s of CPU,
 112 MiB peak. `python -m aubry rules` on hbt_array, res_array and the four quads, with gate tracing and
 the centroid check, timed the same way: 0.42 s wall (0.40 to 0.43 s), 0.42 s of CPU, 87 MiB peak.
-With LU.b and the wide-metal space added, the same command on the same six layouts, timed the same way
-(2026-12-25, idle machine): 1.31 s wall (1.26 to 1.37 s), 2.15 s of CPU, 104 MiB peak.
+With LU.b and the wide-metal space, the same command on the same six layouts, timed the same way
+(2026-12-27, idle machine): 4.86 s wall (3.21 to 5.28 s), 5.8 s of CPU, 107 MiB peak.
 
 ## Files
 

@@ -40,41 +40,48 @@ The report gives the largest distance, the cell, the place and the number of par
 | Mn.f | Metal2 to Metal5 | Mn_f_w = 10 µm | Mn_f_cr = 10 µm | Mn_f = 0.6 µm |
 | TM2.bR | TopMetal2 less IND | TM2_bR_w = 5 µm | TM2_bR_cr = 50 µm | TM2_bR = 5 µm |
 
-Each layer's metal is checked against its own wide lines by a separation check with projection metrics
-(so a notch in one polygon counts), out to 1 µm past the class's space. The report gives each layer's
-least margin, its class and its place.
+Each layer's merged metal takes a space check with projection metrics, out to 1 µm past the class's
+space: a notch in one polygon counts, and a line between two others hides their pair. A pair counts for a
+class where the edge of a wide line faces the other over more than the run, on either side of the pair.
+The report gives each layer's least margin, its class and its place.
+
+The kit's deck checks the metal against its wide lines alone (`metal1_drw.sep(wide, ...)`). There the
+wide line's own metal edge lies on its wide edge, between the two, and hides the pair, so two wide lines
+side by side pass at any space: the `_both_wide` cases below, on every class. signoff's drc runs that deck.
 
 ## Built cells
 
-`make rules`, 2026-12-26, on the cells of this commit:
+`make rules`, 2026-12-27, on the cells of this commit:
 
 | cell | LU.b: farthest N+ from a tie | least wide-metal margin |
 |---|---|---|
-| hbt_array | 2.100 µm | Metal1 +0.030 µm (M1.e) |
-| res_array | no N+ Activ | none within 1 µm of the rule |
-| quad_mirror | no N+ Activ (PMOS in NWell) | none within 1 µm |
-| quad_pair | 10.430 µm | none within 1 µm |
-| quad_load | no N+ Activ (PMOS in NWell) | none within 1 µm |
-| quad_tail | 7.280 µm | none within 1 µm |
-| second_stage | no N+ Activ (PMOS in NWell) | none within 1 µm |
-| bias_string | no N+ Activ | none within 1 µm |
-| startup | 4.765 µm | Metal1 +0.520 µm (M1.e) |
+| hbt_array | 2.100 µm | Metal1 +0.000 µm (M1.e, the guard ring beside the outer units' frames) |
+| res_array | no N+ Activ | Metal1 +0.450 µm (M1.e) |
+| quad_mirror | no N+ Activ (PMOS in NWell) | Metal1 +0.060 µm (M1.e) |
+| quad_pair | 13.750 µm | Metal1 +0.210 µm (M1.e) |
+| quad_load | no N+ Activ (PMOS in NWell) | Metal1 +0.060 µm (M1.e) |
+| quad_tail | 7.280 µm | Metal1 +0.210 µm (M1.e) |
+| second_stage | no N+ Activ (PMOS in NWell) | Metal1 +0.060 µm (M1.e) |
+| bias_string | no N+ Activ | Metal1 +0.450 µm (M1.e) |
+| startup | 5.100 µm | Metal1 +0.520 µm (M1.e), Metal2 +0.540 µm (M2.e) |
 | filter | no N+ Activ (PMOS in NWell) | Metal1 +0.000 µm (M1.e, the ring over the top row's gate bars) |
 | miller | no Activ (passive) | none within 1 µm (M5.e, M5.f, TM2.bR) |
+| bandgap, the top cell (`--top`) | 13.750 µm | Metal1 +0.000 µm (M1.e), Metal2 +0.540 µm (M2.e) |
 
-The hbt_array figure matches the hand value from the drawing: a collector runs from y = 0.98 to 1.28 µm,
-and its ring's hole ends at y = 3.08 µm, 2.10 µm above the collector's lower edge. With the unit rings'
-contacts taken out, the guard ring is the only tie and 64 collectors lie beyond: the farthest, at 45.925,
-46.28 µm, is 49.285 µm from the ring's hole at x = −3.36 µm (hand value and measure agree). The kit's
-deck passes that layout (one run of `run_drc.py --table=latchup`, 2026-12-25), as it counts the
-uncontacted rings as ties.
+The hbt_array figures match hand values from the drawing. A collector runs from y = 0.98 to 1.28 µm, and
+its ring's hole ends at y = 3.08 µm, 2.10 µm above the collector's lower edge. The outer units' Metal1
+frames end at x = −3.15 µm and the guard ring's hole starts at −3.37 µm, 0.22 µm off, both lines wider
+than 0.3 µm over 6.71 µm. With the unit rings' contacts taken out, the guard ring is the only tie and
+121 N+ parts lie beyond: the farthest, the centre unit's collector at 60.000, 60.980 µm, is 62.820 µm
+below the ring's hole at y = 123.80 µm (hand value and measure agree). The kit's deck passes that layout
+(one run of `run_drc.py --table=latchup`, 2026-12-27), as it counts the uncontacted rings as ties.
 
 ## Planted cases and the kit's deck
 
 `tests/cases/planted_measures.py` writes the planted layouts at test time (no GDS is committed; each
 file's library name says it was generated there), and `tests/test_measures.py` expects each verdict.
 `tests/cases/kit_deck.py` ran the kit's `run_drc.py` (`--no_density`, with the latchup, metal1, metaln
-or topmetal2 table) once on each breaking layout and on lu_clear, outside CI, on 2026-12-25. Distances in µm; the tie is a
+or topmetal2 table) once on each breaking layout and on lu_clear, outside CI. Distances in µm; the tie is a
 contacted 2 µm square.
 
 | case | layout | own verdict | kit's deck |
@@ -87,10 +94,12 @@ contacted 2 µm square.
 | lu_diagonal | N+ whose nearest corner is 20.1 off at 53° | fails, 20.520 | none |
 | M1.e, M1.f, M2.e to M5.f, TM2.bR `_break` | space one grid step under the rule, width and run well inside the class | fails, −0.005 | the same rule (M1.e ... TM2.bR) |
 | the same `_edges_past` | width and run one grid step past the class edges, space one step under | fails, −0.005 | the same rule |
+| the same `_both_wide` | both lines as wide as the class's wide line, space one grid step under | fails, −0.005 | none |
 | the same `_clear` | space one grid step over | passes, +0.005 | not run |
 | the same `_width_at`, `_run_at` | width or run exactly at the class edge, space one step under | passes (not subject) | not run |
 
-Every space case agrees. The LU.b cases that disagree:
+The `_both_wide` cases ran on 2026-12-27, the others on 2026-12-25. Every space case agrees but
+`_both_wide`, which the kit's deck passes on every class, as set out above. The LU.b cases that disagree:
 
 - lu_break and lu_long_strip: the kit's deck flags an N+ shape only when no part of it comes within
   20 µm of a tie (`nact_fet.not_interacting(ptap sized by 20 µm)`), so a shape with its near end in reach
