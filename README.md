@@ -778,9 +778,9 @@ against an ngspice run of the same ideal core (`tests/test_size_spice.py`).
 | `make netlist` | copies the netlists just built into `cells/`; CI never runs it. After `make size`, `make netlist` refreshes `cells/bandgap.spice` |
 
 `.ci/run` on a clean clone with an empty HOME, on two cores of this machine (taskset -c 0,1, Intel Xeon at
-2.0 GHz, 2026-12-26, commit 61b5bd5): 68.6 minutes, the tests 24.2 of them and the stages of `signoff run`
-41.4 (drc 97 s, lvs and pex 165 s, spec 1,713 s, faults 507 s) with the top cell drawn and extracted. Before design review R55 the same run took 93.8 minutes (tests 47.3), and
-3,841 s where it landed; 68.6 minutes is still over CI's 60 on this machine.
+2.0 GHz, 2026-12-27, commit 9f35f5d): 75.0 minutes, the tests 24.9 of them and the stages of `signoff run`
+46.3 (drc 90 s, lvs and pex 117 s, spec 2,055 s, faults 516 s). That is over CI's 60 minutes on this
+machine; CI's own machine passed commit cc1b71f in 1,145 s.
 
 ## What it needs
 
