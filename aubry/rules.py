@@ -285,15 +285,10 @@ def _no_ring(tie, field_box, well, db) -> str:
 
 def run(paths: list, kit: kits.Kit, unmatched: list = (), passive: list = (), top: list = ()) -> tuple[bool, list[str]]:
     lines, ok = [], True
-    for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched] + [(path, None) for path in top]:
-        if matched is None:
-            layout, cell = _read(Path(path))
-            report = Report(cell.name)
-            lines.append(f"{report.cell}: a top cell, so its rings and dummies are its cells', each checked on its own")
-        else:
-            report = check(path, kit, matched)
-            ok &= report.ok
-            lines += report.lines()
+    for path, matched in [(path, True) for path in paths] + [(path, False) for path in unmatched]:
+        report = check(path, kit, matched)
+        ok &= report.ok
+        lines += report.lines()
         # a measure that can't be taken fails here, after the findings above are printed
         try:
             figures = measure(path, kit)
@@ -304,8 +299,8 @@ def run(paths: list, kit: kits.Kit, unmatched: list = (), passive: list = (), to
         for figure in figures:
             ok &= figure.ok
             lines.append(f"{figure.cell}: {figure.text}")
-    for path in passive:
-        figures = passive_measure(path, kit)
+    for path, taken in [(path, passive_measure) for path in passive] + [(path, top_measure) for path in top]:
+        figures = taken(path, kit)
         for figure in figures:
             ok &= figure.ok
             lines.append(f"{figure.cell}: {figure.text}")
@@ -322,6 +317,13 @@ def passive_measure(gds: str | Path, kit: kits.Kit) -> list:
         return [Figure(top.name, "passive", False, f"Activ at {_um(box.left)}, {_um(box.bottom)} um: a passive cell holds "
                                                    "no device in the substrate, so its ring and LU.b are not checked")]
     return [Figure(top.name, "passive", True, "no Activ, so no ring, dummy or LU.b is asked"), *metal_space(layout, top, kit, gds)]
+
+
+def top_measure(gds: str | Path, kit: kits.Kit) -> list:
+    gds = Path(gds)
+    layout, top = _read(gds)
+    return [Figure(top.name, "top", True, "a top cell, so its rings and dummies are its cells', each checked on its own"),
+            latchup(layout, top, kit, gds), *metal_space(layout, top, kit, gds)]
 
 
 # the kit's two measures that its deck takes per shape or leaves to the recommended run
